@@ -1,0 +1,52 @@
+# maadll build, tests and benches
+
+CXX ?= g++
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
+BUILD := build
+BIN := $(BUILD)/bin
+CONFIG := signoff/maadll.toml
+MEAS_SOURCES := meas/waveform.cpp meas/edges.cpp
+MEAS_HEADERS := meas/waveform.hpp meas/edges.hpp
+
+.PHONY: all test check loop loop-lag pfd-ss signoff clean
+
+all: $(BIN)/loop_meas $(BIN)/meas_tests
+
+$(BIN)/loop_meas: meas/loop_meas.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Imeas -o $@ meas/loop_meas.cpp $(MEAS_SOURCES)
+
+$(BIN)/meas_tests: tests/meas_tests.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Imeas -o $@ tests/meas_tests.cpp $(MEAS_SOURCES)
+
+test: all
+	@mkdir -p $(BUILD)/tests
+	$(BIN)/meas_tests $(BUILD)/tests
+
+# Typical closed loop on transistors, with its lock-transient plot
+loop: all
+	signoff sim $(CONFIG) loop --corner tt
+	sh doc/plots/lock_transient.sh $(BUILD)/signoff/maadll.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+
+# Lagging start kept as a recorded run (the line runs off toward two periods)
+loop-lag: all
+	signoff sim $(CONFIG) loop_lag --corner tt
+
+# PFD at the slow corner, offsets 0 and +-0.1 ns
+pfd-ss:
+	signoff sim $(CONFIG) pfd --corner ss
+
+signoff: all
+	signoff run $(CONFIG)
+
+# Everything CI runs: unit tests, then signoff on every configuration, then the open items
+check: test
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,150 @@
+* pump testbench: charge_pump currents and dump error, net charge behind the pfd, bias_init presets, loop_filter
+
+.param period=1562.5p edge=40p t_ref=200p
+
+vdd vdd 0 {vdd}
+vhigh high 0 {vdd}
+
+* ipump sinks
+* An NMOS mirror stands in for line_bias, so the ipump node can't be pulled below ground. The zero-volt
+* source in each sink reads the current that the pump really gets.
+.subckt bench_sink set out vss
+XMdiode set set vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMout drain set vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vsense out drain 0
+.ends bench_sink
+
+* static currents
+* One pump steers up only, one dn only, and one has both switches on the dump.
+ib_up vdd set_up 20u
+Xsink_up set_up ip_up 0 bench_sink
+vctrl_up vc_up 0 0.9
+Xcp_up high 0 0 high ip_up vc_up vdd 0 charge_pump
+ib_dn vdd set_dn 20u
+Xsink_dn set_dn ip_dn 0 bench_sink
+vctrl_dn vc_dn 0 0.9
+Xcp_dn 0 high high 0 ip_dn vc_dn vdd 0 charge_pump
+vdd_off vdd_off 0 {vdd}
+ib_off vdd set_off 20u
+Xsink_off set_off ip_off 0 bench_sink
+vctrl_off vc_off 0 0.9
+Xcp_off 0 high 0 high ip_off vc_off vdd_off 0 charge_pump
+
+* pfd at zero phase error driving three pumps
+.subckt bench_clock src out vdd vss
+Rsrc src in 200
+XMp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw out vss 3f
+.ends bench_clock
+
+vref src_ref 0 pulse(0 {vdd} {t_ref} {edge} {edge} {period/2-edge} {period})
+vfb src_fb 0 pulse(0 {vdd} {t_ref+period} {edge} {edge} {period/2-edge} {period})
+Xck_ref src_ref ref vdd 0 bench_clock
+Xck_fb src_fb fb vdd 0 bench_clock
+Xpfd ref fb high up upb dn dnb vdd 0 pfd
+ib_500 vdd set_500 20u
+Xsink_500 set_500 ip_500 0 bench_sink
+vctrl_500 vc_500 0 0.5
+Xcp_500 up upb dn dnb ip_500 vc_500 vdd 0 charge_pump
+ib_900 vdd set_900 20u
+Xsink_900 set_900 ip_900 0 bench_sink
+vctrl_900 vc_900 0 0.9
+Xcp_900 up upb dn dnb ip_900 vc_900 vdd 0 charge_pump
+ib_1300 vdd set_1300 20u
+Xsink_1300 set_1300 ip_1300 0 bench_sink
+vctrl_1300 vc_1300 0 1.3
+Xcp_1300 up upb dn dnb ip_1300 vc_1300 vdd 0 charge_pump
+
+* bias_init on a loop_filter: init from the window bottom, cal_hold from the top, and a hold with both low
+vinit init 0 pulse(0 {vdd} 20n 50p 50p 1 2)
+vcal cal 0 pulse(0 {vdd} 20n 50p 50p 1 2)
+Xbi_init init 0 vc_init vdd 0 bias_init
+Xlf_init vc_init 0 loop_filter
+Xbi_cal 0 cal vc_cal vdd 0 bias_init
+Xlf_cal vc_cal 0 loop_filter
+vdd_hold vdd_hold 0 {vdd}
+Xbi_hold 0 0 vc_hold vdd_hold 0 bias_init
+Xlf_hold vc_hold 0 loop_filter
+.ic v(vc_init)=0.5 v(vc_cal)=1.3 v(vc_hold)=0.9
+
+* loop_filter alone
+vac_lf vc_lf 0 dc 0.9 ac 1
+Xlf vc_lf 0 loop_filter
+
+.control
+* currents, mismatch and dump error over the window
+foreach ib 20 40
+  let ib_value = $ib*1e-6
+  alter ib_up dc = $&ib_value
+  alter ib_dn dc = $&ib_value
+  alter ib_off dc = $&ib_value
+  foreach vmv 500 900 1300
+    let vctrl_value = $vmv*1e-3
+    alter vctrl_up dc = $&vctrl_value
+    alter vctrl_dn dc = $&vctrl_value
+    alter vctrl_off dc = $&vctrl_value
+    op
+    let i_up = 1e6*i(vctrl_up)
+    let i_dn = -1e6*i(vctrl_dn)
+    let i_ref = 1e6*i(v.xsink_up.vsense)
+    let mismatch = 200*(i_up - i_dn)/(i_up + i_dn)
+    let dump_error = 1000*(v(xcp_off.dump) - v(vc_off))
+    echo "up_ua_{$ib}ua_{$vmv}mv = $&i_up"
+    echo "dn_ua_{$ib}ua_{$vmv}mv = $&i_dn"
+    echo "ipump_ua_{$ib}ua_{$vmv}mv = $&i_ref"
+    echo "mismatch_pct_{$ib}ua_{$vmv}mv = $&mismatch"
+    echo "dump_error_mv_{$ib}ua_{$vmv}mv = $&dump_error"
+    if $ib = 20
+      if $vmv = 900
+        let power = -1e6*v(vdd_off)*i(vdd_off)
+        echo "pump_power_uw = $&power"
+      end
+    end
+  end
+end
+
+* net charge per cycle behind the pfd, as ps of pump current
+* The dump buffer slews for about 15 cycles from the operating point, so the window starts at cycle 18.
+tran 2p 36n
+let t_from = 200e-12 + 18*1562.5e-12
+let t_to = t_from + 4*1562.5e-12
+foreach vmv 500 900 1300
+  meas tran q_$vmv integ i(vctrl_$vmv) from=t_from to=t_to
+  meas tran ib_$vmv avg i(v.xsink_{$vmv}.vsense) from=t_from to=t_to
+  let net = 1e12*q_$vmv/4/ib_$vmv
+  echo "net_ps_{$vmv}mv = $&net"
+end
+
+* presets, with the clocks stopped so the long run takes large steps
+alter @vref[pulse] = [ 0 0 0 40p 40p 1 2 ]
+alter @vfb[pulse] = [ 0 0 0 40p 40p 1 2 ]
+tran 0.5n 520n uic
+meas tran v_init find v(vc_init) at=500n
+meas tran v_cal find v(vc_cal) at=500n
+let init_target = v_init - 1m
+let cal_target = v_cal + 1m
+meas tran t_init when v(vc_init)=init_target rise=1
+meas tran t_cal when v(vc_cal)=cal_target fall=1
+let settle_init = 1e9*(t_init - 20e-9)
+let settle_cal = 1e9*(t_cal - 20e-9)
+meas tran i_hold avg i(vdd_hold) from=400n to=500n
+let standing = -1e6*i_hold
+meas tran v_hold_start find v(vc_hold) at=20n
+meas tran v_hold_end find v(vc_hold) at=520n
+let drift = 1000*(v_hold_end - v_hold_start)/0.5
+echo "preset_init_v = $&v_init"
+echo "preset_cal_v = $&v_cal"
+echo "settle_init_ns = $&settle_init"
+echo "settle_cal_ns = $&settle_cal"
+echo "bias_init_ua = $&standing"
+echo "hold_drift_mv_per_us = $&drift"
+
+* filter capacitance at 1 MHz
+ac lin 1 1meg 1meg
+let c_lf = 1e12*abs(imag(i(vac_lf)))/(2*pi*1e6)
+echo "loop_filter_pf = $&c_lf"
+.endc
+.end

@@ -1,0 +1,71 @@
+* charge_pump
+.subckt charge_pump up upb dn dnb ipump vctrl vdd vss
+
+* bias
+* The cascode gates come from a fixed current, not from Ib, so the sources keep their headroom at 40 uA and
+* the bottom devices stay saturated when Ib is a few uA.
+XRbias vdd bias_n vss sky130_fd_pr__res_xhigh_po_0p35 l=40 $ about 4 uA
+XMbias_n bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference diode
+XMbias_pf bias_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feeds the PMOS diode
+XMbias_p bias_p bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS reference diode
+XMbias_pcf casc_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feeds the PMOS cascode diode
+XMbias_pc casc_p casc_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ puts the cascode gate near vdd - 0.77 V
+XMbias_ncf casc_n bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ feeds the NMOS cascode diode
+XMbias_nc casc_n casc_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ puts the cascode gate near 0.9 V
+
+* ipump termination
+XMref1 ref_s ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive leaves headroom at vctrl 1.3 V
+XMref2 ipump casc_p ref_s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the source cascodes
+
+* switch drivers
+* Skewed inverters make the steering make-before-break: PMOS gates fall fast and rise slowly, NMOS gates
+* rise fast and fall slowly. A mid-swing crossing leaves both switches of a pair off for tens of ps, and the
+* stalled cascode drain then dumps its charge into vctrl.
+XMdrv_up_on_p up_on_g up vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, slow switch turn-off
+XMdrv_up_on_n up_on_g up vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong pull-down, fast switch turn-on
+XMdrv_up_off_p up_off_g upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the up_on driver
+XMdrv_up_off_n up_off_g upb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ same as the up_on driver
+XMdrv_dn_on_p dn_on_g dnb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong pull-up, fast switch turn-on
+XMdrv_dn_on_n dn_on_g dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down, slow switch turn-off
+XMdrv_dn_off_p dn_off_g dn vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the dn_on driver
+XMdrv_dn_off_n dn_off_g dn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same as the dn_on driver
+
+* up source
+XMup1 up_s ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with XMref1
+XMup2 up_d casc_p up_s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with XMref2
+XMup_on vctrl up_on_g up_d vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, feedthrough and injection set the size
+XMup_off dump up_off_g up_d vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XMup_on
+
+* copy to the NMOS reference
+XMcp1 cp_s ipump vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with XMref1
+XMcp2 nref casc_p cp_s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=12 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with XMref2
+XMnref2 nref casc_n nref_s vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive leaves headroom at vctrl 0.5 V
+XMnref1 nref_s nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low overdrive leaves headroom at vctrl 0.5 V
+
+* down sink
+XMdn2 dn_d casc_n dn_s vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with XMnref2
+XMdn1 dn_s nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 with XMnref1
+XMdn_on vctrl dn_on_g dn_d vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, feedthrough and injection set the size
+XMdn_off dump dn_off_g dn_d vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same as XMdn_on
+
+* buffer input pairs
+XMtail_n tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 uA tail
+XMin_n1 fold_p1 vctrl tail_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold reaches the window top
+XMin_n2 fold_p2 dump tail_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold reaches the window top
+XMtail_p tail_p bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA tail
+XMin_p1 fold_n1 vctrl tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold reaches the window bottom
+XMin_p2 fold_n2 dump tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold reaches the window bottom
+
+* buffer folded cascode
+XMfold_p1 fold_p1 bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 uA, a full tail plus the branch
+XMfold_p2 fold_p2 bias_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 uA, a full tail plus the branch
+XMcasc_p1 mirror casc_p fold_p1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
+XMcasc_p2 dump casc_p fold_p2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode
+XMcasc_n1 mirror casc_n fold_n1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
+XMcasc_n2 dump casc_n fold_n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode
+XMmir1 fold_n1 mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output mirror
+XMmir2 fold_n2 mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output mirror
+
+* dump hold capacitor
+XCdump dump vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF absorbs the unmatched pulse charge
+.ends charge_pump

@@ -1,0 +1,29 @@
+* line_bias
+
+.subckt line_bias vctrl vbn vbp ipump vdd vss
+
+* follower current
+XRr nr vss vss sky130_fd_pr__res_xhigh_po_0p35 l=150 $ about 1 MOhm, 1.5 uA
+XMr nr nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, a steady current
+XMi x nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with XMr, high impedance at x
+
+* flipped follower, Ib = (vctrl - V0)/R
+* XMf runs at the fixed current of XMi, so its Vgs and V0 stay put while XMs supplies the
+* current of XR. XMf sits in its own p-well (deep n-well) with the body on its source,
+* because body effect would cut the slope to about 0.8/R and the loop gain with it.
+XMf x vctrl fs fs sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide and low Vt, V0 near 0.4 V at tt
+XMs fs x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low Vt for headroom at 1.71 V, L = 1 so the copies follow it
+XR fs vss vss sky130_fd_pr__res_high_po_0p69 l=50 $ 24 kOhm, sets alpha with the loop filter
+
+* copy to the starving gates
+XMcn vbn x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:1 with XMs
+XMdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/7 of the cell foot
+XMcp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 with XMdn
+XMdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/7 of the cell head
+
+* copy to the pump
+XMcq pq x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:1 with XMs
+XMdq pq pq vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L, low output conductance in XMq
+XMq ipump pq vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with XMdq, saturated down to 0.3 V
+
+.ends line_bias

@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was read before any design work by reviewers who had no part in it. They worked concrete
+cases through it at the worst corner and reported only faults that they could show. Findings R1 to R18
+came from the first round and were fixed in the plan. R19 to R22 came from a second reading of the plan
+and the specification, done by reading only, and are handled as the table says. Each row gives the
+failing case, its severity, the fix, and the run or test that covers it. A row whose bench is not built
+yet says so and names the bench; every such bench is on the pending list that CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A square-law starving bias makes the line gain follow the lock point. At ff and 320 MHz a band
+       locking at 0.5 V gives a 51 MHz bandwidth, and at ss and 640 MHz band 0 gives 7 MHz.
+     - serious
+     - line_bias makes a cell current linear in vctrl through a kit poly resistor, and the pump current
+       is a copy of it, so the gain per cycle is T/(R·C).
+     - @R1@
+   * - R2
+     - The range budget left out corner spread and extraction. Band 0 at ss would need 176 ps in the
+       schematic and reach 220 ps extracted, against 195.3 ps.
+     - serious
+     - At least 5:1 in the schematic, with the window at least 2.5:1. The extraction factor is measured on
+       the first drawn cell.
+     - @R2@
+   * - R3
+     - A 190 µA pump and the MIM bank's node capacitance put the typical power at 4.3 mW.
+     - serious
+     - Power counted from node capacitance, crowbar and standing current. Pump current at most 40 µA.
+     - @R3@
+   * - R4
+     - At ss band 0 locks near 1.2 V, where a one-pair replica buffer can't follow, and pump mismatch
+       times the reset pulse gives 23 to 35 ps of static error.
+     - serious
+     - Cascoded pump sources, a replica buffer with complementary input pairs, and a 20 ps static-error
+       budget at every corner and both ends of the window.
+     - @R4@
+   * - R5
+     - Fault reruns and the loop script's own fits add 60 to 120 core-minutes to CI.
+     - minor
+     - Lock is read from the measured tap error, faults aim at block benches, one run per seed.
+     - @R5@
+   * - R6
+     - A band decision on tap 8 alone aliases at 1.5T: at ss band 4 reads short, locks on 2T and ends in
+       a false calibration failure.
+     - serious
+     - The line is long when taps 1 to 8 hold a 1 followed by a 0. No decision rests on taps 4 or 8 alone.
+     - @R6@
+   * - R7
+     - An input outside every band locks outside the window and reports locked.
+     - serious
+     - Preset to the window top, vctrl window comparators through two flops block lock and count toward
+       cal_failed, out-of-band test inputs at 1.1 and 0.9 times the measured range.
+     - @R7@
+   * - R8
+     - A line that starts 0.1 ns long pairs each feedback edge with the reference edge one period late
+       and runs to two periods, where a nearest-edge error reads zero.
+     - serious
+     - Every start is short. Edges are paired by count from the first tap 0 edge, so a two-period lock
+       reads an error of T and loop.locked = 0.
+     - @R8@
+   * - R9
+     - Binary selects change three bits at 3→4 and 7→0, so a capture inside their skew can pick any tap
+       and put a runt on clk_fine.
+     - serious
+     - Gray-coded selects, decoded after the retiming flops.
+     - @R9@
+   * - R10
+     - A PFD of kit flops resets in 1.67 ns at ss, longer than T, so the pump fires every other cycle.
+     - serious
+     - TSPC flops, delay on reset assertion only, whole reset path under T/2 at ss.
+     - @R10@
+   * - R11
+     - Taps see different loads and drives (one or two mux buffers, tap 0 clocking the sampler, a fast
+       reference edge into tap 0's buffer), which costs up to 35 ps of step and 30 ps of static error.
+     - serious
+     - Three equal buffers on every tap, dummies where a copy has no user, and a replica cell ahead of
+       tap 0's buffer.
+     - @R11@
+   * - R12
+     - Selects loaded at a fixed clk_logic phase reach the retimer while the old and new coarse phases
+       disagree, and the 40 MHz edge comes 1.5 ns late.
+     - serious
+     - Every select is loaded on one fine falling edge, enabled by a divider strobe at a state where the
+       phases agree.
+     - @R12@
+   * - R13
+     - The two-copy retimer needs a set skew: with alike paths the code (j, 0) captures at the
+       transition at ff, one period late.
+     - serious
+     - Counter clocked from tap 6 (skew near T/4 in both modes), direct copy for codes 0 to 7, retimer
+       clocked ahead of the output driver.
+     - @R13@
+   * - R14
+     - At 320 MHz the taps are 391 ps apart and a 250 ps single-input edge puts odd codes 70 ps early.
+     - minor
+     - Interpolator tail current switched with half_rate.
+     - @R14@
+   * - R15
+     - The select retime window is 195 to 684 ps at 640 MHz and 391 to 1367 ps at 320 MHz, and one fixed
+       path can't sit in both over corners.
+     - serious
+     - The loading edge is the fine output's fall delayed by a replica cell biased like the line.
+     - @R15@
+   * - R16
+     - Jitter read at tap 8 understates the flicker term, which peaks at the middle taps.
+     - serious
+     - The noise bench estimates every fine code and reports the worst.
+     - @R16@
+   * - R17
+     - In half-rate mode coarse codes 8 to 15 alias onto 0 to 7, so a walk from (7, 15) to (8, 0) jumps
+       back.
+     - minor
+     - The walker wraps at 128 codes and ignores the coarse code's top bit at half rate.
+     - @R17@
+   * - R18
+     - The transistor loop run has no logic, so its power row leaves out maadll_ctrl.
+     - minor
+     - The datasheet adds the logic's power from the flow's report.
+     - @R18@
+   * - R19
+     - A 100 ns gap in clk_in leaves dn on. Pump and cell current both fall with vctrl − V0, about 13% a
+       period, until the starved line passes no edge, tap 6 and clk_logic stop, and only rst_n recovers.
+     - serious
+     - @R19FIX@
+     - @R19@
+   * - R20
+     - After cal_failed (or with enable cleared) the pump is off and nothing drives vctrl. A 100 pA leak
+       moves a 0.5 pF filter by 0.2 V a millisecond until clk_logic stops and the host port is dead.
+     - serious
+     - bias_init's init stays asserted whenever the pump is off and cal_hold is not, including after
+       cal_failed and with enable cleared.
+     - @R20@
+   * - R21
+     - lock_lost is cleared on read, but the host port has no read strobe, so a host that leaves the
+       address at 3 clears the flag one cycle after it is set and never sees it.
+     - serious
+     - lock_lost is cleared by writing 1 to its bit in register 3, never by reading.
+     - @R21@
+   * - R22
+     - Phases i and i+1 differ in states i and i+8, so one fixed load state can't suit every coarse
+       carry. Loading in state 5 on a step from (6, 0) to (5, 15) puts the 40 MHz edge one period late.
+     - serious
+     - The divider gives a separate load strobe at one of two states two apart (load_pick), the logic
+       picks the one where the old and new phases agree, and the retimer takes the same load.
+     - @R22@
