@@ -113,6 +113,7 @@ let pbias = 0
 let ptot = 0
 let trise = 0
 let skew = 0
+let stepdev = 0
 
 * delay grid, eight bands by five vctrl
 foreach x2s 0 1
@@ -376,6 +377,16 @@ foreach mode 640 320
         meas tran skn when v(ref_n)=half fall=5
         let trise = tr4*1e12
         let skew = (skp - skn)*1e12
+        let steps = vector(8)
+        let steps[0] = r1 - r0
+        let steps[1] = r2 - r1
+        let steps[2] = r3 - r2
+        let steps[3] = r4 - r3
+        let steps[4] = r5 - r4
+        let steps[5] = r6 - r5
+        let steps[6] = r7 - r6
+        let steps[7] = r8 - r7
+        let stepdev = 1e12*vecmax(abs(steps - mean(steps)))
       end
       let n = n + 1
     end
@@ -397,6 +408,7 @@ foreach mode 640 320
     echo "power_bias_lock$mode$uw = $&pbias"
     echo "tap_rise_lock$mode$ps = $&trise"
     echo "ref_skew_lock$mode$ps = $&skew"
+    echo "tap_step_dev_lock$mode$ps = $&stepdev"
   end
 end
 .endc

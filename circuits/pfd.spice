@@ -23,15 +23,25 @@ Xfb_clk fb_d4 fb_clk vdd vss pfd_inv
 Xup_flop ref_clk up_reset up_q vdd vss pfd_flop
 Xdn_flop fb_clk dn_reset dn_q vdd vss pfd_flop
 
+* enable synchroniser
+* enable is taken on the falling edge of fb, half a period away from any rising fb edge, so the start flop
+* and the DN flop always see it alike. Taken directly, an enable that rose while an fb edge was inside the
+* five-stage clock delay set DN without the start flop and gave a first DN pulse of a whole period.
+Xenable_inv enable enable_b vdd vss pfd_inv_small
+Xsync_clk_b fb_b sync_clk_b vdd vss pfd_inv_small
+Xsync_clk sync_clk_b sync_clk vdd vss pfd_inv_small
+Xsync_flop sync_clk enable_b enable_sync vdd vss pfd_flop
+Xsync_inv enable_sync enable_sync_b vdd vss pfd_inv_small
+
 * start flop
 * UP stays in reset until the first fb edge after enable, so every fb edge pairs with the next ref edge.
-Xenable_inv enable enable_b vdd vss pfd_inv_small
 Xstart_clk fb_b start_clk vdd vss pfd_inv
-Xstart_flop start_clk enable_b started vdd vss pfd_flop
+Xstart_flop start_clk enable_sync_b started vdd vss pfd_flop
 
-* dummy start path keeps ref_b loaded like fb_b
+* dummy paths keep ref_b loaded like fb_b
 Xdummy_clk ref_b dummy_clk vdd vss pfd_inv
 Xdummy_flop dummy_clk vdd dummy_q vdd vss pfd_flop
+Xdummy_sync ref_b dummy_sync vdd vss pfd_inv_small
 
 * output drivers
 Xup_out up_q up upb vdd vss pfd_outpair
@@ -43,7 +53,7 @@ Xboth up_q dn_q both_b vdd vss pfd_nand2
 Xdelay1 both_b delay_1 vdd vss pfd_inv
 Xdelay2 delay_1 both_delayed_b vdd vss pfd_inv
 Xup_rst both_b both_delayed_b started up_reset vdd vss pfd_oai21
-Xdn_rst both_b both_delayed_b enable dn_reset vdd vss pfd_oai21
+Xdn_rst both_b both_delayed_b enable_sync dn_reset vdd vss pfd_oai21
 .ends pfd
 
 * TSPC flip-flop with D tied high and an active-high asynchronous reset
