@@ -3,7 +3,7 @@
 .subckt line_bias vctrl vbn vbp ipump vdd vss
 
 * follower current
-XRr nr vss vss sky130_fd_pr__res_xhigh_po_0p35 l=150 $ about 1 MOhm, 1.5 uA
+XRr nr vss vss sky130_fd_pr__res_xhigh_po_0p35 l=150 $ about 1.1 MOhm, 1 uA
 XMr nr nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L, a steady current
 XMi x nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with XMr, high impedance at x
 
