@@ -1,4 +1,5 @@
 * maadll closed loop at 640 MHz, line preset 0.1 ns short
 .param start_offset=-100p
+.param gap_start=1 gap_length=1n t_run=149n
 .include loop_bench.inc
 .end

@@ -23,9 +23,12 @@ vdd_divider p_divider 0 {vdd}
 vdd_retimer p_retimer 0 {vdd}
 vdd_driver p_driver 0 {vdd}
 
-* reference from the chip PLL, 40 ps edges behind 100 ohm
+* reference from the chip PLL, 40 ps edges behind 100 ohm, with an optional gap that starts and ends
+* while the clock is low
 vclk clk_source 0 pulse(0 {vdd} {period/2} {tedge} {tedge} {period/2-tedge} {period})
-rclk clk_source clk_in 100
+vgate gate 0 pwl(0 1 {gap_start} 1 {gap_start+10p} 0 {gap_start+gap_length} 0 {gap_start+gap_length+10p} 1)
+bclk clk_gated 0 v = v(clk_source) * v(gate)
+rclk clk_gated clk_in 100
 cclk clk_in 0 5f
 
 * static levels through 1 kohm
@@ -78,9 +81,13 @@ xcore clk_in clk_fine clk_coarse clk_logic band0 band1 band2 enable init cal_hol
 + pattern4 pattern5 pattern6 pattern7 early late vlow vhigh p_ref p_line p_bias p_pfd p_pump p_init
 + p_sampler p_mux p_interp p_divider p_retimer p_driver 0 maadll_core
 
-* start offset, read back by the search
+* settings read back by the control script
 voffset offset 0 {start_offset}
 roffset offset 0 1meg
+vgap_end gap_end 0 {gap_start+gap_length}
+rgap_end gap_end 0 1meg
+vrun run_length 0 {t_run}
+rrun run_length 0 1meg
 
 .ic v(xcore.vctrl)={vpre}
 
@@ -88,8 +95,8 @@ roffset offset 0 1meg
 set wr_singlescale
 set wr_vecnames
 
-* Open-loop runs with the pump disabled measure the line at a preset vctrl, on the fourth edge because
-* the first edge out of the operating point runs about 200 ps fast. The band search picks the
+* Open-loop runs with the pump disabled measure the line at a preset vctrl, on the eighth edge because
+* the line leaves its operating point about 200 ps fast and takes some ten cycles to settle. The band search picks the
 * highest band that is still short at vcal, as the calibration does, then a false-position search on
 * 1/delay, which is nearly linear in vctrl, finds the start point and the lock point.
 let vcal = 0.9
@@ -118,11 +125,16 @@ let vstart = 0
 let lock_vctrl = 0
 let start_delay_ps = 0
 let vctrl_end = 0
+let t_run = 149e-9
+let gap_end_time = 1
+let tap8_after = 0
+let logic_after = 0
+let restarted = 0
 
 * Vectors used across runs must live in the const plot, so every one is made above before the first run.
 
 * band search at vcal
-while lo < hi
+while lo lt hi
   let band = floor((lo + hi + 1) / 2)
   let b0 = band - 2 * floor(band / 2)
   let b1 = floor(band / 2) - 2 * floor(band / 4)
@@ -132,17 +144,17 @@ while lo < hi
   alterparam bit2 = $&b2
   alterparam vpre = $&vcal
   reset
-  tran 5p 10n 0 10p
+  tran 5p 16n 0 10p
   let half = v(supply)[0] / 2
   set level = "$&half"
   meas tran tperiod trig v(clk_in) val=$level rise=1 targ v(clk_in) val=$level rise=2
   let tline = 1
-  meas tran tline trig v(xcore.tap0c) val=$level rise=4 targ v(xcore.tap8c) val=$level rise=4
+  meas tran tline trig v(xcore.tap0c) val=$level rise=8 targ v(xcore.tap8c) val=$level rise=8
   let period = tperiod
   let delay = tline
   let runs = runs + 1
   echo "search: band $&band at vcal delay $&delay"
-  if delay <= period
+  if delay le period
     let lo = band
   else
     let hi = band - 1
@@ -159,23 +171,23 @@ alterparam bit2 = $&b2
 * false position on 1/delay between a long and a short point
 let target = period + v(offset)[0]
 let vnext = vcal
-while step < 10
+while step lt 10
   alterparam vpre = $&vnext
   reset
-  tran 5p 10n 0 10p
+  tran 5p 16n 0 10p
   let half = v(supply)[0] / 2
   set level = "$&half"
   let tline = 1
-  meas tran tline trig v(xcore.tap0c) val=$level rise=4 targ v(xcore.tap8c) val=$level rise=4
+  meas tran tline trig v(xcore.tap0c) val=$level rise=8 targ v(xcore.tap8c) val=$level rise=8
   let delay = tline
   let runs = runs + 1
   echo "search: band $&band vctrl $&vnext delay $&delay"
-  if abs(delay - target) < 1e-12
+  if abs(delay - target) lt 1e-12
     let found = 1
     let vstart = vnext
     break
   end
-  if delay > target
+  if delay gt target
     let vlong = vnext
     let glong = 1 / delay
     let have_long = 1
@@ -184,10 +196,10 @@ while step < 10
     let gshort = 1 / delay
     let have_short = 1
   end
-  if have_long * have_short > 0
+  if have_long * have_short gt 0
     let vnext = vlong + (1 / target - glong) * (vshort - vlong) / (gshort - glong)
   else
-    if have_long > 0
+    if have_long gt 0
       let vnext = vnext + 0.1
     else
       let vnext = vnext - 0.1
@@ -197,7 +209,7 @@ while step < 10
   let step = step + 1
 end
 let start_delay_ps = delay * 1e12
-if have_long * have_short > 0
+if have_long * have_short gt 0
   let lock_vctrl = vlong + (1 / period - glong) * (vshort - vlong) / (gshort - glong)
 end
 echo "band = $&band"
@@ -207,12 +219,29 @@ echo "start_delay_ps = $&start_delay_ps"
 echo "search_found = $&found"
 echo "search_runs = $&runs"
 
+let t_run = v(run_length)[0]
+let gap_end_time = v(gap_end)[0]
+
 * closed loop: enable once the line has settled open-loop, then 85 cycles, at least 50 points a cycle
 alterparam vpre = $&vstart
-alterparam t_enable = 9n
+alterparam t_enable = 16n
 reset
-tran 10p 142n 0 30p
+tran 10p $&t_run 0 30p
 wrdata loop.dat v(xcore.tap0c) v(xcore.tap8c) v(supply) v(enable) v(xcore.vctrl) i(vdd_ref) i(vdd_line) i(vdd_bias) i(vdd_pfd) i(vdd_pump) i(vdd_init) i(vdd_sampler) i(vdd_mux) i(vdd_interp) i(vdd_divider) i(vdd_retimer) i(vdd_driver)
 let vctrl_end = v(xcore.vctrl)[length(v(xcore.vctrl)) - 1]
 echo "vctrl_end = $&vctrl_end"
+
+* after a gap in clk_in: do tap 8 and clk_logic run again
+if gap_end_time lt t_run
+  let half = v(supply)[0] / 2
+  set level = "$&half"
+  meas tran tap8_last when v(xcore.tap8c)=$level rise=last
+  meas tran logic_last when v(clk_logic)=$level rise=last
+  let tap8_after = (tap8_last - gap_end_time) * 1e9
+  let logic_after = (logic_last - gap_end_time) * 1e9
+  let restarted = (tap8_after gt 50) * (logic_after gt 50)
+  echo "tap8_after_gap_ns = $&tap8_after"
+  echo "clk_logic_after_gap_ns = $&logic_after"
+  echo "restarted = $&restarted"
+end
 .endc

@@ -21,6 +21,16 @@ XMdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1
 XMcp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:1 with XMdn
 XMdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/7 of the cell head
 
+* floor for a stopped line
+* Below the window a PMOS pair steers a fixed 20 uA into the vbn diode, so the line keeps passing clk_in
+* when vctrl is pulled to the rail, for example by DN held on through a gap in clk_in. Above about 0.5 V
+* the pair sends all of it to vss, so the window's V-to-I and the loop gain are left alone.
+XRfa vdd nref vss sky130_fd_pr__res_xhigh_po_0p35 l=80 $ about 460 kOhm, divider top
+XRfb nref vss vss sky130_fd_pr__res_xhigh_po_0p35 l=20 $ about 115 kOhm, nref at 0.2 vdd
+XMft tail nr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20:1 with XMr, 140 uA a cell
+XMfa vbn vctrl tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steers the floor into vbn below nref
+XMfb vss nref tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dumps it inside the window
+
 * copy to the pump
 XMcq pq x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1:1 with XMs
 XMdq pq pq vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L, low output conductance in XMq
