@@ -182,7 +182,7 @@ while step lt 10
   let delay = tline
   let runs = runs + 1
   echo "search: band $&band vctrl $&vnext delay $&delay"
-  if abs(delay - target) lt 1e-12
+  if abs(delay - target) lt 3e-12
     let found = 1
     let vstart = vnext
     break

@@ -1,0 +1,58 @@
+# maadll
+
+maadll is a clock phase shifter for the readout chip of a silicon timing detector, on SKY130 at 1.8 V ± 5%
+and -40 to 85 °C. It takes the chip PLL's 640 MHz clock and returns a 640 MHz fine clock shifted over one
+period in 16 steps of 97.7 ps, and a 40 MHz clock shifted over 25 ns in 256 steps. In half-rate mode it
+takes 320 MHz and steps by 195.3 ps.
+
+The fine stage is a charge-pump DLL of eight current-starved pseudo-differential cells. Their bias current
+is linear in vctrl through a kit poly resistor and the pump current is a copy of it, so the loop gain per
+cycle is x·T/(R·C) whatever the band or the lock point. Two 8:1 tap multiplexers and a current-mode
+interpolator place the edge on a tap or halfway between two. A Johnson counter of TSPC flip-flops, clocked
+from tap 6, divides by 16 and a retimer clocked by the fine clock adds the fine step to its phase.
+
+```
+ clk_in ─► ref_buffer ─► dll_line (replica + 8 cells, band loads, 3 tap buffers a tap) ─► tap0..tap8
+                              ▲ vbn, vbp                                     │     │
+                          line_bias ◄── vctrl ◄── charge_pump ◄── pfd ◄──────┤     │ tap0, tap8
+                              │ ipump   loop_filter, bias_init               │     └─► phase_sampler
+                              └──────────────► charge_pump                   │
+                                                      tap_mux A, B ◄─────────┘
+                                                           ▼
+                                                      interpolator ─► output_driver ─► clk_fine
+                  tap6 ─► johnson_divider ─► coarse_retimer (clocked by the fine clock) ─► output_driver ─► clk_coarse
+                               └─► clk_logic (40 MHz)
+```
+
+## Results
+
+Every figure below is from a transistor schematic (no layout has been drawn yet), simulated in ngspice 45
+with the kit's models by `signoff sim signoff/maadll.toml BENCH --corner CORNER`. No figure here comes from
+the model or from an extracted layout, because neither exists yet.
+
+@RESULTS@
+
+## Using it
+
+The project needs ngspice, g++, make, gnuplot and the `signoff` command, which judges the benches against
+the specification's locked limits. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in
+SIGNOFF OPEN has failed only on items listed in signoff/pending, which every run prints.
+
+| command | what it does |
+|---|---|
+| `make loop` | runs the typical closed loop on transistors and writes doc/plots/lock_transient.png |
+| `make check` | builds the measurement code, runs its tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+
+`bash .ci/run` installs what is missing and runs `make check`. Other targets run single benches while
+working, for example `make loop-lag` (the line started 0.1 ns long) and `make pfd-ss`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuits/ | one subcircuit a block, and maadll_core.spice, which ties them together |
+| benches/ | ngspice testbenches, one per block or loop case; bringup/ holds the behavioural stand-ins the loop was first closed on |
+| meas/ | C++17 measurement code (edge crossings, pairing by count, settling, static error, power, duty cycle, code linearity) |
+| tests/ | tests of the measurement code on synthetic edges |
+| signoff/ | the signoff configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review, failure notes and plots |
