@@ -95,22 +95,26 @@ rrun run_length 0 1meg
 set wr_singlescale
 set wr_vecnames
 
-* Open-loop runs with the pump disabled measure the line at a preset vctrl, on the eighth edge because
-* the line leaves its operating point about 200 ps fast and takes some ten cycles to settle. The band search picks the
-* highest band that is still short at vcal, as the calibration does, then a false-position search on
-* 1/delay, which is nearly linear in vctrl, finds the start point and the lock point.
+* Open-loop runs with the pump disabled measure the line at a preset vctrl. The eighth reference edge is
+* traced tap by tap to tap 8, because the line leaves its operating point fast, takes some ten cycles to
+* settle, and at ss can lose its first pulse, which would throw a count of tap 8 edges off by one.
+* The band search picks the highest band that is still short at vcal, as the calibration does. Then a
+* false-position search on 1/delay, which is nearly linear in vctrl, finds the start and lock points.
+* Every vector that is carried from one run to the next is made here, before the first run, so that it
+* lives in the const plot.
 let vcal = 0.9
-
 let runs = 0
+let searching_band = 1
 let lo = 0
 let hi = 7
 let period = 0
 let delay = 0
+let edge = 0
 let half = 0.9
-let band = 0
+let band = 4
 let b0 = 0
 let b1 = 0
-let b2 = 0
+let b2 = 1
 let target = 0
 let vlong = 0
 let vshort = 0
@@ -118,8 +122,7 @@ let glong = 0
 let gshort = 0
 let have_long = 0
 let have_short = 0
-let vnext = 0
-let step = 0
+let vnext = 0.9
 let found = 0
 let vstart = 0
 let lock_vctrl = 0
@@ -131,82 +134,92 @@ let tap8_after = 0
 let logic_after = 0
 let restarted = 0
 
-* Vectors used across runs must live in the const plot, so every one is made above before the first run.
-
-* band search at vcal
-while lo lt hi
-  let band = floor((lo + hi + 1) / 2)
-  let b0 = band - 2 * floor(band / 2)
-  let b1 = floor(band / 2) - 2 * floor(band / 4)
-  let b2 = floor(band / 4)
+while runs lt 16
   alterparam bit0 = $&b0
   alterparam bit1 = $&b1
   alterparam bit2 = $&b2
-  alterparam vpre = $&vcal
-  reset
-  tran 5p 16n 0 10p
-  let half = v(supply)[0] / 2
-  set level = "$&half"
-  meas tran tperiod trig v(clk_in) val=$level rise=1 targ v(clk_in) val=$level rise=2
-  let tline = 1
-  meas tran tline trig v(xcore.tap0c) val=$level rise=8 targ v(xcore.tap8c) val=$level rise=8
-  let period = tperiod
-  let delay = tline
-  let runs = runs + 1
-  echo "search: band $&band at vcal delay $&delay"
-  if delay le period
-    let lo = band
-  else
-    let hi = band - 1
-  end
-end
-let band = lo
-let b0 = band - 2 * floor(band / 2)
-let b1 = floor(band / 2) - 2 * floor(band / 4)
-let b2 = floor(band / 4)
-alterparam bit0 = $&b0
-alterparam bit1 = $&b1
-alterparam bit2 = $&b2
-
-* false position on 1/delay between a long and a short point
-let target = period + v(offset)[0]
-let vnext = vcal
-while step lt 10
   alterparam vpre = $&vnext
   reset
   tran 5p 16n 0 10p
   let half = v(supply)[0] / 2
   set level = "$&half"
-  let tline = 1
-  meas tran tline trig v(xcore.tap0c) val=$level rise=8 targ v(xcore.tap8c) val=$level rise=8
-  let delay = tline
+  meas tran tperiod trig v(clk_in) val=$level rise=1 targ v(clk_in) val=$level rise=2
+  let period = tperiod
   let runs = runs + 1
+
+  * trace the eighth edge through the taps
+  meas tran t0 when v(xcore.tap0c)=$level rise=8
+  let edge = t0
+  let tcell = 1
+  meas tran tcell when v(xcore.tap1c)=$level rise=1 td=$&edge
+  let edge = tcell
+  let tcell = 1
+  meas tran tcell when v(xcore.tap2c)=$level rise=1 td=$&edge
+  let edge = tcell
+  let tcell = 1
+  meas tran tcell when v(xcore.tap3c)=$level rise=1 td=$&edge
+  let edge = tcell
+  let tcell = 1
+  meas tran tcell when v(xcore.tap4c)=$level rise=1 td=$&edge
+  let edge = tcell
+  let tcell = 1
+  meas tran tcell when v(xcore.tap5c)=$level rise=1 td=$&edge
+  let edge = tcell
+  let tcell = 1
+  meas tran tcell when v(xcore.tap6c)=$level rise=1 td=$&edge
+  let edge = tcell
+  let tcell = 1
+  meas tran tcell when v(xcore.tap7c)=$level rise=1 td=$&edge
+  let edge = tcell
+  let tcell = 1
+  meas tran tcell when v(xcore.tap8c)=$level rise=1 td=$&edge
+  let edge = tcell
+  let delay = edge - t0
   echo "search: band $&band vctrl $&vnext delay $&delay"
-  if abs(delay - target) lt 3e-12
-    let found = 1
-    let vstart = vnext
-    break
-  end
-  if delay gt target
-    let vlong = vnext
-    let glong = 1 / delay
-    let have_long = 1
-  else
-    let vshort = vnext
-    let gshort = 1 / delay
-    let have_short = 1
-  end
-  if have_long * have_short gt 0
-    let vnext = vlong + (1 / target - glong) * (vshort - vlong) / (gshort - glong)
-  else
-    if have_long gt 0
-      let vnext = vnext + 0.1
+
+  if searching_band gt 0
+    if delay le period
+      let lo = band
     else
-      let vnext = vnext - 0.1
+      let hi = band - 1
     end
+    if lo lt hi
+      let band = floor((lo + hi + 1) / 2)
+    else
+      let band = lo
+      let searching_band = 0
+      let target = period + v(offset)[0]
+    end
+    let b0 = band - 2 * floor(band / 2)
+    let b1 = floor(band / 2) - 2 * floor(band / 4)
+    let b2 = floor(band / 4)
+    let vnext = vcal
+  else
+    if abs(delay - target) lt 3e-12
+      let found = 1
+      let vstart = vnext
+      break
+    end
+    if delay gt target
+      let vlong = vnext
+      let glong = 1 / delay
+      let have_long = 1
+    else
+      let vshort = vnext
+      let gshort = 1 / delay
+      let have_short = 1
+    end
+    if have_long * have_short gt 0
+      let vnext = vlong + (1 / target - glong) * (vshort - vlong) / (gshort - glong)
+    else
+      if have_long gt 0
+        let vnext = vnext + 0.1
+      else
+        let vnext = vnext - 0.1
+      end
+    end
+    let vstart = vnext
   end
-  let vstart = vnext
-  let step = step + 1
 end
 let start_delay_ps = delay * 1e12
 if have_long * have_short gt 0
@@ -227,7 +240,7 @@ alterparam vpre = $&vstart
 alterparam t_enable = 16n
 reset
 tran 10p $&t_run 0 30p
-wrdata loop.dat v(xcore.tap0c) v(xcore.tap8c) v(supply) v(enable) v(xcore.vctrl) i(vdd_ref) i(vdd_line) i(vdd_bias) i(vdd_pfd) i(vdd_pump) i(vdd_init) i(vdd_sampler) i(vdd_mux) i(vdd_interp) i(vdd_divider) i(vdd_retimer) i(vdd_driver)
+wrdata loop.dat v(xcore.tap0c) v(xcore.tap1c) v(xcore.tap2c) v(xcore.tap3c) v(xcore.tap4c) v(xcore.tap5c) v(xcore.tap6c) v(xcore.tap7c) v(xcore.tap8c) v(supply) v(enable) v(xcore.vctrl) i(vdd_ref) i(vdd_line) i(vdd_bias) i(vdd_pfd) i(vdd_pump) i(vdd_init) i(vdd_sampler) i(vdd_mux) i(vdd_interp) i(vdd_divider) i(vdd_retimer) i(vdd_driver)
 let vctrl_end = v(xcore.vctrl)[length(v(xcore.vctrl)) - 1]
 echo "vctrl_end = $&vctrl_end"
 

@@ -33,6 +33,34 @@ std::vector<double> cycle_errors(const std::vector<double>& reference, const std
     return errors;
 }
 
+std::vector<Cycle> counted_cycles(const std::vector<double>& reference, const std::vector<double>& feedback)
+{
+    const auto errors = cycle_errors(reference, feedback);
+    std::vector<Cycle> cycles;
+    for (std::size_t i = 0; i < errors.size(); ++i) cycles.push_back({reference[i], reference[i + 1], errors[i]});
+    return cycles;
+}
+
+std::vector<Cycle> traced_cycles(const std::vector<std::vector<double>>& taps, double max_cell)
+{
+    if (taps.size() < 2) throw MeasError("tracing needs a reference and a feedback tap");
+    const auto& reference = taps.front();
+    if (reference.size() < 2) throw MeasError("fewer than two reference edges");
+    std::vector<Cycle> cycles;
+    for (std::size_t i = 0; i + 1 < reference.size(); ++i) {
+        double edge = reference[i];
+        bool alive = true;
+        for (std::size_t k = 1; k < taps.size() && alive; ++k) {
+            auto next = std::upper_bound(taps[k].begin(), taps[k].end(), edge);
+            alive = next != taps[k].end() && *next - edge <= max_cell;
+            if (alive) edge = *next;
+        }
+        if (alive) cycles.push_back({reference[i], reference[i + 1], edge - reference[i + 1]});
+    }
+    if (cycles.empty()) throw MeasError("no reference edge reaches the feedback tap");
+    return cycles;
+}
+
 std::size_t settle_index(const std::vector<double>& errors, std::size_t from, double band)
 {
     std::size_t index = errors.size();

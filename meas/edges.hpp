@@ -15,6 +15,21 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
 // against reference edge i + 1 (one period later). Feedback edges before the first reference edge are dropped.
 std::vector<double> cycle_errors(const std::vector<double>& reference, const std::vector<double>& feedback);
 
+struct Cycle {
+    double reference;       // reference edge
+    double next_reference;  // the reference edge one period later
+    double error;           // feedback copy of `reference` minus `next_reference`
+};
+
+// Edges are paired by count: feedback edge i is the copy of reference edge i. Feedback edges before the first
+// reference edge are dropped.
+std::vector<Cycle> counted_cycles(const std::vector<double>& reference, const std::vector<double>& feedback);
+
+// Edges are traced through the line: taps[0] is the reference, taps.back() the feedback, and the copy of an
+// edge on one tap is the first edge on the next tap after it, when that comes within max_cell. A pulse that
+// dies inside the line leaves its reference edge without a copy, and that cycle is skipped.
+std::vector<Cycle> traced_cycles(const std::vector<std::vector<double>>& taps, double max_cell);
+
 // First index from which every |error| stays within band, searching from `from`; errors.size() if never.
 std::size_t settle_index(const std::vector<double>& errors, std::size_t from, double band);
 

@@ -3,8 +3,10 @@
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <algorithm>
 #include <map>
 #include <string>
+#include <vector>
 
 #include "edges.hpp"
 #include "waveform.hpp"
@@ -20,6 +22,7 @@ struct Options {
     std::string feedback = "v(tap8)";
     std::string supply = "v(supply)";
     std::string enable_column;
+    std::vector<std::string> via;
     double enable = -1;
     double settle_band = 40e-12;
     double lock_window = 100e-12;
@@ -30,8 +33,8 @@ struct Options {
 {
     std::fprintf(stderr, "loop_meas: %s\n"
                          "usage: loop_meas --enable SECONDS|--enable-column COLUMN [--data FILE] [--errors FILE] [--reference COLUMN]\n"
-                         "       [--feedback COLUMN] [--supply COLUMN] [--settle-band SECONDS] [--lock-window SECONDS]\n"
-                         "       [--last CYCLES]\n",
+                         "       [--via COLUMN ...] [--feedback COLUMN] [--supply COLUMN] [--settle-band SECONDS]\n"
+                         "       [--lock-window SECONDS] [--last CYCLES]\n",
                  why);
     std::exit(2);
 }
@@ -55,6 +58,7 @@ Options parse(int argc, char** argv)
         else if (key == "--errors") options.errors_out = value;
         else if (key == "--reference") options.reference = value;
         else if (key == "--feedback") options.feedback = value;
+        else if (key == "--via") options.via.push_back(value);
         else if (key == "--supply") options.supply = value;
         else if (key == "--enable") options.enable = number(value);
         else if (key == "--enable-column") options.enable_column = value;
@@ -87,9 +91,26 @@ int main(int argc, char** argv)
         const auto& supply = table.column(options.supply);
         const double level = 0.5 * supply.front();
 
+        // Without --via, feedback edges are paired with reference edges by count. With the intermediate taps
+        // given, each reference edge is traced through the line instead, which stays right when a pulse dies
+        // inside the line at start-up. Either way a line two periods long reads an error of one period.
         const auto reference = crossings(time, table.column(options.reference), level, Edge::rising);
         const auto feedback = crossings(time, table.column(options.feedback), level, Edge::rising);
-        const auto errors = cycle_errors(reference, feedback);
+        std::vector<Cycle> cycles;
+        if (options.via.empty()) {
+            cycles = counted_cycles(reference, feedback);
+        } else {
+            std::vector<std::vector<double>> taps{reference};
+            for (const auto& column : options.via) taps.push_back(crossings(time, table.column(column), level, Edge::rising));
+            taps.push_back(feedback);
+            if (reference.size() < 3) throw MeasError("fewer than three reference edges");
+            std::vector<double> periods;
+            for (std::size_t k = 1; k < reference.size(); ++k) periods.push_back(reference[k] - reference[k - 1]);
+            std::nth_element(periods.begin(), periods.begin() + periods.size() / 2, periods.end());
+            cycles = traced_cycles(taps, periods[periods.size() / 2]);
+        }
+        std::vector<double> errors;
+        for (const auto& cycle : cycles) errors.push_back(cycle.error);
 
         double enable = options.enable;
         if (!options.enable_column.empty()) {
@@ -98,7 +119,7 @@ int main(int argc, char** argv)
             enable = rises.front();
         }
         std::size_t start = 0;
-        while (start < errors.size() && reference[start + 1] <= enable) ++start;
+        while (start < cycles.size() && cycles[start].next_reference <= enable) ++start;
         if (errors.size() < start + options.last)
             throw MeasError("run ends " + std::to_string(errors.size() - start) + " cycles after enable, fewer than " +
                             std::to_string(options.last));
@@ -121,8 +142,8 @@ int main(int argc, char** argv)
         std::printf("peak_error_ps = %.3f\n", peak * 1e12);
 
         // Power over the same last cycles, whole reference periods
-        const double t_from = reference[errors.size() - options.last];
-        const double t_to = reference[errors.size()];
+        const double t_from = cycles[cycles.size() - options.last].reference;
+        const double t_to = cycles.back().next_reference;
         double total = 0;
         std::map<std::string, double> blocks;
         for (const auto& name : table.names) {
@@ -140,7 +161,7 @@ int main(int argc, char** argv)
             if (!out) throw MeasError("cannot write " + options.errors_out);
             out << "# cycle time_ns error_ps\n";
             for (std::size_t k = 0; k < errors.size(); ++k)
-                out << static_cast<long>(k) - static_cast<long>(start) << ' ' << reference[k + 1] * 1e9 << ' '
+                out << static_cast<long>(k) - static_cast<long>(start) << ' ' << cycles[k].next_reference * 1e9 << ' '
                     << errors[k] * 1e12 << '\n';
         }
     } catch (const MeasError& error) {

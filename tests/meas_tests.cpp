@@ -148,6 +148,48 @@ void test_pairing_by_count()
     throws([] { cycle_errors({1e-9, 2e-9}, {0.5e-9}); }, "pairing: no feedback after first reference fails");
 }
 
+// Four taps: reference, two inner taps and feedback, each stage a third of the line delay
+std::vector<std::vector<double>> line_taps(const std::vector<double>& reference, double line_delay, bool drop_first)
+{
+    std::vector<std::vector<double>> taps{reference, {}, {}, {}};
+    for (std::size_t i = 0; i < reference.size(); ++i)
+        for (int k = 1; k <= 3; ++k)
+            if (!(drop_first && i == 0 && k >= 2)) taps[k].push_back(reference[i] + k * line_delay / 3);
+    return taps;
+}
+
+void test_traced_pairing()
+{
+    std::vector<double> reference;
+    for (int i = 0; i < 12; ++i) reference.push_back(1e-9 + i * period);
+
+    // The first pulse dies after the first inner tap: tracing skips it, counting is one period off
+    const auto taps = line_taps(reference, period + 30 * ps, true);
+    const auto traced = traced_cycles(taps, period);
+    check(traced.size() == 10, "traced: the dead pulse is skipped");
+    near(traced.back().error, 30 * ps, 0.01 * ps, "traced: error after a dead pulse");
+    near(traced.front().reference, reference[1], 0.01 * ps, "traced: first traced cycle starts on the second edge");
+    const auto counted = counted_cycles(reference, taps.back());
+    near(counted.back().error, period + 30 * ps, 0.01 * ps, "counted: a dead pulse makes the count read a period late");
+
+    // A line two periods long reads one period of error, with stages of 2T/3 still under max_cell
+    const auto two = traced_cycles(line_taps(reference, 2 * period, false), period);
+    near(two.back().error, period, 0.01 * ps, "traced: two-period line reads one period");
+
+    // An early line reads negative
+    const auto early = traced_cycles(line_taps(reference, period - 45 * ps, false), period);
+    near(early.back().error, -45 * ps, 0.01 * ps, "traced: short line reads negative");
+
+    // A tap with no edge, or edges later than max_cell, leaves no copy
+    auto silent = line_taps(reference, period, false);
+    silent[2].clear();
+    throws([&] { traced_cycles(silent, period); }, "traced: a silent tap fails");
+    std::vector<std::vector<double>> late{reference, {}};
+    for (double edge : reference) late[1].push_back(edge + 0.95 * period);
+    throws([&] { traced_cycles(late, 0.9 * period); }, "traced: a stage longer than max_cell fails");
+    throws([&] { traced_cycles({reference}, period); }, "traced: one tap fails");
+}
+
 void test_settling()
 {
     // Error 100 ps shrinking by 13% a cycle crosses 40 ps after seven cycles
@@ -240,18 +282,27 @@ void test_tables()
 }
 
 // The loop bench's post-processor, end to end, on tables written here
-std::string write_loop_table(const std::string& path, double periods, double start_error)
+std::string write_loop_table(const std::string& path, double periods, double start_error, bool dead_first = false)
 {
     const auto time = samples(60e-9, 5 * ps);
     const Clock reference = regular(0.5e-9, period, 38);
     std::vector<double> error;
     for (int k = 0; k < 38; ++k) error.push_back(k < 3 ? start_error : start_error * std::pow(0.87, k - 2));
-    const Clock feedback = line_output(reference, error, periods);
+    Clock feedback = line_output(reference, error, periods);
+    Clock inner;
+    for (std::size_t k = 0; k < feedback.rise.size(); ++k) {
+        inner.rise.push_back(0.5 * (reference.rise[k] + feedback.rise[k]));
+        inner.width.push_back(0.5 * period);
+    }
+    if (dead_first) {
+        feedback.rise.erase(feedback.rise.begin());
+        feedback.width.erase(feedback.width.begin());
+    }
     std::ofstream out(path);
-    out << "time v(tap0) v(tap8) v(supply) v(enable) i(vdd_line) i(vdd_pump)\n";
+    out << "time v(tap0) v(tap4) v(tap8) v(supply) v(enable) i(vdd_line) i(vdd_pump)\n";
     for (double t : time)
-        out << t << ' ' << reference.value(t) << ' ' << feedback.value(t) << " 1.8 " << (t < 2e-9 ? 0.0 : 1.8)
-            << " -1e-3 -0.5e-3\n";
+        out << t << ' ' << reference.value(t) << ' ' << inner.value(t) << ' ' << feedback.value(t) << " 1.8 "
+            << (t < 2e-9 ? 0.0 : 1.8) << " -1e-3 -0.5e-3\n";
     return path;
 }
 
@@ -292,6 +343,16 @@ void test_loop_meas(const std::string& folder)
     figures = run_loop_meas("--data " + two + " --enable 2e-9", status);
     near(figures["locked"], 0, 0, "loop_meas: two-period line reads unlocked");
 
+    const std::string dead = write_loop_table(folder + "/dead_first.dat", 1, -100 * ps, true);
+    figures = run_loop_meas("--data " + dead + " --enable 2e-9", status);
+    near(figures["locked"], 0, 0, "loop_meas: counting after a dead first pulse reads unlocked");
+    figures = run_loop_meas("--data " + dead + " --enable 2e-9 --via 'v(tap4)'", status);
+    check(status == 0, "loop_meas: traced run exits 0");
+    near(figures["locked"], 1, 0, "loop_meas: tracing after a dead first pulse reads locked");
+    near(figures["static_error_signed_ps"], expected, 0.2, "loop_meas: traced static error");
+    figures = run_loop_meas("--data " + two + " --enable 2e-9 --via 'v(tap4)'", status);
+    near(figures["locked"], 0, 0, "loop_meas: traced two-period line reads unlocked");
+
     figures = run_loop_meas("--data " + folder + "/missing.dat --enable 2e-9", status);
     check(status != 0, "loop_meas: missing data exits non-zero");
     {
@@ -317,6 +378,7 @@ int main(int argc, char** argv)
     test_crossings();
     test_known_delay();
     test_pairing_by_count();
+    test_traced_pairing();
     test_settling();
     test_duty();
     test_linearity();
