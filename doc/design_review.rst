@@ -23,132 +23,132 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - line_bias makes a cell current linear in vctrl through a kit poly resistor, and the pump current
        is a copy of it, so the gain per cycle is T/(R·C).
-     - @R1@
+     - line bench prints the bias current against vctrl at every corner (3.9 to 36 µA at tt, slope close to 1/24 kΩ; datasheet, Line bias current). The model bench that prints α and bandwidth at every band is not written yet (rows bandwidth_640 and bandwidth_320 pending).
    * - R2
      - The range budget left out corner spread and extraction. Band 0 at ss would need 176 ps in the
        schematic and reach 220 ps extracted, against 195.3 ps.
      - serious
      - At least 5:1 in the schematic, with the window at least 2.5:1. The extraction factor is measured on
        the first drawn cell.
-     - @R2@
+     - line bench at tt, ss and ff on the schematic (rows range_640, range_320, band_overlap met: 884 to 1082 MHz at the top, 38 to 104 MHz at the bottom, overlap at least 95%). The extraction factor and the crossing runs are pending (drawn_line, crossings).
    * - R3
      - A 190 µA pump and the MIM bank's node capacitance put the typical power at 4.3 mW.
      - serious
      - Power counted from node capacitance, crowbar and standing current. Pump current at most 40 µA.
-     - @R3@
+     - loop bench at tt prints power per block from separate supplies: 3.46 mW in all (row power met). The 640 MHz pump current at lock is about 20 µA.
    * - R4
      - At ss band 0 locks near 1.2 V, where a one-pair replica buffer can't follow, and pump mismatch
        times the reset pulse gives 23 to 35 ps of static error.
      - serious
      - Cascoded pump sources, a replica buffer with complementary input pairs, and a 20 ps static-error
        budget at every corner and both ends of the window.
-     - @R4@
+     - pump bench at every corner prints mismatch and dump error (datasheet). It misses the 4% budget at 1.3 V and 40 µA at tt and ss, while the loop locks near 0.92 V. Loop runs with a band override near each end of the window and the fine bench at ss are not written yet.
    * - R5
      - Fault reruns and the loop script's own fits add 60 to 120 core-minutes to CI.
      - minor
      - Lock is read from the measured tap error, faults aim at block benches, one run per seed.
-     - @R5@
+     - the loop bench runs about 3.5 minutes a corner on one core (tt, ss, ff run side by side in 3 min 23 s of wall time). No 20-cycle run at ss was timed separately.
    * - R6
      - A band decision on tap 8 alone aliases at 1.5T: at ss band 4 reads short, locks on 2T and ends in
        a false calibration failure.
      - serious
      - The line is long when taps 1 to 8 hold a 1 followed by a 0. No decision rests on taps 4 or 8 alone.
-     - @R6@
+     - not built yet: the rule goes into maadll_ctrl (logic pending). The line bench does not print the tap pattern of every band yet.
    * - R7
      - An input outside every band locks outside the window and reports locked.
      - serious
      - Preset to the window top, vctrl window comparators through two flops block lock and count toward
        cal_failed, out-of-band test inputs at 1.1 and 0.9 times the measured range.
-     - @R7@
+     - the window comparators are built in phase_sampler (thresholds 0.47 to 0.52 V and 1.22 to 1.34 V over corners, sampler bench) and bias_init presets to the window top. The out-of-band transistor run and the logic bench are pending.
    * - R8
      - A line that starts 0.1 ns long pairs each feedback edge with the reference edge one period late
        and runs to two periods, where a nearest-edge error reads zero.
      - serious
      - Every start is short. Edges are paired by count from the first tap 0 edge, so a two-period lock
        reads an error of T and loop.locked = 0.
-     - @R8@
+     - loop_lag bench at tt (make loop-lag), recorded in this revision: the line starts 108 ps long, the first DN pulse lasts a whole period and pulls vctrl down 50 mV, and the error grows to 189 ps over the next 9 cycles while the line follows. The next feedback edge falls inside the PFD's reset (about 210 ps at tt) and is lost, so the pairing returns to the near edge and the loop locks on one period (locked = 1, static error 4.8 ps, traced through the taps). A start longer than the reset was not run. The loop bench starts 0.1 ns short at every corner and locks (row lock). The unit tests show a two-period line reading one period of error.
    * - R9
      - Binary selects change three bits at 3→4 and 7→0, so a capture inside their skew can pick any tap
        and put a runt on clk_fine.
      - serious
      - Gray-coded selects, decoded after the retiming flops.
-     - @R9@
+     - tap_mux decodes Gray selects after its flops (finepath bench, static codes at tt, ss, ff). The glitch_free row needs the fine bench, which is not written; the finepath walk still gives 4 runt pulses at ss.
    * - R10
      - A PFD of kit flops resets in 1.67 ns at ss, longer than T, so the pump fires every other cycle.
      - serious
      - TSPC flops, delay on reset assertion only, whole reset path under T/2 at ss.
-     - @R10@
+     - pfd bench at ss and 640 MHz, offsets 0 and ±0.1 ns: one up and one dn pulse a cycle at each offset, overlap 266 to 282 ps, net pulse +106, +2 and -98.5 ps (also at tt and ff, datasheet).
    * - R11
      - Taps see different loads and drives (one or two mux buffers, tap 0 clocking the sampler, a fast
        reference edge into tap 0's buffer), which costs up to 35 ps of step and 30 ps of static error.
      - serious
      - Three equal buffers on every tap, dummies where a copy has no user, and a replica cell ahead of
        tap 0's buffer.
-     - @R11@
+     - dll_line has three equal buffers per tap, dummy loads for the unused copies and a replica cell ahead of tap 0. The fine bench that prints all 16 steps on the whole core is not written yet (rows dnl, inl pending).
    * - R12
      - Selects loaded at a fixed clk_logic phase reach the retimer while the old and new coarse phases
        disagree, and the 40 MHz edge comes 1.5 ns late.
      - serious
      - Every select is loaded on one fine falling edge, enabled by a divider strobe at a state where the
        phases agree.
-     - @R12@
+     - built: the divider gives a load strobe and the retimer loads its selects only while it is high. The coarse bench on the whole core is not written yet (row coarse_codes pending).
    * - R13
      - The two-copy retimer needs a set skew: with alike paths the code (j, 0) captures at the
        transition at ff, one period late.
      - serious
      - Counter clocked from tap 6 (skew near T/4 in both modes), direct copy for codes 0 to 7, retimer
        clocked ahead of the output driver.
-     - @R13@
+     - built: the divider is clocked from tap 6 and the retimer from the fine clock ahead of the driver. The retimer bench (real divider, bench fine clock with an assumed 250 ps insertion) places every code at tt, ss and ff; the whole-core coarse bench is pending.
    * - R14
      - At 320 MHz the taps are 391 ps apart and a 250 ps single-input edge puts odd codes 70 ps early.
      - minor
      - Interpolator tail current switched with half_rate.
-     - @R14@
+     - built: the interpolator switches a MIM load with half_rate. The finepath bench prints half-rate steps of 172 to 219 ps against 195 ps; the whole-core fine bench at 320 MHz is pending.
    * - R15
      - The select retime window is 195 to 684 ps at 640 MHz and 391 to 1367 ps at 320 MHz, and one fixed
        path can't sit in both over corners.
      - serious
      - The loading edge is the fine output's fall delayed by a replica cell biased like the line.
-     - @R15@
+     - built: the select flops load on out_a's fall delayed by a replica starved cell. The finepath walk still lands late at ss (margin -227 ps, 4 runt pulses), so the row glitch_free stays pending.
    * - R16
      - Jitter read at tap 8 understates the flicker term, which peaks at the middle taps.
      - serious
      - The noise bench estimates every fine code and reports the worst.
-     - @R16@
+     - not built yet: the noise bench is pending (row jitter).
    * - R17
      - In half-rate mode coarse codes 8 to 15 alias onto 0 to 7, so a walk from (7, 15) to (8, 0) jumps
        back.
      - minor
      - The walker wraps at 128 codes and ignores the coarse code's top bit at half rate.
-     - @R17@
+     - not built yet: the rule goes into maadll_ctrl (logic pending).
    * - R18
      - The transistor loop run has no logic, so its power row leaves out maadll_ctrl.
      - minor
      - The datasheet adds the logic's power from the flow's report.
-     - @R18@
+     - not built yet: the logic and its flow are pending (flow).
    * - R19
      - A 100 ns gap in clk_in leaves dn on. Pump and cell current both fall with vctrl − V0, about 13% a
        period, until the starved line passes no edge, tap 6 and clk_logic stop, and only rst_n recovers.
      - serious
-     - @R19FIX@
-     - @R19@
+     - line_bias steers a fixed 20 µA into the starving bias when vctrl is below about 0.35 V, so the line keeps passing clk_in. Inside the window the current is dumped and the loop gain is unchanged. A plain floor under the whole window was tried first and had to go (see the failure notes).
+     - loop_gap bench at tt, ss and ff: clk_in stops for 100 ns in lock, and tap 8 and clk_logic toggle to the end of the run, about 147 ns after it returns (project row clock_gap met). The logic bench case, with the sequencer restarting, is pending (clock_gap).
    * - R20
      - After cal_failed (or with enable cleared) the pump is off and nothing drives vctrl. A 100 pA leak
        moves a 0.5 pF filter by 0.2 V a millisecond until clk_logic stops and the host port is dead.
      - serious
      - bias_init's init stays asserted whenever the pump is off and cal_hold is not, including after
        cal_failed and with enable cleared.
-     - @R20@
+     - not built yet: the rule is in the datasheet's register section and goes into maadll_ctrl, with a logic-bench check that vctrl is driven in these states (vctrl_hold pending).
    * - R21
      - lock_lost is cleared on read, but the host port has no read strobe, so a host that leaves the
        address at 3 clears the flag one cycle after it is set and never sees it.
      - serious
      - lock_lost is cleared by writing 1 to its bit in register 3, never by reading.
-     - @R21@
+     - not built yet: the rule is in the datasheet's register section (lock_lost_clear pending).
    * - R22
      - Phases i and i+1 differ in states i and i+8, so one fixed load state can't suit every coarse
        carry. Loading in state 5 on a step from (6, 0) to (5, 15) puts the 40 MHz edge one period late.
      - serious
      - The divider gives a separate load strobe at one of two states two apart (load_pick), the logic
        picks the one where the old and new phases agree, and the retimer takes the same load.
-     - @R22@
+     - built in johnson_divider (load at state 4 or 6 by load_pick) and coarse_retimer (load port). The retimer bench at tt, ss and ff passes four carries with the rule in the datasheet. The whole-core coarse bench across every carry is pending (load_strobe).

@@ -70,7 +70,21 @@ is dumped, so it does not touch the loop gain.
 
 ## Results
 
-@RESULTS@
+| row | limit | tt | ss | ff | source and run |
+|---|---|---|---|---|---|
+| lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop bench |
+| settling: cycles to stay within 40 ps | at most 60 | 14 | 18 | 11 | schematic, loop bench |
+| static_error: mean error over the last 20 cycles (ps) | at most 40 | 14.0 | 17.4 | 0.7 | schematic, loop bench |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.46 | 3.09 | 3.87 | schematic, loop bench |
+| range_640: highest input frequency (MHz) | at least 640 | 1006 | 884 | 1082 | schematic, line bench |
+| range_320: lowest input frequency (MHz) | at most 320 | 78.4 | 104.4 | 37.8 | schematic, line bench |
+| band_overlap: smallest overlap of adjacent bands (%) | at least 10 | 98.0 | 95.3 | 99.4 | schematic, line bench |
+| clock_gap (project row): tap 8 and clk_logic run after a 100 ns gap | 1 | 1 | 1 | 1 | schematic, loop_gap bench |
+
+The loop bench starts every corner with the line 97 ps short, after a search that finds the start point
+by itself. Every lock lands in band 0 at 640 MHz, with vctrl between 0.92 and 0.97 V. The rows for the
+half-rate loop, DNL, INL, duty, glitch-free code changes, coarse codes, jitter, bandwidth, cold start, the
+model comparison and the logic have no figure yet. They are listed in signoff/pending with the reason.
 
 ## Block figures
 
@@ -91,7 +105,20 @@ The slope is close to 1/24 kΩ between 0.7 and 1.3 V at every corner. The loop g
 
 ### Power by block at tt and 640 MHz (R3)
 
-@POWER@
+Mean supply power over the last 20 locked cycles of the loop bench at tt, each block on its own supply.
+
+| block | mW | block | mW |
+|---|---|---|---|
+| dll_line (cells, 27 tap buffers, dummies) | 1.507 | pfd | 0.584 |
+| line_bias | 0.179 | charge_pump | 0.189 |
+| ref_buffer | 0.081 | bias_init | 0.021 |
+| tap_mux | 0.184 | phase_sampler | 0.111 |
+| interpolator | 0.115 | johnson_divider | 0.205 |
+| output drivers (two, 50 fF each) | 0.162 | coarse_retimer | 0.119 |
+| total | 3.458 | | |
+
+The PFD is over its share of the budget, because both clock paths run through five inverters at 640 MHz.
+maadll_ctrl's power will be added from its flow report once it exists.
 
 ### Tuning range, line bench
 
