@@ -8,7 +8,7 @@ CONFIG := signoff/maadll.toml
 MEAS_SOURCES := meas/waveform.cpp meas/edges.cpp
 MEAS_HEADERS := meas/waveform.hpp meas/edges.hpp
 
-.PHONY: all test check loop loop-lag pfd-ss signoff clean
+.PHONY: all deps test check loop loop-lag pfd-ss signoff clean
 
 all: $(BIN)/loop_meas $(BIN)/meas_tests
 
@@ -20,12 +20,15 @@ $(BIN)/meas_tests: tests/meas_tests.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Imeas -o $@ tests/meas_tests.cpp $(MEAS_SOURCES)
 
+deps:
+	bash scripts/install_deps.sh
+
 test: all
 	@mkdir -p $(BUILD)/tests
 	$(BIN)/meas_tests $(BUILD)/tests
 
 # Typical closed loop on transistors, with its lock-transient plot
-loop: all
+loop: deps all
 	signoff sim $(CONFIG) loop --corner tt
 	sh doc/plots/lock_transient.sh $(BUILD)/signoff/maadll.sim.loop/spec/loop/tt doc/plots/lock_transient.png
 
@@ -41,7 +44,7 @@ signoff: all
 	signoff run $(CONFIG)
 
 # Everything CI runs: unit tests, then signoff on every configuration, then the open items
-check: test
+check: deps test
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || status=1; \
 	done; \

@@ -38,4 +38,7 @@ XMtop_n vctrl init vtop vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 XMtop_p vctrl init_b vtop vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against the 35 kOhm tap
 XMcal_sn vctrl cal_hold vcal vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm against the 40 kOhm tap
 XMcal_sp vctrl cal_b vcal vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kOhm against the 40 kOhm tap
+* estimated wire loads
+Cw_vtop vtop vss 1f $ estimated wire load
+Cw_vcal vcal vss 1f $ estimated wire load
 .ends bias_init

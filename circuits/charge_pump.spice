@@ -68,4 +68,10 @@ XMmir2 fold_n2 mirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 
 * dump hold capacitor
 XCdump dump vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF absorbs the unmatched pulse charge
+* estimated wire loads
+Cw_dump dump vss 2f $ estimated wire load
+Cw_casc_p casc_p vss 1f $ estimated wire load
+Cw_casc_n casc_n vss 1f $ estimated wire load
+Cw_bias_p bias_p vss 1f $ estimated wire load
+Cw_bias_n bias_n vss 1f $ estimated wire load
 .ends charge_pump

@@ -15,4 +15,6 @@ XMn_half half_cap half_rate vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 a
 * restoring inverter
 XMn_out fine mix vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the output driver
 XMp_out fine mix vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ p/n 2.4 for equal edges
+* estimated wire loads
+Cw_mix mix vss 2f $ estimated wire load
 .ends interpolator

@@ -36,4 +36,8 @@ XMcq pq x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.
 XMdq pq pq vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long L, low output conductance in XMq
 XMq ipump pq vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with XMdq, saturated down to 0.3 V
 
+* estimated wire loads
+Cw_x x vss 3f $ estimated wire load, gates of four copies
+Cw_pq pq vss 1f $ estimated wire load
+Cw_tail tail vss 1f $ estimated wire load
 .ends line_bias

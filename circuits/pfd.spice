@@ -54,6 +54,13 @@ Xdelay1 both_b delay_1 vdd vss pfd_inv
 Xdelay2 delay_1 both_delayed_b vdd vss pfd_inv
 Xup_rst both_b both_delayed_b started up_reset vdd vss pfd_oai21
 Xdn_rst both_b both_delayed_b enable_sync dn_reset vdd vss pfd_oai21
+* estimated wire loads
+Cw_ref_clk ref_clk vss 2f $ estimated wire load
+Cw_fb_clk fb_clk vss 2f $ estimated wire load
+Cw_up_q up_q vss 1f $ estimated wire load
+Cw_dn_q dn_q vss 1f $ estimated wire load
+Cw_up_reset up_reset vss 1f $ estimated wire load
+Cw_dn_reset dn_reset vss 1f $ estimated wire load
 .ends pfd
 
 * TSPC flip-flop with D tied high and an active-high asynchronous reset

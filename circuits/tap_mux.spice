@@ -89,6 +89,8 @@ XMtg_b7n out_b en_b7 tap7b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 a
 XMtg_b7p out_b enb_b7 tap7b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
 XMtg_b8n out_b en_b8 tap8b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
 XMtg_b8p out_b enb_b8 tap8b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+* estimated wire loads
+Cw_clk clk vss 4f $ estimated wire load, six flop clocks
 .ends tap_mux
 
 * enabled master-slave flop, captures on the rising clk

@@ -1,0 +1,15 @@
+#!/usr/bin/env bash
+# Debian packages the build and plots need; ngspice and signoff come with the machine
+set -euo pipefail
+missing=()
+command -v make >/dev/null 2>&1 || missing+=(make)
+command -v g++ >/dev/null 2>&1 || missing+=(g++)
+command -v gnuplot >/dev/null 2>&1 || missing+=(gnuplot-nox)
+if [ ${#missing[@]} -gt 0 ]; then
+  export DEBIAN_FRONTEND=noninteractive
+  apt-get update -qq
+  apt-get install -y -qq "${missing[@]}" >/dev/null
+fi
+for tool in ngspice signoff; do
+  command -v "$tool" >/dev/null 2>&1 || { echo "install_deps: $tool is not installed on this machine" >&2; exit 1; }
+done

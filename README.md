@@ -63,7 +63,7 @@ SIGNOFF OPEN has failed only on items listed in signoff/pending, which every run
 | `make loop` | runs the typical closed loop on transistors and writes doc/plots/lock_transient.png |
 | `make check` | builds the measurement code, runs its tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
-`bash .ci/run` installs what is missing and runs `make check`. Other targets run single benches while
+Both targets first install any missing Debian package (make, g++, gnuplot) through scripts/install_deps.sh, so they run on a fresh machine of this kind. `bash .ci/run` does the same and runs `make check`. Other targets run single benches while
 working, for example `make loop-lag` (the line started 0.1 ns long) and `make pfd-ss`.
 
 ## Layout of the repository
@@ -76,3 +76,4 @@ working, for example `make loop-lag` (the line started 0.1 ns long) and `make pf
 | tests/ | tests of the measurement code on synthetic edges |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |
+| scripts/ | install_deps.sh, which installs the Debian packages the build needs |
