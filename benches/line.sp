@@ -59,7 +59,7 @@ let vsup = @vdd[dc]
 let half = vsup/2
 let l20 = 0.2*vsup
 let l80 = 0.8*vsup
-let cf = 0.5e-12
+let cf = 0.45e-12
 
 * bias current into the pump
 dc vctl 0.5 1.3 0.2
@@ -298,7 +298,7 @@ echo "cell_max_0v9_ps = $&cellmax"
 * lock runs at 640 and 320 MHz
 * In each mode we take the band whose lock point is nearest vcal (0.9 V), run the line at
 * that point and 50 mV either side, and read delay, supply power and the loop gain per cycle
-* alpha = Ib * |d delay/d vctrl| / C for the 0.5 pF loop filter. The printed lock point is
+* alpha = Ib * |d delay/d vctrl| / C for the 0.45 pF loop filter. The printed lock point is
 * the grid estimate moved by one Newton step on these three runs.
 foreach mode 640 320
   setplot const

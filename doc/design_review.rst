@@ -35,7 +35,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - A 190 µA pump and the MIM bank's node capacitance put the typical power at 4.3 mW.
      - serious
      - Power counted from node capacitance, crowbar and standing current. Pump current at most 40 µA.
-     - loop bench at tt prints power per block from separate supplies: 3.46 mW in all (row power met). The 640 MHz pump current at lock is about 20 µA.
+     - loop bench at tt prints power per block from separate supplies: 3.49 mW in all (row power met). The 640 MHz pump current at lock is about 20 µA.
    * - R4
      - At ss band 0 locks near 1.2 V, where a one-pair replica buffer can't follow, and pump mismatch
        times the reset pulse gives 23 to 35 ps of static error.
@@ -47,7 +47,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - Fault reruns and the loop script's own fits add 60 to 120 core-minutes to CI.
      - minor
      - Lock is read from the measured tap error, faults aim at block benches, one run per seed.
-     - the loop bench runs about 3.5 minutes a corner on one core (tt, ss, ff run side by side in 3 min 23 s of wall time). No 20-cycle run at ss was timed separately.
+     - the loop bench takes about 3.5 minutes a corner on one core, and the whole CI run, with the line, loop and clock-gap benches at three corners side by side, took 20 minutes on 8 cores. No 20-cycle run at ss was timed separately.
    * - R6
      - A band decision on tap 8 alone aliases at 1.5T: at ss band 4 reads short, locks on 2T and ends in
        a false calibration failure.
@@ -66,7 +66,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - Every start is short. Edges are paired by count from the first tap 0 edge, so a two-period lock
        reads an error of T and loop.locked = 0.
-     - loop_lag bench at tt (make loop-lag), recorded in this revision: the line starts 108 ps long, the first DN pulse lasts a whole period and pulls vctrl down 50 mV, and the error grows to 189 ps over the next 9 cycles while the line follows. The next feedback edge falls inside the PFD's reset (about 210 ps at tt) and is lost, so the pairing returns to the near edge and the loop locks on one period (locked = 1, static error 4.8 ps, traced through the taps). A start longer than the reset was not run. The loop bench starts 0.1 ns short at every corner and locks (row lock). The unit tests show a two-period line reading one period of error.
+     - loop_lag bench at tt (make loop-lag), recorded in this revision: the line starts 108 ps long, the first DN pulse lasts a whole period and pulls vctrl down about 50 mV, and the error grows to 193 ps over the next 10 cycles while the line follows. The next feedback edge falls inside the PFD's reset (about 210 ps at tt) and is lost, so the pairing returns to the near edge and the loop locks on one period (locked = 1, static error 0.5 ps, traced through the taps). A start longer than the reset was not run. The loop bench starts 0.1 ns short at every corner and locks (row lock). The unit tests show a two-period line reading one period of error.
    * - R9
      - Binary selects change three bits at 3→4 and 7→0, so a capture inside their skew can pick any tap
        and put a runt on clk_fine.
@@ -77,7 +77,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - A PFD of kit flops resets in 1.67 ns at ss, longer than T, so the pump fires every other cycle.
      - serious
      - TSPC flops, delay on reset assertion only, whole reset path under T/2 at ss.
-     - pfd bench at ss and 640 MHz, offsets 0 and ±0.1 ns: one up and one dn pulse a cycle at each offset, overlap 266 to 282 ps, net pulse +106, +2 and -98.5 ps (also at tt and ff, datasheet).
+     - pfd bench at ss and 640 MHz, offsets 0 and ±0.1 ns: one up and one dn pulse a cycle at each offset, overlap 276 to 292 ps, net pulse +105.5, +2 and -97 ps (also at tt and ff, datasheet).
    * - R11
      - Taps see different loads and drives (one or two mux buffers, tap 0 clocking the sampler, a fast
        reference edge into tap 0's buffer), which costs up to 35 ps of step and 30 ps of static error.
@@ -109,7 +109,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
        path can't sit in both over corners.
      - serious
      - The loading edge is the fine output's fall delayed by a replica cell biased like the line.
-     - built: the select flops load on out_a's fall delayed by a replica starved cell. The finepath walk still lands late at ss (margin -227 ps, 4 runt pulses), so the row glitch_free stays pending.
+     - built: the select flops load on out_a's fall delayed by a replica starved cell. The finepath walk still lands late at ss (margin -236 ps, 4 runt pulses), so the row glitch_free stays pending.
    * - R16
      - Jitter read at tap 8 understates the flicker term, which peaks at the middle taps.
      - serious

@@ -33,15 +33,15 @@ the model or from an extracted layout, because neither exists yet.
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop bench |
-| settling: cycles to stay within 40 ps | at most 60 | 14 | 18 | 11 | schematic, loop bench |
-| static_error: mean error over the last 20 cycles (ps) | at most 40 | 14.0 | 17.4 | 0.7 | schematic, loop bench |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.46 | 3.09 | 3.87 | schematic, loop bench |
+| settling: cycles to stay within 40 ps | at most 60 | 14 | 18 | 10 | schematic, loop bench |
+| static_error: mean error over the last 20 cycles (ps) | at most 40 | 3.0 | 15.4 | 3.9 | schematic, loop bench |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.49 | 3.11 | 3.90 | schematic, loop bench |
 | range_640: highest input frequency (MHz) | at least 640 | 1006 | 884 | 1082 | schematic, line bench |
 | range_320: lowest input frequency (MHz) | at most 320 | 78.4 | 104.4 | 37.8 | schematic, line bench |
 | band_overlap: smallest overlap of adjacent bands (%) | at least 10 | 98.0 | 95.3 | 99.4 | schematic, line bench |
 | clock_gap (project row): tap 8 and clk_logic run after a 100 ns gap | 1 | 1 | 1 | 1 | schematic, loop_gap bench |
 
-The loop bench starts every corner with the line 97 ps short, after a search that finds the start point
+The loop bench starts every corner with the line 96 to 97 ps short, after a search that finds the start point
 by itself. Every lock lands in band 0 at 640 MHz, with vctrl between 0.92 and 0.97 V. The rows for the
 half-rate loop, DNL, INL, duty, glitch-free code changes, coarse codes, jitter, bandwidth, cold start, the
 model comparison and the logic have no figure yet. They are listed in signoff/pending with the reason.

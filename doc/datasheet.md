@@ -73,15 +73,15 @@ is dumped, so it does not touch the loop gain.
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop bench |
-| settling: cycles to stay within 40 ps | at most 60 | 14 | 18 | 11 | schematic, loop bench |
-| static_error: mean error over the last 20 cycles (ps) | at most 40 | 14.0 | 17.4 | 0.7 | schematic, loop bench |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.46 | 3.09 | 3.87 | schematic, loop bench |
+| settling: cycles to stay within 40 ps | at most 60 | 14 | 18 | 10 | schematic, loop bench |
+| static_error: mean error over the last 20 cycles (ps) | at most 40 | 3.0 | 15.4 | 3.9 | schematic, loop bench |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.49 | 3.11 | 3.90 | schematic, loop bench |
 | range_640: highest input frequency (MHz) | at least 640 | 1006 | 884 | 1082 | schematic, line bench |
 | range_320: lowest input frequency (MHz) | at most 320 | 78.4 | 104.4 | 37.8 | schematic, line bench |
 | band_overlap: smallest overlap of adjacent bands (%) | at least 10 | 98.0 | 95.3 | 99.4 | schematic, line bench |
 | clock_gap (project row): tap 8 and clk_logic run after a 100 ns gap | 1 | 1 | 1 | 1 | schematic, loop_gap bench |
 
-The loop bench starts every corner with the line 97 ps short, after a search that finds the start point
+The loop bench starts every corner with the line 96 to 97 ps short, after a search that finds the start point
 by itself. Every lock lands in band 0 at 640 MHz, with vctrl between 0.92 and 0.97 V. The rows for the
 half-rate loop, DNL, INL, duty, glitch-free code changes, coarse codes, jitter, bandwidth, cold start, the
 model comparison and the logic have no figure yet. They are listed in signoff/pending with the reason.
@@ -98,10 +98,17 @@ Bias current sunk from ipump against vctrl, line bench.
 | ss (µA) | 4.7 | 11.5 | 18.3 | 25.3 | 32.1 |
 | ff (µA) | 2.4 | 11.6 | 21.1 | 30.8 | 40.7 |
 
-The slope is close to 1/24 kΩ between 0.7 and 1.3 V at every corner. The loop gain per cycle at the
-640 MHz lock point in band 0, measured by the line bench before the loop filter was reduced to 0.45 pF, was
-0.074 at ss, 0.108 at tt and 0.158 at ff with 0.5 pF. With 0.45 pF that scales to about 0.082, 0.12 and
-0.18 (an estimate, not a measurement).
+The slope is close to 1/24 kΩ between 0.7 and 1.3 V at every corner. The line bench also reads the loop
+gain per cycle at the lock point nearest vcal, from the line's delay slope, the bias current and the
+0.45 pF filter.
+
+| α at the lock point | tt | ss | ff |
+|---|---|---|---|
+| 640 MHz, band 0 | 0.120 | 0.082 | 0.175 |
+| 320 MHz | 0.282 | 0.200 | 0.410 |
+
+The bandwidth rows need α between 0.075 and 0.32 at 640 MHz and between 0.076 and 0.44 at 320 MHz. These
+are line-bench estimates, not the model bench's figures, which do not exist yet.
 
 ### Power by block at tt and 640 MHz (R3)
 
@@ -109,13 +116,13 @@ Mean supply power over the last 20 locked cycles of the loop bench at tt, each b
 
 | block | mW | block | mW |
 |---|---|---|---|
-| dll_line (cells, 27 tap buffers, dummies) | 1.507 | pfd | 0.584 |
-| line_bias | 0.179 | charge_pump | 0.189 |
+| dll_line (cells, 27 tap buffers, dummies) | 1.507 | pfd | 0.599 |
+| line_bias | 0.181 | charge_pump | 0.191 |
 | ref_buffer | 0.081 | bias_init | 0.021 |
-| tap_mux | 0.184 | phase_sampler | 0.111 |
-| interpolator | 0.115 | johnson_divider | 0.205 |
-| output drivers (two, 50 fF each) | 0.162 | coarse_retimer | 0.119 |
-| total | 3.458 | | |
+| tap_mux | 0.192 | phase_sampler | 0.111 |
+| interpolator | 0.118 | johnson_divider | 0.206 |
+| output drivers (two, 50 fF each) | 0.164 | coarse_retimer | 0.119 |
+| total | 3.489 | | |
 
 The PFD is over its share of the budget, because both clock paths run through five inverters at 640 MHz.
 maadll_ctrl's power will be added from its flow report once it exists.
@@ -134,20 +141,20 @@ maadll_ctrl's power will be added from its flow report once it exists.
 | figure | tt | ss | ff |
 |---|---|---|---|
 | up and dn pulses a cycle at offsets +100, 0 and -100 ps | 1 and 1 | 1 and 1 | 1 and 1 |
-| overlap of up and dn at +100 / 0 / -100 ps (ps) | 202 / 214 / 210 | 266 / 282 / 277 | 156 / 164 / 160 |
-| net up minus dn at +100 / 0 / -100 ps (ps) | 107 / 3 / -98.5 | 106 / 2 / -98.5 | 106 / 2.5 / -98 |
+| overlap of up and dn at +100 / 0 / -100 ps (ps) | 210 / 222 / 218 | 276 / 292 / 287 | 162 / 170 / 166 |
+| net up minus dn at +100 / 0 / -100 ps (ps) | 106 / 2.5 / -99 | 105.5 / 2 / -97 | 106.5 / 2.5 / -98.5 |
 | first pulse after enable is dn, with the line 100 ps short | yes | yes | yes |
 
 ### Charge pump and bias_init, pump bench
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| up-dn mismatch at 20 µA, vctrl 0.5 / 0.9 / 1.3 V (%) | -0.6 / -1.0 / -2.0 | -0.8 / -1.3 / -4.7 | 0.1 / -0.4 / -1.6 |
-| up-dn mismatch at 40 µA, vctrl 0.5 / 0.9 / 1.3 V (%) | -1.4 / -2.0 / -5.9 | -2.0 / -3.4 / -21.5 | -0.9 / -1.3 / -2.7 |
-| net charge behind the PFD at zero error, 0.5 / 0.9 / 1.3 V (ps) | -0.8 / -7.5 / -15.4 | -6.5 / -11.4 / -29.8 | 3.5 / -5.1 / -12.6 |
+| up-dn mismatch at 20 µA, vctrl 0.5 / 0.9 / 1.3 V (%) | -0.6 / -1.0 / -2.0 | -0.8 / -1.3 / -4.7 | 0.3 / -0.2 / -1.6 |
+| up-dn mismatch at 40 µA, vctrl 0.5 / 0.9 / 1.3 V (%) | -1.4 / -2.0 / -5.9 | -2.0 / -3.4 / -21.5 | -0.9 / -1.4 / -2.9 |
+| net charge behind the PFD at zero error, 0.5 / 0.9 / 1.3 V (ps) | -1.1 / -7.9 / -16.0 | -6.9 / -12.0 / -30.8 | 3.4 / -5.5 / -13.2 |
 | pump power at 20 µA (µW) | 164 | 145 | 187 |
 | preset with init / cal_hold (V) | 1.227 / 0.900 | 1.166 / 0.855 | 1.289 / 0.945 |
-| settling of 0.45 pF to 1 mV, init / cal_hold (ns) | 212 / 221 | 261 / 320 | 182 / 152 |
+| settling of 0.45 pF to 1 mV, init / cal_hold (ns) | 212 / 221 | 260 / 320 | 183 / 152 |
 | loop filter (pF) | 0.455 | 0.520 | 0.395 |
 
 The pump misses its 4% mismatch budget at the top of the window at 40 µA, worst at ss, where the PMOS
@@ -155,8 +162,7 @@ cascode runs out of headroom at 1.71 V. The 640 MHz lock points sit near 0.92 V,
 
 ### Other blocks
 
-These figures are from each block's own bench, run at each corner on the netlists of this revision while
-the blocks were designed. Their inputs come from bench sources shaped by kit inverters, not from the line.
+These figures are from each block's own bench, run at each corner on the netlists of this revision. Their inputs come from bench sources shaped by kit inverters, not from the line.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -164,11 +170,11 @@ the blocks were designed. Their inputs come from bench sources shaped by kit inv
 | sampler | lock window, late / early (ps) | 90 / 90 | 90 / 130 | 70 / 50 |
 | sampler | vlow / vhigh thresholds (V) | 0.50 / 1.28 | 0.47 / 1.22 | 0.52 / 1.34 |
 | sampler | power (µW) | 121 | 109 | 132 |
-| finepath | largest step error (ps) | 2.8 | 5.6 | 3.0 |
-| finepath | DNL / INL estimate (LSB) | 0.029 / 0.015 | 0.057 / 0.035 | 0.031 / 0.016 |
-| finepath | worst duty at the 50 fF output (%) | 47.9 | 46.7 | 47.2 |
+| finepath | largest step error (ps) | 2.8 | 6.0 | 2.8 |
+| finepath | DNL / INL estimate (LSB) | 0.028 / 0.014 | 0.061 / 0.038 | 0.028 / 0.015 |
+| finepath | worst duty at the 50 fF output (%) | 47.9 | 46.5 | 47.2 |
 | finepath | runt pulses in the select walk | 0 | 4 | 0 |
-| finepath | muxes and interpolator / driver power (µW) | 305 / 151 | 299 / 133 | 302 / 164 |
+| finepath | muxes and interpolator / driver power (µW) | 319 / 154 | 310 / 134 | 316 / 167 |
 | divider | wrong observations (sequence, ratio, strobes, self-correction) | 0 | 0 | 0 |
 | divider | power (µW) | 208 | 189 | 223 |
 | retimer | misplaced 40 MHz edges over its codes and four carries | 0 | 0 | 0 |
