@@ -27,9 +27,10 @@ test: all
 	@mkdir -p $(BUILD)/tests
 	$(BIN)/meas_tests $(BUILD)/tests
 
-# Typical closed loop on transistors, with its lock-transient plot
+# Typical closed loop on transistors, with its lock-transient plot. signoff sim exits non-zero while the
+# bench's model rows are open, so its status is ignored here; the plot step fails if the run left no data.
 loop: deps all
-	signoff sim $(CONFIG) loop --corner tt
+	-signoff sim $(CONFIG) loop --corner tt
 	sh doc/plots/lock_transient.sh $(BUILD)/signoff/maadll.sim.loop/spec/loop/tt doc/plots/lock_transient.png
 
 # Lagging start kept as a recorded run (the line runs off toward two periods)

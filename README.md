@@ -60,7 +60,7 @@ SIGNOFF OPEN has failed only on items listed in signoff/pending, which every run
 
 | command | what it does |
 |---|---|
-| `make loop` | runs the typical closed loop on transistors and writes doc/plots/lock_transient.png |
+| `make loop` | runs the typical closed loop on transistors and writes doc/plots/lock_transient.png (signoff sim reports the open model rows of that bench as an ignored error) |
 | `make check` | builds the measurement code, runs its tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 
 Both targets first install any missing Debian package (make, g++, gnuplot) through scripts/install_deps.sh, so they run on a fresh machine of this kind. `bash .ci/run` does the same and runs `make check`. Other targets run single benches while
