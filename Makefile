@@ -3,18 +3,24 @@
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -Werror
 BUILD := build
-BIN := $(BUILD)/bin
+BIN ?= $(BUILD)/bin
 CONFIG := signoff/maadll.toml
 MEAS_SOURCES := meas/waveform.cpp meas/edges.cpp
 MEAS_HEADERS := meas/waveform.hpp meas/edges.hpp
+BENCH_SOURCES := $(filter-out meas/loop_meas.cpp,$(wildcard meas/*.cpp model/*.cpp))
+BENCH_HEADERS := $(wildcard meas/*.hpp model/*.hpp)
 
 .PHONY: all deps test check loop loop-lag pfd-ss signoff clean
 
-all: $(BIN)/loop_meas $(BIN)/meas_tests
+all: $(BIN)/loop_meas $(BIN)/meas_tests $(BIN)/maadll_bench
 
 $(BIN)/loop_meas: meas/loop_meas.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Imeas -o $@ meas/loop_meas.cpp $(MEAS_SOURCES)
+
+$(BIN)/maadll_bench: $(BENCH_SOURCES) $(BENCH_HEADERS)
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Imeas -Imodel -o $@ $(BENCH_SOURCES)
 
 $(BIN)/meas_tests: tests/meas_tests.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	@mkdir -p $(BIN)

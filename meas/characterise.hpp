@@ -1,0 +1,24 @@
+// Block measurements at the bench's corner, for the loop model
+#pragma once
+
+#include "blocks.hpp"
+#include "spice.hpp"
+
+namespace maadll {
+
+// Which blocks to measure; a part left out keeps its fields at zero (or empty).
+struct Parts {
+    bool line = true;     // line_delay, bias_current, vctrl grid
+    bool pump = true;     // pump_up, pump_down
+    bool bias_step = true;
+    bool filter = true;
+    bool pfd = true;
+    bool sampler = true;
+    bool init = true;
+};
+
+// Runs the characterisation decks (benches/blocks/) in env.dir and fills the parameters. Throws MeasError
+// when a deck fails or a figure is missing.
+BlockParams characterise(const BenchEnv& env, const Parts& parts = {});
+
+}  // namespace maadll

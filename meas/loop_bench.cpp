@@ -1,0 +1,12 @@
+#include "benches.hpp"
+
+#include "waveform.hpp"
+
+namespace maadll {
+
+int loop_bench(const BenchEnv&, bool)
+{
+    throw MeasError("loop bench: not written yet");
+}
+
+}  // namespace maadll

@@ -1,0 +1,28 @@
+// Command benches: maadll_bench model | loop | loop_half | logic
+#include <cstdio>
+#include <exception>
+#include <string>
+
+#include "benches.hpp"
+#include "waveform.hpp"
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: maadll_bench model|loop|loop_half|logic\n");
+        return 2;
+    }
+    const std::string mode = argv[1];
+    try {
+        const auto env = maadll::BenchEnv::from_environment();
+        if (mode == "model") return maadll::model_bench(env);
+        if (mode == "loop") return maadll::loop_bench(env, false);
+        if (mode == "loop_half") return maadll::loop_bench(env, true);
+        if (mode == "logic") return maadll::logic_bench(env);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "maadll_bench %s: %s\n", mode.c_str(), error.what());
+        return 1;
+    }
+    std::fprintf(stderr, "maadll_bench: unknown bench %s\n", mode.c_str());
+    return 2;
+}

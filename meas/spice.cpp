@@ -1,0 +1,116 @@
+#include "spice.hpp"
+
+#include <sys/wait.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <sstream>
+
+#include "waveform.hpp"
+
+namespace maadll {
+
+namespace {
+
+std::string variable(const char* name)
+{
+    const char* value = std::getenv(name);
+    if (value == nullptr || *value == '\0') throw MeasError(std::string("bench: ") + name + " is not set");
+    return value;
+}
+
+double number(const char* name)
+{
+    const std::string text = variable(name);
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || !std::isfinite(value)) throw MeasError(std::string("bench: bad number in ") + name);
+    return value;
+}
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in) throw MeasError("bench: can't read " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+bool failure_line(const std::string& line)
+{
+    static const std::regex error(R"(^\s*error\b)", std::regex::icase);
+    if (std::regex_search(line, error) && line.find("measure") == std::string::npos) return true;
+    return line.find("Timestep too small") != std::string::npos ||
+           line.find("simulation(s) aborted") != std::string::npos;
+}
+
+}  // namespace
+
+BenchEnv BenchEnv::from_environment()
+{
+    BenchEnv env;
+    char* here = std::getenv("PWD");
+    env.root = here != nullptr ? here : ".";
+    env.dir = variable("SIGNOFF_DIR");
+    env.header = variable("SIGNOFF_HEADER");
+    env.netlist = variable("SIGNOFF_NETLIST");
+    env.corner = variable("SIGNOFF_CORNER");
+    env.vdd = number("SIGNOFF_VDD");
+    env.temp = number("SIGNOFF_TEMP");
+    return env;
+}
+
+SpiceResult run_deck(const BenchEnv& env, const std::string& name, const std::string& body_file,
+                     const std::map<std::string, std::string>& params, bool with_core)
+{
+    SpiceResult result;
+    result.deck = env.dir + "/" + name + ".sp";
+    {
+        std::ofstream deck(result.deck);
+        if (!deck) throw MeasError("bench: can't write " + result.deck);
+        deck << "* " << name << " at " << env.corner << "\n";
+        deck << ".include " << env.header << "\n";
+        deck << ".include " << env.netlist << "\n";
+        if (with_core) deck << ".include " << env.root << "/circuits/maadll_core.spice\n";
+        for (const auto& [key, value] : params) deck << ".param " << key << "=" << value << "\n";
+        deck << slurp(env.root + "/" + body_file);
+    }
+
+    const std::string log = env.dir + "/" + name + ".log";
+    const std::string command = "cd '" + env.dir + "' && ngspice -b '" + result.deck + "' > '" + log + "' 2>&1";
+    const int status = std::system(command.c_str());
+    const std::string text = slurp(log);
+
+    static const std::regex figure_line(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$)");
+    std::istringstream lines(text);
+    bool failed = status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0;
+    for (std::string line; std::getline(lines, line);) {
+        result.output.push_back(line);
+        if (failure_line(line)) failed = true;
+        std::smatch match;
+        if (std::regex_match(line, match, figure_line)) {
+            char* end = nullptr;
+            const double value = std::strtod(match[2].str().c_str(), &end);
+            if (end != nullptr && *end == '\0' && std::isfinite(value)) result.figures[match[1]] = value;
+        }
+    }
+    if (failed) throw MeasError("bench: ngspice failed on " + result.deck + ", see " + log);
+    return result;
+}
+
+double figure(const SpiceResult& result, const std::string& name)
+{
+    const auto found = result.figures.find(name);
+    if (found == result.figures.end()) throw MeasError("bench: " + result.deck + " printed no " + name);
+    return found->second;
+}
+
+}  // namespace maadll

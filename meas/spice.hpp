@@ -1,0 +1,40 @@
+// ngspice runs of a command bench: decks built from the corner's header, the cells and a body file
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace maadll {
+
+// What signoff gives a command bench, read from SIGNOFF_* in the environment. root is the project's root,
+// the working directory at start.
+struct BenchEnv {
+    std::string root;
+    std::string dir;
+    std::string header;
+    std::string netlist;
+    std::string corner;
+    double vdd = 0;
+    double temp = 0;
+
+    // Throws MeasError when a variable is missing or a number can't be read.
+    static BenchEnv from_environment();
+};
+
+struct SpiceResult {
+    std::string deck;                       // path of the deck that ran
+    std::vector<std::string> output;        // ngspice's standard output, line by line
+    std::map<std::string, double> figures;  // every "name = number" line of the output, the last one kept
+};
+
+// Writes DIR/NAME.sp from a title, .param lines, the corner's header, the cells, the top netlist when
+// with_core is set, and the body file (a path below root), then runs ngspice -b on it in DIR. Throws
+// MeasError when ngspice exits non-zero or prints an error line.
+SpiceResult run_deck(const BenchEnv& env, const std::string& name, const std::string& body_file,
+                     const std::map<std::string, std::string>& params, bool with_core);
+
+// The figure, or MeasError naming the deck when the run did not print it.
+double figure(const SpiceResult& result, const std::string& name);
+
+}  // namespace maadll
