@@ -22,16 +22,18 @@ $(BIN)/maadll_bench: $(BENCH_SOURCES) $(BENCH_HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Imeas -Imodel -o $@ $(BENCH_SOURCES)
 
-$(BIN)/meas_tests: tests/meas_tests.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
+TEST_SOURCES := $(wildcard tests/*.cpp) $(filter-out meas/maadll_bench.cpp,$(BENCH_SOURCES))
+
+$(BIN)/meas_tests: $(TEST_SOURCES) $(BENCH_HEADERS) $(wildcard tests/*.hpp)
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -Imeas -o $@ tests/meas_tests.cpp $(MEAS_SOURCES)
+	$(CXX) $(CXXFLAGS) -Imeas -Imodel -Itests -o $@ $(TEST_SOURCES)
 
 deps:
 	bash scripts/install_deps.sh
 
 test: all
-	@mkdir -p $(BUILD)/tests
-	$(BIN)/meas_tests $(BUILD)/tests
+	@mkdir -p $(BIN)/../tests
+	$(BIN)/meas_tests $(BIN)/../tests
 
 # Typical closed loop on transistors, with its lock-transient plot. signoff sim exits non-zero while the
 # bench's model rows are open, so its status is ignored here; the plot step fails if the run left no data.

@@ -9,6 +9,7 @@
 #include <string>
 #include <vector>
 
+#include "check.hpp"
 #include "edges.hpp"
 #include "waveform.hpp"
 
@@ -16,37 +17,9 @@ using namespace maadll;
 
 namespace {
 
-int passed = 0;
-int failed = 0;
-
-void check(bool ok, const std::string& what)
-{
-    if (ok) {
-        ++passed;
-    } else {
-        ++failed;
-        std::printf("FAIL %s\n", what.c_str());
-    }
-}
-
-void near(double got, double want, double tolerance, const std::string& what)
-{
-    const bool ok = std::fabs(got - want) <= tolerance;
-    if (!ok) std::printf("     %s: got %.6g, want %.6g\n", what.c_str(), got, want);
-    check(ok, what);
-}
-
-template <typename F>
-void throws(F&& body, const std::string& what)
-{
-    bool thrown = false;
-    try {
-        body();
-    } catch (const MeasError&) {
-        thrown = true;
-    }
-    check(thrown, what);
-}
+using test::check;
+using test::near;
+using test::throws;
 
 constexpr double ps = 1e-12;
 constexpr double period = 1562.5 * ps;
@@ -370,11 +343,8 @@ void test_loop_meas(const std::string& folder)
     check(status != 0, "loop_meas: missing enable column exits non-zero");
 }
 
-}  // namespace
-
-int main(int argc, char** argv)
+void run_all(const std::string& folder)
 {
-    const std::string folder = argc > 1 ? argv[1] : "build/tests";
     test_crossings();
     test_known_delay();
     test_pairing_by_count();
@@ -385,6 +355,8 @@ int main(int argc, char** argv)
     test_power();
     test_tables();
     test_loop_meas(folder);
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
 }
+
+const test::Case edges_case("edges", run_all);
+
+}  // namespace
