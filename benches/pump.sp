@@ -62,17 +62,17 @@ Xcp_1300 up upb dn dnb ip_1300 vc_1300 vdd 0 charge_pump
 vinit init 0 pulse(0 {vdd} 20n 50p 50p 1 2)
 vcal cal 0 pulse(0 {vdd} 20n 50p 50p 1 2)
 Xbi_init init 0 vc_init vdd 0 bias_init
-Xlf_init vc_init 0 loop_filter
+Xlf_init vc_init 0 0 loop_filter
 Xbi_cal 0 cal vc_cal vdd 0 bias_init
-Xlf_cal vc_cal 0 loop_filter
+Xlf_cal vc_cal 0 0 loop_filter
 vdd_hold vdd_hold 0 {vdd}
 Xbi_hold 0 0 vc_hold vdd_hold 0 bias_init
-Xlf_hold vc_hold 0 loop_filter
+Xlf_hold vc_hold 0 0 loop_filter
 .ic v(vc_init)=0.5 v(vc_cal)=1.3 v(vc_hold)=0.9
 
 * loop_filter alone
 vac_lf vc_lf 0 dc 0.9 ac 1
-Xlf vc_lf 0 loop_filter
+Xlf vc_lf 0 0 loop_filter
 
 .control
 * currents, mismatch and dump error over the window

@@ -13,7 +13,7 @@ xbias vctrl vbn vbp ipump vdd_bias vss line_bias
 * loop
 xpfd tap0c tap8c enable up upb dn dnb vdd_pfd vss pfd
 xpump up upb dn dnb ipump vctrl vdd_pump vss charge_pump
-xfilter vctrl vss loop_filter
+xfilter vctrl half_rate vss loop_filter
 xinit init cal_hold vctrl vdd_init vss bias_init
 xsampler tap0c tap1c tap2c tap3c tap4c tap5c tap6c tap7c tap8c strobe vctrl pattern0 pattern1 pattern2 pattern3
 + pattern4 pattern5 pattern6 pattern7 early late vlow vhigh vdd_sampler vss phase_sampler
