@@ -9,4 +9,9 @@ int loop_bench(const BenchEnv&, bool)
     throw MeasError("loop bench: not written yet");
 }
 
+int loop_gap_bench(const BenchEnv&)
+{
+    throw MeasError("loop gap bench: not written yet");
+}
+
 }  // namespace maadll

@@ -1,4 +1,4 @@
-// Command benches: maadll_bench model | loop | loop_half | logic
+// Command benches: maadll_bench model | loop | loop_half | loop_gap | logic
 #include <cstdio>
 #include <exception>
 #include <string>
@@ -9,7 +9,7 @@
 int main(int argc, char** argv)
 {
     if (argc != 2) {
-        std::fprintf(stderr, "usage: maadll_bench model|loop|loop_half|logic\n");
+        std::fprintf(stderr, "usage: maadll_bench model|loop|loop_half|loop_gap|logic\n");
         return 2;
     }
     const std::string mode = argv[1];
@@ -18,6 +18,7 @@ int main(int argc, char** argv)
         if (mode == "model") return maadll::model_bench(env);
         if (mode == "loop") return maadll::loop_bench(env, false);
         if (mode == "loop_half") return maadll::loop_bench(env, true);
+        if (mode == "loop_gap") return maadll::loop_gap_bench(env);
         if (mode == "logic") return maadll::logic_bench(env);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "maadll_bench %s: %s\n", mode.c_str(), error.what());
