@@ -48,8 +48,10 @@ bool failure_line(const std::string& line)
 {
     static const std::regex error(R"(^\s*error\b)", std::regex::icase);
     if (std::regex_search(line, error) && line.find("measure") == std::string::npos) return true;
-    return line.find("Timestep too small") != std::string::npos ||
-           line.find("simulation(s) aborted") != std::string::npos;
+    for (const char* sign : {"Timestep too small", "simulation(s) aborted", "no such command", "no such vector",
+                             "no such variable", "fatal error"})
+        if (line.find(sign) != std::string::npos) return true;
+    return false;
 }
 
 }  // namespace
@@ -72,7 +74,8 @@ SpiceResult run_deck(const BenchEnv& env, const std::string& name, const std::st
                      const std::map<std::string, std::string>& params, bool with_core)
 {
     SpiceResult result;
-    result.deck = env.dir + "/" + name + ".sp";
+    const std::string dir = env.dir.front() == '/' ? env.dir : env.root + "/" + env.dir;
+    result.deck = dir + "/" + name + ".sp";
     {
         std::ofstream deck(result.deck);
         if (!deck) throw MeasError("bench: can't write " + result.deck);
@@ -84,8 +87,8 @@ SpiceResult run_deck(const BenchEnv& env, const std::string& name, const std::st
         deck << slurp(env.root + "/" + body_file);
     }
 
-    const std::string log = env.dir + "/" + name + ".log";
-    const std::string command = "cd '" + env.dir + "' && ngspice -b '" + result.deck + "' > '" + log + "' 2>&1";
+    const std::string log = dir + "/" + name + ".log";
+    const std::string command = "cd '" + dir + "' && ngspice -b '" + result.deck + "' > '" + log + "' 2>&1";
     const int status = std::system(command.c_str());
     const std::string text = slurp(log);
 

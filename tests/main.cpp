@@ -1,6 +1,7 @@
 // Test runner: every registered case, in name order, then the tally
 #include <cstdio>
 #include <cstdlib>
+#include <exception>
 #include <map>
 #include <string>
 
@@ -42,7 +43,11 @@ int main(int argc, char** argv)
             std::printf("FAIL %s: can't make %s\n", name.c_str(), scratch.c_str());
             return 1;
         }
-        body(scratch);
+        try {
+            body(scratch);
+        } catch (const std::exception& error) {
+            check(false, name + ": stopped by " + error.what());
+        }
     }
     std::printf("%d passed, %d failed\n", tally().passed, tally().failed);
     return tally().failed == 0 ? 0 : 1;
