@@ -1,10 +1,12 @@
 #!/usr/bin/env bash
-# Debian packages the build and plots need; ngspice and signoff come with the machine
+# Debian packages the build, the logic benches and the plots need; ngspice and signoff come with the machine
 set -euo pipefail
 missing=()
 command -v make >/dev/null 2>&1 || missing+=(make)
 command -v g++ >/dev/null 2>&1 || missing+=(g++)
 command -v gnuplot >/dev/null 2>&1 || missing+=(gnuplot-nox)
+command -v verilator >/dev/null 2>&1 || missing+=(verilator)
+command -v iverilog >/dev/null 2>&1 || missing+=(iverilog)
 if [ ${#missing[@]} -gt 0 ]; then
   export DEBIAN_FRONTEND=noninteractive
   apt-get update -qq
