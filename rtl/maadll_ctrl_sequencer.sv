@@ -1,0 +1,273 @@
+`timescale 1ns/1ps
+
+// Start-up and supervision of the DLL core. After reset we preset vctrl to the window top, find the band by a
+// binary search with vctrl held at vcal, preset again and turn the pump on, so every start is from the
+// shortest delay. In lock we watch the sampler for loss of lock and for a line spanning two periods, and
+// restart from the shortest delay on either. If no lock comes within the time-out the pump stays off.
+module maadll_ctrl_sequencer (
+  input  logic       clk,
+  input  logic       reset_n,
+  input  logic       run,
+  input  logic       restart,
+  input  logic       band_override,
+  input  logic [2:0] override_band,
+  input  logic [7:0] pattern,
+  input  logic       early,
+  input  logic       late,
+  input  logic       vctrl_low,
+  input  logic       vctrl_high,
+  output logic [2:0] band,
+  output logic       pump_enable,
+  output logic       init,
+  output logic       cal_hold,
+  output logic       locked,
+  output logic       calibrated,
+  output logic       cal_failed,
+  output logic       lock_lost_event,
+  output logic       false_lock_event
+);
+
+  typedef enum logic [2:0] {
+    STOP,
+    INIT,
+    SEARCH,
+    PRESET,
+    ACQUIRE,
+    LOCKED,
+    FAILED
+  } state_t;
+
+  // Cycle and sample counts
+  localparam logic [4:0] INIT_LAST     = 5'd19;
+  localparam logic [4:0] SETTLE_LAST   = 5'd7;
+  localparam logic [4:0] SAMPLE_LAST   = 5'd23;
+  localparam logic [4:0] PRESET_LAST   = 5'd15;
+  localparam logic [4:0] LOCK_LAST     = 5'd31;
+  localparam logic [7:0] TIMEOUT       = 8'd160;
+  localparam logic [4:0] VOTE_MAJORITY = 5'd9;
+  localparam logic [3:0] WINDOW_LIMIT  = 4'd4;
+  localparam logic [2:0] FIRST_TRIAL   = 3'd4;
+
+  state_t     state, state_next;
+  logic [4:0] step, step_next;
+  logic [4:0] votes, votes_next, votes_total;
+  logic [2:0] low, low_next;
+  logic [2:0] high, high_next;
+  logic [2:0] band_next;
+  logic [4:0] lock_count, lock_count_next;
+  logic [7:0] timer, timer_next;
+  logic [6:0] outside_history, outside_next, outside_shifted;
+  logic [6:0] false_history, false_next, false_shifted;
+  logic [3:0] outside_count, false_count;
+  logic [2:0] search_low, search_high, search_trial;
+  logic       locked_next, calibrated_next, failed_next;
+  logic       pump_next, hold_next;
+
+  logic line_long, two_periods, in_window, long_majority;
+  logic lock_lost_now, false_lock_now, timed_out;
+
+  function automatic logic [3:0] ones(input logic [7:0] bits);
+    ones = 4'd0;
+    for (int i = 0; i < 8; i++) ones = ones + {3'd0, bits[i]};
+  endfunction
+
+  // Rounds up
+  function automatic logic [2:0] midpoint(input logic [2:0] lower, input logic [2:0] upper);
+    midpoint = (lower >> 1) + (upper >> 1) + {2'd0, lower[0] | upper[0]};
+  endfunction
+
+  // Sampler decisions
+  // Taps 4 and 8 sit on the sampling edge in lock and read at random, so the false-lock test skips them.
+  assign line_long   = |(pattern[6:0] & ~pattern[7:1]);
+  assign two_periods = (pattern[0] & ~pattern[1]) | (pattern[1] & ~pattern[2]) | (pattern[2] & ~pattern[4]) |
+                       (pattern[4] & ~pattern[5]) | (pattern[5] & ~pattern[6]);
+  assign in_window   = !early && !late && !vctrl_low && !vctrl_high;
+
+  // The history keeps the seven samples before this one
+  assign outside_shifted = {outside_history[5:0], !in_window};
+  assign false_shifted   = {false_history[5:0], two_periods};
+  assign outside_count   = ones({outside_history, !in_window});
+  assign false_count     = ones({false_history, two_periods});
+
+  // Search step
+  // A tie of 8 long votes out of 16 counts as short.
+  assign votes_total   = votes + {4'd0, line_long};
+  assign long_majority = votes_total >= VOTE_MAJORITY;
+  assign search_low    = long_majority ? low : band;
+  assign search_high   = long_majority ? band - 3'd1 : high;
+  assign search_trial  = midpoint(search_low, search_high);
+
+  always_comb begin
+    state_next      = state;
+    step_next       = step;
+    votes_next      = votes;
+    low_next        = low;
+    high_next       = high;
+    band_next       = band;
+    lock_count_next = 5'd0;
+    timer_next      = timer;
+    outside_next    = 7'd0;
+    false_next      = 7'd0;
+    locked_next     = 1'b0;
+    calibrated_next = calibrated;
+    failed_next     = cal_failed;
+    lock_lost_now   = 1'b0;
+    false_lock_now  = 1'b0;
+    timed_out       = 1'b0;
+
+    case (state)
+      INIT: begin
+        step_next = step + 5'd1;
+        if (step == INIT_LAST) begin
+          step_next = 5'd0;
+          if (band_override) begin
+            band_next       = override_band;
+            calibrated_next = 1'b1;
+            timer_next      = 8'd0;
+            state_next      = PRESET;
+          end else begin
+            low_next   = 3'd0;
+            high_next  = 3'd7;
+            band_next  = FIRST_TRIAL;
+            votes_next = 5'd0;
+            state_next = SEARCH;
+          end
+        end
+      end
+
+      // 8 cycles to settle on the trial band, then 16 votes on the pattern
+      SEARCH: begin
+        step_next = step + 5'd1;
+        if (step > SETTLE_LAST) votes_next = votes_total;
+        if (step == SAMPLE_LAST) begin
+          step_next  = 5'd0;
+          votes_next = 5'd0;
+          low_next   = search_low;
+          high_next  = search_high;
+          if (search_low == search_high) begin
+            band_next       = search_low;
+            calibrated_next = 1'b1;
+            timer_next      = 8'd0;
+            state_next      = PRESET;
+          end else begin
+            band_next = search_trial;
+          end
+        end
+      end
+
+      PRESET: begin
+        step_next  = step + 5'd1;
+        timer_next = timer + 8'd1;
+        timed_out  = timer_next == TIMEOUT;
+        if (timed_out) begin
+          failed_next = 1'b1;
+          state_next  = FAILED;
+        end else if (step == PRESET_LAST) begin
+          step_next  = 5'd0;
+          state_next = ACQUIRE;
+        end
+      end
+
+      // A false lock wins over lock and time-out, and lock wins a tie with the time-out.
+      ACQUIRE: begin
+        timer_next     = timer + 8'd1;
+        timed_out      = timer_next == TIMEOUT;
+        false_next     = false_shifted;
+        false_lock_now = false_count >= WINDOW_LIMIT;
+        if (in_window) lock_count_next = lock_count + 5'd1;
+        if (false_lock_now) begin
+          false_next = 7'd0;
+          if (timed_out) begin
+            failed_next = 1'b1;
+            state_next  = FAILED;
+          end else begin
+            state_next = PRESET;
+          end
+        end else if (in_window && lock_count == LOCK_LAST) begin
+          locked_next = 1'b1;
+          state_next  = LOCKED;
+        end else if (timed_out) begin
+          failed_next = 1'b1;
+          state_next  = FAILED;
+        end
+      end
+
+      // Either fault restarts from the shortest delay with a fresh time-out
+      LOCKED: begin
+        locked_next    = 1'b1;
+        outside_next   = outside_shifted;
+        false_next     = false_shifted;
+        lock_lost_now  = outside_count >= WINDOW_LIMIT;
+        false_lock_now = false_count >= WINDOW_LIMIT;
+        if (lock_lost_now || false_lock_now) begin
+          locked_next  = 1'b0;
+          outside_next = 7'd0;
+          false_next   = 7'd0;
+          timer_next   = 8'd0;
+          step_next    = 5'd0;
+          state_next   = PRESET;
+        end
+      end
+
+      default: ;
+    endcase
+
+    // Host control
+    if (!run) begin
+      state_next  = STOP;
+      locked_next = 1'b0;
+    end else if (restart || state == STOP) begin
+      step_next       = 5'd0;
+      locked_next     = 1'b0;
+      calibrated_next = 1'b0;
+      failed_next     = 1'b0;
+      state_next      = INIT;
+    end
+
+    // Pump and presets follow the next state, and init covers every state where vctrl would float.
+    pump_next = state_next == ACQUIRE || state_next == LOCKED;
+    hold_next = state_next == SEARCH;
+  end
+
+  assign lock_lost_event  = lock_lost_now;
+  assign false_lock_event = false_lock_now;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state           <= INIT;
+      step            <= 5'd0;
+      votes           <= 5'd0;
+      low             <= 3'd0;
+      high            <= 3'd7;
+      band            <= 3'd0;
+      lock_count      <= 5'd0;
+      timer           <= 8'd0;
+      outside_history <= 7'd0;
+      false_history   <= 7'd0;
+      locked          <= 1'b0;
+      calibrated      <= 1'b0;
+      cal_failed      <= 1'b0;
+      pump_enable     <= 1'b0;
+      cal_hold        <= 1'b0;
+      init            <= 1'b1;
+    end else begin
+      state           <= state_next;
+      step            <= step_next;
+      votes           <= votes_next;
+      low             <= low_next;
+      high            <= high_next;
+      band            <= band_next;
+      lock_count      <= lock_count_next;
+      timer           <= timer_next;
+      outside_history <= outside_next;
+      false_history   <= false_next;
+      locked          <= locked_next;
+      calibrated      <= calibrated_next;
+      cal_failed      <= failed_next;
+      pump_enable     <= pump_next;
+      cal_hold        <= hold_next;
+      init            <= !(pump_next || hold_next);
+    end
+  end
+
+endmodule
