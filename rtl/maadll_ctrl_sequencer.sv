@@ -192,13 +192,15 @@ module maadll_ctrl_sequencer (
         end
       end
 
-      // Either fault restarts from the shortest delay with a fresh time-out
+      // Either fault restarts from the shortest delay with a fresh time-out. A false lock out of LOCKED
+      // also counts as lost lock, because after a gap in clk_in the long line reads as two periods
+      // before the vctrl flag has passed its synchroniser.
       LOCKED: begin
         locked_next    = 1'b1;
         outside_next   = outside_shifted;
         false_next     = false_shifted;
-        lock_lost_now  = outside_count >= WINDOW_LIMIT;
         false_lock_now = false_count >= WINDOW_LIMIT;
+        lock_lost_now  = outside_count >= WINDOW_LIMIT || false_lock_now;
         if (lock_lost_now || false_lock_now) begin
           locked_next  = 1'b0;
           outside_next = 7'd0;

@@ -27,7 +27,7 @@ init is registered as the complement of (pump on or cal_hold), so vctrl is drive
 
 The band search starts with lo = 0 and hi = 7, tries ceil((lo + hi) / 2), and takes lo = trial when the line is short or hi = trial - 1 when it is long. A sample is long when the pattern holds a 1 followed by a 0 on adjacent taps 1 to 8, and a trial is long on at least 9 long samples of 16. Three trials always settle the band, in 72 cycles (1.8 µs). For example a line that is long from band 3 up gives the trials 4, 2 and 3 and ends at band 2.
 
-A good sample has early, late and both synchronised vctrl flags low. A bad sample clears the lock count. In LOCKED we keep the last 8 samples, and 4 bad ones among them set lock_lost. False lock uses taps 1, 2, 3, 5, 6 and 7 only, since taps 4 and 8 read at random in lock, and 4 hits among the last 8 samples with the pump on set false_lock_seen. Both restart from PRESET with the same band.
+A good sample has early, late and both synchronised vctrl flags low. A bad sample clears the lock count. In LOCKED we keep the last 8 samples, and 4 bad ones among them set lock_lost. False lock uses taps 1, 2, 3, 5, 6 and 7 only, since taps 4 and 8 read at random in lock, and 4 hits among the last 8 samples with the pump on set false_lock_seen. Both restart from PRESET with the same band. A false lock out of LOCKED sets lock_lost as well: after a 100 ns gap in clk_in the line is about three periods long, the pattern reads as two periods at once and the false-lock count fills before vlow has passed its two synchroniser flops, so without this the host would never see the loss of lock (the logic bench's gap case showed it).
 
 The time-out counts from the edge where the search (or the override) ends. If lock has not been declared 160 cycles (4 µs) later, cal_failed is set and the pump stays off. A false-lock restart before lock keeps counting, while a restart out of LOCKED starts a fresh count.
 
