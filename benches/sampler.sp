@@ -6,6 +6,11 @@
 .param vc=0.9
 .param base=0.2n
 .param edge=80p
+.param strobe_period=16
+.param quiet=0
+.param ramp_delay=50n
+.param ramp_time=1u
+.param ramp_span=0
 
 * tap k rises k spacings after tap 0, folded into one period so every tap runs from the start
 .param d1={1*spacing - period*floor(1*spacing/period)}
@@ -19,19 +24,21 @@
 
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
-Vctrl vctrl 0 {vc}
+* vctrl, with a ramp on top for the threshold search
+Vctrl vctrl sweep {vc}
+Vsweep sweep 0 pwl(0 0 {ramp_delay} 0 {ramp_delay + ramp_time} {ramp_span} {ramp_delay + 2*ramp_time} 0)
 
 * taps and strobe
-Vtap0 drive0 0 pulse(0 {vdd} {base} {edge} {edge} {period/2 - edge} {period})
-Vtap1 drive1 0 pulse(0 {vdd} {base + d1} {edge} {edge} {period/2 - edge} {period})
-Vtap2 drive2 0 pulse(0 {vdd} {base + d2} {edge} {edge} {period/2 - edge} {period})
-Vtap3 drive3 0 pulse(0 {vdd} {base + d3} {edge} {edge} {period/2 - edge} {period})
-Vtap4 drive4 0 pulse(0 {vdd} {base + d4} {edge} {edge} {period/2 - edge} {period})
-Vtap5 drive5 0 pulse(0 {vdd} {base + d5} {edge} {edge} {period/2 - edge} {period})
-Vtap6 drive6 0 pulse(0 {vdd} {base + d6} {edge} {edge} {period/2 - edge} {period})
-Vtap7 drive7 0 pulse(0 {vdd} {base + d7} {edge} {edge} {period/2 - edge} {period})
-Vtap8 drive8 0 pulse(0 {vdd} {base + d8} {edge} {edge} {period/2 - edge} {period})
-Vstrobe drive_strobe 0 pulse(0 {vdd} {base + 2.8*period} {edge} {edge} {period - edge} {16*period})
+Vtap0 drive0 0 pulse(0 {vdd} {quiet + base} {edge} {edge} {period/2 - edge} {period})
+Vtap1 drive1 0 pulse(0 {vdd} {quiet + base + d1} {edge} {edge} {period/2 - edge} {period})
+Vtap2 drive2 0 pulse(0 {vdd} {quiet + base + d2} {edge} {edge} {period/2 - edge} {period})
+Vtap3 drive3 0 pulse(0 {vdd} {quiet + base + d3} {edge} {edge} {period/2 - edge} {period})
+Vtap4 drive4 0 pulse(0 {vdd} {quiet + base + d4} {edge} {edge} {period/2 - edge} {period})
+Vtap5 drive5 0 pulse(0 {vdd} {quiet + base + d5} {edge} {edge} {period/2 - edge} {period})
+Vtap6 drive6 0 pulse(0 {vdd} {quiet + base + d6} {edge} {edge} {period/2 - edge} {period})
+Vtap7 drive7 0 pulse(0 {vdd} {quiet + base + d7} {edge} {edge} {period/2 - edge} {period})
+Vtap8 drive8 0 pulse(0 {vdd} {quiet + base + d8} {edge} {edge} {period/2 - edge} {period})
+Vstrobe drive_strobe 0 pulse(0 {vdd} {quiet + base + 0.8*period} {edge} {edge} {period - edge} {strobe_period*period})
 Rtap0 drive0 tap0 1k
 Rtap1 drive1 tap1 1k
 Rtap2 drive2 tap2 1k
@@ -67,22 +74,117 @@ let step = 5e-12
 let window = 100e-12
 let guard = 75e-12
 
+set errors = 0
+set power = 0
+
+* comparator thresholds
+* vctrl ramps up and back down with every tap held low. The first tap edge is
+* moved a second out, which also keeps the pulse breakpoints out of the run.
+* A ramp between 0.2 and 1.6 V must flip each output exactly once each way,
+* then a ramp 20 times slower over 60 mV around the flip gives the threshold
+* as the mean of its two crossings, which cancels the comparator's delay.
+* The searches use transients because the kit's resistor model makes a DC
+* sweep of the reference fall back on gmin stepping at nearly every point.
+* Each measure starts from -1, so a search that finds no flip is counted as
+* an error and prints no figure.
+alterparam quiet = 1
+alterparam vc = 0.2
+alterparam ramp_span = 1.4
+alterparam ramp_time = 2.8u
+reset
+tran 2n 5.65u 0 10n
+linearize
+let half = v(vdd)[0] / 2
+let last_point = length(v(vlow)) - 1
+let before_last = last_point - 1
+let wrong = (v(vlow)[0] lt half) + (v(vhigh)[0] gt half)
+let vlow_up = -1
+let vlow_down = -1
+let vhigh_up = -1
+let vhigh_down = -1
+meas tran vlow_up find v(vctrl) when v(vlow)=half fall=1
+meas tran vlow_down find v(vctrl) when v(vlow)=half rise=1
+meas tran vhigh_up find v(vctrl) when v(vhigh)=half rise=1
+meas tran vhigh_down find v(vctrl) when v(vhigh)=half fall=1
+foreach label vlow vhigh
+  let bits = v($label) gt half
+  let flips = mean(abs(bits[1,last_point] - bits[0,before_last])) * last_point
+  let failed = (flips ne 2) + ({$label}_up lt 0) + ({$label}_down lt 0)
+  echo "$label wide ramp: $&flips flips"
+  let centre = ({$label}_up + {$label}_down) / 2
+  if failed gt 0
+    let centre = -1
+  end
+  set {$label}_centre = "$&centre"
+  let wrong = wrong + failed
+end
+let total = $errors + wrong
+set errors = "$&total"
+
+set vlow_figure = -1
+set vhigh_figure = -1
+foreach side 1 2
+  setplot const
+  if $side = 1
+    set label = vlow
+    set centre = $vlow_centre
+  else
+    set label = vhigh
+    set centre = $vhigh_centre
+  end
+  let start = $centre - 0.03
+  if start gt 0
+    alterparam vc = $&start
+    alterparam ramp_span = 0.06
+    alterparam ramp_time = 3u
+    reset
+    tran 2n 6.05u 0 10n
+    linearize
+    let half = v(vdd)[0] / 2
+    let bits = v($label) gt half
+    let last_point = length(bits) - 1
+    let before_last = last_point - 1
+    let flips = mean(abs(bits[1,last_point] - bits[0,before_last])) * last_point
+    let {$label}_rise = -1
+    let {$label}_fall = -1
+    meas tran {$label}_rise find v(vctrl) when v($label)=half rise=1
+    meas tran {$label}_fall find v(vctrl) when v($label)=half fall=1
+    let wrong = (flips ne 2) + ({$label}_rise lt 0) + ({$label}_fall lt 0)
+    if wrong = 0
+      let threshold = ({$label}_rise + {$label}_fall) / 2
+      let spread_mv = 1000 * abs({$label}_rise - {$label}_fall)
+      echo "$label slow ramp: crossings $&spread_mv mV apart"
+      set {$label}_figure = "$&threshold"
+    end
+    let total = $errors + wrong
+    set errors = "$&total"
+  end
+end
+alterparam quiet = 0
+alterparam ramp_span = 0
+
+setplot const
 * cases: aligned, 150 ps late, 150 ps early, 60 ps late, line of 1.5 periods, line of 0.75 periods
 compose case_spacing values 1 1 1 1 1.5 0.75
 compose case_offset values 0 150e-12 (-150e-12) 60e-12 0 0
 compose case_vctrl values 0.9 0.4 1.4 0.9 0.4 1.4
-set errors = 0
-set power = 0
+compose case_strobe values 16 6 6 6 6 6
 
+* The first strobe comes 0.8 periods in, so the sampler updates on the tap 0
+* edge at two periods and must hold until the edge after the next strobe.
+* Case 0 keeps the product's 16-period strobe for the power figure, and the
+* others strobe every 6 periods to save run time.
 foreach case 0 1 2 3 4 5
   setplot const
   let spacing_now = case_spacing[$case] * period / 8
   let offset_now = case_offset[$case]
   let vctrl_now = case_vctrl[$case]
-  let tstop = base + 20 * period
+  let strobe_now = case_strobe[$case]
+  let tstop = base + (strobe_now + 2) * period
   alterparam spacing = $&spacing_now
   alterparam offset = $&offset_now
   alterparam vc = $&vctrl_now
+  alterparam strobe_period = $&strobe_now
   reset
   tran 5p $&tstop 0 10p
   linearize
@@ -123,8 +225,8 @@ foreach case 0 1 2 3 4 5
 
   * read every output just before the next strobe and over the hold time
   let supply = v(vdd)[0]
-  let check_index = floor((base + 19.8 * period) / step)
-  let hold_index = floor((base + 4.6 * period) / step)
+  let check_index = floor((base + (strobe_now + 1.8) * period) / step)
+  let hold_index = floor((base + 2.6 * period) / step)
   let case_errors = 0
   let index = 0
   set readout = ""
@@ -150,65 +252,110 @@ foreach case 0 1 2 3 4 5
 
   * power over one whole strobe cycle, locked line
   if $case = 0
-    let first = floor((base + 3.3 * period) / step)
-    let last = floor((base + 19.3 * period) / step)
+    let first = floor((base + 1.3 * period) / step)
+    let last = floor((base + 17.3 * period) / step)
     let power_now = -1e6 * supply * mean(i(vsupply)[first,last])
     set power = "$&power_now"
   end
 end
 
-* window sweep, tap 8 offset in 20 ps steps
-set late_edge = 0
-set early_edge = 0
-foreach offset_ps -220 -200 -180 -160 -140 -120 -100 -80 -60 -40 -20 0 20 40 60 80 100 120 140 160 180 200 220
-  setplot const
-  let offset_now = $offset_ps * 1e-12
+* lock window edges
+* Runs 0 to 2 check the aligned line and both ends of the search, then each
+* edge is bisected five times from a 240 ps bracket, which leaves 7.5 ps.
+* Each run is three periods long, with the decision on the tap 0 edge at two.
+set late_inside = 0
+set late_outside = 240
+set early_inside = 0
+set early_outside = -240
+setplot const
+compose start_offsets values 0 240 (-240)
+let run = 0
+while run lt 13
+  if run lt 3
+    let offset_ps = start_offsets[run]
+  else
+    if run lt 8
+      let offset_ps = (($late_inside) + ($late_outside)) / 2
+    else
+      let offset_ps = (($early_inside) + ($early_outside)) / 2
+    end
+  end
+  let offset_now = offset_ps * 1e-12
   let spacing_now = period / 8
-  let tstop = base + 5 * period
+  let tstop = base + 3 * period
   alterparam spacing = $&spacing_now
   alterparam offset = $&offset_now
   alterparam vc = 0.9
+  alterparam strobe_period = 16
   reset
   tran 5p $&tstop 0 10p
   linearize
   let supply = v(vdd)[0]
-  let check_index = floor((base + 4.9 * period) / step)
+  let check_index = floor((base + 2.9 * period) / step)
   let late_bit = v(late)[check_index] gt supply / 2
   let early_bit = v(early)[check_index] gt supply / 2
-  echo "offset $offset_ps ps: early $&early_bit late $&late_bit"
-  if $offset_ps gt 0
-    if late_bit = 1
-      if $late_edge = 0
-        set late_edge = "$offset_ps"
+  set late_text = "$&late_bit"
+  set early_text = "$&early_bit"
+
+  setplot const
+  let late_bit = $late_text
+  let early_bit = $early_text
+  set offset_text = "$&offset_ps"
+  echo "offset $offset_text ps: early $&early_bit late $&late_bit"
+  let wrong = 0
+  if run = 0
+    let wrong = late_bit + early_bit
+  end
+  if run = 1
+    let wrong = (1 - late_bit) + early_bit
+  end
+  if run = 2
+    let wrong = late_bit + (1 - early_bit)
+  end
+  if run gt 2
+    if run lt 8
+      if late_bit = 1
+        set late_outside = "$offset_text"
+      else
+        set late_inside = "$offset_text"
+      end
+    else
+      if early_bit = 1
+        set early_outside = "$offset_text"
+      else
+        set early_inside = "$offset_text"
       end
     end
   end
-  if $offset_ps lt 0
-    if early_bit = 0
-      if $early_edge = 0
-        set early_edge = "$offset_ps"
-      end
-    end
+  if wrong gt 0
+    echo "window search: offset $offset_text ps reads the wrong way"
   end
+  let total = $errors + wrong
+  set errors = "$&total"
+  let run = run + 1
 end
 
-* comparator thresholds
+* each window edge is the middle of its last bracket
 setplot const
-alterparam spacing = $&spacing_now
-alterparam offset = 0
-reset
-dc vctrl 0.2 1.6 0.005
-let half = v(vdd)[0] / 2
-meas dc vlow_threshold_v when v(vlow)=$&half fall=1
-meas dc vhigh_threshold_v when v(vhigh)=$&half rise=1
-
-* each edge sits half a step before the first offset that reads the other way
-let window_late = $late_edge - 10
-let window_early = 10 - $early_edge
+let window_late = (($late_inside) + ($late_outside)) / 2
+let window_early = -(($early_inside) + ($early_outside)) / 2
+let missing = ($vlow_figure lt 0) + ($vhigh_figure lt 0)
+let total = $errors + missing
+set errors = "$&total"
 echo "errors = $errors"
 echo "window_late_ps = $&window_late"
 echo "window_early_ps = $&window_early"
 echo "power_uw = $power"
+if $vlow_figure gt 0
+  echo "vlow_v = $vlow_figure"
+else
+  echo "vlow search failed, no vlow_v"
+end
+if $vhigh_figure gt 0
+  echo "vhigh_v = $vhigh_figure"
+else
+  echo "vhigh search failed, no vhigh_v"
+end
 .endc
 
 .end

@@ -57,6 +57,55 @@ XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.2
 XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the NMOS for even edges
 .ends phase_sampler_driver
 
+* window references from a small bandgap, so that neither supply nor corner
+* moves the thresholds. The amplifier reads taps a quarter of the way up the
+* two diode branches, because at va and vb (0.62 V hot) its tail would run out
+* of headroom and the loop could rest in a second, low state.
+.subckt phase_sampler_reference ref_high ref_low bias_n bias_p vdd vss
+
+* output device
+XMo ref_high gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA with only 0.5 V across it at ss
+XCc gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole, about 0.8 pF
+
+* diode branches, 0.5 uA each
+* The branch resistors are 0.69 um wide, because their mismatch reaches the
+* output about twelve times.
+XRat ref_high tap_a vss sky130_fd_pr__res_xhigh_po_0p69 l=233
+XRab tap_a va vss sky130_fd_pr__res_xhigh_po_0p69 l=77.7
+XRbt ref_high tap_b vss sky130_fd_pr__res_xhigh_po_0p69 l=233
+XRbb tap_b vb vss sky130_fd_pr__res_xhigh_po_0p69 l=77.7
+XRdelta vb ve vss sky130_fd_pr__res_xhigh_po_0p69 l=35.7 $ sets the 0.5 uA from the 56 mV difference of the diodes
+XQa vss vss va sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQb1 vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQb2 vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQb3 vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQb4 vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQb5 vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQb6 vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQb7 vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQb8 vss vss ve sky130_fd_pr__pnp_05v5_W0p68L0p68
+
+* ref_low tap, 1 uA
+XRlt ref_high ref_low vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+XRlb ref_low vss vss sky130_fd_pr__res_xhigh_po_0p35 l=75
+
+* amplifier
+XMat tail bias_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter of the bias current
+XMa1 amp_m tap_b tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide pair for low offset
+XMa2 gate tap_a tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide pair for low offset
+XMa3 amp_m amp_m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ no larger, or the mirror pole falls inside the loop bandwidth
+XMa4 gate amp_m vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+
+* start-up
+* Until tap_a passes about 0.4 V the sense node stays high and pulls the
+* output gate down. In operation tap_a sits at 0.77 V or more and sense is
+* within a few millivolts of vss.
+XMsp sense bias_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+XMsn sense tap_a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detector
+XMsg gate sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits the kick at power-up
+
+.ends phase_sampler_reference
+
 .subckt phase_sampler tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 strobe vctrl pattern0 pattern1 pattern2 pattern3 pattern4 pattern5 pattern6 pattern7 early late vlow vhigh vdd vss
 
 * input buffers
@@ -141,11 +190,8 @@ Xearly tap8_slow master_open master_open_n slave_open slave_open_n early vdd vss
 Xlate tap8_n late_master_open late_master_open_n late_slave_open late_slave_open_n late_n vdd vss phase_sampler_flop
 Xlate_out late_n late vdd vss phase_sampler_input
 
-* references
-* A plain divider keeps both thresholds a fixed share of vdd.
-XRtop vdd ref_high vss sky130_fd_pr__res_xhigh_po_0p35 l=28.2 $ 0.29 of the string, ref_high at 0.71 vdd
-XRmid ref_high ref_low vss sky130_fd_pr__res_xhigh_po_0p35 l=42.3 $ 0.43 of the string
-XRbot ref_low vss vss sky130_fd_pr__res_xhigh_po_0p35 l=27.1 $ 0.28 of the string, ref_low at 0.28 vdd, 2.5 uA in all
+* references, about 1.21 and 0.55 V
+Xreference ref_high ref_low bias_n bias_p vdd vss phase_sampler_reference
 
 * bias
 XRbias vdd bias_n vss sky130_fd_pr__res_xhigh_po_0p35 l=88 $ about 2 uA into the diode
