@@ -9,6 +9,7 @@ MEAS_SOURCES := meas/waveform.cpp meas/edges.cpp
 MEAS_HEADERS := meas/waveform.hpp meas/edges.hpp
 BENCH_SOURCES := $(filter-out meas/loop_meas.cpp,$(wildcard meas/*.cpp model/*.cpp))
 BENCH_HEADERS := $(wildcard meas/*.hpp model/*.hpp)
+RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all deps test check loop loop-lag pfd-ss signoff clean
 
@@ -18,11 +19,26 @@ $(BIN)/loop_meas: meas/loop_meas.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	@mkdir -p $(BIN)
 	$(CXX) $(CXXFLAGS) -Imeas -o $@ meas/loop_meas.cpp $(MEAS_SOURCES)
 
-$(BIN)/maadll_bench: $(BENCH_SOURCES) $(BENCH_HEADERS)
-	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -Imeas -Imodel -o $@ $(BENCH_SOURCES)
+# maadll_ctrl through Verilator, built next to BIN so that private builds keep their own copy. Only the
+# controller adapter and the two benches that use it need the Verilated objects, and the test binary leaves
+# those three files out.
+VERILATOR ?= verilator
+CTRL_DIR := $(BIN)/../ctrl_obj
+CTRL_LIBS := $(CTRL_DIR)/libVmaadll_ctrl.a $(CTRL_DIR)/libverilated.a
+VERILATED_SOURCES := model/ctrl_rtl.cpp model/model_bench.cpp model/logic_bench.cpp
 
-TEST_SOURCES := $(wildcard tests/*.cpp) $(filter-out meas/maadll_bench.cpp,$(BENCH_SOURCES))
+$(CTRL_DIR)/libVmaadll_ctrl.a: $(RTL)
+	@mkdir -p $(BIN)
+	rm -rf $(CTRL_DIR)
+	$(VERILATOR) --cc --build -j 2 --no-timing --top-module maadll_ctrl --Mdir $(CTRL_DIR) \
+	  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" $(RTL)
+
+$(BIN)/maadll_bench: $(BENCH_SOURCES) $(BENCH_HEADERS) $(CTRL_DIR)/libVmaadll_ctrl.a
+	@mkdir -p $(BIN)
+	$(CXX) $(CXXFLAGS) -Imeas -Imodel -I$(CTRL_DIR) -isystem $$($(VERILATOR) --getenv VERILATOR_ROOT)/include \
+	  -o $@ $(BENCH_SOURCES) $(CTRL_LIBS) -pthread
+
+TEST_SOURCES := $(wildcard tests/*.cpp) $(filter-out meas/maadll_bench.cpp $(VERILATED_SOURCES),$(BENCH_SOURCES))
 
 $(BIN)/meas_tests: $(TEST_SOURCES) $(BENCH_HEADERS) $(wildcard tests/*.hpp)
 	@mkdir -p $(BIN)
@@ -35,15 +51,25 @@ test: all
 	@mkdir -p $(BIN)/../tests
 	$(BIN)/meas_tests $(BIN)/../tests
 
-# Typical closed loop on transistors, with its lock-transient plot. signoff sim exits non-zero while the
-# bench's model rows are open, so its status is ignored here; the plot step fails if the run left no data.
+# Typical closed loop on transistors, with its lock-transient plot. signoff sim exits non-zero when a row of
+# the bench fails, so its status is ignored here; the plot step fails if the run left no data.
 loop: deps all
-	-signoff sim $(CONFIG) loop --corner tt
+	-signoff sim $(CONFIG) loop --corner tt -D bin=$(BIN)
 	sh doc/plots/lock_transient.sh $(BUILD)/signoff/maadll.sim.loop/spec/loop/tt doc/plots/lock_transient.png
 
-# Lagging start kept as a recorded run (the line runs off toward two periods)
-loop-lag: all
-	signoff sim $(CONFIG) loop_lag --corner tt
+# Line started 0.1 ns long, a recorded run outside CI, with its own configuration and plot
+loop-lag: deps all
+	signoff sim benches/core/loop_lag.toml loop_lag --corner tt -D bin=$(BIN)
+	sh doc/plots/lock_transient.sh $(BUILD)/signoff/loop_lag.sim.loop_lag/spec/loop_lag/tt doc/plots/lag_transient.png \
+	  "maadll loop at 640 MHz started 0.1 ns long, typical corner (schematic)"
+
+# Half-rate loop and clock gap at tt
+.PHONY: loop-half loop-gap
+loop-half: all
+	signoff sim $(CONFIG) loop_half --corner tt -D bin=$(BIN)
+
+loop-gap: all
+	signoff sim $(CONFIG) loop_gap --corner tt -D bin=$(BIN)
 
 # PFD at the slow corner, offsets 0 and +-0.1 ns
 pfd-ss:
@@ -62,3 +88,20 @@ check: deps test
 
 clean:
 	rm -rf $(BUILD)
+
+# maadll_ctrl reset run in Icarus, both modes, with a divider stand-in that holds clk_logic in reset.
+# It prints figure lines and failures only, and a build error, a failed run or a missing figure fails it.
+RESET_DIR := $(BUILD)/reset
+
+.PHONY: reset-bench
+reset-bench:
+	@mkdir -p $(RESET_DIR)
+	@rm -f $(RESET_DIR)/reset_tb.vvp $(RESET_DIR)/run.log
+	@iverilog -g2012 -Wall -s reset_tb -o $(RESET_DIR)/reset_tb.vvp $(RTL) benches/logic/reset_tb.sv \
+	  > $(RESET_DIR)/build.log 2>&1 || { cat $(RESET_DIR)/build.log; echo "FAIL: reset bench did not build"; exit 1; }
+	@vvp -n $(RESET_DIR)/reset_tb.vvp > $(RESET_DIR)/run.log 2>&1; status=$$?; \
+	  grep -E '^(FAIL|FATAL|[a-z_]+ = )' $(RESET_DIR)/run.log; \
+	  if [ $$status -ne 0 ]; then echo "FAIL: reset bench exited with $$status"; exit 1; fi; \
+	  for figure in unknown_outputs release_ns; do \
+	    grep -Eq "^$$figure = [0-9]" $(RESET_DIR)/run.log || { echo "FAIL: no $$figure"; exit 1; }; \
+	  done

@@ -1,4 +1,4 @@
-* pump testbench: charge_pump currents and dump error, net charge behind the pfd, bias_init presets, loop_filter
+* pump testbench: charge_pump currents over the window, net charge behind the pfd, bias_init presets, loop_filter in both modes
 
 .param period=1562.5p edge=40p t_ref=200p
 
@@ -58,7 +58,7 @@ Xsink_1300 set_1300 ip_1300 0 bench_sink
 vctrl_1300 vc_1300 0 1.3
 Xcp_1300 up upb dn dnb ip_1300 vc_1300 vdd 0 charge_pump
 
-* bias_init on a loop_filter: init from the window bottom, cal_hold from the top, and a hold with both low
+* bias_init on the full-rate loop_filter: init from the window bottom, cal_hold from the top, and a hold with both low
 vinit init 0 pulse(0 {vdd} 20n 50p 50p 1 2)
 vcal cal 0 pulse(0 {vdd} 20n 50p 50p 1 2)
 Xbi_init init 0 vc_init vdd 0 bias_init
@@ -70,18 +70,27 @@ Xbi_hold 0 0 vc_hold vdd_hold 0 bias_init
 Xlf_hold vc_hold 0 0 loop_filter
 .ic v(vc_init)=0.5 v(vc_cal)=1.3 v(vc_hold)=0.9
 
-* loop_filter alone
+* loop_filter alone, full rate and half rate
+* half_rate comes through 1 kOhm like the other static controls of the core.
 vac_lf vc_lf 0 dc 0.9 ac 1
 Xlf vc_lf 0 0 loop_filter
+vac_lf_half vc_lf_half 0 dc 0.9 ac 1
+rhalf high half_rate_lf 1k
+Xlf_half vc_lf_half half_rate_lf 0 loop_filter
 
 .control
 * currents, mismatch and dump error over the window
+* An op that fails to converge leaves the previous plot current, so every point checks that the plot holds
+* its own vctrl and two positive currents. A point that fails is counted, and the window figure is then left
+* out so that its row fails.
+let window_worst = 0
+let points_failed = 0
 foreach ib 20 40
   let ib_value = $ib*1e-6
   alter ib_up dc = $&ib_value
   alter ib_dn dc = $&ib_value
   alter ib_off dc = $&ib_value
-  foreach vmv 500 900 1300
+  foreach vmv 500 600 700 800 900 1000 1100 1200 1300
     let vctrl_value = $vmv*1e-3
     alter vctrl_up dc = $&vctrl_value
     alter vctrl_dn dc = $&vctrl_value
@@ -90,24 +99,52 @@ foreach ib 20 40
     let i_up = 1e6*i(vctrl_up)
     let i_dn = -1e6*i(vctrl_dn)
     let i_ref = 1e6*i(v.xsink_up.vsense)
-    let mismatch = 200*(i_up - i_dn)/(i_up + i_dn)
-    let dump_error = 1000*(v(xcp_off.dump) - v(vc_off))
-    echo "up_ua_{$ib}ua_{$vmv}mv = $&i_up"
-    echo "dn_ua_{$ib}ua_{$vmv}mv = $&i_dn"
-    echo "ipump_ua_{$ib}ua_{$vmv}mv = $&i_ref"
-    echo "mismatch_pct_{$ib}ua_{$vmv}mv = $&mismatch"
-    echo "dump_error_mv_{$ib}ua_{$vmv}mv = $&dump_error"
-    if $ib = 20
+    let point_ok = 1
+    if abs(v(vc_up) - vctrl_value) > 1e-6
+      let point_ok = 0
+    end
+    if abs(v(vc_off) - vctrl_value) > 1e-6
+      let point_ok = 0
+    end
+    if i_up <= 0
+      let point_ok = 0
+    end
+    if i_dn <= 0
+      let point_ok = 0
+    end
+    if point_ok = 0
+      let points_failed = points_failed + 1
+      echo "pump point $ib uA $vmv mV failed"
+    else
+      let mismatch = 200*(i_up - i_dn)/(i_up + i_dn)
+      let dump_error = 1000*(v(xcp_off.dump) - v(vc_off))
+      echo "up_ua_{$ib}ua_{$vmv}mv = $&i_up"
+      echo "dn_ua_{$ib}ua_{$vmv}mv = $&i_dn"
+      echo "ipump_ua_{$ib}ua_{$vmv}mv = $&i_ref"
+      echo "mismatch_pct_{$ib}ua_{$vmv}mv = $&mismatch"
+      echo "dump_error_mv_{$ib}ua_{$vmv}mv = $&dump_error"
+      if abs(mismatch) > window_worst
+        let window_worst = abs(mismatch)
+      end
       if $vmv = 900
         let power = -1e6*v(vdd_off)*i(vdd_off)
-        echo "pump_power_uw = $&power"
+        if $ib = 20
+          echo "pump_power_uw = $&power"
+        else
+          echo "pump_power_40ua_uw = $&power"
+        end
       end
     end
   end
 end
+echo "mismatch_points_failed = $&points_failed"
+if points_failed = 0
+  echo "mismatch_window_pct = $&window_worst"
+end
 
 * net charge per cycle behind the pfd, as ps of pump current
-* The dump buffer slews for about 15 cycles from the operating point, so the window starts at cycle 18.
+* The dump buffer and the replica servo settle for about 15 cycles from the operating point, so the window
+* starts at cycle 18.
 tran 2p 36n
 let t_from = 200e-12 + 18*1562.5e-12
 let t_to = t_from + 4*1562.5e-12
@@ -145,6 +182,8 @@ echo "hold_drift_mv_per_us = $&drift"
 * filter capacitance at 1 MHz
 ac lin 1 1meg 1meg
 let c_lf = 1e12*abs(imag(i(vac_lf)))/(2*pi*1e6)
+let c_lf_half = 1e12*abs(imag(i(vac_lf_half)))/(2*pi*1e6)
 echo "loop_filter_pf = $&c_lf"
+echo "loop_filter_half_pf = $&c_lf_half"
 .endc
 .end

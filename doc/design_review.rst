@@ -4,7 +4,9 @@ Design review
 The plan was read before any design work by reviewers who had no part in it. They worked concrete
 cases through it at the worst corner and reported only faults that they could show. Findings R1 to R18
 came from the first round and were fixed in the plan. R19 to R22 came from a second reading of the plan
-and the specification, done by reading only, and are handled as the table says. Each row gives the
+and the specification, done by reading only. R23 to R27 came from reading the first transistor loop's
+netlists and waveforms, and R28 to R32 from a reading of the plan of the calibration work against the
+landed blocks. All are handled as the table says. Each row gives the
 failing case, its severity, the fix, and the run or test that covers it. A row whose bench is not built
 yet says so and names the bench; every such bench is on the pending list that CI prints.
 
@@ -23,7 +25,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - line_bias makes a cell current linear in vctrl through a kit poly resistor, and the pump current
        is a copy of it, so the gain per cycle is T/(R·C).
-     - line bench prints the bias current against vctrl at every corner (3.9 to 36 µA at tt, slope close to 1/24 kΩ; datasheet, Line bias current). The model bench that prints α and bandwidth at every band is not written yet (rows bandwidth_640 and bandwidth_320 pending).
+     - line bench prints the bias current against vctrl at every corner (3.5 to 35 µA at tt, slope close to 1/24 kΩ; datasheet, Line bias current). The model bench prints α and the bandwidth at the lock point of every band that covers 640 or 320 MHz at tt, ss and ff (rows bandwidth_640 and bandwidth_320 met, datasheet).
    * - R2
      - The range budget left out corner spread and extraction. Band 0 at ss would need 176 ps in the
        schematic and reach 220 ps extracted, against 195.3 ps.
@@ -53,13 +55,13 @@ yet says so and names the bench; every such bench is on the pending list that CI
        a false calibration failure.
      - serious
      - The line is long when taps 1 to 8 hold a 1 followed by a 0. No decision rests on taps 4 or 8 alone.
-     - not built yet: the rule goes into maadll_ctrl (logic pending). The line bench does not print the tap pattern of every band yet.
+     - maadll_ctrl's band search uses the rule, with a majority of 16 samples a trial. The logic bench runs it closed around the model fitted at tt, whose sampler reads taps 4 and 8 at random in lock, and checks the band against the model's own pick at 640 and 320 MHz (rows logic_bench, logic_cases met). The transistor half-rate loop locks in the band the model's search picks at each corner.
    * - R7
      - An input outside every band locks outside the window and reports locked.
      - serious
      - Preset to the window top, vctrl window comparators through two flops block lock and count toward
        cal_failed, out-of-band test inputs at 1.1 and 0.9 times the measured range.
-     - the window comparators are built in phase_sampler (thresholds 0.47 to 0.52 V and 1.22 to 1.34 V over corners, sampler bench) and bias_init presets to the window top. The out-of-band transistor run and the logic bench are pending.
+     - the window comparators in phase_sampler now sit inside the window (R32). The model bench runs both out-of-band inputs from reset at tt, ss and ff through the Verilated maadll_ctrl and both end in cal_failed (project row out_of_band met); the logic bench repeats them at tt with the pump and init checked. No transistor run of an out-of-band input was made.
    * - R8
      - A line that starts 0.1 ns long pairs each feedback edge with the reference edge one period late
        and runs to two periods, where a nearest-edge error reads zero.
@@ -120,7 +122,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
        back.
      - minor
      - The walker wraps at 128 codes and ignores the coarse code's top bit at half rate.
-     - not built yet: the rule goes into maadll_ctrl (logic pending).
+     - maadll_ctrl's walker wraps at 128 and holds the coarse top bit at 0 in half rate. The logic bench walks across every carry and the wrap in both directions in both modes, checking one select bit a step and load_pick (rows logic_bench, logic_cases met).
    * - R18
      - The transistor loop run has no logic, so its power row leaves out maadll_ctrl.
      - minor
@@ -131,24 +133,89 @@ yet says so and names the bench; every such bench is on the pending list that CI
        period, until the starved line passes no edge, tap 6 and clk_logic stop, and only rst_n recovers.
      - serious
      - line_bias steers a fixed 20 µA into the starving bias when vctrl is below about 0.35 V, so the line keeps passing clk_in. Inside the window the current is dumped and the loop gain is unchanged. A plain floor under the whole window was tried first and had to go (see the failure notes).
-     - loop_gap bench at tt, ss and ff: clk_in stops for 100 ns in lock, and tap 8 and clk_logic toggle to the end of the run, about 147 ns after it returns (project row clock_gap met). The logic bench case, with the sequencer restarting, is pending (clock_gap).
+     - loop_gap bench at tt, ss and ff: clk_in stops for 100 ns in lock, and tap 8 and clk_logic toggle to the end of the run, about 147 ns after it returns (project row clock_gap met). On the rebuilt bench (line started 0.1 ns short, pause 44 cycles after enable) it still passes at tt, ss and ff. The logic bench pauses clk_in for 100 ns in lock on the model: lock is lost, lock_lost is set and lock comes back from the shortest delay. The case first showed that the false-lock detector caught the long line before vlow passed its synchroniser, so lock_lost was never set; a false lock out of LOCKED now sets lock_lost too (doc/notes/ctrl-logic.md).
    * - R20
      - After cal_failed (or with enable cleared) the pump is off and nothing drives vctrl. A 100 pA leak
        moves a 0.5 pF filter by 0.2 V a millisecond until clk_logic stops and the host port is dead.
      - serious
      - bias_init's init stays asserted whenever the pump is off and cal_hold is not, including after
        cal_failed and with enable cleared.
-     - not built yet: the rule is in the datasheet's register section and goes into maadll_ctrl, with a logic-bench check that vctrl is driven in these states (vctrl_hold pending).
+     - maadll_ctrl registers init as the complement of (pump on or cal_hold). The logic bench checks init after cal_failed and with enable cleared, and the reset bench checks it in reset.
    * - R21
      - lock_lost is cleared on read, but the host port has no read strobe, so a host that leaves the
        address at 3 clears the flag one cycle after it is set and never sees it.
      - serious
      - lock_lost is cleared by writing 1 to its bit in register 3, never by reading.
-     - not built yet: the rule is in the datasheet's register section (lock_lost_clear pending).
+     - maadll_ctrl clears lock_lost and false_lock_seen only on a write of 1 to their bit. The logic bench's polling host sees lock_lost and clears it by writing 1. The fault lock_lost_read_clear (tests/faults/) plants a clear on addressing register 3, and the logic bench fails on it.
    * - R22
      - Phases i and i+1 differ in states i and i+8, so one fixed load state can't suit every coarse
        carry. Loading in state 5 on a step from (6, 0) to (5, 15) puts the 40 MHz edge one period late.
      - serious
      - The divider gives a separate load strobe at one of two states two apart (load_pick), the logic
        picks the one where the old and new phases agree, and the retimer takes the same load.
-     - built in johnson_divider (load at state 4 or 6 by load_pick) and coarse_retimer (load port). The retimer bench at tt, ss and ff passes four carries with the rule in the datasheet. The whole-core coarse bench across every carry is pending (load_strobe).
+     - built in johnson_divider (load at state 4 or 6 by load_pick) and coarse_retimer (load port). The retimer bench at tt, ss and ff passes four carries with the rule in the datasheet. maadll_ctrl sets load_pick by that rule, and the logic bench checks it over every carry in both directions and both modes. The whole-core coarse bench across every carry is pending (load_strobe).
+   * - R23
+     - After the pump starts the error holds for about five cycles, overshoots by 18% and wanders for
+       40 cycles, which a first-order loop with α = 0.12 can't do.
+     - serious
+     - The bias step bench found three lags in series: node x in line_bias, then the vbn and vbp mirror
+       diodes that drive every cell. Short cascoded copies moved node x from 4.6 to 0.56 ns at tt. The
+       diodes leave 5.2 / 6.7 / 4.1 ns (tt, ss, ff), and moving them to 0.8 ns would cost about 1 mW, so
+       the loop model carries the pole with the time constant measured at each corner.
+     - bias_step bench at tt, ss and ff (project row bias_pole, 0.8 ns, missed and listed with its best figures and attempts). The model takes bias_tau from the same bench and matches the transistor loop's phase-step time constant within 5% at every corner (row model_phase_step). The transistor overshoot after the 0.1 ns step is still larger than the model's (listed as phase_step_overshoot).
+   * - R24
+     - 640 MHz locks in band 0 above vcal at every corner, so an extracted line at 0.7 to 0.8 of schematic
+       speed has no margin at ss.
+     - serious
+     - Measure the extraction factor on the first drawn cell and size band 0 for 1.25 × 640 MHz at ss.
+     - not built yet: the drawn line is pending (drawn_line, extraction_margin).
+   * - R25
+     - Power has little margin for extraction and the logic: 3.49 mW on the schematic with the PFD at
+       twice its share and no logic counted.
+     - serious
+     - Cut the PFD's clock chains, keep the tap loads to what the balance needs, count the logic from
+       its flow.
+     - loop bench at tt prints the power per block on the schematic (row power met). The PFD is not cut yet and the flow does not exist (pfd_power, flow pending).
+   * - R26
+     - Open-loop search runs and a 330 ns gap run push CI past its aim.
+     - serious
+     - The loop benches take band and preset from the line fit of their own script, one transistor run a
+       corner carries the phase step, the lock and the frequency step, and .ci/run prints its wall time.
+     - loop, loop_half and loop_gap are command benches with no search runs (204, 284 and 266 ns of transient). .ci/run prints its wall time on every run.
+   * - R27
+     - The pump's up-down mismatch reaches −21.5% at ss, 40 µA and 1.3 V because the up cascode runs
+       out of headroom.
+     - serious
+     - A half-size replica of the pump, with its switches held on, carries the same compression, and a
+       servo with complementary input pairs trims the down sink until the replica's up and down
+       currents meet at vctrl.
+     - pump bench at tt, ss and ff, at -40 and 85 °C, over 0.5 to 1.3 V in 0.1 V steps at 20 and 40 µA (project row pump_mismatch, 4%).
+   * - R28
+     - rst_n low stops clk_logic, so a reset release synchronised on clk_logic never comes.
+     - serious
+     - The divider takes rst_n directly; only maadll_ctrl's own reset is synchronised on clk_logic.
+     - reset bench in Icarus with a divider stand-in that holds clk_logic in reset: the logic leaves reset 75 ns after rst_n rises (project row reset_release). divider bench on transistors: clk_logic sits at vdd in reset and rises 24 ns after release at tt, ss and ff (project row divider_reset_release).
+   * - R29
+     - One filter can't meet both bandwidth rows: 5.6 MHz at ss and 640 MHz in band 2, 32 MHz at ff and
+       320 MHz in band 7.
+     - serious
+     - Three of the six filter plates are switched in by half_rate (0.33 / 0.63 pF at tt), and α is fitted
+       with the filter measured at the corner.
+     - model bench at tt, ss and ff over every covering band (rows bandwidth_640 and bandwidth_320 met). The loop and loop_half benches run on the smaller filters.
+   * - R30
+     - The divider's load strobe is one period wide, while the select flops need 1.5T.
+     - serious
+     - Widen the load for the tap_mux flops and check the retimer's window again.
+     - not built yet (load_width pending).
+   * - R31
+     - The select-loading replica hardly scales with the period, so no fixed path fits both modes.
+     - serious
+     - Make the loading delay follow the period in both modes.
+     - not built yet (load_timing pending).
+   * - R32
+     - vlow trips at 0.47 V at ss, under the window, so an input at 0.9 times the lowest frequency reads
+       locked.
+     - minor
+     - The comparators take their thresholds from a small bandgap reference in phase_sampler, at about
+       0.55 and 1.21 V, in place of a vdd divider.
+     - sampler bench at tt, ss and ff, at -40 and 85 °C (project rows vlow_threshold and vhigh_threshold: 0.547 to 0.552 V and 1.206 to 1.216 V). Out-of-band cases of the model at every corner (project row out_of_band).
