@@ -65,10 +65,10 @@ loop-lag: deps all
 
 # Half-rate loop and clock gap at tt
 .PHONY: loop-half loop-gap
-loop-half: all
+loop-half: deps all
 	signoff sim $(CONFIG) loop_half --corner tt -D bin=$(BIN)
 
-loop-gap: all
+loop-gap: deps all
 	signoff sim $(CONFIG) loop_gap --corner tt -D bin=$(BIN)
 
 # PFD at the slow corner, offsets 0 and +-0.1 ns
