@@ -40,23 +40,27 @@ XMn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 Cw out vss 3f
 .ends bench_clock
 
+* This part has its own supply, held at 0 V through the DC sweep. With it powered, every op of the whole
+* deck falls back to a transient op that takes minutes at ff, because the pfd's dynamic nodes have no DC
+* state.
+vdd_pfd vdd_pfd 0 {vdd}
 vref src_ref 0 pulse(0 {vdd} {t_ref} {edge} {edge} {period/2-edge} {period})
 vfb src_fb 0 pulse(0 {vdd} {t_ref+period} {edge} {edge} {period/2-edge} {period})
-Xck_ref src_ref ref vdd 0 bench_clock
-Xck_fb src_fb fb vdd 0 bench_clock
-Xpfd ref fb high up upb dn dnb vdd 0 pfd
+Xck_ref src_ref ref vdd_pfd 0 bench_clock
+Xck_fb src_fb fb vdd_pfd 0 bench_clock
+Xpfd ref fb vdd_pfd up upb dn dnb vdd_pfd 0 pfd
 ib_500 vdd set_500 20u
 Xsink_500 set_500 ip_500 0 bench_sink
 vctrl_500 vc_500 0 0.5
-Xcp_500 up upb dn dnb ip_500 vc_500 vdd 0 charge_pump
+Xcp_500 up upb dn dnb ip_500 vc_500 vdd_pfd 0 charge_pump
 ib_900 vdd set_900 20u
 Xsink_900 set_900 ip_900 0 bench_sink
 vctrl_900 vc_900 0 0.9
-Xcp_900 up upb dn dnb ip_900 vc_900 vdd 0 charge_pump
+Xcp_900 up upb dn dnb ip_900 vc_900 vdd_pfd 0 charge_pump
 ib_1300 vdd set_1300 20u
 Xsink_1300 set_1300 ip_1300 0 bench_sink
 vctrl_1300 vc_1300 0 1.3
-Xcp_1300 up upb dn dnb ip_1300 vc_1300 vdd 0 charge_pump
+Xcp_1300 up upb dn dnb ip_1300 vc_1300 vdd_pfd 0 charge_pump
 
 * bias_init on the full-rate loop_filter: init from the window bottom, cal_hold from the top, and a hold with both low
 vinit init 0 pulse(0 {vdd} 20n 50p 50p 1 2)
@@ -83,6 +87,7 @@ Xlf_half vc_lf_half half_rate_lf 0 loop_filter
 * An op that fails to converge leaves the previous plot current, so every point checks that the plot holds
 * its own vctrl and two positive currents. A point that fails is counted, and the window figure is then left
 * out so that its row fails.
+alter vdd_pfd dc = 0
 let window_worst = 0
 let points_failed = 0
 foreach ib 20 40
@@ -96,6 +101,7 @@ foreach ib 20 40
     alter vctrl_dn dc = $&vctrl_value
     alter vctrl_off dc = $&vctrl_value
     op
+    let vdd_value = v(vdd)
     let i_up = 1e6*i(vctrl_up)
     let i_dn = -1e6*i(vctrl_dn)
     let i_ref = 1e6*i(v.xsink_up.vsense)
@@ -145,6 +151,7 @@ end
 * net charge per cycle behind the pfd, as ps of pump current
 * The dump buffer and the replica servo settle for about 15 cycles from the operating point, so the window
 * starts at cycle 18.
+alter vdd_pfd dc = $&vdd_value
 tran 2p 36n
 let t_from = 200e-12 + 18*1562.5e-12
 let t_to = t_from + 4*1562.5e-12

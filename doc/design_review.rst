@@ -25,7 +25,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - line_bias makes a cell current linear in vctrl through a kit poly resistor, and the pump current
        is a copy of it, so the gain per cycle is T/(R·C).
-     - line bench prints the bias current against vctrl at every corner (3.5 to 35 µA at tt, slope close to 1/24 kΩ; datasheet, Line bias current). The model bench prints α and the bandwidth at the lock point of every band that covers 640 or 320 MHz at tt, ss and ff (rows bandwidth_640 and bandwidth_320 met, datasheet).
+     - line bench prints the bias current against vctrl at every corner (3.5 to 35 µA at tt, slope close to 1/24 kΩ; datasheet, Line bias current). The model bench prints α and the bandwidth at the lock point of every band that covers 640 or 320 MHz at tt, ss and ff. Both rows are met at tt and ss and missed at ff, where the highest bands reach 44.7 MHz at 640 MHz and 31.4 MHz at 320 MHz (pending, see R29).
    * - R2
      - The range budget left out corner spread and extraction. Band 0 at ss would need 176 ps in the
        schematic and reach 220 ps extracted, against 195.3 ps.
@@ -49,7 +49,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - Fault reruns and the loop script's own fits add 60 to 120 core-minutes to CI.
      - minor
      - Lock is read from the measured tap error, faults aim at block benches, one run per seed.
-     - the loop bench takes about 3.5 minutes a corner on one core, and the whole CI run, with the line, loop and clock-gap benches at three corners side by side, took 20 minutes on 8 cores. No 20-cycle run at ss was timed separately.
+     - faults aim at the model bench (pump_copy_half) and the logic bench (lock_lost_read_clear). The loop benches now run 10 to 15 minutes a corner on one core, characterisation included, and a whole CI run on 8 cores takes about 50 minutes in this revision, over the 30-minute aim (see R26).
    * - R6
      - A band decision on tap 8 alone aliases at 1.5T: at ss band 4 reads short, locks on 2T and ends in
        a false calibration failure.
@@ -61,7 +61,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - Preset to the window top, vctrl window comparators through two flops block lock and count toward
        cal_failed, out-of-band test inputs at 1.1 and 0.9 times the measured range.
-     - the window comparators in phase_sampler now sit inside the window (R32). The model bench runs both out-of-band inputs from reset at tt, ss and ff through the Verilated maadll_ctrl and both end in cal_failed (project row out_of_band met); the logic bench repeats them at tt with the pump and init checked. No transistor run of an out-of-band input was made.
+     - the window comparators in phase_sampler now sit inside the window (R32). The model bench runs both out-of-band inputs from reset at tt, ss and ff through the Verilated maadll_ctrl. Both end in cal_failed at tt and ss; at ff the low input (29.8 MHz at half rate, a 3.7 MHz clk_logic) is stopped by the bench's 40 µs run limit before the logic's 160-cycle time-out, so the project row out_of_band is pending there; the logic bench repeats them at tt with the pump and init checked. No transistor run of an out-of-band input was made.
    * - R8
      - A line that starts 0.1 ns long pairs each feedback edge with the reference edge one period late
        and runs to two periods, where a nearest-edge error reads zero.
@@ -181,7 +181,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - The loop benches take band and preset from the line fit of their own script, one transistor run a
        corner carries the phase step, the lock and the frequency step, and .ci/run prints its wall time.
-     - loop, loop_half and loop_gap are command benches with no search runs (204, 284 and 266 ns of transient). .ci/run prints its wall time on every run.
+     - loop, loop_half and loop_gap are command benches with no search runs (204, 284 and 266 ns of transient). .ci/run prints its wall time on every run. The aim is still missed: the loop benches take 10 to 15 minutes a corner with their characterisation, and the pump bench 13 minutes at ff and 85 °C after its PFD part got its own supply (doc/notes/pump-bench-ff-op.md). ci_time is pending.
    * - R27
      - The pump's up-down mismatch reaches −21.5% at ss, 40 µA and 1.3 V because the up cascode runs
        out of headroom.
@@ -201,7 +201,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - Three of the six filter plates are switched in by half_rate (0.33 / 0.63 pF at tt), and α is fitted
        with the filter measured at the corner.
-     - model bench at tt, ss and ff over every covering band (rows bandwidth_640 and bandwidth_320 met). The loop and loop_half benches run on the smaller filters.
+     - model bench at tt, ss and ff over every covering band: met at tt (22.2 to 27.5 MHz and 15.6 to 18.0 MHz) and ss (9.9 to 16.3 and 8.8 to 10.7 MHz), missed at ff (38.6 to 44.7 and 27.7 to 31.4 MHz). The loop gain spreads about 4.4:1 from ss band 2 to ff band 0, and the bias pole's peaking lifts the ff figures over the first-order ones, so the rows stay pending. The loop and loop_half benches run on the smaller filters.
    * - R30
      - The divider's load strobe is one period wide, while the select flops need 1.5T.
      - serious
@@ -218,4 +218,4 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - minor
      - The comparators take their thresholds from a small bandgap reference in phase_sampler, at about
        0.55 and 1.21 V, in place of a vdd divider.
-     - sampler bench at tt, ss and ff, at -40 and 85 °C (project rows vlow_threshold and vhigh_threshold: 0.547 to 0.552 V and 1.206 to 1.216 V). Out-of-band cases of the model at every corner (project row out_of_band).
+     - sampler bench at tt, ss and ff, at -40 and 85 °C (project rows vlow_threshold and vhigh_threshold: 0.547 to 0.552 V and 1.206 to 1.216 V). Out-of-band cases of the model at every corner (project row out_of_band, met at tt and ss, pending at ff for the bench's run limit).

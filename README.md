@@ -10,6 +10,8 @@ is linear in vctrl through a kit poly resistor and the pump current is a copy of
 cycle is x·T/(R·C) whatever the band or the lock point. Two 8:1 tap multiplexers and a current-mode
 interpolator place the edge on a tap or halfway between two. A Johnson counter of TSPC flip-flops, clocked
 from tap 6, divides by 16 and a retimer clocked by the fine clock adds the fine step to its phase.
+maadll_ctrl, in SystemVerilog, runs on the divider's 40 MHz clock: it searches the band, enables the pump,
+watches lock, loss of lock and false lock, walks the phase codes and holds the host registers.
 
 ```
  clk_in ─► ref_buffer ─► dll_line (replica + 8 cells, band loads, 3 tap buffers a tap) ─► tap0..tap8
@@ -21,59 +23,76 @@ from tap 6, divides by 16 and a retimer clocked by the fine clock adds the fine 
                                                            ▼
                                                       interpolator ─► output_driver ─► clk_fine
                   tap6 ─► johnson_divider ─► coarse_retimer (clocked by the fine clock) ─► output_driver ─► clk_coarse
-                               └─► clk_logic (40 MHz)
+                               └─► clk_logic (40 MHz) ─► maadll_ctrl (band, presets, pump enable, selects, registers)
 ```
 
 ## Results
 
-Every figure below is from a transistor schematic (no layout has been drawn yet), simulated in ngspice 45
-with the kit's models by `signoff sim signoff/maadll.toml BENCH --corner CORNER`. No figure here comes from
-the model or from an extracted layout, because neither exists yet.
+The figures below come from the transistor schematic in ngspice with the kit's models, or from the C++ loop
+model, which is fitted to the same schematic's blocks at the same corner in the same run. They are from the
+runs of `signoff run signoff/maadll.toml` in CI on this revision; the datasheet (doc/datasheet.md) gives
+them with the block figures behind them. No layout has been drawn yet, so nothing is extracted.
 
-| row | limit | tt | ss | ff | source and run |
+| row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
-| lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop bench |
-| settling: cycles to stay within 40 ps | at most 60 | 14 | 18 | 10 | schematic, loop bench |
-| static_error: mean error over the last 20 cycles (ps) | at most 40 | 3.0 | 15.4 | 3.9 | schematic, loop bench |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.49 | 3.11 | 3.90 | schematic, loop bench |
-| range_640: highest input frequency (MHz) | at least 640 | 1006 | 884 | 1082 | schematic, line bench |
-| range_320: lowest input frequency (MHz) | at most 320 | 78.4 | 104.4 | 37.8 | schematic, line bench |
-| band_overlap: smallest overlap of adjacent bands (%) | at least 10 | 98.0 | 95.3 | 99.4 | schematic, line bench |
-| clock_gap (project row): tap 8 and clk_logic run after a 100 ns gap | 1 | 1 | 1 | 1 | schematic, loop_gap bench |
+| lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
+| settling: cycles to stay within 40 ps | at most 60 | 10 | 40 | 15 | schematic, loop |
+| static_error (ps) | at most 40 | 4.4 | 11.2 | 1.3 | schematic, loop |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.51 | 3.13 | 3.93 | schematic, loop |
+| model_phase_step (%) | at most 20 | 1.2 | 5.0 | 1.0 | model and schematic, loop |
+| model_frequency_step (%) | at most 20 | 6.7 | 15.4 | 39.7 | model and schematic, loop |
+| lock_half_rate | 1 | 1 | 1 | 1 | schematic, loop_half |
+| static_error_half_rate (ps) | at most 40 | 32.7 | 27.8 | 5.6 | schematic, loop_half |
+| range_640 (MHz) | at least 640 | 997 | 878 | 1073 | schematic, line |
+| range_320 (MHz) | at most 320 | 72.9 | 97.9 | 34.0 | schematic, line |
+| band_overlap (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
+| bandwidth_640, every covering band (MHz) | 8 to 40 | 22.2 to 27.5 | 9.9 to 16.3 | 38.6 to 44.7 | model, model |
+| bandwidth_320, every covering band (MHz) | 4 to 30 | 15.6 to 18.0 | 8.8 to 10.7 | 27.7 to 31.4 | model, model |
+| cold_start at 640 and 320 MHz (µs) | at most 10 | 3.6 | 3.6 | 3.6 | model, model |
+| logic_bench, logic_cases | 0 failed, at least 6 cases | 0, 8 | | | model, logic |
+| reset_known | 0 unknown outputs | 0 | | | RTL in Icarus, reset |
 
-The loop bench starts every corner with the line 96 to 97 ps short, after a search that finds the start point
-by itself. Every lock lands in band 0 at 640 MHz, with vctrl between 0.92 and 0.97 V. The rows for the
-half-rate loop, DNL, INL, duty, glitch-free code changes, coarse codes, jitter, bandwidth, cold start, the
-model comparison and the logic have no figure yet. They are listed in signoff/pending with the reason.
+bandwidth_640 and bandwidth_320 miss at ff, where the loop gain is highest and the bias pole adds peaking,
+and model_frequency_step misses at ff, where the transistor error wanders on top of its decay after the 1%
+step. DNL, INL, duty, glitch-free code changes, coarse codes, jitter and the logic's flow have no figure
+yet. signoff/pending lists these and the project rows still missed, each with its reason.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The plot is the loop bench at tt on the schematic, as `make loop` writes it: the per-cycle error of
-tap 8 against tap 0 one period later, and vctrl. Cycle 0 is the first after enable. The line bias current
-against vctrl and the power of every block are in the datasheet (doc/datasheet.md).
+The plot is the loop bench at tt on the schematic, as `make loop` draws it: the per-cycle error of tap 8
+against tap 0 one period later, on transistors and in the model, through the 0.1 ns phase step and the 1%
+frequency step.
 
 ## Using it
 
-The project needs ngspice, g++, make, gnuplot and the `signoff` command, which judges the benches against
-the specification's locked limits. Only a run that ends in SIGNOFF PASS is signed off. A run that ends in
-SIGNOFF OPEN has failed only on items listed in signoff/pending, which every run prints.
+The project needs ngspice, g++, make, gnuplot, Verilator, Icarus Verilog and the `signoff` command, which
+judges the benches against the specification's locked limits. Only a run that ends in SIGNOFF PASS is signed
+off. A run that ends in SIGNOFF OPEN has failed only on items listed in signoff/pending, which every run
+prints.
 
 | command | what it does |
 |---|---|
-| `make loop` | runs the typical closed loop on transistors and writes doc/plots/lock_transient.png (signoff sim reports the open model rows of that bench as an ignored error) |
-| `make check` | builds the measurement code, runs its tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make check` | builds the benches and the loop model with maadll_ctrl through Verilator, runs the unit tests, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make loop` | runs the 640 MHz loop bench at tt and draws doc/plots/lock_transient.png |
+| `make loop-half`, `make loop-gap` | the 320 MHz loop and the clock-gap run at tt |
+| `make loop-lag` | the line started 0.1 ns long at tt, a recorded run outside CI (doc/plots/lag_transient.png) |
+| `make reset-bench` | the Icarus reset run of maadll_ctrl |
 
-Both targets first install any missing Debian package (make, g++, gnuplot) through scripts/install_deps.sh, so they run on a fresh machine of this kind. `bash .ci/run` does the same and runs `make check`. Other targets run single benches while
-working, for example `make loop-lag` (the line started 0.1 ns long) and `make pfd-ss`.
+The check and loop targets first install any missing Debian package (make, g++, gnuplot, verilator,
+iverilog) through scripts/install_deps.sh, so they run on a fresh machine of this kind. `bash .ci/run` does the same, runs
+`make check` and prints its wall time. `make BIN=build/NAME/bin all` builds into a folder of its own, and
+`signoff sim signoff/maadll.toml BENCH --corner tt -D bin=build/NAME/bin` runs one bench on that build.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one subcircuit a block, and maadll_core.spice, which ties them together |
-| benches/ | ngspice testbenches, one per block or loop case; bringup/ holds the behavioural stand-ins the loop was first closed on |
-| meas/ | C++17 measurement code (edge crossings, pairing by count, settling, static error, power, duty cycle, code linearity) |
-| tests/ | tests of the measurement code on synthetic edges |
+| rtl/ | maadll_ctrl in SystemVerilog |
+| benches/ | ngspice block benches; core/ holds the whole-core loop deck, blocks/ the characterisation decks of the loop model, logic/ the Icarus reset bench, bringup/ the behavioural stand-ins the loop was first closed on |
+| model/ | the C++17 loop model, its closure around the Verilated maadll_ctrl, and the model and logic benches |
+| meas/ | C++17 measurement code: the deck runner, the block characterisation, the transistor loop benches, edges, settling fits and power |
+| tests/ | unit tests on synthetic edges and made-up deck output (cases/ holds the small decks they run), and faults/ the planted test bugs |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | doc/ | datasheet, design review, failure notes and plots |
 | scripts/ | install_deps.sh, which installs the Debian packages the build needs |

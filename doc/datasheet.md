@@ -2,12 +2,14 @@
 
 maadll shifts the phase of the chip PLL's 640 MHz clock in 16 fine steps of T/16 (97.7 ps) and returns a
 40 MHz clock shifted over 25 ns in 256 steps. At half rate it takes 320 MHz, steps by 195.3 ps and gives
-128 codes. It runs from 1.8 V ± 5% between -40 and 85 °C on SKY130.
+128 codes. It runs from 1.8 V ± 5% between -40 and 85 °C on SKY130, and calibrates itself after reset.
 
-Every figure in this datasheet is from the transistor schematic in ngspice with the kit's models, run by
-`signoff sim signoff/maadll.toml BENCH --corner CORNER` on the netlists of this revision. The corners are
-the specification's: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R and C) and ff (1.89 V, -40 °C, low R and
-C). Nothing here comes from the loop model or an extracted layout, because neither exists yet.
+Every figure in this datasheet comes either from the transistor schematic in ngspice with the kit's models
+or from the C++ loop model, whose parameters are measured on the same schematic at the same corner in the
+same run. Each table says which. Unless a table says otherwise, the figures are from one run of
+`signoff run signoff/maadll.toml` by .ci/run on a clean clone of this revision's circuits, benches and
+logic, and the bench is named beside each. The corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R
+and C) and ff (1.89 V, -40 °C, low R and C). No layout is drawn yet, so nothing here is extracted.
 
 ## Ports
 
@@ -17,74 +19,171 @@ C). Nothing here comes from the loop model or an extracted layout, because neith
 | clk_fine | out | shifted 640 or 320 MHz clock, drives 50 fF |
 | clk_coarse | out | shifted 40 MHz clock, drives 50 fF |
 | clk_logic | out | unshifted 40 MHz clock of the logic and host port |
-| rst_n | in | asynchronous reset, released synchronously inside |
+| rst_n | in | asynchronous reset; the divider takes it directly, maadll_ctrl releases it on clk_logic |
 | half_rate | in | 320 MHz mode, changed only while rst_n is low |
 | reg_addr[1:0], reg_wdata[7:0], reg_write, reg_rdata[7:0] | in, out | host register port on clk_logic |
 | vdd, vss | supply | 1.8 V ± 5% |
 
-The register port and everything behind it belong to maadll_ctrl, which is not built yet. The analog core
-(circuits/maadll_core.spice) exposes the controls that maadll_ctrl will drive, and the loop benches drive
-them from static levels through 1 kΩ: band[2:0], enable, init, cal_hold, the Gray-coded selects sela[2:0]
-and selb[2:0], copy_sel, the coarse code csel[3:0], load_pick and reset_n. Its status outputs are
-pattern[7:0], early, late, vlow and vhigh. Each block has its own supply pin so that the benches can read
-power block by block.
+The analog core (circuits/maadll_core.spice) and the control logic (rtl/maadll_ctrl.sv) are joined by
+band[2:0], enable, init, cal_hold, the Gray-coded selects sel_a[2:0] and sel_b[2:0], copy_sel,
+coarse_sel[3:0] and load_pick from the logic, and pattern[7:0], early, late, vlow and vhigh from the phase
+sampler. The transistor benches drive the core's controls from static levels through 1 kΩ, and the model
+benches close maadll_ctrl, built by Verilator, around the loop model.
 
 ## Registers
 
-| address | register | fields |
+| address | register | bits |
 |---|---|---|
-| 0 | control | enable, recalibrate (self-clearing), band_override |
-| 1 | band | band[2:0], calibrated value or override |
-| 2 | phase | coarse[3:0], fine[3:0] target |
-| 3 | status | locked, calibrated, cal_failed, false_lock_seen, lock_lost, half_rate |
+| 0 | control | 0 enable (reset 1), 1 recalibrate (self-clearing, reads 0), 2 band_override |
+| 1 | band | 2:0 band in use on read, override value on write |
+| 2 | phase | 7:4 coarse target, 3:0 fine target |
+| 3 | status | 0 locked, 1 calibrated, 2 cal_failed, 3 false_lock_seen, 4 lock_lost, 5 half_rate |
 
-lock_lost is sticky and is cleared by writing 1 to its bit in register 3. A read never clears it, because
-the host port has no read strobe and a host that leaves the address at 3 would otherwise clear the flag one
-clk_logic cycle after it was set.
-
-Whenever the pump is off and cal_hold is not asserted, maadll_ctrl keeps init asserted, so bias_init holds
-vctrl at the top of the window. This includes the state after cal_failed and the state with enable cleared.
-Without it vctrl floats, leakage walks it out of the window within milliseconds, the line stops and
-clk_logic with it, and the host can no longer reach the registers.
+lock_lost and false_lock_seen are sticky and are cleared only by writing 1 to their bit. A read never
+clears anything, because the host port has no read strobe and a host that leaves the address at 3 would
+otherwise lose the flag one clk_logic cycle after it was set.
 
 ## Operation
 
-The line locks tap 8 to tap 0 plus one period. At enable the line must be short, and the PFD ignores
-reference edges until the first feedback edge has passed, so each feedback edge pairs with the next
-reference edge and the line lengthens toward one period. bias_init presets vctrl to the window top
-(1.23 V at tt) for that reason, and to vcal (0.90 V at tt) during the band search.
+### Calibration and lock
+
+enable resets to 1, so the part calibrates itself when rst_n is released. The sequencer in maadll_ctrl
+counts clk_logic cycles (25 ns in both modes):
+
+| step | cycles | init | cal_hold | pump | what happens |
+|---|---|---|---|---|---|
+| init | 20 | 1 | 0 | off | bias_init sets vctrl to the window top, the shortest delay |
+| band search | 3 × (8 + 16) | 0 | 1 | off | vctrl at vcal, binary search over the 3 band bits |
+| preset | 16 | 1 | 0 | off | vctrl back to the window top |
+| acquire | up to the time-out | 0 | 0 | on | the line lengthens toward one period |
+| locked | | 0 | 0 | on | after 32 cycles in a row inside the lock window |
+
+Each band trial waits 8 cycles and reads 16 samples of the tap pattern. The line is long when taps 1 to 8
+hold a 1 followed by a 0, which stays true up to four periods because every cell is shorter than T/2. The
+search ends in the highest band that is still short at vcal, and when every band is long it tries band 0
+all the same. For example, a line that is long from band 3 up gives the trials 4, 2 and 3 and ends in
+band 2.
+
+The PFD ignores reference edges until the first feedback edge after enable has passed, so every start is
+short and the line lengthens toward one period. A sample counts toward lock when tap 8 is inside the lock
+window (early and late low) and vctrl is inside the window comparators' thresholds (vlow and vhigh low,
+through two flip-flops). In lock, 4 bad samples among the last 8 set lock_lost and the sequencer starts
+again from the preset. The false-lock detector reads taps 1, 2, 3, 5, 6 and 7 (taps 4 and 8 sit on the
+sampling edge in lock) and restarts the same way when 4 of 8 samples show a line of two periods. If lock is
+not reached 4 µs after the band search, counted across false-lock restarts, cal_failed is set and the pump
+stays off.
+
+Whenever the pump is off and cal_hold is low, init is asserted, so vctrl is never left floating (after
+cal_failed, with enable cleared, in reset). Without it leakage would walk vctrl out of the window within
+milliseconds, the line would stop and clk_logic with it.
+
+### Phase codes
 
 The fine code c = 2k + h selects tap k on mux A and tap k + h on mux B. The select buses are Gray codes of k
 and of (k + h) mod 8, in the order 0, 1, 3, 2, 6, 7, 5, 4, and a mux B select of 0 means tap 8, which stands
-for tap 0 one period later. The selects are loaded while load is high, on out_a's falling edge delayed by a
-replica of a line cell.
+for tap 0 one period later. copy_sel is fine[3]. maadll_ctrl walks the combined code {coarse, fine} one step
+a clk_logic cycle toward the target in register 2, the shorter way round, so every step changes one select
+bit. At half rate the walk wraps at 128 and the coarse code's top bit is ignored.
 
 The coarse selects and copy_sel are loaded in one of two counter states, chosen by load_pick. maadll_ctrl
-must set load_pick to 1 for an up carry from coarse 3 to 4 and for a down carry into coarse 2, 3 or 10 (2, 3
+sets load_pick to 1 for an up carry from coarse 3 to 4 and for a down carry into coarse 2, 3 or 10 (2, 3
 or 6 at divide by 8), and to 0 for every other step. In those states the old and the new phase agree.
 
-When clk_in stops in lock, DN stays on and vctrl falls. Below about 0.35 V (0.2 vdd) line_bias steers a
-fixed 20 µA into the starving bias, so the line keeps passing clk_in when it returns, the divider keeps
-clocking the logic, and the sequencer can restart from the shortest delay. Inside the window this current
-is dumped, so it does not touch the loop gain.
+### Clock gaps
+
+When clk_in stops in lock, DN stays on and vctrl falls. Below about 0.35 V line_bias steers a fixed current
+into the starving bias, so the line keeps passing clk_in when it returns, the divider keeps clocking the
+logic, and the sequencer sees the loss of lock, sets lock_lost and starts again from the shortest delay.
+After a long gap the line is about three periods long, so the false-lock detector usually fires first, and
+a false lock out of lock sets lock_lost as well.
 
 ## Results
 
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
-| lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop bench |
-| settling: cycles to stay within 40 ps | at most 60 | 14 | 18 | 10 | schematic, loop bench |
-| static_error: mean error over the last 20 cycles (ps) | at most 40 | 3.0 | 15.4 | 3.9 | schematic, loop bench |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.49 | 3.11 | 3.90 | schematic, loop bench |
-| range_640: highest input frequency (MHz) | at least 640 | 1006 | 884 | 1082 | schematic, line bench |
-| range_320: lowest input frequency (MHz) | at most 320 | 78.4 | 104.4 | 37.8 | schematic, line bench |
-| band_overlap: smallest overlap of adjacent bands (%) | at least 10 | 98.0 | 95.3 | 99.4 | schematic, line bench |
-| clock_gap (project row): tap 8 and clk_logic run after a 100 ns gap | 1 | 1 | 1 | 1 | schematic, loop_gap bench |
+| lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
+| settling: cycles to stay within 40 ps | at most 60 | 10 | 40 | 15 | schematic, loop |
+| static_error: mean error over 20 locked cycles (ps) | at most 40 | 4.4 | 11.2 | 1.3 | schematic, loop |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.51 | 3.13 | 3.93 | schematic, loop |
+| model_phase_step: time constants apart (%) | at most 20 | 1.2 | 5.0 | 1.0 | model against schematic, loop |
+| model_frequency_step: time constants apart (%) | at most 20 | 6.7 | 15.4 | 39.7 | model against schematic, loop |
+| lock_half_rate: loop locks at 320 MHz | 1 | 1 | 1 | 1 | schematic, loop_half |
+| static_error_half_rate (ps) | at most 40 | 32.7 | 27.8 | 5.6 | schematic, loop_half |
+| range_640: highest input frequency (MHz) | at least 640 | 997 | 878 | 1073 | schematic, line |
+| range_320: lowest input frequency (MHz) | at most 320 | 72.9 | 97.9 | 34.0 | schematic, line |
+| band_overlap: smallest overlap of adjacent bands (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
+| bandwidth_640, every covering band (MHz) | 8 to 40 | 22.2 to 27.5 | 9.9 to 16.3 | 38.6 to 44.7 | model, model |
+| bandwidth_320, every covering band (MHz) | 4 to 30 | 15.6 to 18.0 | 8.8 to 10.7 | 27.7 to 31.4 | model, model |
+| cold_start at 640 and 320 MHz (µs) | at most 10 | 3.6 | 3.6 | 3.6 | model, model |
+| logic_bench: failed checks | 0 | 0 | | | model, logic |
+| logic_cases: cases run to the end | at least 6 | 8 | | | model, logic |
+| reset_known: unknown outputs after reset | 0 | 0 | | | RTL in Icarus, reset |
 
-The loop bench starts every corner with the line 96 to 97 ps short, after a search that finds the start point
-by itself. Every lock lands in band 0 at 640 MHz, with vctrl between 0.92 and 0.97 V. The rows for the
-half-rate loop, DNL, INL, duty, glitch-free code changes, coarse codes, jitter, bandwidth, cold start, the
-model comparison and the logic have no figure yet. They are listed in signoff/pending with the reason.
+bandwidth_640 and bandwidth_320 miss at ff, where the loop gain is highest, and model_frequency_step misses
+at ff. The rows on DNL, INL, duty, glitch-free code changes, coarse codes, jitter and the logic's flow have
+no figure yet. signoff/pending lists each of them with its reason.
+
+### Project rows
+
+| row | limit | tt | ss | ff | source and run |
+|---|---|---|---|---|---|
+| clock_gap: tap 8 and clk_logic run after a 100 ns pause | 1 | 1 | 1 | 1 | schematic, loop_gap |
+| bias_pole: line delay's time constant after a vctrl step (ns) | at most 0.8 | 5.22 | 6.68 | 4.05 | schematic, bias_step (missed) |
+| pump_mismatch: worst up-down mismatch, 0.5 to 1.3 V, 20 and 40 µA, -40 and 85 °C (%) | at most 4 | 0.25 | 2.08 | 0.66 | schematic, pump (signoff sim) |
+| vlow_threshold, worst of -40 and 85 °C (V) | at least 0.5 | 0.549 | 0.548 | 0.551 | schematic, sampler |
+| vhigh_threshold, worst of -40 and 85 °C (V) | at most 1.3 | 1.214 | 1.211 | 1.216 | schematic, sampler |
+| divider_reset_release: rst_n rising to the first clk_logic edge (ns) | at most 1000 | 24.1 | 24.4 | 24.2 | schematic, divider |
+| reset_release: rst_n rising to the logic leaving reset (ns) | at most 1000 | 75 | | | RTL in Icarus, reset |
+| out_of_band: inputs at 1.1 f_max and 0.9 f_min not ending in cal_failed | 0 | 0 | 0 | 1 | model, model (missed at ff) |
+
+## Loop dynamics
+
+The cell current is linear in vctrl through a kit poly resistor and the pump current is a copy of it, so
+the gain per cycle is α = Icp·Kdl/C with Kdl the line's delay per volt at the lock point. The loop filter
+has three MIM plates at full rate and six at half rate, so the same pump ratio serves both modes. The model
+bench measures every block at the corner, finds each covering band's lock point on the measured line, and
+prints α and the bandwidth there.
+
+| filter (pF) | tt | ss | ff |
+|---|---|---|---|
+| full rate | 0.327 | 0.373 | 0.284 |
+| half rate | 0.627 | 0.717 | 0.544 |
+
+The bias path has a pole that the loop sees. The line delay follows a vctrl step with a time constant of
+5.2 ns at tt, 6.7 ns at ss and 4.1 ns at ff (bias_step bench), set by the mirror diodes that drive every
+cell's head and foot. It is close to the loop bandwidth, so the model carries it, and the printed bandwidth
+is taken from the model's simulated closed-loop response rather than from the first-order formula
+F·ln(1/(1 − α))/2π wherever the two differ by more than 5%.
+
+| model bench, 640 MHz, band 0 | tt | ss | ff |
+|---|---|---|---|
+| lock point (V) | 0.929 | 0.926 | 0.965 |
+| α | 0.183 | 0.108 | 0.309 |
+| bandwidth, simulated (MHz) | 27.5 | 16.3 | 44.7 |
+| bias pole over the highest bandwidth | 1.11 | 1.46 | 0.88 |
+
+At ss, band 2 is the last band that covers 640 MHz inside the window, with α = 0.071 at 1.21 V and
+9.9 MHz. The loop gain spreads about 4.4:1 from ss band 2 to ff band 0, through the filter (0.37 to
+0.28 pF), the line's gain and the pump current, and with the pole's peaking the ff bands come out above
+40 MHz at 640 MHz and above 30 MHz at 320 MHz. These rows are on the pending list.
+
+The loop bench runs the model on the same two steps as the transistor loop and fits a·exp(−n/τ) + c to both
+error sequences over the same windows.
+
+| loop bench | tt | ss | ff |
+|---|---|---|---|
+| phase step τ, transistors / model (cycles) | 3.69 / 3.65 | 6.33 / 6.65 | 2.09 / 2.11 |
+| frequency step τ, transistors / model (cycles) | 4.07 / 3.80 | 9.23 / 7.82 | 3.53 / 2.13 |
+| overshoot after the phase step, transistors / model (ps) | 36 / 11 | 36 / 5 | 43 / 19 |
+
+The time constants agree, but the transistor loop overshoots the 0.1 ns step by more than the model
+predicts with the measured bias pole. The cause is not found yet, and it stays on the pending list.
+
+![Lock transient at tt](plots/lock_transient.png)
+
+The plot is the loop bench at tt on the schematic, as `make loop` draws it: the per-cycle error of tap 8
+against tap 0 one period later for the transistor loop and the model, through the phase step and the 1%
+frequency step.
 
 ## Block figures
 
@@ -94,101 +193,95 @@ Bias current sunk from ipump against vctrl, line bench.
 
 | vctrl (V) | 0.5 | 0.7 | 0.9 | 1.1 | 1.3 |
 |---|---|---|---|---|---|
-| tt (µA) | 3.9 | 11.7 | 19.7 | 27.8 | 36.0 |
-| ss (µA) | 4.7 | 11.5 | 18.3 | 25.3 | 32.1 |
-| ff (µA) | 2.4 | 11.6 | 21.1 | 30.8 | 40.7 |
+| tt (µA) | 3.5 | 11.5 | 19.4 | 27.4 | 35.4 |
+| ss (µA) | 4.3 | 11.1 | 18.0 | 24.7 | 31.5 |
 
-The slope is close to 1/24 kΩ between 0.7 and 1.3 V at every corner. The line bench also reads the loop
-gain per cycle at the lock point nearest vcal, from the line's delay slope, the bias current and the
-0.45 pF filter.
-
-| α at the lock point | tt | ss | ff |
-|---|---|---|---|
-| 640 MHz, band 0 | 0.120 | 0.082 | 0.175 |
-| 320 MHz | 0.282 | 0.200 | 0.410 |
-
-The bandwidth rows need α between 0.075 and 0.32 at 640 MHz and between 0.076 and 0.44 at 320 MHz. These
-are line-bench estimates, not the model bench's figures, which do not exist yet.
+These are from `signoff sim signoff/maadll.toml line` at tt and ss on this revision's line_bias. The
+short cascoded copies that speed up node x (R23) moved V0 up by about 10 mV and the slope down by 1.5%.
 
 ### Power by block at tt and 640 MHz (R3)
 
-Mean supply power over the last 20 locked cycles of the loop bench at tt, each block on its own supply.
+Mean supply power over 20 locked cycles of the loop bench at tt, each block on its own supply.
 
 | block | mW | block | mW |
 |---|---|---|---|
-| dll_line (cells, 27 tap buffers, dummies) | 1.507 | pfd | 0.599 |
-| line_bias | 0.181 | charge_pump | 0.191 |
+| dll_line (cells, 27 tap buffers, dummies) | 1.507 | pfd | 0.600 |
+| line_bias | 0.179 | charge_pump | 0.207 |
 | ref_buffer | 0.081 | bias_init | 0.021 |
-| tap_mux | 0.192 | phase_sampler | 0.111 |
-| interpolator | 0.118 | johnson_divider | 0.206 |
-| output drivers (two, 50 fF each) | 0.164 | coarse_retimer | 0.119 |
-| total | 3.489 | | |
+| tap_mux | 0.192 | phase_sampler | 0.117 |
+| interpolator | 0.118 | johnson_divider | 0.202 |
+| output drivers (two, 50 fF each) | 0.166 | coarse_retimer | 0.122 |
+| total | 3.512 | | |
 
-The PFD is over its share of the budget, because both clock paths run through five inverters at 640 MHz.
-maadll_ctrl's power will be added from its flow report once it exists.
+maadll_ctrl's power will be added from its flow report once the flow exists.
 
-### Tuning range, line bench
+### Charge pump (R27)
 
-| figure | tt | ss | ff |
+The up source loses its headroom at the top of the window (0.41 V at ss for source, cascode and switch),
+and no fixed NMOS copy follows it there. A half-size replica of the pump, with its switches held on, sees
+the same compression, and a servo with complementary input pairs trims the NMOS reference until the
+replica's up and down currents meet at vctrl. The main down current then tracks the main up current over the
+whole window.
+
+| pump bench | tt | ss | ff |
 |---|---|---|---|
-| highest frequency, band 0 at 1.3 V (MHz) | 1006 | 884 | 1082 |
-| lowest frequency, band 7 at 0.5 V (MHz) | 78.4 | 104.4 | 37.8 |
-| smallest overlap of adjacent bands (%) | 98.0 | 95.3 | 99.4 |
-| 640 MHz lock point in band 0 (V) | 0.925 | 0.918 | 0.966 |
+| worst up-down mismatch, 0.5 to 1.3 V, 20 and 40 µA, at -40 / 85 °C (%) | 0.19 / 0.25 | 1.18 / 2.08 | 0.04 / 0.66 |
+| net charge behind the PFD at zero error, 0.5 / 0.9 / 1.3 V, -40 °C (ps) | 6.3 / -7.0 / -14.8 | -0.7 / -16.9 / -19.3 | 8.8 / -1.3 / -10.5 |
+| net charge as above, 85 °C (ps) | 3.1 / -5.4 / -11.2 | -2.2 / -10.6 / -13.0 | 5.3 / -1.8 / -8.5 |
+| pump power at 20 / 40 µA, 85 °C (µW) | 179 / 289 | 154 / 258 | 212 / 329 |
+
+These are from `signoff sim signoff/maadll.toml pump --corner tt,ss,ff` at -40 and 85 °C on this
+revision's pump and bench. The net charge at zero error still moves with vctrl and passes the pump's 14 ps
+share of the static-error budget near the top of the window and at ss near 0.9 V. It comes from the switch
+edges, not from the DC mismatch, and the loop's static error at ss (11.2 ps) includes it.
+
+### Phase sampler and window comparators (R32)
+
+The comparators take their thresholds from a small bandgap reference inside phase_sampler, so they stay
+inside the pump's window at both supply ends and both ends of the temperature range.
+
+| sampler bench | tt | ss | ff |
+|---|---|---|---|
+| vlow at -40 / 85 °C (V) | 0.551 / 0.549 | 0.550 / 0.548 | 0.552 / 0.551 |
+| vhigh at -40 / 85 °C (V) | 1.214 / 1.210 | 1.211 / 1.206 | 1.216 / 1.213 |
+| lock window late / early at 85 °C (ps) | 79 / 86 | 94 / 139 | 71 / 56 |
+| wrong outputs over its cases | 0 | 0 | 0 |
+
+In 60 mismatch seeds of the reference alone at tt (comparator offsets left out), the thresholds spread by
+σ = 30 mV (vhigh) and 14 mV (vlow), so about one part in 60 would put vhigh above 1.3 V. No row covers this
+yet. vhigh reads 1 while bias_init holds vctrl at the window top (1.23 V at tt); the lock count only runs
+with the pump on, after vctrl has come down.
 
 ### PFD (R10), pfd bench at 640 MHz
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | up and dn pulses a cycle at offsets +100, 0 and -100 ps | 1 and 1 | 1 and 1 | 1 and 1 |
-| overlap of up and dn at +100 / 0 / -100 ps (ps) | 210 / 222 / 218 | 276 / 292 / 287 | 162 / 170 / 166 |
-| net up minus dn at +100 / 0 / -100 ps (ps) | 106 / 2.5 / -99 | 105.5 / 2 / -97 | 106.5 / 2.5 / -98.5 |
-| first pulse after enable is dn, with the line 100 ps short | yes | yes | yes |
-
-### Charge pump and bias_init, pump bench
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| up-dn mismatch at 20 µA, vctrl 0.5 / 0.9 / 1.3 V (%) | -0.6 / -1.0 / -2.0 | -0.8 / -1.3 / -4.7 | 0.3 / -0.2 / -1.6 |
-| up-dn mismatch at 40 µA, vctrl 0.5 / 0.9 / 1.3 V (%) | -1.4 / -2.0 / -5.9 | -2.0 / -3.4 / -21.5 | -0.9 / -1.4 / -2.9 |
-| net charge behind the PFD at zero error, 0.5 / 0.9 / 1.3 V (ps) | -1.1 / -7.9 / -16.0 | -6.9 / -12.0 / -30.8 | 3.4 / -5.5 / -13.2 |
-| pump power at 20 µA (µW) | 164 | 145 | 187 |
-| preset with init / cal_hold (V) | 1.227 / 0.900 | 1.166 / 0.855 | 1.289 / 0.945 |
-| settling of 0.45 pF to 1 mV, init / cal_hold (ns) | 212 / 221 | 260 / 320 | 183 / 152 |
-| loop filter (pF) | 0.455 | 0.520 | 0.395 |
-
-The pump misses its 4% mismatch budget at the top of the window at 40 µA, worst at ss, where the PMOS
-cascode runs out of headroom at 1.71 V. The 640 MHz lock points sit near 0.92 V, where it is inside budget.
+| overlap of up and dn at zero error (ps), model bench | 220 | 291 | 167 |
 
 ### Other blocks
 
-These figures are from each block's own bench, run at each corner on the netlists of this revision. Their inputs come from bench sources shaped by kit inverters, not from the line.
+These figures are from each block's own bench at each corner. Their inputs come from bench sources shaped by
+kit inverters, not from the line.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| sampler | wrong outputs over its cases | 0 | 0 | 0 |
-| sampler | lock window, late / early (ps) | 90 / 90 | 90 / 130 | 70 / 50 |
-| sampler | vlow / vhigh thresholds (V) | 0.50 / 1.28 | 0.47 / 1.22 | 0.52 / 1.34 |
-| sampler | power (µW) | 121 | 109 | 132 |
 | finepath | largest step error (ps) | 2.8 | 6.0 | 2.8 |
 | finepath | DNL / INL estimate (LSB) | 0.028 / 0.014 | 0.061 / 0.038 | 0.028 / 0.015 |
 | finepath | worst duty at the 50 fF output (%) | 47.9 | 46.5 | 47.2 |
 | finepath | runt pulses in the select walk | 0 | 4 | 0 |
-| finepath | muxes and interpolator / driver power (µW) | 319 / 154 | 310 / 134 | 316 / 167 |
-| divider | wrong observations (sequence, ratio, strobes, self-correction) | 0 | 0 | 0 |
-| divider | power (µW) | 208 | 189 | 223 |
+| divider | clk_logic during reset (V) | 1.80 | 1.71 | 1.89 |
 | retimer | misplaced 40 MHz edges over its codes and four carries | 0 | 0 | 0 |
-| retimer | power (µW) | 122 | 112 | 134 |
 
-The select walk in the finepath bench still puts runt pulses on clk_fine at ss: the select flops and the
-decoder take 180 to 300 ps from the loading edge, and the change lands after the taps start to rise on
-down-steps with h = 0. The retimer bench assumes 250 ps from tap 0 to the fine clock, and the load_pick rule
-above rests on it.
+The finepath and retimer figures are from the previous revision's runs of those benches, which no row
+names and which were not rerun here. The select walk in the finepath bench still puts runt pulses on
+clk_fine at ss, and the retimer bench assumes 250 ps from tap 0 to the fine clock.
 
 ## What was not run
 
-No layout is drawn, so nothing is extracted. The loop model, maadll_ctrl, its benches and its flow are not
-built. The whole-core fine, coarse, noise and half-rate loop benches are not written, so DNL, INL, duty,
-glitch-free code changes, coarse codes, jitter, bandwidth and cold start have no figure from the whole core.
-No mismatch sample has been run, and the blocks have not been run at the crossings of the ranges (ss cold,
-ff hot at low supply). signoff/pending lists each of these.
+No layout is drawn, so nothing is extracted. The logic has not been through its flow, so its power and
+slack are unknown. The whole-core fine, coarse and noise benches are not written, so DNL, INL, duty,
+glitch-free code changes, coarse codes and jitter have no figure. No mismatch sample has been run by a
+bench, and the blocks have not been run at the crossings of the ranges (ss cold, ff hot at low supply,
+passives against transistors). No transistor run of an out-of-band input was made; those cases run on the
+model only. signoff/pending lists each of these.

@@ -4,4 +4,4 @@ Once the up and dn currents matched, the dump node still sat +2.4 mV from vctrl 
 
 The buffer's NMOS mirror and PMOS fold devices had 0.13 to 0.18 V across them against a saturation voltage of 0.13 to 0.17 V, because the shared cascode gates are set for the large pump devices. Their output conductance held the buffer gain near 150.
 
-We widened the buffer cascodes to W = 8 um (PMOS) and 4 um (NMOS) at L = 1 um and the mirrors to W = 6 um, which lowers their gate drive and gives the bottom devices room. The dump error at 20 uA is now 0.7 to -1.7 mV at tt -40 C and 0.3 to -1.6 mV at tt 85 C over 0.5 to 1.3 V (pump bench, signoff sim at tt and both temperatures).
+We widened the buffer cascodes to W = 8 um (PMOS) and 4 um (NMOS) at L = 1 um and the mirrors to W = 6 um, which lowers their gate drive and gives the bottom devices room. The dump error at 20 uA is now 0.6 to -1.7 mV at tt and -40 C and 0.3 to -1.6 mV at tt and 85 C over 0.5 to 1.3 V (pump bench, signoff sim at tt and both temperatures).
