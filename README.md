@@ -29,9 +29,10 @@ watches lock, loss of lock and false lock, walks the phase codes and holds the h
 ## Results
 
 The figures below come from the transistor schematic in ngspice with the kit's models, or from the C++ loop
-model, which is fitted to the same schematic's blocks at the same corner in the same run. They are from the
-runs of `signoff run signoff/maadll.toml` in CI on this revision; the datasheet (doc/datasheet.md) gives
-them with the block figures behind them. No layout has been drawn yet, so nothing is extracted.
+model, which is fitted to the same schematic's blocks at the same corner in the same run. They are from a
+run of `signoff run signoff/maadll.toml` by .ci/run on a clean clone, on this revision's circuits, logic and
+benches (the pump bench has since had its PFD part moved to a supply of its own, which leaves its figures
+unchanged); the datasheet (doc/datasheet.md) gives them with the block figures behind them. No layout has been drawn yet, so nothing is extracted.
 
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|

@@ -8,7 +8,8 @@ Every figure in this datasheet comes either from the transistor schematic in ngs
 or from the C++ loop model, whose parameters are measured on the same schematic at the same corner in the
 same run. Each table says which. Unless a table says otherwise, the figures are from one run of
 `signoff run signoff/maadll.toml` by .ci/run on a clean clone of this revision's circuits, benches and
-logic, and the bench is named beside each. The corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R
+logic, and the bench is named beside each. The pump figures are from `signoff sim` runs of the pump bench,
+because that run of CI was stopped before the pump bench had finished. The corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R
 and C) and ff (1.89 V, -40 °C, low R and C). No layout is drawn yet, so nothing here is extracted.
 
 ## Ports
