@@ -2,6 +2,8 @@
 // returns the process's exit status
 #pragma once
 
+#include <string>
+
 #include "spice.hpp"
 
 namespace maadll {
@@ -10,5 +12,9 @@ int model_bench(const BenchEnv& env);                  // block fits, bandwidth 
 int loop_bench(const BenchEnv& env, bool half_rate);   // whole transistor core against the model
 int loop_gap_bench(const BenchEnv& env);               // whole transistor core through a pause of clk_in
 int logic_bench(const BenchEnv& env);                  // maadll_ctrl closed around the model
+
+// The model's figures from a block file that an earlier model bench wrote, with no simulation: for design
+// studies only, since a bench's figures must come from its own characterisation.
+int model_report(const std::string& params_file);
 
 }  // namespace maadll

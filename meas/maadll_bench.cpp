@@ -1,4 +1,5 @@
 // Command benches: maadll_bench model | loop | loop_half | loop_gap | logic
+// Design study: maadll_bench model --params BLOCK_FILE reruns the model on a block file already written
 #include <cstdio>
 #include <exception>
 #include <string>
@@ -8,12 +9,15 @@
 
 int main(int argc, char** argv)
 {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: maadll_bench model|loop|loop_half|loop_gap|logic\n");
+    const bool study = argc == 4 && std::string(argv[1]) == "model" && std::string(argv[2]) == "--params";
+    if (argc != 2 && !study) {
+        std::fprintf(stderr, "usage: maadll_bench model|loop|loop_half|loop_gap|logic\n"
+                             "       maadll_bench model --params BLOCK_FILE\n");
         return 2;
     }
     const std::string mode = argv[1];
     try {
+        if (study) return maadll::model_report(argv[3]);
         const auto env = maadll::BenchEnv::from_environment();
         if (mode == "model") return maadll::model_bench(env);
         if (mode == "loop") return maadll::loop_bench(env, false);

@@ -16,8 +16,10 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 
-// Cold start and out-of-band runs stop here; 40 us is four times the cold-start limit.
-constexpr double run_limit = 40e-6;
+// Cold start and out-of-band runs stop after this many clk_logic cycles. The sequence from reset to
+// cal_failed takes about 270 (init 20, search 72, preset 16, time-out 160), and at 40 MHz the limit is 25 us,
+// two and a half times the cold-start row. A limit in seconds would cut the slow clk_logic of a low input short.
+constexpr long run_limit_cycles = 1000;
 
 struct Mode {
     const char* name;
@@ -32,18 +34,13 @@ void print(const std::string& name, double value)
     std::printf("%s = %.6g\n", name.c_str(), value);
 }
 
-long cycle_limit(const ClosedLoop& loop)
-{
-    return static_cast<long>(run_limit / (loop.period() * loop.divide()));
-}
-
 StartResult cold_start(const BlockParams& params, bool half_rate, double period)
 {
     auto controller = make_rtl_controller();
     ClosedLoop loop(params, *controller, half_rate, period);
     loop.model().preset_vctrl(0);
     loop.reset();
-    return run_to_lock(loop, cycle_limit(loop));
+    return run_to_lock(loop, run_limit_cycles);
 }
 
 int report(const BlockParams& params)
@@ -90,8 +87,8 @@ int report(const BlockParams& params)
     for (const Mode& mode : modes) {
         const StartResult start = cold_start(params, mode.half_rate, mode.period);
         if (!start.locked) {
-            std::fprintf(stderr, "model bench: no lock at %s MHz within %.0f us of reset (%s)\n", mode.name,
-                         run_limit * 1e6, start.failed ? "cal_failed" : "still trying");
+            std::fprintf(stderr, "model bench: no lock at %s MHz within %ld clk_logic cycles of reset (%s)\n",
+                         mode.name, run_limit_cycles, start.failed ? "cal_failed" : "still trying");
             status = 1;
             continue;
         }
@@ -126,6 +123,13 @@ int model_bench(const BenchEnv& env)
     write_params(out, params);
     if (!out) throw MeasError("model bench: can't write block_params.txt");
     return report(params);
+}
+
+int model_report(const std::string& params_file)
+{
+    std::ifstream in(params_file);
+    if (!in) throw MeasError("model bench: can't read " + params_file);
+    return report(read_params(in));
 }
 
 }  // namespace maadll

@@ -1,16 +1,41 @@
 # Loop bandwidth over 40 MHz at ff
 
-The model bench at ff prints bandwidth_640 of 38.6 to 44.7 MHz over the seven bands that cover 640 MHz, and
-bandwidth_320 of 27.7 to 31.4 MHz, against 40 and 30 MHz. At ss the same rows read 9.9 to 16.3 and 8.8 to
-10.7 MHz, so the two corners sit at opposite ends of both rows.
+## What failed
 
-The switched filter of R29 was sized from first-order estimates: 0.31 pF at 640 MHz lifts ss band 2 above
-8 MHz, and the ff bands were expected near 32 MHz. Two things were left out. The filter measures 0.28 pF at
-ff against 0.37 pF at ss, and the line's gain and the pump current both rise at ff, so α runs from 0.071
-(ss, band 2) to 0.309 (ff, band 0), about 4.4:1. And the bias pole (4 ns at ff, R23) sits just above the
-loop, so the simulated closed-loop response peaks and its -3 dB point lands 15 to 20% above the first-order
-figure of 37.8 MHz.
+The model bench at ff printed bandwidth_640 of 38.6 to 44.7 MHz over the seven bands that cover 640 MHz,
+and bandwidth_320 of 27.7 to 31.4 MHz, against 40 and 30 MHz. At ss the same rows read 9.9 to 16.3 and
+8.8 to 10.7 MHz, so the two corners sat at opposite ends of both rows.
 
-No fix is in yet. The spread has to shrink at its source, for example by making the pump ratio follow the
-filter's own corner or by trimming the gain with the band, or the pole has to move up so that the response
-stops peaking. The two rows stay on the pending list with their figures.
+## Cause
+
+The switched filter of R29 was sized from first-order estimates, which left out three things.
+
+- The filter measures 0.28 pF at ff against 0.37 pF at ss.
+- The line's delay does not follow 1/Ib exactly. The relative sensitivity of the delay to the bias
+  current, (dT/T)/(dIb/Ib), runs from 0.45 at ss and 1.3 V to 1.5 at ff and 0.8 V, so α falls up the
+  window at ss (0.108 in band 0 at 0.93 V, 0.071 in band 2 at 1.21 V) and is highest low in the window
+  at ff (0.309 in band 0 at 0.97 V).
+- The bias pole (4 to 7 ns, R23) makes the simulated closed-loop response peak, so its -3 dB point lands
+  19% (ff) to 40% (ss) above the first-order figure.
+
+Together α spreads about 4.4:1 from ss band 2 to ff band 0, while the 640 MHz row allows 5:1. The
+spread fits, but the gain was centred too high.
+
+## Fix
+
+We scaled the whole filter by 1.17 (six plates of 120 fF instead of 103 fF), which lowers α by the same
+factor in both modes and leaves the pump ratio alone. The factor came from rerunning the model on the
+block files of the three corners with the filter scaled (`maadll_bench model --params FILE`), and was
+chosen to split the margin between ss band 2 and ff band 0.
+
+| corner | filter, full / half rate (pF) | bandwidth_640 (MHz) | bandwidth_320 (MHz) |
+|---|---|---|---|
+| tt | 0.381 / 0.735 | 18.9 to 23.9 | 12.8 to 14.9 |
+| ss | 0.434 / 0.839 | 8.15 to 13.9 | 7.17 to 8.76 |
+| ff | 0.331 / 0.639 | 33.9 to 39.6 | 23.3 to 26.8 |
+
+These are `signoff sim signoff/maadll.toml model --corner tt` (and ss, ff) on the enlarged filter, from
+the model fitted to the schematic. Both rows are met, but by 2% at ss and 1% at ff. The drawn line will
+add wiring capacitance and move the lock points up the window, where α is lowest at ss, so the 640 MHz
+row has to be run again on the extracted line. A wider margin needs the delay's sensitivity to follow
+1/Ib more closely at the top of the window at ss, which is a change to the line cells.

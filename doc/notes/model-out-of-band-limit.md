@@ -6,5 +6,8 @@ alone takes 43 µs. The bench stops every cold start at 40 µs of simulated time
 trying and out_of_band_failures read 1. At tt and ss the lowest frequency is higher and the same case ends
 in cal_failed inside the limit.
 
-The fix is to give the cold-start runs a limit in clk_logic cycles (the sequence is about 270 cycles to
-cal_failed) rather than in seconds. It is not in this revision, and the ff case stays on the pending list.
+The cold-start and out-of-band runs now stop after 1000 clk_logic cycles rather than after a time. The
+sequence from reset to cal_failed takes about 270 cycles (init 20, search 72, preset 16, time-out 160), so
+the limit leaves almost four times that at any input frequency. With it the low input ends in cal_failed
+at ff as well, and out_of_band_failures reads 0 at tt, ss and ff (`signoff sim signoff/maadll.toml model
+--corner ff`, and tt, ss).
