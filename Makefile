@@ -47,9 +47,24 @@ $(BIN)/meas_tests: $(TEST_SOURCES) $(BENCH_HEADERS) $(wildcard tests/*.hpp)
 deps:
 	bash scripts/install_deps.sh
 
-test: all
+test: all ctrl-smoke
 	@mkdir -p $(BIN)/../tests
 	$(BIN)/meas_tests $(BIN)/../tests
+
+# Directed checks of maadll_ctrl around a crude line model in Icarus, part of the unit tests. A build
+# error, a run that stops early or a missing or non-zero failure count fails it.
+SMOKE_DIR := $(BIN)/../smoke
+
+.PHONY: ctrl-smoke
+ctrl-smoke:
+	@mkdir -p $(SMOKE_DIR)
+	@rm -f $(SMOKE_DIR)/smoke.vvp $(SMOKE_DIR)/run.log
+	@iverilog -g2012 -Wall -s reset_smoke_tb -o $(SMOKE_DIR)/smoke.vvp $(RTL) benches/logic/reset_smoke_tb.sv \
+	  > $(SMOKE_DIR)/build.log 2>&1 || { cat $(SMOKE_DIR)/build.log; echo "FAIL: ctrl smoke bench did not build"; exit 1; }
+	@vvp -n $(SMOKE_DIR)/smoke.vvp > $(SMOKE_DIR)/run.log 2>&1; status=$$?; \
+	  grep -E '^(FAIL|FATAL|smoke_failures = )' $(SMOKE_DIR)/run.log; \
+	  if [ $$status -ne 0 ]; then echo "FAIL: ctrl smoke bench exited with $$status"; exit 1; fi; \
+	  grep -Eq '^smoke_failures = 0$$' $(SMOKE_DIR)/run.log || { echo "FAIL: ctrl smoke bench failures or no count"; exit 1; }
 
 # Typical closed loop on transistors, with its lock-transient plot. signoff sim exits non-zero when a row of
 # the bench fails, so its status is ignored here; the plot step fails if the run left no data.

@@ -68,11 +68,6 @@ A flag raised in the same cycle as its write-1-to-clear stays set. Setting enabl
 | reset bench, see ctrl-reset-release.md | unknown_outputs = 0, release_ns = 75 |
 | benches/logic/reset_smoke_tb.sv in Icarus 13 and Verilator 5 | 0 failures |
 
-The smoke bench is a directed check around a crude line model and no substitute for the logic bench. It checks the trials and length of the band search, lock, loss of lock and false lock with a polling host, the write-1-to-clear flags, the 160-cycle time-out, init whenever the pump is off and cal_hold is low, enable cleared and set, band override, both end bands, and a walk in both modes across the wrap and every carry that load_pick names, with the outputs compared each cycle against a reference copy of the code. It is run by hand:
-
-```
-iverilog -g2012 -s reset_smoke_tb -o build/reset/smoke.vvp rtl/*.sv benches/logic/reset_smoke_tb.sv
-vvp -n build/reset/smoke.vvp
-```
+The smoke bench is a directed check around a crude line model and no substitute for the logic bench. It checks the trials and length of the band search, lock, loss of lock and false lock with a polling host, the write-1-to-clear flags, the 160-cycle time-out, init whenever the pump is off and cal_hold is low, enable cleared and set, band override, both end bands, and a walk in both modes across the wrap and every carry that load_pick names, with the outputs compared each cycle against a reference copy of the code. `make ctrl-smoke` runs it in Icarus, and `make test` runs it before the unit tests.
 
 Note that $countones in Icarus 13 miscounts a concatenated argument ($countones({3'd1, 3'd0}) gives 14), so the bench tests for a single flipped bit with x & (x - 1).
