@@ -130,10 +130,12 @@ foreach x0s 0 1
     end
 
     * At 0.5 V a cell can take several ns and its edges more, so this run uses the first
-    * edge of a slow clock, with both edges far apart.
+    * edge of a slow clock. Only the rising edge is read at 0.5 V, so the clock stays high for
+    * the whole run, and the run ends 60 ns after the edge, twice the slowest line seen (29.7 ns
+    * in the top band at ff).
     if vv < 0.6
-      let pp = 60e-9
-      let ts = 0.2e-9 + 0.5*pp + 100e-9
+      let pp = 120e-9
+      let ts = 0.2e-9 + 60e-9
       set edge = 1
     end
     alterparam b0 = $x0s
@@ -168,28 +170,30 @@ foreach x0s 0 1
       let drise[idx] = (r8 - r0)*1e12
     end
 
-    * falling edge
+    * falling edge, from 0.7 V up
     let f0 = -1
     let f8 = -1
-    meas tran f0 when v(tap0a)=half fall=$edge
-    let tp = f0
-    meas tran f1 when v(tap1a)=half fall=1 td=$&tp
-    let tp = f1
-    meas tran f2 when v(tap2a)=half fall=1 td=$&tp
-    let tp = f2
-    meas tran f3 when v(tap3a)=half fall=1 td=$&tp
-    let tp = f3
-    meas tran f4 when v(tap4a)=half fall=1 td=$&tp
-    let tp = f4
-    meas tran f5 when v(tap5a)=half fall=1 td=$&tp
-    let tp = f5
-    meas tran f6 when v(tap6a)=half fall=1 td=$&tp
-    let tp = f6
-    meas tran f7 when v(tap7a)=half fall=1 td=$&tp
-    let tp = f7
-    meas tran f8 when v(tap8a)=half fall=1 td=$&tp
-    if f8 > f0
-      let dfall[idx] = (f8 - f0)*1e12
+    if vv > 0.6
+      meas tran f0 when v(tap0a)=half fall=$edge
+      let tp = f0
+      meas tran f1 when v(tap1a)=half fall=1 td=$&tp
+      let tp = f1
+      meas tran f2 when v(tap2a)=half fall=1 td=$&tp
+      let tp = f2
+      meas tran f3 when v(tap3a)=half fall=1 td=$&tp
+      let tp = f3
+      meas tran f4 when v(tap4a)=half fall=1 td=$&tp
+      let tp = f4
+      meas tran f5 when v(tap5a)=half fall=1 td=$&tp
+      let tp = f5
+      meas tran f6 when v(tap6a)=half fall=1 td=$&tp
+      let tp = f6
+      meas tran f7 when v(tap7a)=half fall=1 td=$&tp
+      let tp = f7
+      meas tran f8 when v(tap8a)=half fall=1 td=$&tp
+      if f8 > f0
+        let dfall[idx] = (f8 - f0)*1e12
+      end
     end
     let idx = idx + 1
   end

@@ -150,9 +150,10 @@ end
 
 * net charge per cycle behind the pfd, as ps of pump current
 * The dump buffer and the replica servo settle for about 15 cycles from the operating point, so the window
-* starts at cycle 18.
+* starts at cycle 18. The run stops 0.2 ns after the window. Keep the 2 ps step, because 10 ps moves these
+* figures by 3 to 5 ps.
 alter vdd_pfd dc = $&vdd_value
-tran 2p 36n
+tran 2p 34.8n
 let t_from = 200e-12 + 18*1562.5e-12
 let t_to = t_from + 4*1562.5e-12
 foreach vmv 500 900 1300
@@ -187,6 +188,9 @@ echo "bias_init_ua = $&standing"
 echo "hold_drift_mv_per_us = $&drift"
 
 * filter capacitance at 1 MHz
+* The pfd part is switched off again first. Powered, it sends this op to the transient fallback, which
+* costs more than the whole DC sweep.
+alter vdd_pfd dc = 0
 ac lin 1 1meg 1meg
 let c_lf = 1e12*abs(imag(i(vac_lf)))/(2*pi*1e6)
 let c_lf_half = 1e12*abs(imag(i(vac_lf_half)))/(2*pi*1e6)

@@ -25,7 +25,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - line_bias makes a cell current linear in vctrl through a kit poly resistor, and the pump current
        is a copy of it, so the gain per cycle is T/(R·C).
-     - line bench prints the bias current against vctrl at every corner (3.5 to 35 µA at tt, slope close to 1/24 kΩ; datasheet, Line bias current). The model bench prints α and the bandwidth at the lock point of every band that covers 640 or 320 MHz at tt, ss and ff. Both rows are met at tt and ss and missed at ff, where the highest bands reach 44.7 MHz at 640 MHz and 31.4 MHz at 320 MHz (pending, see R29).
+     - line bench prints the bias current against vctrl at every corner (3.5 to 35 µA at tt, slope close to 1/24 kΩ; datasheet, Line bias current). The model bench prints α and the bandwidth at the lock point of every band that covers 640 or 320 MHz at tt, ss and ff. With the filter enlarged by 1.17 both rows are met at tt, ss and ff, by 2% at ss and 1% at ff (see R29).
    * - R2
      - The range budget left out corner spread and extraction. Band 0 at ss would need 176 ps in the
        schematic and reach 220 ps extracted, against 195.3 ps.
@@ -61,7 +61,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - Preset to the window top, vctrl window comparators through two flops block lock and count toward
        cal_failed, out-of-band test inputs at 1.1 and 0.9 times the measured range.
-     - the window comparators in phase_sampler now sit inside the window (R32). The model bench runs both out-of-band inputs from reset at tt, ss and ff through the Verilated maadll_ctrl. Both end in cal_failed at tt and ss; at ff the low input (29.8 MHz at half rate, a 3.7 MHz clk_logic) is stopped by the bench's 40 µs run limit before the logic's 160-cycle time-out, so the project row out_of_band is pending there; the logic bench repeats them at tt with the pump and init checked. No transistor run of an out-of-band input was made.
+     - the window comparators in phase_sampler now sit inside the window (R32). The model bench runs both out-of-band inputs from reset at tt, ss and ff through the Verilated maadll_ctrl. Both end in cal_failed at tt, ss and ff (project row out_of_band met). The runs stop after 1000 clk_logic cycles rather than after a time, because at ff the low input (29.8 MHz at half rate) runs clk_logic at 3.7 MHz and the 160-cycle time-out alone takes 43 µs. The logic bench repeats both inputs at tt with the pump and init checked. No transistor run of an out-of-band input was made.
    * - R8
      - A line that starts 0.1 ns long pairs each feedback edge with the reference edge one period late
        and runs to two periods, where a nearest-edge error reads zero.
@@ -133,7 +133,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
        period, until the starved line passes no edge, tap 6 and clk_logic stop, and only rst_n recovers.
      - serious
      - line_bias steers a fixed 20 µA into the starving bias when vctrl is below about 0.35 V, so the line keeps passing clk_in. Inside the window the current is dumped and the loop gain is unchanged. A plain floor under the whole window was tried first and had to go (see the failure notes).
-     - loop_gap bench at tt, ss and ff: clk_in stops for 100 ns in lock, and tap 8 and clk_logic toggle to the end of the run, about 147 ns after it returns (project row clock_gap met). On the rebuilt bench (line started 0.1 ns short, pause 44 cycles after enable) it still passes at tt, ss and ff. The logic bench pauses clk_in for 100 ns in lock on the model: lock is lost, lock_lost is set and lock comes back from the shortest delay. The case first showed that the false-lock detector caught the long line before vlow passed its synchroniser, so lock_lost was never set; a false lock out of LOCKED now sets lock_lost too (doc/notes/ctrl-logic.md).
+     - loop_gap bench at tt, ss and ff: clk_in stops for 100 ns in lock, and tap 8 and clk_logic toggle to the end of the run, about 147 ns after it returns (project row clock_gap met). On the rebuilt bench (line started 0.1 ns short, pause 44 cycles after enable) it still passes at tt, ss and ff. The logic bench pauses clk_in for 100 ns in lock on the model: lock is lost, lock_lost is set and lock comes back from the shortest delay. The case first showed that the false-lock detector caught the long line before vlow passed its synchroniser, so lock_lost was never set; a false lock out of LOCKED now sets lock_lost too (the note "maadll_ctrl").
    * - R20
      - After cal_failed (or with enable cleared) the pump is off and nothing drives vctrl. A 100 pA leak
        moves a 0.5 pF filter by 0.2 V a millisecond until clk_logic stops and the host port is dead.
@@ -181,7 +181,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - The loop benches take band and preset from the line fit of their own script, one transistor run a
        corner carries the phase step, the lock and the frequency step, and .ci/run prints its wall time.
-     - loop, loop_half and loop_gap are command benches with no search runs (204, 284 and 266 ns of transient). .ci/run prints its wall time on every run. The aim is still missed: the loop benches take 10 to 15 minutes a corner with their characterisation, and the pump bench 13 minutes at ff and 85 °C after its PFD part got its own supply (doc/notes/pump-bench-ff-op.md). ci_time is pending.
+     - loop, loop_half and loop_gap are command benches with no search runs (204, 284 and 266 ns of transient). .ci/run prints its wall time on every run. The aim is still missed: the loop benches take 10 to 15 minutes a corner with their characterisation, and the pump bench 13 minutes at ff and 85 °C after its PFD part got its own supply (failure note "Pump bench timed out at ff and 85 C"). ci_time is pending.
    * - R27
      - The pump's up-down mismatch reaches −21.5% at ss, 40 µA and 1.3 V because the up cascode runs
        out of headroom.
@@ -199,9 +199,10 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - One filter can't meet both bandwidth rows: 5.6 MHz at ss and 640 MHz in band 2, 32 MHz at ff and
        320 MHz in band 7.
      - serious
-     - Three of the six filter plates are switched in by half_rate (0.33 / 0.63 pF at tt), and α is fitted
-       with the filter measured at the corner.
-     - model bench at tt, ss and ff over every covering band: met at tt (22.2 to 27.5 MHz and 15.6 to 18.0 MHz) and ss (9.9 to 16.3 and 8.8 to 10.7 MHz), missed at ff (38.6 to 44.7 and 27.7 to 31.4 MHz). The loop gain spreads about 4.4:1 from ss band 2 to ff band 0, and the bias pole's peaking lifts the ff figures over the first-order ones, so the rows stay pending. The loop and loop_half benches run on the smaller filters.
+     - Three of the six filter plates are switched in by half_rate (0.38 / 0.74 pF at tt), and α is fitted
+       with the filter measured at the corner. The filter was then enlarged by 1.17 to centre the loop gain
+       between ss and ff.
+     - model bench at tt, ss and ff over every covering band: met at tt (18.9 to 23.9 MHz at 640 MHz, 12.8 to 14.9 MHz at 320 MHz), ss (8.15 to 13.9 and 7.17 to 8.76 MHz) and ff (33.9 to 39.6 and 23.3 to 26.8 MHz). The loop gain spreads about 4.4:1 from ss band 2 to ff band 0, against the 5:1 that the 640 MHz row allows, so the margins are 2% at ss and 1% at ff and the row must be run again on the extracted line (failure note "Loop bandwidth over 40 MHz at ff").
    * - R30
      - The divider's load strobe is one period wide, while the select flops need 1.5T.
      - serious
