@@ -104,6 +104,20 @@ check: deps test
 clean:
 	rm -rf $(BUILD)
 
+# Drawn line and its first slice, and the datasheet's layout picture
+GDS_DIR := $(BUILD)/gds
+LAYER_PROPS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+.PHONY: gds gds-png
+gds:
+	@python3 -c "import gdstk" 2>/dev/null || { echo "FAIL: gdstk is not installed (make deps)"; exit 1; }
+	python3 layout/dll_line.py $(GDS_DIR) slice
+	python3 layout/dll_line.py $(GDS_DIR) line
+
+gds-png: gds
+	klayout -zz -rd gds=$(GDS_DIR)/dll_slice.gds -rd png=doc/img/dll_slice_layout.png -rd lyp=$(LAYER_PROPS) \
+	  -r doc/img/layout_png.py
+
 # maadll_ctrl reset run in Icarus, both modes, with a divider stand-in that holds clk_logic in reset.
 # It prints figure lines and failures only, and a build error, a failed run or a missing figure fails it.
 RESET_DIR := $(BUILD)/reset
