@@ -49,7 +49,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - Fault reruns and the loop script's own fits add 60 to 120 core-minutes to CI.
      - minor
      - Lock is read from the measured tap error, faults aim at block benches, one run per seed.
-     - faults aim at the model bench (pump_copy_half) and the logic bench (lock_lost_read_clear). The loop benches now run 10 to 15 minutes a corner on one core, characterisation included, and a whole CI run on 8 cores takes about 50 minutes in this revision, over the 30-minute aim (see R26).
+     - faults aim at the model bench (pump_copy_half) and the logic bench (lock_lost_read_clear). The loop benches now run 10 to 15 minutes a corner on one core, characterisation included, and the last whole CI run on 8 cores took 29.6 minutes, without the benches still to come (see R26).
    * - R6
      - A band decision on tap 8 alone aliases at 1.5T: at ss band 4 reads short, locks on 2T and ends in
        a false calibration failure.
@@ -162,13 +162,13 @@ yet says so and names the bench; every such bench is on the pending list that CI
        diodes that drive every cell. Short cascoded copies moved node x from 4.6 to 0.56 ns at tt. The
        diodes leave 5.2 / 6.7 / 4.1 ns (tt, ss, ff), and moving them to 0.8 ns would cost about 1 mW, so
        the loop model carries the pole with the time constant measured at each corner.
-     - bias_step bench at tt, ss and ff (project row bias_pole, 0.8 ns, missed and listed with its best figures and attempts). The model takes bias_tau from the same bench and matches the transistor loop's phase-step time constant within 5% at every corner (row model_phase_step). The transistor overshoot after the 0.1 ns step is still larger than the model's (listed as phase_step_overshoot).
+     - bias_step bench at tt, ss and ff (project row bias_pole, 0.8 ns, missed and listed with its best figures and attempts). The model takes bias_tau from the same bench and matches the transistor loop's phase-step time constant within 5% at every corner (row model_phase_step). The transistor overshoot after the 0.1 ns step is still larger than the model's (24.3 against 7.6 ps at tt, listed as phase_step_overshoot). It comes from the pump, not from the bias path: the servo's replica capacitor on vss gives the pump momentum, and the dump node's swing loses charge at the switch edges (note "Overshoot after the phase step"). Moving the capacitor to vctrl and doubling the dump buffer brought the overshoot to 3.7 against 3.3 ps at tt, but left the pump a quarter short of the model's charge per cycle and was held back (pump_gain pending).
    * - R24
      - 640 MHz locks in band 0 above vcal at every corner, so an extracted line at 0.7 to 0.8 of schematic
        speed has no margin at ss.
      - serious
      - Measure the extraction factor on the first drawn cell and size band 0 for 1.25 × 640 MHz at ss.
-     - not built yet: the drawn line is pending (drawn_line, extraction_margin).
+     - the first drawn slice (gdstk, DRC and LVS clean on a private configuration) runs at 0.64 of schematic speed in band 0 at tt and ss, and the drawn line extracts to 568.9 MHz at ss, so the finding stands and the cells must be lightened before the line is drawn again (drawn_line, extraction_margin pending; the layout's README).
    * - R25
      - Power has little margin for extraction and the logic: 3.49 mW on the schematic with the PFD at
        twice its share and no logic counted.
@@ -181,7 +181,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - The loop benches take band and preset from the line fit of their own script, one transistor run a
        corner carries the phase step, the lock and the frequency step, and .ci/run prints its wall time.
-     - loop, loop_half and loop_gap are command benches with no search runs (204, 284 and 266 ns of transient). .ci/run prints its wall time on every run. The aim is still missed: the loop benches take 10 to 15 minutes a corner with their characterisation, and the pump bench 13 minutes at ff and 85 °C after its PFD part got its own supply (failure note "Pump bench timed out at ff and 85 C"). ci_time is pending.
+     - loop, loop_half and loop_gap are command benches with no search runs (204, 284 and 266 ns of transient). .ci/run prints its wall time on every run. The line bench now reads the 0.5 V edge only and the pump bench skips its powered AC operating point, and the last clean-clone CI took 29.6 minutes on 8 cores. That run holds no fine, coarse or noise bench and no flow yet, and the first fine bench took about an hour a run, so ci_time stays pending.
    * - R27
      - The pump's up-down mismatch reaches −21.5% at ss, 40 µA and 1.3 V because the up cascode runs
        out of headroom.
@@ -202,7 +202,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - Three of the six filter plates are switched in by half_rate (0.38 / 0.74 pF at tt), and α is fitted
        with the filter measured at the corner. The filter was then enlarged by 1.17 to centre the loop gain
        between ss and ff.
-     - model bench at tt, ss and ff over every covering band: met at tt (18.9 to 23.9 MHz at 640 MHz, 12.8 to 14.9 MHz at 320 MHz), ss (8.15 to 13.9 and 7.17 to 8.76 MHz) and ff (33.9 to 39.6 and 23.3 to 26.8 MHz). The loop gain spreads about 4.4:1 from ss band 2 to ff band 0, against the 5:1 that the 640 MHz row allows, so the margins are 2% at ss and 1% at ff and the row must be run again on the extracted line (failure note "Loop bandwidth over 40 MHz at ff").
+     - model bench at tt, ss and ff over every covering band: met at tt (18.9 to 23.9 MHz at 640 MHz, 12.8 to 14.9 MHz at 320 MHz), ss (8.15 to 13.9 and 7.17 to 8.76 MHz) and ff (33.9 to 39.6 and 23.3 to 26.8 MHz). The loop gain spreads about 4.4:1 from ss band 2 to ff band 0, against the 5:1 that the 640 MHz row allows, so the margins are 2% at ss and 1% at ff and the row must be run again on the extracted line (failure note "Loop bandwidth over 40 MHz at ff"). These figures take the pump's charge per cycle as I·e/C with C from the filter alone. The pump was later measured to deliver 0.75 to 0.82 of that, which would put band 2 at ss near 5.6 MHz, so the row is at risk until the dump and the model's C are mended (pump_gain pending).
    * - R30
      - The divider's load strobe is one period wide, while the select flops need 1.5T.
      - serious

@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <functional>
 #include <map>
@@ -282,7 +283,9 @@ std::string write_loop_table(const std::string& path, double periods, double sta
 std::map<std::string, double> run_loop_meas(const std::string& arguments, int& status)
 {
     std::map<std::string, double> figures;
-    FILE* pipe = popen(("build/bin/loop_meas " + arguments + " 2>/dev/null").c_str(), "r");
+    // loop_meas is built beside this runner, in whatever BIN the build used
+    const auto tool = std::filesystem::read_symlink("/proc/self/exe").parent_path() / "loop_meas";
+    FILE* pipe = popen((tool.string() + " " + arguments + " 2>/dev/null").c_str(), "r");
     if (!pipe) {
         status = -1;
         return figures;
