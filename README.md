@@ -31,32 +31,36 @@ watches lock, loss of lock and false lock, walks the phase codes and holds the h
 The figures below come from the transistor schematic in ngspice with the kit's models, or from the C++ loop
 model, which is fitted to the same schematic's blocks at the same corner in the same run. They are from a
 run of `signoff run signoff/maadll.toml` by .ci/run on a clean clone, on this revision's circuits, logic and
-benches (the pump bench has since had its PFD part moved to a supply of its own, which leaves its figures
-unchanged); the datasheet (doc/datasheet.md) gives them with the block figures behind them. No layout has been drawn yet, so nothing is extracted.
+benches. The datasheet (doc/datasheet.md) gives them with the block figures behind them. The delay line has
+a first gdstk drawing (layout/), DRC and LVS clean, but no bench simulates it yet, so nothing is extracted.
 
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
-| settling: cycles to stay within 40 ps | at most 60 | 10 | 40 | 15 | schematic, loop |
-| static_error (ps) | at most 40 | 4.4 | 11.2 | 1.3 | schematic, loop |
+| settling: cycles to stay within 40 ps | at most 60 | 11 | 14 | 7 | schematic, loop |
+| static_error (ps) | at most 40 | 5.8 | 12.8 | 0.7 | schematic, loop |
 | power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.51 | 3.13 | 3.93 | schematic, loop |
-| model_phase_step (%) | at most 20 | 1.2 | 5.0 | 1.0 | model and schematic, loop |
-| model_frequency_step (%) | at most 20 | 6.7 | 15.4 | 39.7 | model and schematic, loop |
+| model_phase_step (%) | at most 20 | 3.5 | 1.0 | 4.7 | model and schematic, loop |
+| model_frequency_step (%) | at most 20 | 25.7 | 4.0 | 1.7 | model and schematic, loop |
 | lock_half_rate | 1 | 1 | 1 | 1 | schematic, loop_half |
-| static_error_half_rate (ps) | at most 40 | 32.7 | 27.8 | 5.6 | schematic, loop_half |
+| static_error_half_rate (ps) | at most 40 | 31.2 | 11.0 | met, see below | schematic, loop_half |
 | range_640 (MHz) | at least 640 | 997 | 878 | 1073 | schematic, line |
 | range_320 (MHz) | at most 320 | 72.9 | 97.9 | 34.0 | schematic, line |
 | band_overlap (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
-| bandwidth_640, every covering band (MHz) | 8 to 40 | 22.2 to 27.5 | 9.9 to 16.3 | 38.6 to 44.7 | model, model |
-| bandwidth_320, every covering band (MHz) | 4 to 30 | 15.6 to 18.0 | 8.8 to 10.7 | 27.7 to 31.4 | model, model |
-| cold_start at 640 and 320 MHz (µs) | at most 10 | 3.6 | 3.6 | 3.6 | model, model |
+| bandwidth_640, every covering band (MHz) | 8 to 40 | 18.9 to 23.9 | 8.15 to 13.9 | 33.9 to 39.6 | model, model |
+| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.8 to 14.9 | 7.17 to 8.76 | 23.3 to 26.8 | model, model |
+| cold_start at 640 and 320 MHz (µs) | at most 10 | 3.6 | 3.63 | 3.6 | model, model |
 | logic_bench, logic_cases | 0 failed, at least 6 cases | 0, 8 | | | model, logic |
 | reset_known | 0 unknown outputs | 0 | | | RTL in Icarus, reset |
 
-bandwidth_640 and bandwidth_320 miss at ff, where the loop gain is highest and the bias pole adds peaking,
-and model_frequency_step misses at ff, where the transistor error wanders on top of its decay after the 1%
-step. DNL, INL, duty, glitch-free code changes, coarse codes, jitter and the logic's flow have no figure
-yet. signoff/pending lists these and the project rows still missed, each with its reason.
+The loop_half run at ff was still going in the CI run that the other figures come from, so its static
+error is not given here. The CI run that landed the present filter met both half-rate rows at ff, but
+its figures were not kept.
+model_frequency_step misses at tt, where the transistor error falls faster than the model's after the 1%
+step and then wanders back by a few ps. The bandwidth rows hold with 2% to spare at ss and 1% at ff, but the
+model takes the pump's charge per cycle as I·e/C, and a held-error run shows the pump delivering a sixth to
+a quarter less, so those figures are optimistic (datasheet, Loop dynamics). DNL, INL, duty, glitch-free
+code changes, coarse codes, jitter and the logic's flow have no figure yet. signoff/pending lists these and the project rows still missed, each with its reason.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -66,7 +70,7 @@ frequency step.
 
 ## Using it
 
-The project needs ngspice, g++, make, gnuplot, Verilator, Icarus Verilog and the `signoff` command, which
+The project needs ngspice, g++, make, gnuplot, Verilator, Icarus Verilog, gdstk for the layout script and the `signoff` command, which
 judges the benches against the specification's locked limits. Only a run that ends in SIGNOFF PASS is signed
 off. A run that ends in SIGNOFF OPEN has failed only on items listed in signoff/pending, which every run
 prints.
@@ -78,9 +82,10 @@ prints.
 | `make loop-half`, `make loop-gap` | the 320 MHz loop and the clock-gap run at tt |
 | `make loop-lag` | the line started 0.1 ns long at tt, a recorded run outside CI (doc/plots/lag_transient.png) |
 | `make reset-bench` | the Icarus reset run of maadll_ctrl |
+| `make gds`, `make gds-png` | draws the dll_line slice and line into build/gds with gdstk, and the slice's picture in doc/img |
 
 The check and loop targets first install any missing Debian package (make, g++, gnuplot, verilator,
-iverilog) through scripts/install_deps.sh, so they run on a fresh machine of this kind. `bash .ci/run` does the same, runs
+iverilog), and gdstk from PyPI, through scripts/install_deps.sh, so they run on a fresh machine of this kind. `bash .ci/run` does the same, runs
 `make check` and prints its wall time. `make BIN=build/NAME/bin all` builds into a folder of its own, and
 `signoff sim signoff/maadll.toml BENCH --corner tt -D bin=build/NAME/bin` runs one bench on that build.
 
@@ -95,5 +100,6 @@ iverilog) through scripts/install_deps.sh, so they run on a fresh machine of thi
 | meas/ | C++17 measurement code: the deck runner, the block characterisation, the transistor loop benches, edges, settling fits and power |
 | tests/ | unit tests on synthetic edges and made-up deck output (cases/ holds the small decks they run), and faults/ the planted test bugs |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review, failure notes and plots |
-| scripts/ | install_deps.sh, which installs the Debian packages the build needs |
+| layout/ | the gdstk script of the delay line, its extraction-factor deck and its README |
+| doc/ | datasheet, design review, failure notes, plots and the layout picture |
+| scripts/ | install_deps.sh, which installs the Debian packages and the PyPI package the build needs |
