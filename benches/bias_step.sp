@@ -38,13 +38,13 @@ Xline ref_p ref_n vbn vbp band0 band1 band2
 * pump with up and dn off, both currents steered into its dump
 Xpump 0 vddq 0 vddq ipump vctrl vddq 0 charge_pump
 
-* tap_mux load on vbn and vbp
-* The replica head and foot run with their drains held at mid-supply, so their supply currents read
-* the cell current directly. The second pair stands in for the mux's dummy.
-XMhead mid vbp head_supply head_supply sky130_fd_pr__pfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMfoot mid vbn foot_supply foot_supply sky130_fd_pr__nfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XMhead_dummy mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XMfoot_dummy mid vbn 0 0 sky130_fd_pr__nfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* cell current probe
+* Nothing but the line loads vbn and vbp in the core, so the probe is a one-eighth copy of a cell's head
+* and foot (as the line's own small stage), with its drains held at mid-supply. Its currents are scaled
+* by 8 below. The narrow devices carry about 30% more per width than the cell's at tt, so the current
+* figures serve for the time constant and the step, not as the cell's absolute current.
+XMhead mid vbp head_supply head_supply sky130_fd_pr__pfet_01v8 w=0.9 l=0.25 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMfoot mid vbn foot_supply foot_supply sky130_fd_pr__nfet_01v8 w=0.45 l=0.25 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * estimated wire loads, as in the core
 Cw_vbn vbn 0 20f
@@ -52,12 +52,12 @@ Cw_vbp vbp 0 20f
 Cw_vctrl vctrl 0 10f
 Cw_ipump ipump 0 5f
 
-* tap loads, an off pass gate for each mux copy and a small inverter for the third copy
+* tap loads, an off tap_mux pass gate on each mux copy and a small inverter on the third copy
 .subckt bias_step_load tapa tapb tapc vdd vss
-XMan tapa vss mux_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMap tapa vdd mux_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMbn tapb vss mux_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMbp tapb vdd mux_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMan tapa vss mux_a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMap tapa vdd mux_a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMbn tapb vss mux_b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMbp tapb vdd mux_b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMcn user tapc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMcp user tapc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Cmux_a mux_a vss 5f
@@ -164,7 +164,7 @@ foreach vstep 0 1
     meas tran ihead avg i(vhead) from=$&t1 to=$&t2
     meas tran ifoot avg i(vfoot) from=$&t1 to=$&t2
     if ihead < 0 & ifoot > 0
-      let current[k] = (ifoot - ihead)*0.5e6
+      let current[k] = (ifoot - ihead)*4e6
     else
       echo "bias_step error: no cell current in cycle $&k with step $vstep"
       let failed = 1

@@ -1,128 +1,251 @@
-* finepath testbench
+* finepath testbench, 640 MHz
 
-* code, mode and walk
-.param per=1562.5p hr=0 code=0 walk=0 ibias=35u
-.param kk={floor(code/2)} hh={code-2*floor(code/2)} jj={kk+hh-8*floor((kk+hh)/8)}
-.param ka0={floor(kk/1)-2*floor(kk/2)} ka1={floor(kk/2)-2*floor(kk/4)} ka2={floor(kk/4)}
-.param jb0={floor(jj/1)-2*floor(jj/2)} jb1={floor(jj/2)-2*floor(jj/4)} jb2={floor(jj/4)}
-.param sa0={abs(ka0-ka1)} sa1={abs(ka1-ka2)} sa2={ka2} sb0={abs(jb0-jb1)} sb1={abs(jb1-jb2)} sb2={jb2}
+.param per=1562.5p hr=0
 
 * supplies, split for power
 Vtap vdd_tap 0 {vdd}
 Vfine vdd_fine 0 {vdd}
 Vdrv vdd_drv 0 {vdd}
+Vdiv vdd_div 0 {vdd}
 
-* selects: static code, or the walk with one load pulse a step
-Vsela0 sela0 0 pwl(0 {vdd*(walk*0+(1-walk)*sa0)} {8*per} {vdd*(walk*0+(1-walk)*sa0)} {8*per+30p} {vdd*(walk*1+(1-walk)*sa0)} {24*per} {vdd*(walk*1+(1-walk)*sa0)} {24*per+30p} {vdd*(walk*0+(1-walk)*sa0)} {40*per} {vdd*(walk*0+(1-walk)*sa0)} {40*per+30p} {vdd*(walk*1+(1-walk)*sa0)} {56*per} {vdd*(walk*1+(1-walk)*sa0)} {56*per+30p} {vdd*(walk*0+(1-walk)*sa0)} {76*per} {vdd*(walk*0+(1-walk)*sa0)} {76*per+30p} {vdd*(walk*1+(1-walk)*sa0)} {92*per} {vdd*(walk*1+(1-walk)*sa0)} {92*per+30p} {vdd*(walk*0+(1-walk)*sa0)} {108*per} {vdd*(walk*0+(1-walk)*sa0)} {108*per+30p} {vdd*(walk*1+(1-walk)*sa0)} {124*per} {vdd*(walk*1+(1-walk)*sa0)} {124*per+30p} {vdd*(walk*0+(1-walk)*sa0)})
-Vsela1 sela1 0 pwl(0 {vdd*(walk*0+(1-walk)*sa1)} {16*per} {vdd*(walk*0+(1-walk)*sa1)} {16*per+30p} {vdd*(walk*1+(1-walk)*sa1)} {48*per} {vdd*(walk*1+(1-walk)*sa1)} {48*per+30p} {vdd*(walk*0+(1-walk)*sa1)} {84*per} {vdd*(walk*0+(1-walk)*sa1)} {84*per+30p} {vdd*(walk*1+(1-walk)*sa1)} {116*per} {vdd*(walk*1+(1-walk)*sa1)} {116*per+30p} {vdd*(walk*0+(1-walk)*sa1)})
-Vsela2 sela2 0 pwl(0 {vdd*(walk*0+(1-walk)*sa2)} {32*per} {vdd*(walk*0+(1-walk)*sa2)} {32*per+30p} {vdd*(walk*1+(1-walk)*sa2)} {64*per} {vdd*(walk*1+(1-walk)*sa2)} {64*per+30p} {vdd*(walk*0+(1-walk)*sa2)} {68*per} {vdd*(walk*0+(1-walk)*sa2)} {68*per+30p} {vdd*(walk*1+(1-walk)*sa2)} {100*per} {vdd*(walk*1+(1-walk)*sa2)} {100*per+30p} {vdd*(walk*0+(1-walk)*sa2)})
-Vselb0 selb0 0 pwl(0 {vdd*(walk*0+(1-walk)*sb0)} {4*per} {vdd*(walk*0+(1-walk)*sb0)} {4*per+30p} {vdd*(walk*1+(1-walk)*sb0)} {20*per} {vdd*(walk*1+(1-walk)*sb0)} {20*per+30p} {vdd*(walk*0+(1-walk)*sb0)} {36*per} {vdd*(walk*0+(1-walk)*sb0)} {36*per+30p} {vdd*(walk*1+(1-walk)*sb0)} {52*per} {vdd*(walk*1+(1-walk)*sb0)} {52*per+30p} {vdd*(walk*0+(1-walk)*sb0)} {80*per} {vdd*(walk*0+(1-walk)*sb0)} {80*per+30p} {vdd*(walk*1+(1-walk)*sb0)} {96*per} {vdd*(walk*1+(1-walk)*sb0)} {96*per+30p} {vdd*(walk*0+(1-walk)*sb0)} {112*per} {vdd*(walk*0+(1-walk)*sb0)} {112*per+30p} {vdd*(walk*1+(1-walk)*sb0)} {128*per} {vdd*(walk*1+(1-walk)*sb0)} {128*per+30p} {vdd*(walk*0+(1-walk)*sb0)})
-Vselb1 selb1 0 pwl(0 {vdd*(walk*0+(1-walk)*sb1)} {12*per} {vdd*(walk*0+(1-walk)*sb1)} {12*per+30p} {vdd*(walk*1+(1-walk)*sb1)} {44*per} {vdd*(walk*1+(1-walk)*sb1)} {44*per+30p} {vdd*(walk*0+(1-walk)*sb1)} {88*per} {vdd*(walk*0+(1-walk)*sb1)} {88*per+30p} {vdd*(walk*1+(1-walk)*sb1)} {120*per} {vdd*(walk*1+(1-walk)*sb1)} {120*per+30p} {vdd*(walk*0+(1-walk)*sb1)})
-Vselb2 selb2 0 pwl(0 {vdd*(walk*0+(1-walk)*sb2)} {28*per} {vdd*(walk*0+(1-walk)*sb2)} {28*per+30p} {vdd*(walk*1+(1-walk)*sb2)} {60*per} {vdd*(walk*1+(1-walk)*sb2)} {60*per+30p} {vdd*(walk*0+(1-walk)*sb2)} {72*per} {vdd*(walk*0+(1-walk)*sb2)} {72*per+30p} {vdd*(walk*1+(1-walk)*sb2)} {104*per} {vdd*(walk*1+(1-walk)*sb2)} {104*per+30p} {vdd*(walk*0+(1-walk)*sb2)})
-Vload load 0 pwl(0 {vdd} {2*per} {vdd} {2*per+30p} {vdd*(1-walk)} {5*per} {vdd*(1-walk)} {5*per+30p} {vdd} {6.5*per} {vdd} {6.5*per+30p} {vdd*(1-walk)} {9.3125*per} {vdd*(1-walk)} {9.3125*per+30p} {vdd} {10.8125*per} {vdd} {10.8125*per+30p} {vdd*(1-walk)} {13.625*per} {vdd*(1-walk)} {13.625*per+30p} {vdd} {15.125*per} {vdd} {15.125*per+30p} {vdd*(1-walk)} {17.9375*per} {vdd*(1-walk)} {17.9375*per+30p} {vdd} {19.4375*per} {vdd} {19.4375*per+30p} {vdd*(1-walk)} {21.25*per} {vdd*(1-walk)} {21.25*per+30p} {vdd} {22.75*per} {vdd} {22.75*per+30p} {vdd*(1-walk)} {25.5625*per} {vdd*(1-walk)} {25.5625*per+30p} {vdd} {27.0625*per} {vdd} {27.0625*per+30p} {vdd*(1-walk)} {29.875*per} {vdd*(1-walk)} {29.875*per+30p} {vdd} {31.375*per} {vdd} {31.375*per+30p} {vdd*(1-walk)} {33.1875*per} {vdd*(1-walk)} {33.1875*per+30p} {vdd} {34.6875*per} {vdd} {34.6875*per+30p} {vdd*(1-walk)} {37.5*per} {vdd*(1-walk)} {37.5*per+30p} {vdd} {39*per} {vdd} {39*per+30p} {vdd*(1-walk)} {41.8125*per} {vdd*(1-walk)} {41.8125*per+30p} {vdd} {43.3125*per} {vdd} {43.3125*per+30p} {vdd*(1-walk)} {45.125*per} {vdd*(1-walk)} {45.125*per+30p} {vdd} {46.625*per} {vdd} {46.625*per+30p} {vdd*(1-walk)} {49.4375*per} {vdd*(1-walk)} {49.4375*per+30p} {vdd} {50.9375*per} {vdd} {50.9375*per+30p} {vdd*(1-walk)} {53.75*per} {vdd*(1-walk)} {53.75*per+30p} {vdd} {55.25*per} {vdd} {55.25*per+30p} {vdd*(1-walk)} {57.0625*per} {vdd*(1-walk)} {57.0625*per+30p} {vdd} {58.5625*per} {vdd} {58.5625*per+30p} {vdd*(1-walk)} {61.375*per} {vdd*(1-walk)} {61.375*per+30p} {vdd} {62.875*per} {vdd} {62.875*per+30p} {vdd*(1-walk)} {65.6875*per} {vdd*(1-walk)} {65.6875*per+30p} {vdd} {67.1875*per} {vdd} {67.1875*per+30p} {vdd*(1-walk)} {69*per} {vdd*(1-walk)} {69*per+30p} {vdd} {70.5*per} {vdd} {70.5*per+30p} {vdd*(1-walk)} {73.3125*per} {vdd*(1-walk)} {73.3125*per+30p} {vdd} {74.8125*per} {vdd} {74.8125*per+30p} {vdd*(1-walk)} {77.625*per} {vdd*(1-walk)} {77.625*per+30p} {vdd} {79.125*per} {vdd} {79.125*per+30p} {vdd*(1-walk)} {81.9375*per} {vdd*(1-walk)} {81.9375*per+30p} {vdd} {83.4375*per} {vdd} {83.4375*per+30p} {vdd*(1-walk)} {85.25*per} {vdd*(1-walk)} {85.25*per+30p} {vdd} {86.75*per} {vdd} {86.75*per+30p} {vdd*(1-walk)} {89.5625*per} {vdd*(1-walk)} {89.5625*per+30p} {vdd} {91.0625*per} {vdd} {91.0625*per+30p} {vdd*(1-walk)} {93.875*per} {vdd*(1-walk)} {93.875*per+30p} {vdd} {95.375*per} {vdd} {95.375*per+30p} {vdd*(1-walk)} {97.1875*per} {vdd*(1-walk)} {97.1875*per+30p} {vdd} {98.6875*per} {vdd} {98.6875*per+30p} {vdd*(1-walk)} {101.5*per} {vdd*(1-walk)} {101.5*per+30p} {vdd} {103*per} {vdd} {103*per+30p} {vdd*(1-walk)} {105.812*per} {vdd*(1-walk)} {105.812*per+30p} {vdd} {107.312*per} {vdd} {107.312*per+30p} {vdd*(1-walk)} {109.125*per} {vdd*(1-walk)} {109.125*per+30p} {vdd} {110.625*per} {vdd} {110.625*per+30p} {vdd*(1-walk)} {113.438*per} {vdd*(1-walk)} {113.438*per+30p} {vdd} {114.938*per} {vdd} {114.938*per+30p} {vdd*(1-walk)} {117.75*per} {vdd*(1-walk)} {117.75*per+30p} {vdd} {119.25*per} {vdd} {119.25*per+30p} {vdd*(1-walk)} {121.062*per} {vdd*(1-walk)} {121.062*per+30p} {vdd} {122.562*per} {vdd} {122.562*per+30p} {vdd*(1-walk)} {125.375*per} {vdd*(1-walk)} {125.375*per+30p} {vdd} {126.875*per} {vdd} {126.875*per+30p} {vdd*(1-walk)} {129.688*per} {vdd*(1-walk)} {129.688*per+30p} {vdd} {131.188*per} {vdd} {131.188*per+30p} {vdd*(1-walk)})
+* Gray selects for the walk (one step each 40 MHz cycle, half a cycle from the load)
+Vsela0 sela0 0 pwl(0 {vdd*0} {200p+14*per} {vdd*0} {200p+14*per+30p} {vdd*1} {200p+46*per} {vdd*1} {200p+46*per+30p} {vdd*0} {200p+78*per} {vdd*0} {200p+78*per+30p} {vdd*1} {200p+110*per} {vdd*1} {200p+110*per+30p} {vdd*0} {200p+150*per} {vdd*0} {200p+150*per+30p} {vdd*1} {200p+182*per} {vdd*1} {200p+182*per+30p} {vdd*0} {200p+214*per} {vdd*0} {200p+214*per+30p} {vdd*1} {200p+246*per} {vdd*1} {200p+246*per+30p} {vdd*0})
+Vsela1 sela1 0 pwl(0 {vdd*0} {200p+30*per} {vdd*0} {200p+30*per+30p} {vdd*1} {200p+94*per} {vdd*1} {200p+94*per+30p} {vdd*0} {200p+166*per} {vdd*0} {200p+166*per+30p} {vdd*1} {200p+230*per} {vdd*1} {200p+230*per+30p} {vdd*0})
+Vsela2 sela2 0 pwl(0 {vdd*0} {200p+62*per} {vdd*0} {200p+62*per+30p} {vdd*1} {200p+126*per} {vdd*1} {200p+126*per+30p} {vdd*0} {200p+134*per} {vdd*0} {200p+134*per+30p} {vdd*1} {200p+198*per} {vdd*1} {200p+198*per+30p} {vdd*0})
+Vselb0 selb0 0 pwl(0 {vdd*0} {200p+6*per} {vdd*0} {200p+6*per+30p} {vdd*1} {200p+38*per} {vdd*1} {200p+38*per+30p} {vdd*0} {200p+70*per} {vdd*0} {200p+70*per+30p} {vdd*1} {200p+102*per} {vdd*1} {200p+102*per+30p} {vdd*0} {200p+158*per} {vdd*0} {200p+158*per+30p} {vdd*1} {200p+190*per} {vdd*1} {200p+190*per+30p} {vdd*0} {200p+222*per} {vdd*0} {200p+222*per+30p} {vdd*1} {200p+254*per} {vdd*1} {200p+254*per+30p} {vdd*0})
+Vselb1 selb1 0 pwl(0 {vdd*0} {200p+22*per} {vdd*0} {200p+22*per+30p} {vdd*1} {200p+86*per} {vdd*1} {200p+86*per+30p} {vdd*0} {200p+174*per} {vdd*0} {200p+174*per+30p} {vdd*1} {200p+238*per} {vdd*1} {200p+238*per+30p} {vdd*0})
+Vselb2 selb2 0 pwl(0 {vdd*0} {200p+54*per} {vdd*0} {200p+54*per+30p} {vdd*1} {200p+118*per} {vdd*1} {200p+118*per+30p} {vdd*0} {200p+142*per} {vdd*0} {200p+142*per+30p} {vdd*1} {200p+206*per} {vdd*1} {200p+206*per+30p} {vdd*0})
 Vhr half_rate 0 {vdd*hr}
+* The divider runs at divide by 8, so that a step takes eight periods. Its load is still one state
+* registered on tap 6, so the width and timing of the strobe do not change with the ratio.
+Vdivhr div_half 0 {vdd}
+Vrst reset_n 0 {vdd}
+Vmrst mux_reset_n 0 pwl(0 0 1n 0 1.04n {vdd})
+Vpick load_pick 0 0
 
-* starving bias, diodes as in line_bias
-Ibn vdd_tap vbn {ibias}
-XMbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Ibp vbp 0 {ibias}
-XMbp vbp vbp vdd_tap vdd_tap sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* taps, two buffered copies each
+* taps from ideal edges, two buffered copies each and a third on tap 6 for the divider
+* The edges are tanh shapes with the 10-90% time (32 ps) of a 40 ps ramp. A pulse source puts a
+* breakpoint at each of its corners, where ngspice cuts the step to a tenth, and the 36 corners a period
+* more than doubled the run time. Each source is held high until a quarter period before its first fall.
 .subckt bench_tapbuf in out vdd
 XMn out in 0 0 sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
 XMp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 Cw out 0 3f $ estimated wire load
 .ends bench_tapbuf
-Vph0 src0 0 pulse({vdd} 0 {200p+0*per/8} 40p 40p {per/2-40p} {per})
+Bph0 src0 0 v = time < ({200p+20p+0*per/8-per/4}) ? {vdd} :
++ {vdd/2}*(1 - tanh({2.2*per/(2*pi*32p)}*sin({2*pi/per}*(time - ({200p+20p+0*per/8})))))
 Rph0 src0 ph0 300
 Xbuf0a ph0 tap0a vdd_tap bench_tapbuf
 Xbuf0b ph0 tap0b vdd_tap bench_tapbuf
-Vph1 src1 0 pulse({vdd} 0 {200p+1*per/8} 40p 40p {per/2-40p} {per})
+Bph1 src1 0 v = time < ({200p+20p+1*per/8-per/4}) ? {vdd} :
++ {vdd/2}*(1 - tanh({2.2*per/(2*pi*32p)}*sin({2*pi/per}*(time - ({200p+20p+1*per/8})))))
 Rph1 src1 ph1 300
 Xbuf1a ph1 tap1a vdd_tap bench_tapbuf
 Xbuf1b ph1 tap1b vdd_tap bench_tapbuf
-Vph2 src2 0 pulse({vdd} 0 {200p+2*per/8} 40p 40p {per/2-40p} {per})
+Bph2 src2 0 v = time < ({200p+20p+2*per/8-per/4}) ? {vdd} :
++ {vdd/2}*(1 - tanh({2.2*per/(2*pi*32p)}*sin({2*pi/per}*(time - ({200p+20p+2*per/8})))))
 Rph2 src2 ph2 300
 Xbuf2a ph2 tap2a vdd_tap bench_tapbuf
 Xbuf2b ph2 tap2b vdd_tap bench_tapbuf
-Vph3 src3 0 pulse({vdd} 0 {200p+3*per/8} 40p 40p {per/2-40p} {per})
+Bph3 src3 0 v = time < ({200p+20p+3*per/8-per/4}) ? {vdd} :
++ {vdd/2}*(1 - tanh({2.2*per/(2*pi*32p)}*sin({2*pi/per}*(time - ({200p+20p+3*per/8})))))
 Rph3 src3 ph3 300
 Xbuf3a ph3 tap3a vdd_tap bench_tapbuf
 Xbuf3b ph3 tap3b vdd_tap bench_tapbuf
-Vph4 src4 0 pulse({vdd} 0 {200p+4*per/8} 40p 40p {per/2-40p} {per})
+Bph4 src4 0 v = time < ({200p+20p+4*per/8-per/4}) ? {vdd} :
++ {vdd/2}*(1 - tanh({2.2*per/(2*pi*32p)}*sin({2*pi/per}*(time - ({200p+20p+4*per/8})))))
 Rph4 src4 ph4 300
 Xbuf4a ph4 tap4a vdd_tap bench_tapbuf
 Xbuf4b ph4 tap4b vdd_tap bench_tapbuf
-Vph5 src5 0 pulse({vdd} 0 {200p+5*per/8} 40p 40p {per/2-40p} {per})
+Bph5 src5 0 v = time < ({200p+20p+5*per/8-per/4}) ? {vdd} :
++ {vdd/2}*(1 - tanh({2.2*per/(2*pi*32p)}*sin({2*pi/per}*(time - ({200p+20p+5*per/8})))))
 Rph5 src5 ph5 300
 Xbuf5a ph5 tap5a vdd_tap bench_tapbuf
 Xbuf5b ph5 tap5b vdd_tap bench_tapbuf
-Vph6 src6 0 pulse({vdd} 0 {200p+6*per/8} 40p 40p {per/2-40p} {per})
+Bph6 src6 0 v = time < ({200p+20p+6*per/8-per/4}) ? {vdd} :
++ {vdd/2}*(1 - tanh({2.2*per/(2*pi*32p)}*sin({2*pi/per}*(time - ({200p+20p+6*per/8})))))
 Rph6 src6 ph6 300
 Xbuf6a ph6 tap6a vdd_tap bench_tapbuf
 Xbuf6b ph6 tap6b vdd_tap bench_tapbuf
-Vph7 src7 0 pulse({vdd} 0 {200p+7*per/8} 40p 40p {per/2-40p} {per})
+Bph7 src7 0 v = time < ({200p+20p+7*per/8-per/4}) ? {vdd} :
++ {vdd/2}*(1 - tanh({2.2*per/(2*pi*32p)}*sin({2*pi/per}*(time - ({200p+20p+7*per/8})))))
 Rph7 src7 ph7 300
 Xbuf7a ph7 tap7a vdd_tap bench_tapbuf
 Xbuf7b ph7 tap7b vdd_tap bench_tapbuf
-Vph8 src8 0 pulse({vdd} 0 {200p+8*per/8} 40p 40p {per/2-40p} {per})
+Bph8 src8 0 v = time < ({200p+20p+8*per/8-per/4}) ? {vdd} :
++ {vdd/2}*(1 - tanh({2.2*per/(2*pi*32p)}*sin({2*pi/per}*(time - ({200p+20p+8*per/8})))))
 Rph8 src8 ph8 300
 Xbuf8a ph8 tap8a vdd_tap bench_tapbuf
 Xbuf8b ph8 tap8b vdd_tap bench_tapbuf
+Xbuf6c ph6 tap6c vdd_tap bench_tapbuf
+Cw_tap6c tap6c 0 3f $ estimated wire load
+
+* divider for the load strobe, started two states ahead of its first load
+Xdiv tap6c div_half reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
++ phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 strobe load clk_logic vdd_div 0 johnson_divider
+.ic v(xdiv.qbd1)=0 v(xdiv.qbd2)=0 v(xdiv.qbd3)={vdd} v(xdiv.qbd4)={vdd}
++ v(xdiv.qbd5)={vdd} v(xdiv.qbd6)={vdd} v(xdiv.qbd7)={vdd} v(xdiv.qbd8)={vdd} v(xdiv.qbd9)={vdd}
+Cp0 phase0 0 3f
+Cp1 phase1 0 3f
+Cp2 phase2 0 3f
+Cp3 phase3 0 3f
+Cp4 phase4 0 3f
+Cp5 phase5 0 3f
+Cp6 phase6 0 3f
+Cp7 phase7 0 3f
+Cp8 phase8 0 3f
+Cp9 phase9 0 3f
+Cp10 phase10 0 3f
+Cp11 phase11 0 3f
+Cp12 phase12 0 3f
+Cp13 phase13 0 3f
+Cp14 phase14 0 3f
+Cp15 phase15 0 3f
+Cstrobe strobe 0 4f
+Clogic clk_logic 0 20f
+Cw_load load 0 6f $ retimer load gate and wire
 
 * fine path
-Xmux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b sela0 sela1 sela2 selb0 selb1 selb2 load fine vbn vbp out_a out_b vdd_fine 0 tap_mux
+Xmux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b
++ sela0 sela1 sela2 selb0 selb1 selb2 load half_rate mux_reset_n out_a out_b vdd_fine 0 tap_mux
 Xint out_a out_b half_rate fine vdd_fine 0 interpolator
 Xdrv fine clk_fine vdd_drv 0 output_driver
+Cw_out_a out_a 0 3f $ estimated wire load
+Cw_out_b out_b 0 3f $ estimated wire load
+Cw_fine fine 0 3f $ estimated wire load
 Cload clk_fine 0 50f
 
-.tran 2p 10n
+.save v(ph0) v(tap0b) v(clk_fine) v(load) v(vdd_tap) i(vfine) i(vdrv)
+.save v(xmux.na0) v(xmux.na1) v(xmux.na2) v(xmux.na3) v(xmux.na4) v(xmux.na5) v(xmux.na6) v(xmux.na7)
+.save v(xmux.pa0) v(xmux.pa1) v(xmux.pa2) v(xmux.pa3) v(xmux.pa4) v(xmux.pa5) v(xmux.pa6) v(xmux.pa7)
+.save v(xmux.nb1) v(xmux.nb2) v(xmux.nb3) v(xmux.nb4) v(xmux.nb5) v(xmux.nb6) v(xmux.nb7) v(xmux.nb8)
+.save v(xmux.pb1) v(xmux.pb2) v(xmux.pb3) v(xmux.pb4) v(xmux.pb5) v(xmux.pb6) v(xmux.pb7) v(xmux.pb8)
+
+* KLU gives the same time points and edges as the default solver in half the CPU time.
+.options klu
+
 .control
 let tper = 1562.5e-12
+let ncyc = 8
+let nsteps = 32
+let dt = tper/50
 let lsb = tper/16
 let lsbps = lsb*1e12
+let tstop = 200e-12 + (ncyc*(nsteps + 1) + 2)*tper
+tran $&dt $&tstop
+linearize
+let vh = v(vdd_tap)[0]/2
+set vhs = "$&vh"
+let npts = length(time)
 
-* static codes at 640 MHz
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $c
-  reset
-  tran 2p 10n
-  let vh = v(vdd_tap)[0]/2
-  meas tran tref when v(ph0)=vh fall=4
-  let tstart = tref + $c*lsb - 2*lsb
-  meas tran trise when v(clk_fine)=vh rise=1 td=$&tstart
-  let tstart = trise + 1p
-  meas tran tfall when v(clk_fine)=vh fall=1 td=$&tstart
-  meas tran tnext when v(clk_fine)=vh rise=1 td=$&tstart
-  let dly = (trise - tref)*1e12
-  let duty = 100*(tfall - trise)/(tnext - trise)
-  echo "delay_c{$c}_ps = $&dly"
-  set dly{$c} = "$&dly"
-  set duty{$c} = "$&duty"
-  if $c = 5
-    let tend = tref + 4*tper
-    meas tran ifine avg i(vfine) from=$&tref to=$&tend
-    meas tran idrv avg i(vdrv) from=$&tref to=$&tend
-    let pfine = -ifine*v(vdd_fine)[0]*1e6
-    let pdrv = -idrv*v(vdd_drv)[0]*1e6
-    echo "power_mux_interp_uw = $&pfine"
-    echo "power_driver_uw = $&pdrv"
-  end
+* gate change of every step against the window
+* Every edge on the four gates of the step must fall inside the time when both candidate taps are low,
+* T/8 to T/2 after the earlier one falls.
+set newgate = ( b1 a1 b2 a2 b3 a3 b4 a4 b5 a5 b6 a6 b7 a7 b8 a0 a7 b7 a6 b6 a5 b5 a4 b4 a3 b3 a2 b2 a1 b1 a0 b8 )
+set oldgate = ( b8 a0 b1 a1 b2 a2 b3 a3 b4 a4 b5 a5 b6 a6 b7 a7 a0 b8 a7 b7 a6 b6 a5 b5 a4 b4 a3 b3 a2 b2 a1 b1 )
+set earlier = ( 0 0 1 1 2 2 3 3 4 4 5 5 6 6 7 7 7 7 6 6 5 5 4 4 3 3 2 2 1 1 0 0 )
+let tf0 = -1
+let hi = v(tap0b) gt $vhs
+let fl = (1 - hi[1,npts-1])*hi[0,npts-2]
+let wt = fl*(npts - vector(npts-1))
+if vecmax(wt) gt 0
+  let i = npts - vecmax(wt)
+  let tf0 = time[i] + dt*(v(tap0b)[i] - vh)/(v(tap0b)[i] - v(tap0b)[i+1])
 end
+let early = 1e6
+let late = 1e6
+let unloaded = 0
+let n = 1
+while n le nsteps
+  set sn = "$&n"
+  let ts = 200e-12 + (ncyc*n - 2)*tper
+  let i0 = floor(ts/dt)
+  let i1 = i0 + ncyc*50
+  let m = i1 - i0 + 1
+  let ix = vector(m-1)
+  let found = 1
+  let tq = vector(4)
+  let e = 0
+  foreach net n$newgate[$sn] p$newgate[$sn] n$oldgate[$sn] p$oldgate[$sn]
+    let seg = v(xmux.$net)[i0,i1]
+    let hi = seg gt $vhs
+    let cr = hi[1,m-1]*(1 - hi[0,m-2]) + (1 - hi[1,m-1])*hi[0,m-2]
+    let wt = cr*(m - ix)
+    let tq[e] = -1
+    if vecmax(wt) gt 0
+      let j = m - vecmax(wt)
+      let tq[e] = time[i0 + j] + dt*(seg[j] - vh)/(seg[j] - seg[j+1])
+    else
+      let found = 0
+    end
+    let e = e + 1
+  end
+  if found
+    let ton = vecmin(tq)
+    let toff = vecmax(tq)
+    let rel = ton - tf0 - $earlier[$sn]*tper/8
+    let rel = rel - tper*floor(rel/tper)
+    let reloff = rel + toff - ton
+    let mlo = (rel - tper/8)*1e12
+    let mhi = (tper/2 - reloff)*1e12
+    echo "step $sn to $newgate[$sn]: gates switch $&rel to $&reloff s after the earlier tap falls"
+  else
+    echo "step $sn to $newgate[$sn]: no gate change"
+    let unloaded = unloaded + 1
+    let mlo = -tper*1e12
+    let mhi = -tper*1e12
+  end
+  if mlo lt early
+    let early = mlo
+  end
+  if mhi lt late
+    let late = mhi
+  end
+  let n = n + 1
+end
+echo "unloaded_steps = $&unloaded"
+echo "land_margin_early_ps = $&early"
+echo "land_margin_late_ps = $&late"
 
-* steps, DNL and INL
-compose dl values $dly0 $dly1 $dly2 $dly3 $dly4 $dly5 $dly6 $dly7 $dly8 $dly9 $dly10 $dly11 $dly12 $dly13 $dly14 $dly15
-compose dc values $duty0 $duty1 $duty2 $duty3 $duty4 $duty5 $duty6 $duty7 $duty8 $duty9 $duty10 $duty11 $duty12 $duty13 $duty14 $duty15
+* delay, duty and step of every code on the way up
+let dl = vector(16)
+let dc = vector(16)
+let n = 0
+while n lt 16
+  let tref = 200e-12 + (ncyc*n + 4)*tper
+  let i0 = floor((tref + (n - 2)*lsb)/dt)
+  let i1 = i0 + 2*50
+  let m = i1 - i0 + 1
+  let ix = vector(m-1)
+  let seg = v(clk_fine)[i0,i1]
+  let hi = seg gt $vhs
+  let ri = hi[1,m-1]*(1 - hi[0,m-2])
+  let fa = (1 - hi[1,m-1])*hi[0,m-2]
+  let wr = ri*(m - ix)
+  let wf = fa*(m - ix)
+  let j = m - vecmax(wr)
+  let trise = time[i0 + j] + dt*(vh - seg[j])/(seg[j+1] - seg[j])
+  let wf = wf*(ix gt j)
+  let j2 = m - vecmax(wf)
+  let tfall = time[i0 + j2] + dt*(seg[j2] - vh)/(seg[j2] - seg[j2+1])
+  let wr = wr*(ix gt j2)
+  let j3 = m - vecmax(wr)
+  let tnext = time[i0 + j3] + dt*(vh - seg[j3])/(seg[j3+1] - seg[j3])
+  if vecmax(ri) = 0 or j2 ge m or j3 ge m
+    echo "code $&n: no whole clk_fine cycle found"
+    let unloaded = unloaded + 1
+  end
+  let dl[n] = (trise - tref)*1e12
+  let dc[n] = 100*(tfall - trise)/(tnext - trise)
+  let d = dl[n]
+  set sc = "$&n"
+  echo "delay_c{$sc}_ps = $&d"
+  let n = n + 1
+end
 let st = dl[1,15] - dl[0,14]
 let wrap = dl[0] + tper*1e12 - dl[15]
-foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let s = st[$c]
-  echo "step_c{$c}_ps = $&s"
-end
-echo "step_c15_ps = $&wrap"
 let errmax = vecmax(abs(st - lsbps))
-if abs(wrap - lsbps) > errmax
+if abs(wrap - lsbps) gt errmax
   let errmax = abs(wrap - lsbps)
 end
 let dnl = errmax/lsbps
@@ -135,518 +258,32 @@ let inlmax = vecmax(abs(inl))/lsbps
 echo "inl_est_lsb = $&inlmax"
 let dmin = vecmin(dc)
 let dmax = vecmax(dc)
-let dworst = dmax
-if 50 - dmin > dmax - 50
-  let dworst = dmin
-end
 echo "duty_min_pct = $&dmin"
 echo "duty_max_pct = $&dmax"
-echo "duty_pct = $&dworst"
 
-* code walk at 640 MHz, up and down across the wrap
-alterparam walk = 1
-reset
-tran 5p 210n
-let vh = v(vdd_tap)[0]/2
-meas tran tf0 when v(tap0b)=vh fall=1
-let early = 1e6
-let late = 1e6
-let tstep = 4*tper
-meas tran ten when v(xmux.en_b1)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b8)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 0*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 8*tper
-meas tran ten when v(xmux.en_a1)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a0)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 0*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 12*tper
-meas tran ten when v(xmux.en_b2)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b1)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 1*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 16*tper
-meas tran ten when v(xmux.en_a2)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a1)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 1*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 20*tper
-meas tran ten when v(xmux.en_b3)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b2)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 2*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 24*tper
-meas tran ten when v(xmux.en_a3)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a2)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 2*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 28*tper
-meas tran ten when v(xmux.en_b4)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b3)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 3*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 32*tper
-meas tran ten when v(xmux.en_a4)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a3)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 3*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 36*tper
-meas tran ten when v(xmux.en_b5)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b4)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 4*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 40*tper
-meas tran ten when v(xmux.en_a5)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a4)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 4*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 44*tper
-meas tran ten when v(xmux.en_b6)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b5)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 5*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 48*tper
-meas tran ten when v(xmux.en_a6)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a5)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 5*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 52*tper
-meas tran ten when v(xmux.en_b7)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b6)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 6*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 56*tper
-meas tran ten when v(xmux.en_a7)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a6)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 6*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 60*tper
-meas tran ten when v(xmux.en_b8)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b7)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 7*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 64*tper
-meas tran ten when v(xmux.en_a0)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a7)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 7*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 68*tper
-meas tran ten when v(xmux.en_a7)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a0)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 0*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - 0)*1e12
-let mhi = (3*tper/8 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 72*tper
-meas tran ten when v(xmux.en_b7)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b8)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 7*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 76*tper
-meas tran ten when v(xmux.en_a6)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a7)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 7*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - 0)*1e12
-let mhi = (3*tper/8 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 80*tper
-meas tran ten when v(xmux.en_b6)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b7)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 6*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 84*tper
-meas tran ten when v(xmux.en_a5)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a6)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 6*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - 0)*1e12
-let mhi = (3*tper/8 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 88*tper
-meas tran ten when v(xmux.en_b5)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b6)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 5*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 92*tper
-meas tran ten when v(xmux.en_a4)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a5)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 5*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - 0)*1e12
-let mhi = (3*tper/8 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 96*tper
-meas tran ten when v(xmux.en_b4)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b5)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 4*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 100*tper
-meas tran ten when v(xmux.en_a3)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a4)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 4*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - 0)*1e12
-let mhi = (3*tper/8 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 104*tper
-meas tran ten when v(xmux.en_b3)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b4)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 3*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 108*tper
-meas tran ten when v(xmux.en_a2)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a3)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 3*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - 0)*1e12
-let mhi = (3*tper/8 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 112*tper
-meas tran ten when v(xmux.en_b2)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b3)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 2*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 116*tper
-meas tran ten when v(xmux.en_a1)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a2)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 2*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - 0)*1e12
-let mhi = (3*tper/8 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 120*tper
-meas tran ten when v(xmux.en_b1)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b2)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 1*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 124*tper
-meas tran ten when v(xmux.en_a0)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_a1)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 1*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - 0)*1e12
-let mhi = (3*tper/8 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-let tstep = 128*tper
-meas tran ten when v(xmux.en_b8)=vh rise=1 td=$&tstep
-meas tran toff when v(xmux.en_b1)=vh fall=1 td=$&tstep
-let rel = ten - tf0 - 0*tper/8
-let rel = rel - tper*floor(rel/tper)
-let reloff = rel + toff - ten
-let mlo = (rel - tper/8)*1e12
-let mhi = (tper/2 - reloff)*1e12
-if mlo < early
-  let early = mlo
-end
-if mhi < late
-  let late = mhi
-end
-echo "land_margin_early_ps = $&early"
-echo "land_margin_late_ps = $&late"
-let tsettle = 4*tper
-set vhs = "$&vh"
-set tss = "$&tsettle"
-linearize v(clk_fine)
-let bb = v(clk_fine) gt $vhs
-let after = time gt $tss
-let n = length(bb)
-let rise = bb[1,n-1]*(1 - bb[0,n-2])*after[1,n-1]
-let fall = (1 - bb[1,n-1])*bb[0,n-2]*after[1,n-1]
+* power over four whole 40 MHz cycles of the walk
+let i0 = floor((200e-12 + ncyc*4*tper)/dt)
+let i1 = i0 + ncyc*4*50
+let pfine = -mean(i(vfine)[i0,i1])*v(vdd_tap)[0]*1e6
+let pdrv = -mean(i(vdrv)[i0,i1])*v(vdd_tap)[0]*1e6
+echo "power_mux_interp_uw = $&pfine"
+echo "power_driver_uw = $&pdrv"
+
+* clk_fine pulses shorter than 0.4 T once the first load has landed
+let after = time gt 12.5e-9
+let hi = v(clk_fine) gt $vhs
+let rise = hi[1,npts-1]*(1 - hi[0,npts-2])*after[1,npts-1]
+let fall = (1 - hi[1,npts-1])*hi[0,npts-2]*after[1,npts-1]
 let l = length(rise)
 let runts = 0
 let s = 1
-let smax = 0.4*1562.5e-12/5e-12
-while s < smax
+let smax = 0.4*50
+while s lt smax
   let runts = runts + mean(rise[0,l-1-s]*fall[s,l-1])*(l-s) + mean(fall[0,l-1-s]*rise[s,l-1])*(l-s)
   let s = s + 1
 end
 echo "runt_pulses = $&runts"
 let edges = mean(rise)*l
 echo "walk_rising_edges = $&edges"
-
-* half rate, 320 MHz
-alterparam walk = 0
-alterparam per = 3125p
-alterparam hr = 1
-foreach c 0 1 2
-  alterparam code = $c
-  reset
-  tran 4p 20n
-  let vh = v(vdd_tap)[0]/2
-  meas tran tref when v(ph0)=vh fall=4
-  let tstart = tref + $c*2*lsb - 4*lsb
-  meas tran trise when v(clk_fine)=vh rise=1 td=$&tstart
-  let tstart = trise + 1p
-  meas tran tfall when v(clk_fine)=vh fall=1 td=$&tstart
-  meas tran tnext when v(clk_fine)=vh rise=1 td=$&tstart
-  let dly = (trise - tref)*1e12
-  let duty = 100*(tfall - trise)/(tnext - trise)
-  echo "delay_half_c{$c}_ps = $&dly"
-  echo "duty_half_c{$c}_pct = $&duty"
-  set hdly{$c} = "$&dly"
-end
-compose hl values $hdly0 $hdly1 $hdly2
-let hs0 = hl[1] - hl[0]
-let hs1 = hl[2] - hl[1]
-echo "step_half_c0_ps = $&hs0"
-echo "step_half_c1_ps = $&hs1"
 .endc
 .end

@@ -1,132 +1,239 @@
 * tap_mux
-.subckt tap_mux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b sela0 sela1 sela2 selb0 selb1 selb2 load fine_fb vbn vbp out_a out_b vdd vss
+* Two 8:1 transmission-gate muxes whose one-hot enables sit in flops, with the Gray decode ahead of them.
+* The flops load on out_a's falling edge, so a new select lands while both candidate taps are low, and
+* their clock runs only on the one or two edges that follow a load pulse. In half-rate mode a slow branch holds
+* the clock back, because the window is twice as late. Reset loads code 0.
+.subckt tap_mux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b sela0 sela1 sela2 selb0 selb1 selb2 load half_rate reset_n out_a out_b vdd vss
 
-* loading clock, out_a fall through a replica of a line cell
-XMrep_head rep_h vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ same as a line cell head, k = 7
-XMrep_p rep out_a rep_h vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, wide so the head sets the current
-XMrep_n rep out_a rep_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, not limiting
-XMrep_foot rep_f vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ same as a line cell foot, k = 7
-XCrep rep vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ smallest useful MIM, the load timing has no room for more
+* loading edge, out_a falling
+XMe1_n ld1 out_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on out_a
+XMe1_p ld1 out_a vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ fast rise of ld1 into two clock gates and the latches
+XMe2_n ld1b ld1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, latch gates only
+XMe2_p ld1b ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, latch gates only
 
-* same load on out_b
-XMdum_head dum_h vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ copy of the replica
-XMdum_p dum out_b dum_h vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the replica
-XMdum_n dum out_b dum_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the replica
-XMdum_foot dum_f vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ copy of the replica
-XCdum dum vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ copy of the replica
-XMdum_in dum_out dum vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of the replica
-XMdum_ip dum_out dum vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the replica
+* slow branch for half rate
+XMs1_n sl1 out_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resets sl1 while out_a is high
+XMs1_p sl1 out_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, slow enough with the NOR gates behind it
+Xhrb half_rate hrb vdd vss tap_mux_inv
+Xslow slowb sl1 hrb vdd vss tap_mux_nor2
 
-XMck1_n clk_n rep vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sharpens the replica edge
-XMck1_p clk_n rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharpens the replica edge
-XMck2_n clk clk_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives six flop clocks, about 40 fF
-XMck2_p clk clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ drives six flop clocks, about 40 fF
-XMld_n loadb load vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
-XMld_p loadb load vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static input
+* same input gates on out_b
+XMdum1_n dum1 out_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of Me1_n
+XMdum1_p dum1 out_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ copy of Me1_p
+XMdum2_n dum2 out_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of Ms1_n
+XMdum2_p dum2 out_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of Ms1_p
 
-* select flops
-Xff_a0 sela0 load loadb clk qa0 qba0 vdd vss tap_mux_flop
-Xff_a1 sela1 load loadb clk qa1 qba1 vdd vss tap_mux_flop
-Xff_a2 sela2 load loadb clk qa2 qba2 vdd vss tap_mux_flop
-Xff_b0 selb0 load loadb clk qb0 qbb0 vdd vss tap_mux_flop
-Xff_b1 selb1 load loadb clk qb1 qbb1 vdd vss tap_mux_flop
-Xff_b2 selb2 load loadb clk qb2 qbb2 vdd vss tap_mux_flop
+* load samples half a period old
+* The flops need a load of at least 1.5 periods, while the divider's strobe is one period wide and the
+* retimer's load rules depend on that width. We sample load at each ld1 edge and use only samples that
+* are half a period old, one from the last ld1 fall and one from the ld1 rise before it. A strobe edge
+* near the loading edge then can neither delay the clock nor cause a missed load.
+Xlat_s load ld1 ld1b stretch stretchb vdd vss tap_mux_latch
+Xlat_r load ld1b ld1 rise_s rise_sb vdd vss tap_mux_latch
+Xlat_h rise_s ld1 ld1b held heldb vdd vss tap_mux_latch
+Xnor_n enb held stretch vdd vss tap_mux_nor2
 
-* one-hot enables after the flops
-Xdec_a0 qba2 qba1 qba0 en_a0 enb_a0 vdd vss tap_mux_decode
-Xdec_a1 qba2 qba1 qa0 en_a1 enb_a1 vdd vss tap_mux_decode
-Xdec_a2 qba2 qa1 qa0 en_a2 enb_a2 vdd vss tap_mux_decode
-Xdec_a3 qba2 qa1 qba0 en_a3 enb_a3 vdd vss tap_mux_decode
-Xdec_a4 qa2 qa1 qba0 en_a4 enb_a4 vdd vss tap_mux_decode
-Xdec_a5 qa2 qa1 qa0 en_a5 enb_a5 vdd vss tap_mux_decode
-Xdec_a6 qa2 qba1 qa0 en_a6 enb_a6 vdd vss tap_mux_decode
-Xdec_a7 qa2 qba1 qba0 en_a7 enb_a7 vdd vss tap_mux_decode
-Xdec_b1 qbb2 qbb1 qb0 en_b1 enb_b1 vdd vss tap_mux_decode
-Xdec_b2 qbb2 qb1 qb0 en_b2 enb_b2 vdd vss tap_mux_decode
-Xdec_b3 qbb2 qb1 qbb0 en_b3 enb_b3 vdd vss tap_mux_decode
-Xdec_b4 qb2 qb1 qbb0 en_b4 enb_b4 vdd vss tap_mux_decode
-Xdec_b5 qb2 qb1 qb0 en_b5 enb_b5 vdd vss tap_mux_decode
-Xdec_b6 qb2 qbb1 qb0 en_b6 enb_b6 vdd vss tap_mux_decode
-Xdec_b7 qb2 qbb1 qbb0 en_b7 enb_b7 vdd vss tap_mux_decode
-Xdec_b8 qbb2 qbb1 qbb0 en_b8 enb_b8 vdd vss tap_mux_decode
+* clock gates, enable latched while ld1 is low, one gate for each mux
+Xlat_e enb ld1b ld1 gate_enb gate_en vdd vss tap_mux_latch
+Xen2 en2 gate_enb slowb rst vdd vss tap_mux_nor3
+XMga_n1 gclka ld1 ga1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, fast fall of gclka into eight flops
+XMga_n2 ga1 en2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, fast fall of gclka into eight flops
+XMga_p1 gclka ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, the rising clock has no deadline
+XMga_p2 gclka en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, the rising clock has no deadline
+XMgb_n1 gclkb ld1 gb1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as Mga_n1, for mux B
+XMgb_n2 gb1 en2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as Mga_n2, for mux B
+XMgb_p1 gclkb ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Mga_p1
+XMgb_p2 gclkb en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Mga_p2
+
+* Gray decode ahead of the flops, low on the chosen tap
+Xia0 sela0 nsa0 vdd vss tap_mux_inv
+Xia1 sela1 nsa1 vdd vss tap_mux_inv
+Xia2 sela2 nsa2 vdd vss tap_mux_inv
+Xib0 selb0 nsb0 vdd vss tap_mux_inv
+Xib1 selb1 nsb1 vdd vss tap_mux_inv
+Xib2 selb2 nsb2 vdd vss tap_mux_inv
+Xda0 nsa2 nsa1 nsa0 dsa0 vdd vss tap_mux_nand3
+Xda1 nsa2 nsa1 sela0 dsa1 vdd vss tap_mux_nand3
+Xda2 nsa2 sela1 sela0 dsa2 vdd vss tap_mux_nand3
+Xda3 nsa2 sela1 nsa0 dsa3 vdd vss tap_mux_nand3
+Xda4 sela2 sela1 nsa0 dsa4 vdd vss tap_mux_nand3
+Xda5 sela2 sela1 sela0 dsa5 vdd vss tap_mux_nand3
+Xda6 sela2 nsa1 sela0 dsa6 vdd vss tap_mux_nand3
+Xda7 sela2 nsa1 nsa0 dsa7 vdd vss tap_mux_nand3
+Xdb1 nsb2 nsb1 selb0 dsb1 vdd vss tap_mux_nand3
+Xdb2 nsb2 selb1 selb0 dsb2 vdd vss tap_mux_nand3
+Xdb3 nsb2 selb1 nsb0 dsb3 vdd vss tap_mux_nand3
+Xdb4 selb2 selb1 nsb0 dsb4 vdd vss tap_mux_nand3
+Xdb5 selb2 selb1 selb0 dsb5 vdd vss tap_mux_nand3
+Xdb6 selb2 nsb1 selb0 dsb6 vdd vss tap_mux_nand3
+Xdb7 selb2 nsb1 nsb0 dsb7 vdd vss tap_mux_nand3
+Xdb8 nsb2 nsb1 nsb0 dsb8 vdd vss tap_mux_nand3
+
+* enable flops, pa/pb to the pfet gates and na/nb to the nfet gates
+* Reset puts code 0 in (taps 0 and 8), as the logic does, so that exactly one gate of each mux is on
+* and out_a can clock the first load. The flops could power up with no gate of mux A on. Reset also
+* holds gclkb high, so the open slave does not fight the reset devices.
+Xrst reset_n rst vdd vss tap_mux_inv
+Xfa0 dsa0 gclka rst reset_n pa0 na0 vdd vss tap_mux_flop_on
+Xfa1 dsa1 gclka rst reset_n pa1 na1 vdd vss tap_mux_flop
+Xfa2 dsa2 gclka rst reset_n pa2 na2 vdd vss tap_mux_flop
+Xfa3 dsa3 gclka rst reset_n pa3 na3 vdd vss tap_mux_flop
+Xfa4 dsa4 gclka rst reset_n pa4 na4 vdd vss tap_mux_flop
+Xfa5 dsa5 gclka rst reset_n pa5 na5 vdd vss tap_mux_flop
+Xfa6 dsa6 gclka rst reset_n pa6 na6 vdd vss tap_mux_flop
+Xfa7 dsa7 gclka rst reset_n pa7 na7 vdd vss tap_mux_flop
+Xfb1 dsb1 gclkb rst reset_n pb1 nb1 vdd vss tap_mux_flop
+Xfb2 dsb2 gclkb rst reset_n pb2 nb2 vdd vss tap_mux_flop
+Xfb3 dsb3 gclkb rst reset_n pb3 nb3 vdd vss tap_mux_flop
+Xfb4 dsb4 gclkb rst reset_n pb4 nb4 vdd vss tap_mux_flop
+Xfb5 dsb5 gclkb rst reset_n pb5 nb5 vdd vss tap_mux_flop
+Xfb6 dsb6 gclkb rst reset_n pb6 nb6 vdd vss tap_mux_flop
+Xfb7 dsb7 gclkb rst reset_n pb7 nb7 vdd vss tap_mux_flop
+Xfb8 dsb8 gclkb rst reset_n pb8 nb8 vdd vss tap_mux_flop_on
 
 * mux A, tap 8 on a dummy gate
-XMtg_a0n out_a en_a0 tap0a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ low series resistance against the mix input
-XMtg_a0p out_a enb_a0 tap0a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the nfet for a symmetric pass
-XMtg_a1n out_a en_a1 tap1a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_a1p out_a enb_a1 tap1a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
-XMtg_a2n out_a en_a2 tap2a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_a2p out_a enb_a2 tap2a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
-XMtg_a3n out_a en_a3 tap3a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_a3p out_a enb_a3 tap3a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
-XMtg_a4n out_a en_a4 tap4a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_a4p out_a enb_a4 tap4a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
-XMtg_a5n out_a en_a5 tap5a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_a5p out_a enb_a5 tap5a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
-XMtg_a6n out_a en_a6 tap6a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_a6p out_a enb_a6 tap6a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
-XMtg_a7n out_a en_a7 tap7a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_a7p out_a enb_a7 tap7a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_a0n out_a na0 tap0a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ low series resistance against the mix input
+XMtg_a0p out_a pa0 tap0a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ twice the nfet for a symmetric pass
+XMtg_a1n out_a na1 tap1a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_a1p out_a pa1 tap1a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_a2n out_a na2 tap2a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_a2p out_a pa2 tap2a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_a3n out_a na3 tap3a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_a3p out_a pa3 tap3a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_a4n out_a na4 tap4a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_a4p out_a pa4 tap4a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_a5n out_a na5 tap5a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_a5p out_a pa5 tap5a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_a6n out_a na6 tap6a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_a6p out_a pa6 tap6a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_a7n out_a na7 tap7a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_a7p out_a pa7 tap7a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
 XMtg_a8n out_a vss tap8a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ always off, same size as the used gates
 XMtg_a8p out_a vdd tap8a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ always off, same size as the used gates
 
 * mux B, tap 0 on a dummy gate
 XMtg_b0n out_b vss tap0b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ always off, same size as the used gates
 XMtg_b0p out_b vdd tap0b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ always off, same size as the used gates
-XMtg_b1n out_b en_b1 tap1b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_b1p out_b enb_b1 tap1b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
-XMtg_b2n out_b en_b2 tap2b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_b2p out_b enb_b2 tap2b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
-XMtg_b3n out_b en_b3 tap3b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_b3p out_b enb_b3 tap3b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
-XMtg_b4n out_b en_b4 tap4b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_b4p out_b enb_b4 tap4b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
-XMtg_b5n out_b en_b5 tap5b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_b5p out_b enb_b5 tap5b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
-XMtg_b6n out_b en_b6 tap6b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_b6p out_b enb_b6 tap6b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
-XMtg_b7n out_b en_b7 tap7b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_b7p out_b enb_b7 tap7b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
-XMtg_b8n out_b en_b8 tap8b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
-XMtg_b8p out_b enb_b8 tap8b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_b1n out_b nb1 tap1b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_b1p out_b pb1 tap1b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_b2n out_b nb2 tap2b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_b2p out_b pb2 tap2b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_b3n out_b nb3 tap3b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_b3p out_b pb3 tap3b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_b4n out_b nb4 tap4b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_b4p out_b pb4 tap4b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_b5n out_b nb5 tap5b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_b5p out_b pb5 tap5b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_b6n out_b nb6 tap6b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_b6p out_b pb6 tap6b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_b7n out_b nb7 tap7b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_b7p out_b pb7 tap7b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+XMtg_b8n out_b nb8 tap8b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ as Mtg_a0n
+XMtg_b8p out_b pb8 tap8b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
+
 * estimated wire loads
-Cw_clk clk vss 4f $ estimated wire load, six flop clocks
+Cw_ld1 ld1 vss 2f $ estimated wire load, clock gate and latches
+Cw_sl1 sl1 vss 1f $ estimated wire load
+Cw_gclka gclka vss 4f $ estimated wire load, eight flop clocks
+Cw_gclkb gclkb vss 4f $ estimated wire load, eight flop clocks
+Cw_rst rst vss 4f $ estimated wire load
 .ends tap_mux
 
-* enabled master-slave flop, captures on the rising clk
-.subckt tap_mux_flop d en enb clk q qb vdd vss
-XMck_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter keeps the clock skew small
-XMck_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter keeps the clock skew small
-XMe_n din en d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ short setup from load
-XMe_p din enb d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ short setup from load
-XMh_n din enb q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, hold path
-XMh_p din en q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, hold path
-XMm_n m1 clkb din vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ short setup from load
-XMm_p m1 clk din vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ short setup from load
-XMi1_n m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the slave
-XMi1_p m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the slave
-XMi2_n m3 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-XMi2_p m3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-XMmf_n m1 clk m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-XMmf_p m1 clkb m3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-XMs_n s1 clk m2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast slave, sets clock to q
-XMs_p s1 clkb m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast slave, sets clock to q
-XMi3_n q s1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four decoders and qb
-XMi3_p q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ drives four decoders and qb
-XMi4_n qb q vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives four decoders
-XMi4_p qb q vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ drives four decoders
-XMsf_n s1 clkb qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
-XMsf_p s1 clk qb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+* master-slave flop, loads as ckb falls, both outputs one gate after the slave, reset with the gate off
+.subckt tap_mux_flop d ckb rst rstb q qb vdd vss
+XMck_n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter keeps the clock skew small
+XMck_p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter keeps the clock skew small
+XMm_n m1 ckb d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, d settles long before the load
+XMm_p m1 ck d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, d settles long before the load
+XMi1_n m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives one slave gate
+XMi1_p m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ drives one slave gate
+XMi2_n m3 m2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ keeper and the other slave gate
+XMi2_p m3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ keeper and the other slave gate
+XMmf_n m1 ck m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMmf_p m1 ckb m3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMs_n s1 ck m2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ fast slave, sets clock to q
+XMs_p s1 ckb m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ smaller than Ms_n, lighter clock load
+XMsb_n s1b ck m3 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ second slave, so qb does not wait for q
+XMsb_p s1b ckb m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ smaller than Msb_n, lighter clock load
+XMi3_n q s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one pfet gate and a keeper
+XMi3_p q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one pfet gate and a keeper
+XMi4_n qb s1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one nfet gate and a keeper
+XMi4_p qb s1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one nfet gate and a keeper
+XMsf_n s1 ckb qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMsf_p s1 ck qb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMsbf_n s1b ckb q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMsbf_p s1b ck q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMr_n s1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the keepers, reset only
+XMr_p s1b rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the keepers, reset only
 .ends tap_mux_flop
 
-* nand3 and inverter, both polarities for one transmission gate
-.subckt tap_mux_decode a b c en enb vdd vss
-XMn_a enb a n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
-XMn_b n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
-XMn_c n2 c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
-XMp_a enb a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the old gate off as fast as the new one on
-XMp_b enb b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Mp_a
-XMp_c enb c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Mp_a
-XMi_n en enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one nfet gate
-XMi_p en enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one nfet gate
-.ends tap_mux_decode
+* as tap_mux_flop, reset with the gate on
+.subckt tap_mux_flop_on d ckb rst rstb q qb vdd vss
+XMck_n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ local inverter keeps the clock skew small
+XMck_p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local inverter keeps the clock skew small
+XMm_n m1 ckb d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, d settles long before the load
+XMm_p m1 ck d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, d settles long before the load
+XMi1_n m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives one slave gate
+XMi1_p m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ drives one slave gate
+XMi2_n m3 m2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ keeper and the other slave gate
+XMi2_p m3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ keeper and the other slave gate
+XMmf_n m1 ck m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMmf_p m1 ckb m3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMs_n s1 ck m2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ fast slave, sets clock to q
+XMs_p s1 ckb m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ smaller than Ms_n, lighter clock load
+XMsb_n s1b ck m3 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ second slave, so qb does not wait for q
+XMsb_p s1b ckb m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ smaller than Msb_n, lighter clock load
+XMi3_n q s1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one pfet gate and a keeper
+XMi3_p q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one pfet gate and a keeper
+XMi4_n qb s1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ one nfet gate and a keeper
+XMi4_p qb s1b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one nfet gate and a keeper
+XMsf_n s1 ckb qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMsf_p s1 ck qb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMsbf_n s1b ckb q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMsbf_p s1b ck q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMr_n s1b rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the keepers, reset only
+XMr_p s1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the keepers, reset only
+.ends tap_mux_flop_on
+
+* static latch, open while g is high (gb low)
+.subckt tap_mux_latch d g gb q qb vdd vss
+XMt_n x g d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the clock
+XMt_p x gb d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the clock
+XMi1_n qb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate
+XMi1_p qb x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, one gate
+XMi2_n q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper and one gate
+XMi2_p q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, keeper and one gate
+XMk_n x gb q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMk_p x g q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+.ends tap_mux_latch
+
+.subckt tap_mux_nor3 y a b c vdd vss
+XMp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+XMp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+XMp3 y c m2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate
+XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate
+XMn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate
+.ends tap_mux_nor3
+
+.subckt tap_mux_nor2 y a b vdd vss
+XMp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+XMp2 y b mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one latch input
+XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one latch input
+.ends tap_mux_nor2
+
+.subckt tap_mux_inv a y vdd vss
+XMn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XMp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+.ends tap_mux_inv
+
+* nand3 of the select bits, low on the chosen tap
+.subckt tap_mux_nand3 a b c y vdd vss
+XMn_a y a n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static select
+XMn_b n1 b n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static select
+XMn_c n2 c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static select
+XMp_a y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static select
+XMp_b y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static select
+XMp_c y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static select
+.ends tap_mux_nand3

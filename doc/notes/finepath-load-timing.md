@@ -2,6 +2,22 @@
 
 The first tap_mux took its loading clock from fine_fb, the interpolator output, delayed by a replica cell loaded like a line cell. At tt and 640 MHz the select change then landed about 1 ns after the earlier candidate tap's fall, far outside the window of T/8 to 7T/16 (195 to 684 ps). The path adds up as follows: mux 70 ps, mixing node 240 ps, restoring inverter 70 ps, replica 280 ps, clock sharpening and buffer 200 ps, flop and decoder 200 to 300 ps. The interpolator alone uses most of the window, because its mixing edge must be as slow as the tap spacing.
 
-We now clock the replica from out_a. Mux A always carries the earlier candidate tap, so the fixed part loses the interpolator and its h-dependent T/16. The replica has the head and foot of a line cell (7/0.25 and 3.5/0.25 um, k = 7) but only a 4.5 fF MIM load instead of the band bank, so its delay is short (tens of ps) and still follows the line current. fine_fb is no longer used inside tap_mux, and out_b carries an identical dummy replica so both interpolator inputs see the same load.
+The second version clocked the replica from out_a, with Gray flops and the decode after them. For an h = 0 down-step the loading edge follows the later of the two candidate taps, so every gate edge must land between T/8 and 3T/8 after out_a falls, 195 to 586 ps at 640 MHz and 391 to 1172 ps at 320 MHz. The late margin was -28 ps at tt with no runt pulse and -236 ps at ss with 4 runt pulses (finepath testbench, schematic, build/finepath/base_tt and base_ss). The replica had no band load, so it did not follow the period into half-rate mode either. A gate path spreads about 1.8:1 from ss to ff against the 3:1 window, so the path must be short and must scale with the mode.
 
-This is not enough yet. The finepath testbench walks the code up and down across the wrap at 640 MHz and checks that each gate change lies inside the time both candidate taps are low (T/8 to T/2 after the earlier candidate's fall, without the T/16 guard). For an h = 0 down-step that ends 3T/8 (586 ps) after tap k's fall. The late margin is -24 ps at tt with no runt pulse, -227 ps at ss with 4 runt pulses, and +141 ps at ff (schematic). The decoder after the flops is the slow part (180 to 300 ps from the clock at tt). Registering one-hot enables directly, with the decode ahead of the flops and a load-gated clock to keep the power down, should save about 100 ps. The replica also has no band load, so its delay will not double in half-rate mode, and the 320 MHz window was not checked dynamically.
+## Fix
+
+- The replica is gone. out_a drives one inverter (ld1), whose rise is the loading edge.
+- The enables are registered one-hot in 16 flops with the Gray decode ahead of them, so no gate sits between a flop and its transmission gate. Each flop has two slaves, so q and qb switch together. The Gray flops with the decode after them landed at 508 to 566 ps at tt (build/finepath/dev/p5), about 100 ps later.
+- The flop clock is gated by a latched load, with one NAND2 for each mux, so each drives eight flops.
+- In half-rate mode a slow branch (sl1, then two NOR gates) holds the clock gates shut for about 300 ps more.
+
+Walks at 640 MHz and 320 MHz (finepath and finepath_half testbenches, schematic) with this version gave the figures below. Gate edges are times after the earlier candidate tap's fall, over the steps whose load strobe is clear of the loading edge, and h = 0 down-steps land T/8 later.
+
+| run | mode | corner | gate edges | runts | early margin | late margin |
+|---|---|---|---|---|---|---|
+| build/finepath/r2_finepath_tt | 640 MHz | tt | 382 to 402 ps | 0 | 187 ps | 83 ps |
+| build/finepath/r2_finepath_ss | 640 MHz | ss | 528 to 548 ps | 1 | 333 ps | -230 ps |
+| build/finepath/r2_finepath_ff | 640 MHz | ff | 284 to 291 ps | 0 | 89 ps | 83 ps |
+| build/finepath/r2_finepath_half_tt | 320 MHz | tt | 705 to 738 ps | 0 | 314 ps | 434 ps |
+
+The late margins at every corner, and the runt at ss, come from the steps whose load strobe rises just before the loading edge. The note on load setup describes them and the change that followed, after which the walk at ss (build/finepath/r3_finepath_ss) met every row with an early margin of 348 ps and a late margin of 23 ps. The power of the tap muxes and interpolator at tt fell from 319 uW (base_tt, load held high) to 277 uW over four 40 MHz cycles of the walk (r3_finepath_tt, with a load every eight periods), because the flop clock now runs only on loading edges.
