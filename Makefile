@@ -86,6 +86,18 @@ loop-half: deps all
 loop-gap: deps all
 	signoff sim $(CONFIG) loop_gap --corner tt -D bin=$(BIN)
 
+# Whole-core fine walk and the jitter estimate, recorded runs outside CI; the notes "Fine bench on the
+# whole core" and "Random jitter estimate at the slow corner" hold their last figures
+.PHONY: fine fine-mismatch noise
+fine: deps all
+	signoff sim benches/core/fine.toml fine --samples 0 -D bin=$(BIN)
+
+fine-mismatch: deps all
+	signoff sim benches/core/fine.toml fine --corner tt --samples 10 -D bin=$(BIN)
+
+noise: deps all
+	signoff sim benches/core/noise.toml noise --corner ss -D bin=$(BIN)
+
 # PFD at the slow corner, offsets 0 and +-0.1 ns
 pfd-ss:
 	signoff sim $(CONFIG) pfd --corner ss

@@ -11,6 +11,8 @@ namespace maadll {
 int model_bench(const BenchEnv& env);                  // block fits, bandwidth rows, cold start
 int loop_bench(const BenchEnv& env, bool half_rate);   // whole transistor core against the model
 int loop_gap_bench(const BenchEnv& env);               // whole transistor core through a pause of clk_in
+int noise_bench(const BenchEnv& env);                  // random jitter estimate at every fine code
+int fine_bench(const BenchEnv& env);                   // whole transistor core walked through the fine codes
 int logic_bench(const BenchEnv& env);                  // maadll_ctrl closed around the model
 
 // The model's figures from a block file that an earlier model bench wrote, with no simulation: for design

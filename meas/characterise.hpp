@@ -17,6 +17,18 @@ struct Parts {
     bool init = true;
 };
 
+// The band search and a bench's start point need the line table and vcal only.
+inline Parts line_and_presets()
+{
+    Parts parts;
+    parts.pump = false;
+    parts.bias_step = false;
+    parts.filter = false;
+    parts.pfd = false;
+    parts.sampler = false;
+    return parts;
+}
+
 // Runs the characterisation decks (benches/blocks/) in env.dir and fills the parameters. Throws MeasError
 // when a deck fails or a figure is missing.
 BlockParams characterise(const BenchEnv& env, const Parts& parts = {});

@@ -45,18 +45,6 @@ constexpr double gap_length = 100 * ns;
 constexpr double gap_watch = 50 * ns;
 constexpr double gap_tail = 30 * ns;
 
-// The band search and the start point need the line table and vcal only.
-Parts line_and_presets()
-{
-    Parts parts;
-    parts.pump = false;
-    parts.bias_step = false;
-    parts.filter = false;
-    parts.pfd = false;
-    parts.sampler = false;
-    return parts;
-}
-
 // clk_in pulses, rising edge starts and high times
 struct ClockPlan {
     std::vector<double> rise;
