@@ -173,8 +173,8 @@ the 12% at 2 fC of the differenced runs suggested, and the fine-path terms may b
 
 ## What is not covered
 
-The carry model takes one decay per flight for the whole fine path, fitted from a tap4a kick. The slow
-drift of the interpolator's floating half_cap node is left in the baseline and not counted as noise.
+The carry model takes one decay per flight for the whole fine path, fitted from a tap4a kick. The runs
+above are on the interpolator before its floating-plate fix, whose slow drift sat in the baseline.
 
 The PFD, sampler, divider, retimer and supply noise are not in the estimate. The noise current of each
 node is taken at its bias at mid crossing, which stands for the whole transition. The loop is first order,

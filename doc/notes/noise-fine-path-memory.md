@@ -41,5 +41,7 @@ move to flights after the fine-path blocks, and the cells no longer share flight
 sensitivity of a fine-path node then has the shift of its own flight and the carry into the next, and the
 later flights are summed as a geometric series.
 
-A floating half_cap is a property of the interpolator, not of the bench. Its slow drift is left in the
-baseline, which is interpolated between quiet flights.
+The floating half_cap was a fault of the interpolator, not of the bench. The interpolator now switches
+its half-rate capacitor through a transmission gate and holds the capacitor's node at vss at 640 MHz (note
+"Interpolator: the half-rate capacitor's plate floated at 640 MHz"). The runs above are on the interpolator
+before that fix.
