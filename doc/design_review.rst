@@ -105,18 +105,18 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - At 320 MHz the taps are 391 ps apart and a 250 ps single-input edge puts odd codes 70 ps early.
      - minor
      - Interpolator tail current switched with half_rate.
-     - built: the interpolator switches a MIM load with half_rate. The finepath bench prints half-rate steps of 172 to 219 ps against 195 ps; the whole-core fine bench at 320 MHz is pending.
+     - built: the interpolator switches a MIM load in through a transmission gate with half_rate. The finepath_half block bench walks every code at 320 MHz at tt, ss and ff (rows finepath_half_*); the whole-core fine bench at 320 MHz is pending.
    * - R15
      - The select retime window is 195 to 684 ps at 640 MHz and 391 to 1367 ps at 320 MHz, and one fixed
        path can't sit in both over corners.
      - serious
      - The loading edge is the fine output's fall delayed by a replica cell biased like the line.
-     - built: the select flops load on out_a's fall delayed by a replica starved cell. The finepath walk still lands late at ss (margin -236 ps, 4 runt pulses), so the row glitch_free stays pending.
+     - built, then reworked: the Gray decode now sits ahead of one-hot enable flops, whose gated clock is out_a's fall through an inverter, with a slower branch switched in by half_rate. The finepath block benches walk every code up and down across the wrap with the divider's real load, at 640 and 320 MHz, and give 0 runt pulses at tt, ss and ff in both modes, with early and late margins of at least 19.9 ps (project rows finepath_* and finepath_half_*). On the whole core the fine bench still counts 26 runt pulses at ss, so glitch_free stays pending (see R30).
    * - R16
      - Jitter read at tap 8 understates the flicker term, which peaks at the middle taps.
      - serious
      - The noise bench estimates every fine code and reports the worst.
-     - not built yet: the noise bench is pending (row jitter).
+     - the noise bench (make noise, kept out of CI) estimates every fine code and reports the worst. Its last run at ss gives 2.63 ps at code 15, the highest code, on the schematic, but four of its own checks are out of range, so the row jitter stays pending with the reason.
    * - R17
      - In half-rate mode coarse codes 8 to 15 alias onto 0 to 7, so a walk from (7, 15) to (8, 0) jumps
        back.
@@ -168,7 +168,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
        speed has no margin at ss.
      - serious
      - Measure the extraction factor on the first drawn cell and size band 0 for 1.25 × 640 MHz at ss.
-     - the first drawn slice (gdstk, DRC and LVS clean on a private configuration) runs at 0.64 of schematic speed in band 0 at tt and ss, and the drawn line extracts to 568.9 MHz at ss, so the finding stands and the cells must be lightened before the line is drawn again (drawn_line, extraction_margin pending; the layout's README).
+     - the first drawn slice (gdstk, DRC and LVS clean on a private configuration) runs at 0.64 of schematic speed in band 0 at tt and ss, and the drawn line extracts to 568.9 MHz at ss, so the finding stands (drawn_line, extraction_margin pending; the layout's README). A trial with 2.5 times the head and foot current reached 871.9 MHz at ss extracted and passed range_640_drawn, DRC and LVS on a private configuration, but drew 4.19 mW at tt, because the faster line locks 640 MHz in a heavier band, so it was not adopted (note "The drawn slice runs at 0.64 of schematic speed in band 0").
    * - R25
      - Power has little margin for extraction and the logic: 3.49 mW on the schematic with the PFD at
        twice its share and no logic counted.
@@ -207,12 +207,12 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - The divider's load strobe is one period wide, while the select flops need 1.5T.
      - serious
      - Widen the load for the tap_mux flops and check the retimer's window again.
-     - not built yet (load_width pending).
+     - built in tap_mux rather than the divider, so the retimer's load keeps its width: tap_mux samples the strobe on both edges of its loading clock and acts only on samples half a period old, so the divider's one-period strobe loads the flops as a 1.5-period one would. The finepath benches with the divider's real load give 0 unloaded steps at tt, ss and ff in both modes (rows finepath_unloaded, finepath_half_unloaded).
    * - R31
      - The select-loading replica hardly scales with the period, so no fixed path fits both modes.
      - serious
      - Make the loading delay follow the period in both modes.
-     - not built yet (load_timing pending).
+     - built: half_rate switches a slower branch into the flops' clock. finepath_half at 320 MHz gives 0 runt pulses and early and late margins of 328 / 432, 580 / 168 and 151 / 609 ps at tt, ss and ff (rows finepath_half_*).
    * - R32
      - vlow trips at 0.47 V at ss, under the window, so an input at 0.9 times the lowest frequency reads
        locked.
