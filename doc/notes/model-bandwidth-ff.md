@@ -39,3 +39,19 @@ the model fitted to the schematic. Both rows are met, but by 2% at ss and 1% at 
 add wiring capacitance and move the lock points up the window, where α is lowest at ss, so the 640 MHz
 row has to be run again on the extracted line. A wider margin needs the delay's sensitivity to follow
 1/Ib more closely at the top of the window at ss, which is a change to the line cells.
+
+## Again after the tap_mux rework
+
+The reworked tap_mux no longer loads vbn and vbp, and the line-delay deck of the model bench lost that load
+with it. The line's gain rose a little, and in the clean-clone CI run of that revision band 0 at ff came to
+40.05 MHz, just over the row. The filter plates went from 7.65 to 7.67 um square (0.5% more capacitance in
+both modes), which centres the spread again.
+
+| corner | bandwidth_640 (MHz) | bandwidth_320 (MHz) | run |
+|---|---|---|---|
+| ss | 8.04 to 13.8 | 7.07 to 8.64 | build/lead/model_c767_ss |
+| ff | 33.9 to 39.9 | 23.1 to 26.8 | build/lead/model_c767_ff |
+
+These are the model bench on the schematic (`signoff sim signoff/maadll.toml model --corner ss`, and ff).
+The margins are now 0.5% at ss and 0.3% at ff, so the spread of the loop gain over the corners, not the
+filter, is what must change next.
