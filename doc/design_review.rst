@@ -162,7 +162,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
        diodes that drive every cell. Short cascoded copies moved node x from 4.6 to 0.56 ns at tt. The
        diodes leave 5.2 / 6.7 / 4.1 ns (tt, ss, ff), and moving them to 0.8 ns would cost about 1 mW, so
        the loop model carries the pole with the time constant measured at each corner.
-     - bias_step bench at tt, ss and ff (project row bias_pole, 0.8 ns, missed and listed with its best figures and attempts). The model takes bias_tau from the same bench and matches the transistor loop's phase-step time constant within 5% at every corner (row model_phase_step). The transistor overshoot after the 0.1 ns step is still larger than the model's (24.3 against 7.6 ps at tt, listed as phase_step_overshoot). It comes from the pump, not from the bias path: the servo's replica capacitor on vss gives the pump momentum, and the dump node's swing loses charge at the switch edges (note "Overshoot after the phase step"). Moving the capacitor to vctrl and doubling the dump buffer brought the overshoot to 3.7 against 3.3 ps at tt, but left the pump a quarter short of the model's charge per cycle and was held back (pump_gain pending).
+     - bias_step bench at tt, ss and ff (project row bias_pole, 0.8 ns, missed and listed with its best figures and attempts). The model takes bias_tau from the same bench and matches the transistor loop's phase-step time constant within 7% at every corner in this revision's CI run (row model_phase_step). The transistor overshoot after the 0.1 ns step is still larger than the model's (19.8 against 6.9 ps at tt, listed as phase_step_overshoot). It comes from the pump, not from the bias path: the servo's replica capacitor on vss gives the pump momentum, and the dump node's swing loses charge at the switch edges (note "Overshoot after the phase step"). Moving the capacitor to vctrl and doubling the dump buffer brought the overshoot to 3.7 against 3.3 ps at tt, but left the pump a quarter short of the model's charge per cycle and was held back (pump_gain pending).
    * - R24
      - 640 MHz locks in band 0 above vcal at every corner, so an extracted line at 0.7 to 0.8 of schematic
        speed has no margin at ss.
@@ -202,7 +202,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - Three of the six filter plates are switched in by half_rate (0.38 / 0.74 pF at tt), and α is fitted
        with the filter measured at the corner. The filter was then enlarged by 1.17 to centre the loop gain
        between ss and ff.
-     - model bench at tt, ss and ff over every covering band: met at tt (18.9 to 23.9 MHz at 640 MHz, 12.8 to 14.9 MHz at 320 MHz), ss (8.15 to 13.9 and 7.17 to 8.76 MHz) and ff (33.9 to 39.6 and 23.3 to 26.8 MHz). The loop gain spreads about 4.4:1 from ss band 2 to ff band 0, against the 5:1 that the 640 MHz row allows, so the margins are 2% at ss and 1% at ff and the row must be run again on the extracted line (failure note "Loop bandwidth over 40 MHz at ff"). These figures take the pump's charge per cycle as I·e/C with C from the filter alone. The pump was later measured to deliver 0.75 to 0.82 of that, which would put band 2 at ss near 5.6 MHz, so the row is at risk until the dump and the model's C are mended (pump_gain pending).
+     - model bench at tt, ss and ff over every covering band: met at tt (18.8 to 23.9 MHz at 640 MHz, 12.7 to 14.7 MHz at 320 MHz), ss (8.04 to 13.8 and 7.07 to 8.64 MHz) and ff (33.9 to 39.9 and 23.1 to 26.8 MHz) on the present filter. The loop gain spreads about 4.4:1 from ss band 2 to ff band 0 in the first-order figures, and the bias pole's peaking brings the simulated spread to 4.96:1 against the 5:1 that the 640 MHz row allows. After the tap_mux rework band 0 at ff read 40.05 MHz, so the plates grew by 0.5%, and the margins are now 0.5% at ss (8.04 MHz) and 0.3% at ff (39.9 MHz). The row must be run again on the extracted line (failure note "Loop bandwidth over 40 MHz at ff"). These figures take the pump's charge per cycle as I·e/C with C from the filter alone. The pump was later measured to deliver 0.75 to 0.82 of that, which would put band 2 at ss near 5.6 MHz, so the row is at risk until the dump and the model's C are mended (pump_gain pending).
    * - R30
      - The divider's load strobe is one period wide, while the select flops need 1.5T.
      - serious

@@ -37,30 +37,32 @@ a first gdstk drawing (layout/), DRC and LVS clean, but no bench simulates it ye
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
-| settling: cycles to stay within 40 ps | at most 60 | 11 | 14 | 7 | schematic, loop |
-| static_error (ps) | at most 40 | 5.8 | 12.8 | 0.7 | schematic, loop |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.51 | 3.13 | 3.93 | schematic, loop |
-| model_phase_step (%) | at most 20 | 3.5 | 1.0 | 4.7 | model and schematic, loop |
-| model_frequency_step (%) | at most 20 | 25.7 | 4.0 | 1.7 | model and schematic, loop |
+| settling: cycles to stay within 40 ps | at most 60 | 10 | 14 | 7 | schematic, loop |
+| static_error (ps) | at most 40 | 5.8 | 13.4 | 4.1 | schematic, loop |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.45 | 3.04 | 3.88 | schematic, loop |
+| model_phase_step (%) | at most 20 | 7.0 | 1.3 | 4.8 | model and schematic, loop |
+| model_frequency_step (%) | at most 20 | 32.7 | 2.7 | no figure | model and schematic, loop |
 | lock_half_rate | 1 | 1 | 1 | 1 | schematic, loop_half |
-| static_error_half_rate (ps) | at most 40 | 31.2 | 11.0 | met, see below | schematic, loop_half |
+| static_error_half_rate (ps) | at most 40 | 27.8 | 12.5 | 10.6 | schematic, loop_half |
 | range_640 (MHz) | at least 640 | 997 | 878 | 1073 | schematic, line |
 | range_320 (MHz) | at most 320 | 72.9 | 97.9 | 34.0 | schematic, line |
 | band_overlap (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
-| bandwidth_640, every covering band (MHz) | 8 to 40 | 18.9 to 23.9 | 8.15 to 13.9 | 33.9 to 39.6 | model, model |
-| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.8 to 14.9 | 7.17 to 8.76 | 23.3 to 26.8 | model, model |
+| bandwidth_640, every covering band (MHz) | 8 to 40 | 18.8 to 23.9 | 8.04 to 13.8 | 33.9 to 39.9 | model, model |
+| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.7 to 14.7 | 7.07 to 8.64 | 23.1 to 26.8 | model, model |
 | cold_start at 640 and 320 MHz (µs) | at most 10 | 3.6 | 3.63 | 3.6 | model, model |
 | logic_bench, logic_cases | 0 failed, at least 6 cases | 0, 8 | | | model, logic |
 | reset_known | 0 unknown outputs | 0 | | | RTL in Icarus, reset |
 
-The loop_half run at ff was still going in the CI run that the other figures come from, so its static
-error is not given here. The CI run that landed the present filter met both half-rate rows at ff, but
-its figures were not kept.
-model_frequency_step misses at tt, where the transistor error falls faster than the model's after the 1%
-step and then wanders back by a few ps. The bandwidth rows hold with 2% to spare at ss and 1% at ff, but the
+The loop, line and loop_half figures come from a clean-clone CI run on the revision before the last change
+to the loop filter. That run read 40.05 MHz for band 0 at ff on bandwidth_640, over the row, so the filter
+plates were made 0.5% larger, and the bandwidth rows above come from model bench runs on the larger filter
+(build/lead/model_c767_tt, _ss and _ff). model_frequency_step misses at tt, where the transistor error
+falls faster than the model's after the 1% step and then wanders back by a few ps, and at ff the transistor
+error after the step leaves no decaying step to fit. The bandwidth rows hold with 0.5% to spare at ss and 0.3% at ff, but the
 model takes the pump's charge per cycle as I·e/C, and a held-error run shows the pump delivering a sixth to
 a quarter less, so those figures are optimistic (datasheet, Loop dynamics). DNL, INL, duty, glitch-free
-code changes, coarse codes, jitter and the logic's flow have no figure yet. signoff/pending lists these and the project rows still missed, each with its reason.
+code changes and jitter have figures only from runs outside CI (datasheet, Fine codes and jitter, outside
+CI), and coarse codes and the logic's flow have none yet. signoff/pending lists these and the project rows still missed, each with its reason.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -82,6 +84,8 @@ prints.
 | `make loop-half`, `make loop-gap` | the 320 MHz loop and the clock-gap run at tt |
 | `make loop-lag` | the line started 0.1 ns long at tt, a recorded run outside CI (doc/plots/lag_transient.png) |
 | `make reset-bench` | the Icarus reset run of maadll_ctrl |
+| `make fine`, `make fine-mismatch` | the whole-core fine walk at tt, ss and ff, and on the ten mismatch samples at tt, recorded runs outside CI (about an hour a corner) |
+| `make noise` | the random jitter estimate at ss, a recorded run outside CI |
 | `make gds`, `make gds-png` | draws the dll_line slice and line into build/gds with gdstk, and the slice's picture in doc/img |
 
 The check and loop targets first install any missing Debian package (make, g++, gnuplot, verilator,
@@ -95,7 +99,7 @@ iverilog), and gdstk from PyPI, through scripts/install_deps.sh, so they run on 
 |---|---|
 | circuits/ | one subcircuit a block, and maadll_core.spice, which ties them together |
 | rtl/ | maadll_ctrl in SystemVerilog |
-| benches/ | ngspice block benches; core/ holds the whole-core loop deck, blocks/ the characterisation decks of the loop model, logic/ the Icarus reset bench, bringup/ the behavioural stand-ins the loop was first closed on |
+| benches/ | ngspice block benches; core/ holds the whole-core loop, fine and noise decks and the configurations of the runs kept out of CI, blocks/ the characterisation decks of the loop model, logic/ the Icarus reset bench, bringup/ the behavioural stand-ins the loop was first closed on |
 | model/ | the C++17 loop model, its closure around the Verilated maadll_ctrl, and the model and logic benches |
 | meas/ | C++17 measurement code: the deck runner, the block characterisation, the transistor loop benches, edges, settling fits and power |
 | tests/ | unit tests on synthetic edges and made-up deck output (cases/ holds the small decks they run), and faults/ the planted test bugs |

@@ -103,44 +103,49 @@ a false lock out of lock sets lock_lost as well.
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
-| settling: cycles to stay within 40 ps | at most 60 | 11 | 14 | 7 | schematic, loop |
-| static_error: mean error over 20 locked cycles (ps) | at most 40 | 5.8 | 12.8 | 0.7 | schematic, loop |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.51 | 3.13 | 3.93 | schematic, loop |
-| model_phase_step: time constants apart (%) | at most 20 | 3.5 | 1.0 | 4.7 | model against schematic, loop |
-| model_frequency_step: time constants apart (%) | at most 20 | 25.7 | 4.0 | 1.7 | model against schematic, loop (missed at tt) |
+| settling: cycles to stay within 40 ps | at most 60 | 10 | 14 | 7 | schematic, loop |
+| static_error: mean error over 20 locked cycles (ps) | at most 40 | 5.8 | 13.4 | 4.1 | schematic, loop |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.45 | 3.04 | 3.88 | schematic, loop |
+| model_phase_step: time constants apart (%) | at most 20 | 7.0 | 1.3 | 4.8 | model against schematic, loop |
+| model_frequency_step: time constants apart (%) | at most 20 | 32.7 | 2.7 | no figure | model against schematic, loop (missed at tt) |
 | lock_half_rate: loop locks at 320 MHz | 1 | 1 | 1 | 1 | schematic, loop_half |
-| static_error_half_rate (ps) | at most 40 | 31.2 | 11.0 | met, see below | schematic, loop_half |
+| static_error_half_rate (ps) | at most 40 | 27.8 | 12.5 | 10.6 | schematic, loop_half |
 | range_640: highest input frequency (MHz) | at least 640 | 997 | 878 | 1073 | schematic, line |
 | range_320: lowest input frequency (MHz) | at most 320 | 72.9 | 97.9 | 34.0 | schematic, line |
 | band_overlap: smallest overlap of adjacent bands (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
-| bandwidth_640, every covering band (MHz) | 8 to 40 | 18.9 to 23.9 | 8.15 to 13.9 | 33.9 to 39.6 | model, model |
-| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.8 to 14.9 | 7.17 to 8.76 | 23.3 to 26.8 | model, model |
+| bandwidth_640, every covering band (MHz) | 8 to 40 | 18.8 to 23.9 | 8.04 to 13.8 | 33.9 to 39.9 | model, model |
+| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.7 to 14.7 | 7.07 to 8.64 | 23.1 to 26.8 | model, model |
 | cold_start at 640 and 320 MHz (µs) | at most 10 | 3.6 | 3.63 | 3.6 | model, model |
 | logic_bench: failed checks | 0 | 0 | | | model, logic |
 | logic_cases: cases run to the end | at least 6 | 8 | | | model, logic |
 | reset_known: unknown outputs after reset | 0 | 0 | | | RTL in Icarus, reset |
 
-The loop_half run at ff was still going in the CI run that the other figures come from, so its static
-error is not given here. The CI run that landed the present filter met both half-rate rows at ff, but
-its figures were not kept.
-model_frequency_step misses at tt, where the transistor error falls faster than the model's after the 1%
-step and then wanders back by a few ps. The bandwidth rows are met with 2% to spare at ss and 1% at ff, and
+The loop, line and loop_half figures come from a clean-clone CI run on the revision before the last change
+to the loop filter. That run read 40.05 MHz for band 0 at ff on bandwidth_640, over the row, so the filter
+plates were made 0.5% larger, and the bandwidth rows above come from model bench runs on the larger filter
+(build/lead/model_c767_tt, _ss and _ff). model_frequency_step misses at tt, where the transistor error
+falls faster than the model's after the 1% step and then wanders back by a few ps, and at ff the transistor
+error after the step leaves no decaying step to fit. The bandwidth rows are met with 0.5% to spare at ss and 0.3% at ff, and
 they take the pump's charge per cycle as I·e/C, which the pump does not quite deliver (see Loop dynamics).
-The rows on DNL, INL, duty, glitch-free code changes, coarse codes, jitter and the logic's flow have
-no figure yet. signoff/pending lists each of them with its reason.
+The rows on DNL, INL, duty, glitch-free code changes and jitter have figures only from runs outside CI
+(section Fine codes and jitter, outside CI), and coarse codes and the logic's flow have none yet. signoff/pending lists each of them with its reason.
 
 ### Project rows
 
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
 | clock_gap: tap 8 and clk_logic run after a 100 ns pause | 1 | 1 | 1 | 1 | schematic, loop_gap |
-| bias_pole: line delay's time constant after a vctrl step (ns) | at most 0.8 | 5.22 | 6.68 | 4.05 | schematic, bias_step (missed) |
+| bias_pole: line delay's time constant after a vctrl step (ns) | at most 0.8 | 5.00 | 6.43 | 3.88 | schematic, bias_step (missed) |
 | pump_mismatch: worst up-down mismatch, 0.5 to 1.3 V, 20 and 40 µA, -40 and 85 °C (%) | at most 4 | 0.25 | 2.08 | 0.66 | schematic, pump (signoff sim) |
 | vlow_threshold, worst of -40 and 85 °C (V) | at least 0.5 | 0.549 | 0.548 | 0.551 | schematic, sampler |
 | vhigh_threshold, worst of -40 and 85 °C (V) | at most 1.3 | 1.214 | 1.211 | 1.216 | schematic, sampler |
 | divider_reset_release: rst_n rising to the first clk_logic edge (ns) | at most 1000 | 24.1 | 24.4 | 24.2 | schematic, divider |
 | reset_release: rst_n rising to the logic leaving reset (ns) | at most 1000 | 75 | | | RTL in Icarus, reset |
 | out_of_band: inputs at 1.1 f_max and 0.9 f_min not ending in cal_failed | 0 | 0 | 0 | 0 | model, model |
+| finepath_runts, finepath_half_runts: runt clk_fine pulses in the block walk, 640 / 320 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, finepath, finepath_half |
+| finepath_unloaded, finepath_half_unloaded: steps never loaded | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, finepath, finepath_half |
+| finepath_early, finepath_half_early: first gate edge after its window opens (ps) | at least 0 | 195 / 328 | 350 / 581 | 92 / 153 | schematic, finepath, finepath_half |
+| finepath_late, finepath_half_late: last gate edge before its window closes (ps) | at least 0 | 178 / 432 | 20.7 / 169 | 285 / 604 | schematic, finepath, finepath_half |
 
 ## Loop dynamics
 
@@ -155,8 +160,11 @@ prints α and the bandwidth there.
 | full rate | 0.381 | 0.434 | 0.331 |
 | half rate | 0.735 | 0.839 | 0.639 |
 
+The filter, α and bandwidth figures of this section are from the model bench of the previous revision,
+before the plates grew by 0.5%. The bandwidth rows in Results are from runs on the present filter.
+
 The bias path has a pole that the loop sees. The line delay follows a vctrl step with a time constant of
-5.2 ns at tt, 6.7 ns at ss and 4.1 ns at ff (bias_step bench), set by the mirror diodes that drive every
+5.0 ns at tt, 6.4 ns at ss and 3.9 ns at ff (bias_step bench), set by the mirror diodes that drive every
 cell's head and foot. It is close to the loop bandwidth, so the model carries it, and the printed bandwidth
 is taken from the model's simulated closed-loop response rather than from the first-order formula
 F·ln(1/(1 − α))/2π wherever the two differ by more than 5%.
@@ -183,13 +191,14 @@ therefore optimistic, and the pump is on the pending list (pump_gain) until the 
 model's C includes every load on vctrl.
 
 The loop bench runs the model on the same two steps as the transistor loop and fits a·exp(−n/τ) + c to both
-error sequences over the same windows.
+error sequences over the same windows. The figures below are from the clean-clone CI run of this revision
+before the filter's last change, on the schematic.
 
 | loop bench | tt | ss | ff |
 |---|---|---|---|
-| phase step τ, transistors / model (cycles) | 4.59 / 4.43 | 8.00 / 8.08 | 2.44 / 2.55 |
-| frequency step τ, transistors / model (cycles) | 3.72 / 4.68 | 9.32 / 9.70 | 2.53 / 2.58 |
-| overshoot after the phase step, transistors / model (ps) | 24.3 / 7.6 | 26.7 / 2.8 | 35.2 / 14.7 |
+| phase step τ, transistors / model (cycles) | 4.11 / 4.40 | 7.94 / 8.05 | 2.41 / 2.52 |
+| frequency step τ, transistors / model (cycles) | 3.48 / 4.62 | 9.28 / 9.53 | no fit / 2.54 |
+| overshoot after the phase step, transistors / model (ps) | 19.8 / 6.9 | 24.7 / 2.3 | 31.4 / 13.8 |
 
 The phase-step time constants agree, but the transistor loop overshoots the 0.1 ns step by more than the
 model predicts. The cause is in the pump. The servo's replica capacitor sits on vss, so the servo's trim
@@ -204,6 +213,45 @@ the change was held back (project rows phase_step_overshoot and pump_gain, pendi
 The plot is the loop bench at tt on the schematic, as `make loop` draws it: the per-cycle error of tap 8
 against tap 0 one period later for the transistor loop and the model, through the phase step and the 1%
 frequency step.
+
+## Fine codes and jitter, outside CI
+
+The whole-core fine walk and the jitter estimate are run by `make fine` and `make noise`, outside CI,
+because a fine run takes about an hour a corner. Their rows stay on the pending list. The figures below are
+from private runs of those benches on the schematic, with the reworked tap_mux and the interpolator before
+its floating-plate fix, so they describe the present fine path only roughly.
+
+The fine bench locks the whole core at 640 MHz from a start 0.1 ns short, then walks the code up through
+all 16 codes, across the wrap, back across it and down through every code, one step for each divider load.
+A mismatch sample walks the 16 codes up once.
+
+| figure | limit | tt | ss | tt, two mismatch samples |
+|---|---|---|---|---|
+| DNL (LSB) | at most 0.5 | 0.096 | 0.682 | 0.207, 0.310 |
+| INL, endpoint fit (LSB) | at most 0.8 | 0.098 | 1.054 | 0.243, 0.341 |
+| duty, worst code (%) | 45 to 55 | 44.93 | 42.36 (up to 57.17) | 41.30, 43.33 |
+| runt pulses over the walk | 0 | 0 | 26 | 0, 0 (15 up steps only) |
+
+The runs are build/fine/s6_tt, build/fine/s6_ss and build/fine/s6_mc2; ff was not run. At ss the steps
+alternate with the tap's parity (298, 92, 272, 146 ps where both muxes sit on one tap), while the finepath
+block bench with ideal taps stays even, so the fault lies between the line's taps and the muxes. It has not
+been found yet. Duty sits about 5% low at every code at tt.
+
+The jitter estimate at ss comes to 2.63 ps rms at code 15, the worst of the 16 codes (1.28 ps at code 0),
+against 3 ps. It is an estimate from charge-kick sensitivities and .noise at the cycle's bias points, and
+four of the bench's own checks are still out of range (run build/noise/s6_ss2), so the row is not met yet.
+
+| source, code 15 | estimate (ps rms) | flicker part (ps rms) |
+|---|---|---|
+| line_bias | 1.65 | 1.09 |
+| mux | 1.25 | 0.47 |
+| charge pump | 1.21 | 0.32 |
+| line cells | 0.80 | 0.13 |
+| interpolator | 0.59 | 0.45 |
+| tap buffers | 0.43 | 0.08 |
+| ref_buffer | 0.12 | 0.04 |
+| driver | 0.11 | 0.05 |
+| all | 2.63 | 1.32 |
 
 ## Block figures
 
@@ -225,13 +273,16 @@ Mean supply power over 20 locked cycles of the loop bench at tt, each block on i
 
 | block | mW | block | mW |
 |---|---|---|---|
-| dll_line (cells, 27 tap buffers, dummies) | 1.507 | pfd | 0.600 |
+| dll_line (cells, 27 tap buffers, dummies) | 1.514 | pfd | 0.599 |
 | line_bias | 0.179 | charge_pump | 0.207 |
 | ref_buffer | 0.081 | bias_init | 0.021 |
-| tap_mux | 0.192 | phase_sampler | 0.117 |
-| interpolator | 0.118 | johnson_divider | 0.202 |
-| output drivers (two, 50 fF each) | 0.166 | coarse_retimer | 0.122 |
-| total | 3.512 | | |
+| tap_mux | 0.122 | phase_sampler | 0.117 |
+| interpolator | 0.119 | johnson_divider | 0.202 |
+| output drivers (two, 50 fF each) | 0.165 | coarse_retimer | 0.125 |
+| total | 3.451 | | |
+
+These are from the clean-clone CI run of this revision before the loop filter's last change, on the
+schematic.
 
 maadll_ctrl's power will be added from its flow report once the flow exists.
 
@@ -286,22 +337,20 @@ kit inverters, not from the line.
 
 | bench | figure | tt | ss | ff |
 |---|---|---|---|---|
-| finepath | largest step error (ps) | 2.8 | 6.0 | 2.8 |
-| finepath | DNL / INL estimate (LSB) | 0.028 / 0.014 | 0.061 / 0.038 | 0.028 / 0.015 |
-| finepath | worst duty at the 50 fF output (%) | 47.9 | 46.5 | 47.2 |
-| finepath | runt pulses in the select walk | 0 | 4 | 0 |
 | divider | clk_logic during reset (V) | 1.80 | 1.71 | 1.89 |
 | retimer | misplaced 40 MHz edges over its codes and four carries | 0 | 0 | 0 |
 
-The finepath and retimer figures are from the previous revision's runs of those benches, which no row
-names and which were not rerun here. The select walk in the finepath bench still puts runt pulses on
-clk_fine at ss, and the retimer bench assumes 250 ps from tap 0 to the fine clock.
+The retimer figures are from an earlier revision's runs of that bench, which no row names and which were
+not rerun here. The retimer bench assumes 250 ps from tap 0 to the fine clock.
 
 ## What was not run
 
-The first dll_line slice and the whole line are drawn in gdstk and are DRC and LVS clean on private configurations, but no bench simulates the drawn line yet. Extracted, a slice runs at 0.64 of schematic speed in band 0, so the line must be made lighter before it replaces the schematic (the layout's README, section Extraction factor). The logic has not been through its flow, so its power and
-slack are unknown. The whole-core fine, coarse and noise benches are not written, so DNL, INL, duty,
-glitch-free code changes, coarse codes and jitter have no figure. No mismatch sample has been run by a
-bench, and the blocks have not been run at the crossings of the ranges (ss cold, ff hot at low supply,
+The first dll_line slice and the whole line are drawn in gdstk and are DRC and LVS clean on private
+configurations, but no bench in CI simulates the drawn line yet. Extracted, a slice runs at 0.64 of
+schematic speed in band 0. A trial with 2.5 times the head and foot current reached 871.9 MHz at ss on the
+extracted line but drew 4.19 mW at tt, so it was not adopted (note "The drawn slice runs at 0.64 of schematic
+speed in band 0"). The logic has not been through its flow, so its power and slack are unknown. The fine and noise
+benches run outside CI only (section Fine codes and jitter, outside CI), ff and eight of the ten mismatch
+samples were not run, and the coarse bench is not written, so coarse codes have no figure. The blocks have not been run at the crossings of the ranges (ss cold, ff hot at low supply,
 passives against transistors). No transistor run of an out-of-band input was made; those cases run on the
 model only. signoff/pending lists each of these.
