@@ -181,7 +181,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - The loop benches take band and preset from the line fit of their own script, one transistor run a
        corner carries the phase step, the lock and the frequency step, and .ci/run prints its wall time.
-     - loop, loop_half and loop_gap are command benches with no search runs (204, 284 and 266 ns of transient). .ci/run prints its wall time on every run. The line bench now reads the 0.5 V edge only and the pump bench skips its powered AC operating point, and the last clean-clone CI took 29.6 minutes on 8 cores. That run holds no fine, coarse or noise bench and no flow yet, and the first fine bench took about an hour a run, so ci_time stays pending.
+     - loop, loop_half and loop_gap are command benches with no search runs (204, 284 and 266 ns of transient). .ci/run prints its wall time on every run. The line bench now reads the 0.5 V edge only and the pump bench skips its powered AC operating point, and the decks of the loop and finepath benches use KLU, which halves their CPU time. The last clean-clone CI took 4407 s on 8 cores. That run holds no fine, coarse or noise bench and no flow yet, and the first fine bench took about an hour a run, so ci_time stays pending.
    * - R27
      - The pump's up-down mismatch reaches −21.5% at ss, 40 µA and 1.3 V because the up cascode runs
        out of headroom.
