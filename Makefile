@@ -42,7 +42,7 @@ TEST_SOURCES := $(wildcard tests/*.cpp) $(filter-out meas/maadll_bench.cpp $(VER
 
 $(BIN)/meas_tests: $(TEST_SOURCES) $(BENCH_HEADERS) $(wildcard tests/*.hpp)
 	@mkdir -p $(BIN)
-	$(CXX) $(CXXFLAGS) -Imeas -Imodel -Itests -o $@ $(TEST_SOURCES)
+	$(CXX) $(CXXFLAGS) -Imeas -Imodel -Itests -o $@ $(TEST_SOURCES) -pthread
 
 deps:
 	bash scripts/install_deps.sh

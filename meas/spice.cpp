@@ -1,7 +1,16 @@
 #include "spice.hpp"
 
+#include <sys/resource.h>
+#include <sys/stat.h>
 #include <sys/wait.h>
 
+#include <atomic>
+#include <exception>
+#include <mutex>
+#include <thread>
+
+#include <algorithm>
+#include <cerrno>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -107,6 +116,64 @@ SpiceResult run_deck(const BenchEnv& env, const std::string& name, const std::st
     }
     if (failed) throw MeasError("bench: ngspice failed on " + result.deck + ", see " + log);
     return result;
+}
+
+std::vector<SpiceResult> run_decks(const BenchEnv& env, const std::vector<DeckJob>& jobs, int workers)
+{
+    if (workers < 1) throw MeasError("bench: run_decks needs at least one worker");
+    const std::string top = env.dir.front() == '/' ? env.dir : env.root + "/" + env.dir;
+    std::vector<SpiceResult> results(jobs.size());
+    std::vector<std::string> errors(jobs.size());
+    std::atomic<std::size_t> next{0};
+
+    const auto work = [&] {
+        for (std::size_t n = next++; n < jobs.size(); n = next++) {
+            const DeckJob& job = jobs[n];
+            try {
+                BenchEnv own = env;
+                own.dir = top + "/" + job.name;
+                if (mkdir(own.dir.c_str(), 0755) != 0 && errno != EEXIST)
+                    throw MeasError("bench: can't make the folder " + own.dir);
+                for (const auto& [file, text] : job.files) {
+                    std::ofstream out(own.dir + "/" + file);
+                    out << text;
+                    if (!out) throw MeasError("bench: can't write " + own.dir + "/" + file);
+                }
+                results[n] = run_deck(own, job.name, job.body_file, job.params, job.with_core);
+            } catch (const std::exception& error) {
+                errors[n] = error.what();
+            }
+        }
+    };
+    std::vector<std::thread> threads;
+    const std::size_t count = std::min<std::size_t>(static_cast<std::size_t>(workers), jobs.size());
+    for (std::size_t t = 0; t < count; ++t) threads.emplace_back(work);
+    for (auto& thread : threads) thread.join();
+
+    for (std::size_t n = 0; n < jobs.size(); ++n)
+        if (!errors[n].empty()) throw MeasError(errors[n]);
+    return results;
+}
+
+int deck_workers(std::size_t jobs)
+{
+    int workers = static_cast<int>(std::thread::hardware_concurrency());
+    const char* text = std::getenv("MAADLL_WORKERS");
+    if (text != nullptr && *text != '\0') {
+        char* end = nullptr;
+        const long value = std::strtol(text, &end, 10);
+        if (*end != '\0' || value < 1 || value > 1024) throw MeasError("bench: MAADLL_WORKERS is not a positive count");
+        workers = static_cast<int>(value);
+    }
+    if (workers < 1) workers = 1;
+    return static_cast<int>(std::min<std::size_t>(static_cast<std::size_t>(workers), std::max<std::size_t>(jobs, 1)));
+}
+
+double child_cpu_seconds()
+{
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
 double figure(const SpiceResult& result, const std::string& name)

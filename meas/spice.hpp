@@ -34,6 +34,28 @@ struct SpiceResult {
 SpiceResult run_deck(const BenchEnv& env, const std::string& name, const std::string& body_file,
                      const std::map<std::string, std::string>& params, bool with_core);
 
+// One run of a set of decks run side by side. Each job gets the folder DIR/NAME of its own, so files that
+// its deck writes or includes by a bare name stay apart from the other jobs'.
+struct DeckJob {
+    std::string name;
+    std::string body_file;                      // path below root
+    std::map<std::string, std::string> params;
+    bool with_core = false;
+    std::map<std::string, std::string> files;   // written into the job's folder before the run
+};
+
+// Runs the jobs on at most `workers` ngspice processes at once (one thread each), in the order given, and
+// returns their results in that order. Throws MeasError for the first job that failed, after every started
+// job has ended.
+std::vector<SpiceResult> run_decks(const BenchEnv& env, const std::vector<DeckJob>& jobs, int workers);
+
+// Worker count for run_decks: MAADLL_WORKERS when set, otherwise the machine's hardware threads, and never
+// more than the jobs. Throws MeasError for a count that is not a positive integer.
+int deck_workers(std::size_t jobs);
+
+// CPU seconds of every ngspice run this process has waited for so far.
+double child_cpu_seconds();
+
 // The figure, or MeasError naming the deck when the run did not print it.
 double figure(const SpiceResult& result, const std::string& name);
 

@@ -2,6 +2,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <string>
+#include <vector>
 
 #include "check.hpp"
 #include "spice.hpp"
@@ -42,6 +43,38 @@ void runner(const std::string& folder)
            "run_deck: a missing body file is refused");
 }
 
+// Side by side: each job in its own folder, its included file read from there, results in job order
+void parallel_runner(const std::string& folder)
+{
+    const BenchEnv env = scratch_env(folder);
+    std::vector<DeckJob> jobs;
+    for (const char* ratio : {"0.25", "0.5", "0.75"})
+        jobs.push_back({std::string("divider_") + ratio, "tests/cases/divider_body.sp", {{"ratio", ratio}}, false,
+                        {{"note.txt", ratio}}});
+    const auto results = run_decks(env, jobs, 2);
+    check(results.size() == 3, "run_decks: one result a job");
+    near(figure(results[0], "scale"), 0.25, 1e-12, "run_decks: first job's parameter");
+    near(figure(results[2], "scale"), 0.75, 1e-12, "run_decks: last job's parameter, order kept");
+    std::ifstream note(env.dir + "/divider_0.5/note.txt");
+    std::string text;
+    note >> text;
+    check(text == "0.5", "run_decks: a job's file lands in its own folder");
+
+    jobs.push_back({"broken", "tests/cases/broken_body.sp", {}, false, {}});
+    throws([&] { run_decks(env, jobs, 3); }, "run_decks: one failed job fails the set");
+    throws([&] { run_decks(env, jobs, 0); }, "run_decks: no workers is refused");
+
+    setenv("MAADLL_WORKERS", "3", 1);
+    check(deck_workers(10) == 3, "deck_workers: MAADLL_WORKERS sets the count");
+    check(deck_workers(2) == 2, "deck_workers: never more than the jobs");
+    setenv("MAADLL_WORKERS", "three", 1);
+    throws([&] { deck_workers(4); }, "deck_workers: a count that is not a number is refused");
+    setenv("MAADLL_WORKERS", "0", 1);
+    throws([&] { deck_workers(4); }, "deck_workers: a zero count is refused");
+    unsetenv("MAADLL_WORKERS");
+}
+
 const test::Case runner_case("spice_runner", runner);
+const test::Case parallel_case("spice_parallel_runner", parallel_runner);
 
 }  // namespace
