@@ -20,7 +20,7 @@ xsampler tap0c tap1c tap2c tap3c tap4c tap5c tap6c tap7c tap8c strobe vctrl patt
 
 * fine path
 xmux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b
-+ sela0 sela1 sela2 selb0 selb1 selb2 load half_rate reset_n vbn vbp out_a out_b vdd_mux vss tap_mux
++ sela0 sela1 sela2 selb0 selb1 selb2 load half_rate reset_n vbn vbp band0 band1 band2 out_a out_b vdd_mux vss tap_mux
 xinterp out_a out_b half_rate fine vdd_interp vss interpolator
 xdrvfine fine clk_fine vdd_driver vss output_driver
 

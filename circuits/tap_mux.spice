@@ -3,7 +3,7 @@
 * The flops load on out_a's falling edge, so a new select lands while both candidate taps are low, and
 * their clock runs only on the one or two edges that follow a load pulse. In half-rate mode a slow branch holds
 * the clock back, because the window is twice as late. Reset loads code 0.
-.subckt tap_mux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b sela0 sela1 sela2 selb0 selb1 selb2 load half_rate reset_n vbn vbp out_a out_b vdd vss
+.subckt tap_mux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b sela0 sela1 sela2 selb0 selb1 selb2 load half_rate reset_n vbn vbp band0 band1 band2 out_a out_b vdd vss
 
 * loading edge, out_a falling
 XMe1_n ld1 out_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on out_a

@@ -229,7 +229,7 @@ std::string mux_instance(const Subcircuit& mux, const std::string& instance,
         }
         const bool tap = port.rfind("tap", 0) == 0;
         const bool select = port.rfind("sela", 0) == 0 || port.rfind("selb", 0) == 0;
-        const bool known = tap || select || port == "load" || port == "vbn" || port == "vbp" || port == "out_a" ||
+        const bool known = tap || select || port == "load" || port == "vbn" || port == "vbp" || port.rfind("band", 0) == 0 || port == "out_a" ||
                            port == "out_b" || port == "half_rate" || port == "reset_n";
         if (!known) throw MeasError("noise bench: tap_mux has a port the bench doesn't know: " + port);
         line += ' ' + prefix + port;
