@@ -66,6 +66,23 @@ ctrl-smoke:
 	  if [ $$status -ne 0 ]; then echo "FAIL: ctrl smoke bench exited with $$status"; exit 1; fi; \
 	  grep -Eq '^smoke_failures = 0$$' $(SMOKE_DIR)/run.log || { echo "FAIL: ctrl smoke bench failures or no count"; exit 1; }
 
+# The same directed checks as a signoff bench, for the logic fault: the failure count is the figure, so a
+# run that ends with failures exits 0 and only a build error, a stopped run or a missing count fails it.
+CTRL_DIR := $(BIN)/../ctrl_bench
+
+.PHONY: ctrl-bench
+ctrl-bench:
+	@mkdir -p $(CTRL_DIR)
+	@rm -f $(CTRL_DIR)/smoke.vvp $(CTRL_DIR)/run.log
+	@iverilog -g2012 -Wall -s reset_smoke_tb -o $(CTRL_DIR)/smoke.vvp $(RTL) benches/logic/reset_smoke_tb.sv \
+	  > $(CTRL_DIR)/build.log 2>&1 || { cat $(CTRL_DIR)/build.log; echo "FAIL: ctrl bench did not build"; exit 1; }
+	@vvp -n $(CTRL_DIR)/smoke.vvp > $(CTRL_DIR)/run.log 2>&1; status=$$?; \
+	  grep -E '^(FAIL|FATAL)' $(CTRL_DIR)/run.log; \
+	  if [ $$status -ne 0 ]; then echo "FAIL: ctrl bench exited with $$status"; exit 1; fi; \
+	  count=$$(sed -n 's/^smoke_failures = \([0-9][0-9]*\)$$/\1/p' $(CTRL_DIR)/run.log); \
+	  [ -n "$$count" ] || { echo "FAIL: ctrl bench printed no failure count"; exit 1; }; \
+	  echo "failures = $$count"
+
 # Typical closed loop on transistors, with its lock-transient plot. signoff sim exits non-zero when a row of
 # the bench fails, so its status is ignored here; the plot step fails if the run left no data.
 loop: deps all
@@ -109,6 +126,8 @@ signoff: all
 check: deps test
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  signoff run $$config || status=1; \
+	  echo "Bench wall times of $$config:"; \
+	  bash scripts/bench_times.sh $(BUILD)/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
