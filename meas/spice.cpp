@@ -157,7 +157,9 @@ std::vector<SpiceResult> run_decks(const BenchEnv& env, const std::vector<DeckJo
 
 int deck_workers(std::size_t jobs)
 {
-    int workers = static_cast<int>(std::thread::hardware_concurrency());
+    // signoff already runs benches and corners side by side, one core each, so a bench takes only a few
+    // more unless told otherwise; many more ngspice processes would crowd the memory, not the CPU.
+    int workers = std::min(4, static_cast<int>(std::thread::hardware_concurrency()));
     const char* text = std::getenv("MAADLL_WORKERS");
     if (text != nullptr && *text != '\0') {
         char* end = nullptr;

@@ -49,8 +49,8 @@ struct DeckJob {
 // job has ended.
 std::vector<SpiceResult> run_decks(const BenchEnv& env, const std::vector<DeckJob>& jobs, int workers);
 
-// Worker count for run_decks: MAADLL_WORKERS when set, otherwise the machine's hardware threads, and never
-// more than the jobs. Throws MeasError for a count that is not a positive integer.
+// Worker count for run_decks: MAADLL_WORKERS when set, otherwise four or the machine's hardware threads if
+// fewer, and never more than the jobs. Throws MeasError for a count that is not a positive integer.
 int deck_workers(std::size_t jobs);
 
 // CPU seconds of every ngspice run this process has waited for so far.
