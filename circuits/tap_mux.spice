@@ -1,27 +1,44 @@
 * tap_mux
 * Two 8:1 transmission-gate muxes whose one-hot enables sit in flops, with the Gray decode ahead of them.
-* The flops load on out_a's falling edge, so a new select lands while both candidate taps are low, and
-* their clock runs only on the one or two edges that follow a load pulse. In half-rate mode a slow branch holds
-* the clock back, because the window is twice as late. Reset loads code 0.
+* The flops load on out_a's falling edge, and their clock runs only on the one or two edges that follow a
+* load pulse. In half-rate mode a line cell's pull-up holds the clock back by about T/8. Reset loads code 0.
 .subckt tap_mux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b sela0 sela1 sela2 selb0 selb1 selb2 load half_rate reset_n vbn vbp band0 band1 band2 out_a out_b vdd vss
+* vbn is not used inside. Only the rise of sl1 is timed, so the half-rate hold has a line cell's head and no foot.
 
 * loading edge, out_a falling
-XMe1_n ld1 out_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on out_a
-XMe1_p ld1 out_a vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ fast rise of ld1 into two clock gates and the latches
-XMe2_n ld1b ld1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, latch gates only
-XMe2_p ld1b ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, latch gates only
+XMe1_n ld1 out_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ early ld1 fall, so en2 settles well before the next loading edge at ss
+XMe1_p ld1 out_a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast rise of ld1 into two clock gates and the latches
+XMe2_n ld1b ld1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch gates and the half-rate hold
+XMe2_p ld1b ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch gates and the half-rate hold
 
-* slow branch for half rate
-XMs1_n sl1 out_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resets sl1 while out_a is high
-XMs1_p sl1 out_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, slow enough with the NOR gates behind it
+* half-rate hold
+* In half-rate mode the clock gate also waits for sl1. sl1 rises through a line cell's head on vbp and
+* carries the cell's band capacitors, so the hold scales with T/8 in every band. It starts from ld1b and
+* not from out_a, because every gate on out_a delays the 640 MHz landing at ss. The head is switched on
+* only in half-rate mode while a load is enabled, so sl1 stays low on every other edge.
+XMhs vhs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ as the line head, k = 7 against the vbp diode
+XMhr vhr holdb vhs vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wide, so the head alone sets the current
+XMho_n1 holdb half_rate hom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static mode input
+XMho_n2 hom gate_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, settles half a period ahead
+XMho_p1 holdb half_rate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMho_p2 holdb gate_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMs1_p sl1 ld1b vhr vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the line's input pfet
+XMs1_n sl1 ld1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resets sl1 while ld1b is high
 Xhrb half_rate hrb vdd vss tap_mux_inv
-Xslow slowb sl1 hrb vdd vss tap_mux_nor2
+XMsl_n1 slowb sl1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong against the pfets, so slowb falls early on the slow sl1 ramp
+XMsl_n2 slowb hrb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static mode input
+XMsl_p1 slm hrb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+XMsl_p2 slowb sl1 slm vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two in series
+XC0s sl1 s0s sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as the line cell
+XC1s sl1 s1s sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15 $ as the line cell
+XC2s sl1 s2s sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45 $ as the line cell
+XMs0s s0s band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the line cell
+XMs1s s1s band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the line cell
+XMs2s s2s band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the line cell
 
 * same input gates on out_b
-XMdum1_n dum1 out_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of Me1_n
-XMdum1_p dum1 out_b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ copy of Me1_p
-XMdum2_n dum2 out_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of Ms1_n
-XMdum2_p dum2 out_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of Ms1_p
+XMdum1_n dum1 out_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of Me1_n
+XMdum1_p dum1 out_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of Me1_p
 
 * load samples half a period old
 * The flops need a load of at least 1.5 periods, while the divider's strobe is one period wide and the
@@ -36,14 +53,14 @@ Xnor_n enb held stretch vdd vss tap_mux_nor2
 * clock gates, enable latched while ld1 is low, one gate for each mux
 Xlat_e enb ld1b ld1 gate_enb gate_en vdd vss tap_mux_latch
 Xen2 en2 gate_enb slowb rst vdd vss tap_mux_nor3
-XMga_n1 gclka ld1 ga1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, fast fall of gclka into eight flops
-XMga_n2 ga1 en2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, fast fall of gclka into eight flops
-XMga_p1 gclka ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, the rising clock has no deadline
-XMga_p2 gclka en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, the rising clock has no deadline
-XMgb_n1 gclkb ld1 gb1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as Mga_n1, for mux B
-XMgb_n2 gb1 en2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as Mga_n2, for mux B
-XMgb_p1 gclkb ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Mga_p1
-XMgb_p2 gclkb en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as Mga_p2
+XMga_n1 gclka ld1 ga1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two in series, fast fall of gclka into eight flops
+XMga_n2 ga1 en2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two in series, fast fall of gclka into eight flops
+XMga_p1 gclka ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the rising clock has no deadline and ld1 is lighter
+XMga_p2 gclka en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the rising clock has no deadline
+XMgb_n1 gclkb ld1 gb1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as Mga_n1, for mux B
+XMgb_n2 gb1 en2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as Mga_n2, for mux B
+XMgb_p1 gclkb ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Mga_p1
+XMgb_p2 gclkb en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Mga_p2
 
 * Gray decode ahead of the flops, low on the chosen tap
 Xia0 sela0 nsa0 vdd vss tap_mux_inv
@@ -208,9 +225,9 @@ XMk_p x g q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 .ends tap_mux_latch
 
 .subckt tap_mux_nor3 y a b c vdd vss
-XMp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
-XMp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
-XMp3 y c m2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ three in series
+XMp1 m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series, en2 must be up before ld1 rises at ss
+XMp2 m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
+XMp3 y c m2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series
 XMn1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate
 XMn2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate
 XMn3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one gate
