@@ -68,18 +68,18 @@ ctrl-smoke:
 
 # The same directed checks as a signoff bench, for the logic fault: the failure count is the figure, so a
 # run that ends with failures exits 0 and only a build error, a stopped run or a missing count fails it.
-CTRL_DIR := $(BIN)/../ctrl_bench
+CTRL_BENCH_DIR := $(BIN)/../ctrl_bench
 
 .PHONY: ctrl-bench
 ctrl-bench:
-	@mkdir -p $(CTRL_DIR)
-	@rm -f $(CTRL_DIR)/smoke.vvp $(CTRL_DIR)/run.log
-	@iverilog -g2012 -Wall -s reset_smoke_tb -o $(CTRL_DIR)/smoke.vvp $(RTL) benches/logic/reset_smoke_tb.sv \
-	  > $(CTRL_DIR)/build.log 2>&1 || { cat $(CTRL_DIR)/build.log; echo "FAIL: ctrl bench did not build"; exit 1; }
-	@vvp -n $(CTRL_DIR)/smoke.vvp > $(CTRL_DIR)/run.log 2>&1; status=$$?; \
-	  grep -E '^(FAIL|FATAL)' $(CTRL_DIR)/run.log; \
+	@mkdir -p $(CTRL_BENCH_DIR)
+	@rm -f $(CTRL_BENCH_DIR)/smoke.vvp $(CTRL_BENCH_DIR)/run.log
+	@iverilog -g2012 -Wall -s reset_smoke_tb -o $(CTRL_BENCH_DIR)/smoke.vvp $(RTL) benches/logic/reset_smoke_tb.sv \
+	  > $(CTRL_BENCH_DIR)/build.log 2>&1 || { cat $(CTRL_BENCH_DIR)/build.log; echo "FAIL: ctrl bench did not build"; exit 1; }
+	@vvp -n $(CTRL_BENCH_DIR)/smoke.vvp > $(CTRL_BENCH_DIR)/run.log 2>&1; status=$$?; \
+	  grep -E '^(FAIL|FATAL)' $(CTRL_BENCH_DIR)/run.log; \
 	  if [ $$status -ne 0 ]; then echo "FAIL: ctrl bench exited with $$status"; exit 1; fi; \
-	  count=$$(sed -n 's/^smoke_failures = \([0-9][0-9]*\)$$/\1/p' $(CTRL_DIR)/run.log); \
+	  count=$$(sed -n 's/^smoke_failures = \([0-9][0-9]*\)$$/\1/p' $(CTRL_BENCH_DIR)/run.log); \
 	  [ -n "$$count" ] || { echo "FAIL: ctrl bench printed no failure count"; exit 1; }; \
 	  echo "failures = $$count"
 
@@ -103,14 +103,18 @@ loop-half: deps all
 loop-gap: deps all
 	signoff sim $(CONFIG) loop_gap --corner tt -D bin=$(BIN)
 
-# Whole-core fine walk and the jitter estimate, recorded runs outside CI; the notes "Fine bench on the
-# whole core" and "Random jitter estimate at the slow corner" hold their last figures
-.PHONY: fine fine-mismatch noise
+# Whole-core fine walk at tt and ss and the jitter estimate, recorded runs outside CI; the notes "Fine walk
+# on the whole core" and "Random jitter estimate at the slow corner" hold their last figures. The fine
+# rows themselves come from the line and interpolator bench in CI, samples included.
+.PHONY: fine noise
 fine: deps all
-	signoff sim benches/core/fine.toml fine --samples 0 -D bin=$(BIN)
+	signoff sim benches/core/fine.toml fine_core --corner tt,ss -D bin=$(BIN)
 
-fine-mismatch: deps all
-	signoff sim benches/core/fine.toml fine --corner tt --samples 10 -D bin=$(BIN)
+# Line and interpolator bench at tt, outside CI: a corner takes about two core-hours and each run of it
+# about 1.7 GB, so it runs on two workers (note "Line and interpolator bench: memory of its ngspice runs")
+.PHONY: fine-bench
+fine-bench: deps all
+	MAADLL_WORKERS=2 signoff sim benches/core/fine.toml fine --corner tt --samples 0 -D bin=$(BIN)
 
 noise: deps all
 	signoff sim benches/core/noise.toml noise --corner ss -D bin=$(BIN)

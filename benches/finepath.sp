@@ -8,6 +8,19 @@ Vfine vdd_fine 0 {vdd}
 Vdrv vdd_drv 0 {vdd}
 Vdiv vdd_div 0 {vdd}
 
+* line bias for tap_mux's half-rate hold, which is switched off at 640 MHz, so vctrl is only a typical
+* lock point here (band 0)
+* The line's own gates on vbn and vbp are estimated as two capacitors.
+Vbias vdd_bias 0 {vdd}
+Vctl vctrl 0 0.93
+Vb0 band0 0 {vdd*0}
+Vb1 band1 0 {vdd*0}
+Vb2 band2 0 {vdd*0}
+Xbias vctrl vbn vbp ipump vdd_bias 0 line_bias
+XMq ipump ipump vdd_bias vdd_bias sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cline_vbn vbn 0 180f
+Cline_vbp vbp 0 330f
+
 * Gray selects for the walk (one step each 40 MHz cycle, half a cycle from the load)
 Vsela0 sela0 0 pwl(0 {vdd*0} {200p+14*per} {vdd*0} {200p+14*per+30p} {vdd*1} {200p+46*per} {vdd*1} {200p+46*per+30p} {vdd*0} {200p+78*per} {vdd*0} {200p+78*per+30p} {vdd*1} {200p+110*per} {vdd*1} {200p+110*per+30p} {vdd*0} {200p+150*per} {vdd*0} {200p+150*per+30p} {vdd*1} {200p+182*per} {vdd*1} {200p+182*per+30p} {vdd*0} {200p+214*per} {vdd*0} {200p+214*per+30p} {vdd*1} {200p+246*per} {vdd*1} {200p+246*per+30p} {vdd*0})
 Vsela1 sela1 0 pwl(0 {vdd*0} {200p+30*per} {vdd*0} {200p+30*per+30p} {vdd*1} {200p+94*per} {vdd*1} {200p+94*per+30p} {vdd*0} {200p+166*per} {vdd*0} {200p+166*per+30p} {vdd*1} {200p+230*per} {vdd*1} {200p+230*per+30p} {vdd*0})
@@ -107,7 +120,7 @@ Cw_load load 0 6f $ retimer load gate and wire
 
 * fine path
 Xmux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b
-+ sela0 sela1 sela2 selb0 selb1 selb2 load half_rate mux_reset_n out_a out_b vdd_fine 0 tap_mux
++ sela0 sela1 sela2 selb0 selb1 selb2 load half_rate mux_reset_n vbn vbp band0 band1 band2 out_a out_b vdd_fine 0 tap_mux
 Xint out_a out_b half_rate fine vdd_fine 0 interpolator
 Xdrv fine clk_fine vdd_drv 0 output_driver
 Cw_out_a out_a 0 3f $ estimated wire load

@@ -165,4 +165,192 @@ double settled_time(const std::vector<Cycle>& cycles, double start, double from,
     return settled;
 }
 
+namespace {
+
+int tap_b_of(int code)
+{
+    return code == 0 ? 8 : code / 2 + code % 2;
+}
+
+int select_bits(int code)
+{
+    const auto selects = fine_selects(code);
+    return selects.sel_a | (selects.sel_b << 3);
+}
+
+}  // namespace
+
+FineStep fine_step(int from, int to)
+{
+    if (from < 0 || from >= fine_codes || to < 0 || to >= fine_codes) throw MeasError("fine step: code out of range");
+    const int distance = (to - from + fine_codes) % fine_codes;
+    if (distance != 1 && distance != fine_codes - 1) throw MeasError("fine step: codes are not neighbours");
+    const int changed = select_bits(from) ^ select_bits(to);
+    if (changed == 0 || (changed & (changed - 1)) != 0) throw MeasError("fine step: the selects change in more than one bit");
+
+    FineStep step;
+    step.from = from;
+    step.to = to;
+    const int a_from = from / 2;
+    const int a_to = to / 2;
+    step.mux_b = a_from == a_to;
+    step.old_tap = step.mux_b ? tap_b_of(from) : a_from;
+    step.new_tap = step.mux_b ? tap_b_of(to) : a_to;
+    if (!step.mux_b && tap_b_of(from) != tap_b_of(to)) throw MeasError("fine step: both muxes move");
+    if (step.mux_b && step.old_tap == step.new_tap) throw MeasError("fine step: no mux moves");
+    const bool forward = (step.new_tap - step.old_tap + 8) % 8 == 1;
+    step.earlier_tap = (forward ? step.old_tap : step.new_tap) % 8;
+    return step;
+}
+
+std::vector<FineStep> walk_steps()
+{
+    std::vector<FineStep> steps;
+    for (int code = 0; code < fine_codes; ++code) steps.push_back(fine_step(code, (code + 1) % fine_codes));
+    for (int code = fine_codes - 1; code >= 0; --code) steps.push_back(fine_step(code, (code + fine_codes - 1) % fine_codes));
+    return steps;
+}
+
+std::pair<std::string, std::string> gate_nets(bool mux_b, int tap)
+{
+    if (tap < 0 || tap > 8) throw MeasError("gate nets: tap out of range");
+    const int index = mux_b && tap == 0 ? 8 : tap;
+    if ((mux_b && index == 0) || (!mux_b && index == 8)) throw MeasError("gate nets: the mux has no gate on that tap");
+    const std::string suffix = std::string(mux_b ? "b" : "a") + std::to_string(index);
+    return {"p" + suffix, "n" + suffix};
+}
+
+int binary_band(const std::map<int, bool>& short_at, int bands)
+{
+    if (bands < 2 || (bands & (bands - 1)) != 0) throw MeasError("band search: band count is not a power of two");
+    int band = 0;
+    for (int bit = bands / 2; bit > 0; bit /= 2) {
+        const auto found = short_at.find(band | bit);
+        if (found == short_at.end()) throw MeasError("band search: band " + std::to_string(band | bit) + " was not run");
+        if (found->second) band |= bit;
+    }
+    return band;
+}
+
+Landing step_landing(const std::vector<std::vector<double>>& gate_edges, const std::vector<double>& earlier_falls,
+                     double period)
+{
+    if (!(period > 0) || gate_edges.empty()) throw MeasError("landing: no gates or bad period");
+    if (!ascending(earlier_falls)) throw MeasError("landing: tap edges out of order");
+    Landing result;
+    double first = 0;
+    double last = 0;
+    bool any = false;
+    for (const auto& edges : gate_edges) {
+        if (!ascending(edges)) throw MeasError("landing: gate edges out of order");
+        if (edges.empty()) return result;
+        first = any ? std::min(first, edges.front()) : edges.front();
+        last = any ? std::max(last, edges.back()) : edges.back();
+        any = true;
+    }
+    auto after = std::upper_bound(earlier_falls.begin(), earlier_falls.end(), first);
+    if (after == earlier_falls.begin()) throw MeasError("landing: no tap fall before the first gate edge");
+    const double fall = *(after - 1);
+    if (first - fall > period) throw MeasError("landing: a tap fall is missing before the gate edges");
+    result.found = true;
+    result.early = first - (fall + period / 8);
+    result.late = fall + period / 2 - last;
+    return result;
+}
+
+double rail_gap(const std::vector<double>& time, const std::vector<double>& node, const std::vector<double>& rising,
+                const std::vector<double>& falling, double from, double to, double vdd, double lead)
+{
+    if (time.size() != node.size() || time.size() < 2 || !(vdd > 0) || !(to > from) || lead < 0)
+        throw MeasError("rail gap: bad trace or window");
+    if (!ascending(time) || !finite_all(node) || !ascending(rising) || !ascending(falling))
+        throw MeasError("rail gap: trace or edges out of order");
+    const auto value_at = [&](double t) {
+        if (t < time.front() || t > time.back()) throw MeasError("rail gap: an edge lies outside the trace");
+        auto upper = std::lower_bound(time.begin(), time.end(), t);
+        if (upper == time.begin()) return node.front();
+        const std::size_t k = static_cast<std::size_t>(upper - time.begin());
+        const double span = time[k] - time[k - 1];
+        return span > 0 ? node[k - 1] + (node[k] - node[k - 1]) * (t - time[k - 1]) / span : node[k];
+    };
+    double worst = 0;
+    int read = 0;
+    for (double t : rising)
+        if (t >= from && t < to) {
+            worst = std::max(worst, (vdd - value_at(t - lead)) / vdd);
+            ++read;
+        }
+    for (double t : falling)
+        if (t >= from && t < to) {
+            worst = std::max(worst, value_at(t - lead) / vdd);
+            ++read;
+        }
+    if (read == 0) throw MeasError("rail gap: no input edge in the window");
+    return worst;
+}
+
+std::size_t misplaced_periods(const std::vector<double>& output, const std::vector<double>& reference, double phase,
+                              double from, double to, double period)
+{
+    if (!(period > 0) || !(to > from) || !(phase >= 0 && phase < period)) throw MeasError("edge count: bad window or phase");
+    if (!ascending(output) || !ascending(reference)) throw MeasError("edge count: edges out of order");
+    std::size_t misplaced = 0;
+    int spans = 0;
+    for (double edge : reference) {
+        if (edge < from || edge > to - period) continue;
+        const double low = edge + phase - period / 2;
+        const double high = edge + phase + period / 2;
+        const auto count = std::lower_bound(output.begin(), output.end(), high) - std::lower_bound(output.begin(), output.end(), low);
+        if (count != 1) ++misplaced;
+        ++spans;
+    }
+    if (spans == 0) throw MeasError("edge count: no reference edge in the window");
+    return misplaced;
+}
+
+LockReading lock_reading(const std::vector<Cycle>& cycles, double from, double to)
+{
+    LockReading result;
+    double sum = 0;
+    for (const auto& cycle : cycles) {
+        if (cycle.reference < from || cycle.next_reference > to) continue;
+        if (!std::isfinite(cycle.error)) throw MeasError("lock reading: an error is not finite");
+        sum += cycle.error;
+        if (result.cycles == 0 || std::fabs(cycle.error) > std::fabs(result.worst)) result.worst = cycle.error;
+        ++result.cycles;
+    }
+    if (result.cycles == 0) throw MeasError("lock reading: no loop cycle in the window");
+    result.mean = sum / result.cycles;
+    return result;
+}
+
+double lock_guess(const std::vector<std::pair<double, double>>& points)
+{
+    if (points.size() < 2) throw MeasError("lock search: fewer than two points");
+    for (const auto& [vctrl, error] : points)
+        if (!std::isfinite(vctrl) || !std::isfinite(error)) throw MeasError("lock search: a point is not finite");
+    const auto line = [](const std::pair<double, double>& a, const std::pair<double, double>& b) {
+        if (a.second == b.second || a.first == b.first) throw MeasError("lock search: the error does not move with vctrl");
+        return a.first - a.second * (b.first - a.first) / (b.second - a.second);
+    };
+
+    // secant through the two smallest errors
+    auto by_error = points;
+    std::sort(by_error.begin(), by_error.end(),
+              [](const auto& a, const auto& b) { return std::fabs(a.second) < std::fabs(b.second); });
+    const double secant = line(by_error[0], by_error[1]);
+
+    // kept inside the tightest bracket, if there is one
+    auto by_vctrl = points;
+    std::sort(by_vctrl.begin(), by_vctrl.end());
+    for (std::size_t k = 0; k + 1 < by_vctrl.size(); ++k) {
+        const auto& low = by_vctrl[k];
+        const auto& high = by_vctrl[k + 1];
+        if ((low.second <= 0) == (high.second <= 0)) continue;
+        if (secant > low.first && secant < high.first) return secant;
+        return line(low, high);
+    }
+    return secant;
+}
+
 }  // namespace maadll

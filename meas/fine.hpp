@@ -1,7 +1,10 @@
-// Fine-code measures of the whole-core walk
+// Fine-code measures of the line and interpolator bench and the whole-core walk
 #pragma once
 
 #include <cstddef>
+#include <map>
+#include <string>
+#include <utility>
 #include <vector>
 
 #include "edges.hpp"
@@ -53,5 +56,63 @@ double worst_duty(const std::vector<double>& duties);
 // search runs over the cycles from start to `to`, and the answer is the end of the last cycle outside the band,
 // or start when none is. Throws when no cycle lies whole inside [from, to].
 double settled_time(const std::vector<Cycle>& cycles, double start, double from, double to, double bound);
+
+// One step of the walk. Exactly one mux moves, from old_tap to new_tap (0 to 8, mux B's tap 8 being tap 0
+// one period later), and its select changes in one bit. earlier_tap (0 to 7) is the candidate tap that
+// falls first, which opens the window the new select must land in.
+struct FineStep {
+    int from = 0;
+    int to = 0;
+    bool mux_b = false;
+    int old_tap = 0;
+    int new_tap = 0;
+    int earlier_tap = 0;
+};
+FineStep fine_step(int from, int to);
+
+// The 32 steps of a walk: every step up (0 to 1 ... 15 to 0), then every step down (15 to 14 ... 0 to 15)
+std::vector<FineStep> walk_steps();
+
+// tap_mux gate nets of one tap (pa3 and na3, or pb8 and nb8)
+std::pair<std::string, std::string> gate_nets(bool mux_b, int tap);
+
+// Binary band search from the top bit, keeping a bit while the line is short: short_at holds whether each
+// band tried is short. Throws when the search needs a band that is not in it.
+int binary_band(const std::map<int, bool>& short_at, int bands);
+
+// Where the gates of a step switched, against the earlier candidate tap's last fall before the first gate
+// edge: early is the first gate edge less (that fall + period/8), late is (that fall + period/2) less the
+// last gate edge. gate_edges holds every crossing of the step's gate nets after the select change. found is
+// false when one of the nets never switched.
+struct Landing {
+    bool found = false;
+    double early = 0;
+    double late = 0;
+};
+Landing step_landing(const std::vector<std::vector<double>>& gate_edges, const std::vector<double>& earlier_falls,
+                     double period);
+
+// Worst distance of the mixing node from the rail it heads for, as a fraction of vdd, read `lead` before
+// every input edge in [from, to). Before a rising input the node heads for vdd, before a falling one for
+// ground.
+double rail_gap(const std::vector<double>& time, const std::vector<double>& node, const std::vector<double>& rising,
+                const std::vector<double>& falling, double from, double to, double vdd, double lead);
+
+// Periods that do not hold exactly one output rising edge. Each reference edge in [from, to - period]
+// opens the span of half a period either side of reference + phase.
+std::size_t misplaced_periods(const std::vector<double>& output, const std::vector<double>& reference, double phase,
+                              double from, double to, double period);
+
+// Loop error (tap 8 copy minus the next tap 0 edge) over the cycles lying whole in [from, to]
+struct LockReading {
+    double mean = 0;
+    double worst = 0;  // signed error of largest magnitude
+    std::size_t cycles = 0;
+};
+LockReading lock_reading(const std::vector<Cycle>& cycles, double from, double to);
+
+// Next vctrl to try from (vctrl, error) points: the secant through the two points of smallest error, or,
+// when that leaves the pair of neighbours that brackets zero, the line between those neighbours.
+double lock_guess(const std::vector<std::pair<double, double>>& points);
 
 }  // namespace maadll

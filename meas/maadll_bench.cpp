@@ -1,4 +1,4 @@
-// Command benches: maadll_bench model | loop | loop_half | loop_gap | noise | fine | logic
+// Command benches: maadll_bench model | loop | loop_half | loop_gap | noise | fine | fine_core | logic | line
 // Design study: maadll_bench model --params BLOCK_FILE reruns the model on a block file already written
 #include <cstdio>
 #include <exception>
@@ -11,7 +11,7 @@ int main(int argc, char** argv)
 {
     const bool study = argc == 4 && std::string(argv[1]) == "model" && std::string(argv[2]) == "--params";
     if (argc != 2 && !study) {
-        std::fprintf(stderr, "usage: maadll_bench model|loop|loop_half|loop_gap|noise|fine|logic\n"
+        std::fprintf(stderr, "usage: maadll_bench model|loop|loop_half|loop_gap|noise|fine|fine_core|logic|line\n"
                              "       maadll_bench model --params BLOCK_FILE\n");
         return 2;
     }
@@ -25,7 +25,9 @@ int main(int argc, char** argv)
         if (mode == "loop_gap") return maadll::loop_gap_bench(env);
         if (mode == "noise") return maadll::noise_bench(env);
         if (mode == "fine") return maadll::fine_bench(env);
+        if (mode == "fine_core") return maadll::fine_core_bench(env);
         if (mode == "logic") return maadll::logic_bench(env);
+        if (mode == "line") return maadll::line_bench(env);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "maadll_bench %s: %s\n", mode.c_str(), error.what());
         return 1;

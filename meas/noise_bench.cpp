@@ -14,6 +14,7 @@
 #include "characterise.hpp"
 #include "edges.hpp"
 #include "loop_model.hpp"
+#include "netlist.hpp"
 #include "noise.hpp"
 #include "waveform.hpp"
 
@@ -168,52 +169,6 @@ void write_probed(const BenchEnv& env)
     if (!out) throw MeasError("noise bench: can't write noise_probed.inc");
 }
 
-// Ports of subcircuit `name` and the lines of its body, with continuation lines joined
-struct Subcircuit {
-    std::vector<std::string> ports;
-    std::vector<std::vector<std::string>> lines;
-};
-
-Subcircuit subcircuit(const std::string& netlist, const std::string& name)
-{
-    std::vector<std::vector<std::string>> joined;
-    std::istringstream lines(netlist);
-    for (std::string line; std::getline(lines, line);) {
-        const auto comment = line.find('$');
-        if (comment != std::string::npos) line.erase(comment);
-        std::istringstream words(line);
-        std::vector<std::string> tokens;
-        for (std::string word; words >> word;) tokens.push_back(word);
-        if (tokens.empty() || tokens.front()[0] == '*') continue;
-        if (tokens.front() == "+" && !joined.empty())
-            joined.back().insert(joined.back().end(), tokens.begin() + 1, tokens.end());
-        else if (tokens.front()[0] == '+' && !joined.empty()) {
-            tokens.front().erase(0, 1);
-            joined.back().insert(joined.back().end(), tokens.begin(), tokens.end());
-        } else
-            joined.push_back(tokens);
-    }
-
-    const auto lower = [](std::string text) {
-        std::transform(text.begin(), text.end(), text.begin(), ::tolower);
-        return text;
-    };
-    Subcircuit result;
-    bool inside = false;
-    for (const auto& tokens : joined) {
-        if (!inside && lower(tokens[0]) == ".subckt" && tokens.size() > 1 && tokens[1] == name) {
-            inside = true;
-            for (std::size_t k = 2; k < tokens.size() && tokens[k].find('=') == std::string::npos; ++k)
-                result.ports.push_back(tokens[k]);
-            continue;
-        }
-        if (!inside) continue;
-        if (lower(tokens[0]) == ".ends") return result;
-        result.lines.push_back(tokens);
-    }
-    throw MeasError("noise bench: the netlist has no complete subcircuit " + name);
-}
-
 // tap_mux instance built from the block's own port list, so the bench follows a change of its ports.
 // Ports in `special` go to the given nets, the others to prefix + port.
 std::string mux_instance(const Subcircuit& mux, const std::string& instance,
@@ -235,39 +190,6 @@ std::string mux_instance(const Subcircuit& mux, const std::string& instance,
         line += ' ' + prefix + port;
     }
     return line + extra + ' ' + model;
-}
-
-// Steady levels of the tap_mux select flops with mux A on tap sa and mux B on tap sb (1 to 8). A flop's q
-// settles to its d, which is either a Gray select port or an active-low one-hot decode (dsa4, dsb5) of it.
-std::vector<std::pair<std::string, double>> mux_flop_levels(const std::string& netlist, const Subcircuit& mux,
-                                                            int sa, int sb, double vdd)
-{
-    std::vector<std::pair<std::string, double>> levels;
-    for (const auto& tokens : mux.lines) {
-        const std::string& model = tokens.back();
-        if ((tokens[0][0] != 'X' && tokens[0][0] != 'x') || model.find("flop") == std::string::npos) continue;
-        const Subcircuit flop = subcircuit(netlist, model);
-        const auto position = [&](const std::string& port) {
-            const auto found = std::find(flop.ports.begin(), flop.ports.end(), port);
-            if (found == flop.ports.end()) throw MeasError("noise bench: " + model + " has no port " + port);
-            return static_cast<std::size_t>(found - flop.ports.begin()) + 1;
-        };
-        if (tokens.size() != flop.ports.size() + 2) throw MeasError("noise bench: can't read the instance " + tokens[0]);
-        const std::string d = tokens.at(position("d"));
-        double level = 0;
-        const int gray_a = sa ^ (sa >> 1);
-        const int gray_b = (sb % 8) ^ ((sb % 8) >> 1);
-        if (d.size() == 5 && d.rfind("sel", 0) == 0 && (d[3] == 'a' || d[3] == 'b') && d[4] >= '0' && d[4] <= '2')
-            level = vdd * (((d[3] == 'a' ? gray_a : gray_b) >> (d[4] - '0')) & 1);
-        else if (d.size() == 4 && d.rfind("ds", 0) == 0 && (d[2] == 'a' || d[2] == 'b') && d[3] >= '0' && d[3] <= '8')
-            level = (d[3] - '0') == (d[2] == 'a' ? sa : (sb % 8 == 0 ? 8 : sb)) ? 0 : vdd;
-        else
-            throw MeasError("noise bench: can't tell the steady level of tap_mux flop input " + d);
-        levels.push_back({tokens.at(position("q")), level});
-        levels.push_back({tokens.at(position("qb")), vdd - level});
-    }
-    if (levels.empty()) throw MeasError("noise bench: tap_mux has no select flops to preset");
-    return levels;
 }
 
 // A tap_mux with its select flops' outputs brought out, for the held points, where a bistable flop would

@@ -2,11 +2,14 @@
 #include <algorithm>
 #include <bitset>
 #include <cmath>
+#include <map>
 #include <string>
 #include <vector>
 
 #include "check.hpp"
+#include "edges.hpp"
 #include "fine.hpp"
+#include "netlist.hpp"
 
 using namespace maadll;
 
@@ -207,11 +210,179 @@ void test_settle(const std::string&)
     throws([&] { settled_time(cycles, 0, 30 * period, 38 * period, 0); }, "settle: zero bound fails");
 }
 
+void test_steps(const std::string&)
+{
+    const auto up = fine_step(0, 1);
+    check(up.mux_b && up.old_tap == 8 && up.new_tap == 1 && up.earlier_tap == 0, "steps: 0 to 1 moves mux B from tap 8 to 1");
+    const auto a = fine_step(1, 2);
+    check(!a.mux_b && a.old_tap == 0 && a.new_tap == 1 && a.earlier_tap == 0, "steps: 1 to 2 moves mux A from tap 0 to 1");
+    const auto wrap = fine_step(15, 0);
+    check(!wrap.mux_b && wrap.old_tap == 7 && wrap.new_tap == 0 && wrap.earlier_tap == 7, "steps: the wrap moves mux A from 7 to 0");
+    const auto back = fine_step(0, 15);
+    check(!back.mux_b && back.old_tap == 0 && back.new_tap == 7 && back.earlier_tap == 7, "steps: back across the wrap");
+    const auto down = fine_step(3, 2);
+    check(down.mux_b && down.old_tap == 2 && down.new_tap == 1 && down.earlier_tap == 1, "steps: 3 to 2, the new tap is earlier");
+
+    const auto walk = walk_steps();
+    check(walk.size() == 32, "steps: 32 in a walk");
+    int ups = 0;
+    std::vector<int> starts(16, 0);
+    for (std::size_t k = 0; k < walk.size(); ++k) {
+        const bool is_up = walk[k].to == (walk[k].from + 1) % 16;
+        ups += is_up;
+        if (is_up) ++starts[walk[k].from];
+    }
+    check(ups == 16 && std::all_of(starts.begin(), starts.end(), [](int n) { return n == 1; }),
+          "steps: the up steps start once from every code");
+    check(walk[15].from == 15 && walk[15].to == 0 && walk[31].from == 0 && walk[31].to == 15, "steps: both wraps walked");
+
+    check(gate_nets(true, 0).first == "pb8" && gate_nets(true, 0).second == "nb8", "gates: mux B tap 0 is its tap 8 gate");
+    check(gate_nets(false, 3).first == "pa3", "gates: mux A tap 3");
+    throws([] { gate_nets(false, 8); }, "gates: mux A has no tap 8");
+    throws([] { fine_step(2, 4); }, "steps: a jump of two codes fails");
+    throws([] { fine_step(5, 5); }, "steps: no step fails");
+    throws([] { fine_step(0, 16); }, "steps: code 16 fails");
+}
+
+void test_band(const std::string&)
+{
+    // a line short from band 5 down: the heaviest short band is 5
+    std::map<int, bool> short_at;
+    for (int band = 0; band < 8; ++band) short_at[band] = band <= 5;
+    check(binary_band(short_at, 8) == 5, "band: heaviest short band");
+    for (auto& [band, is_short] : short_at) is_short = band <= 2;
+    check(binary_band(short_at, 8) == 2, "band: band 2");
+    for (auto& [band, is_short] : short_at) is_short = false;
+    check(binary_band(short_at, 8) == 0, "band: nothing short gives band 0");
+    for (auto& [band, is_short] : short_at) is_short = true;
+    check(binary_band(short_at, 8) == 7, "band: everything short gives band 7");
+    check(binary_band({{4, true}, {6, false}, {5, false}}, 8) == 4, "band: only the bands the search visits");
+    throws([] { binary_band({{4, true}, {6, false}}, 8); }, "band: a band the search needs is missing");
+    throws([] { binary_band({{4, true}}, 6); }, "band: six bands fail");
+}
+
+void test_landing(const std::string&)
+{
+    // earlier tap falls at 1 ns, gates switch 300 to 340 ps later, in either order of nets
+    const std::vector<double> falls = edges(1e-9 - 2 * period, 4);
+    const std::vector<std::vector<double>> gates = {{1.34e-9}, {1.30e-9}, {1.32e-9}, {1.31e-9}};
+    auto landing = step_landing(gates, falls, period);
+    check(landing.found, "landing: every gate switched");
+    near(landing.early, 300 * ps - period / 8, 1e-16, "landing: early margin from the first gate edge");
+    near(landing.late, period / 2 - 340 * ps, 1e-16, "landing: late margin from the last gate edge");
+    const std::vector<std::vector<double>> swapped = {{1.30e-9}, {1.34e-9}, {1.31e-9}, {1.32e-9}};
+    near(step_landing(swapped, falls, period).early, landing.early, 1e-16, "landing: first edge on another net");
+    near(step_landing(swapped, falls, period).late, landing.late, 1e-16, "landing: last edge on another net");
+
+    // a gate that lands before T/8 gives a negative early margin, not one a period away
+    near(step_landing({{1.1e-9}, {1.1e-9}}, falls, period).early, 100 * ps - period / 8, 1e-16, "landing: early landing is negative");
+    check(!step_landing({{1.3e-9}, {}}, falls, period).found, "landing: a gate that never switches is not found");
+    throws([&] { step_landing(gates, {}, period); }, "landing: no tap falls fail");
+    throws([&] { step_landing(gates, {5e-9}, period); }, "landing: no fall before the gates fails");
+    throws([&] { step_landing({{1.3e-9, 1.2e-9}}, falls, period); }, "landing: unsorted gate edges fail");
+}
+
+void test_rail_gap(const std::string&)
+{
+    // mix ramps 0 to 1.8 V over 0 to 1 ns and back down over 1 to 2 ns
+    const std::vector<double> time = {0, 1e-9, 2e-9};
+    const std::vector<double> mix = {0, 1.8, 0};
+    // a rising input at 0.52 ns reads mix at 0.5 ns (0.9 V, 50% short of vdd)
+    near(rail_gap(time, mix, {0.52e-9}, {}, 0, 2e-9, 1.8, 20 * ps), 0.5, 1e-9, "rail gap: rising input, half way");
+    // a falling input at 1.92 ns reads 0.18 V above ground
+    near(rail_gap(time, mix, {}, {1.92e-9}, 0, 2e-9, 1.8, 20 * ps), 0.1, 1e-9, "rail gap: falling input, near ground");
+    near(rail_gap(time, mix, {0.92e-9}, {}, 0, 2e-9, 1.8, 20 * ps), 0.1, 1e-9, "rail gap: rising input, near vdd");
+    near(rail_gap(time, mix, {0.92e-9}, {1.12e-9}, 0, 2e-9, 1.8, 20 * ps), 0.9, 1e-9, "rail gap: worst of both, falling later");
+    near(rail_gap(time, mix, {0.32e-9}, {1.92e-9}, 0, 2e-9, 1.8, 20 * ps), 0.7, 1e-9, "rail gap: worst of both, rising first");
+    throws([&] { rail_gap(time, mix, {}, {}, 0, 2e-9, 1.8, 20 * ps); }, "rail gap: no input edge fails");
+    throws([&] { rail_gap(time, {0, 1.8}, {0.5e-9}, {}, 0, 2e-9, 1.8, 20 * ps); }, "rail gap: a short trace fails");
+    throws([&] { rail_gap(time, mix, {0.01e-9}, {}, 0, 2e-9, 1.8, 20 * ps); }, "rail gap: an edge before the trace fails");
+}
+
+void test_misplaced(const std::string&)
+{
+    const auto reference = edges(1e-9, 12);
+    const auto output = edges(1e-9 + 400 * ps, 12);
+    check(misplaced_periods(output, reference, 400 * ps, 1e-9, 15e-9, period) == 0, "edge count: one edge a period");
+    auto shifted = output;
+    for (std::size_t k = 6; k < shifted.size(); ++k) shifted[k] += lsb;
+    check(misplaced_periods(shifted, reference, 400 * ps, 1e-9, 15e-9, period) == 0, "edge count: a step of one LSB is fine");
+    auto extra = output;
+    extra.insert(extra.begin() + 4, output[3] + 700 * ps);
+    check(misplaced_periods(extra, reference, 400 * ps, 1e-9, 15e-9, period) == 1, "edge count: an extra edge counts once");
+    auto missing = output;
+    missing.erase(missing.begin() + 5);
+    check(misplaced_periods(missing, reference, 400 * ps, 1e-9, 15e-9, period) == 1, "edge count: a missing edge counts once");
+    throws([&] { misplaced_periods(output, reference, period, 1e-9, 15e-9, period); }, "edge count: a phase of one period fails");
+    throws([&] { misplaced_periods(output, reference, 400 * ps, 30e-9, 40e-9, period); }, "edge count: no reference fails");
+}
+
+void test_lock(const std::string&)
+{
+    std::vector<Cycle> cycles;
+    for (int k = 0; k < 10; ++k) cycles.push_back({k * period, (k + 1) * period, (k == 3 ? -0.8 : k == 6 ? 0.6 : 0.2) * ps});
+    const auto reading = lock_reading(cycles, 2 * period, 9 * period);
+    check(reading.cycles == 7, "lock: cycles whole inside the window");
+    near(reading.worst, -0.8 * ps, 1e-18, "lock: the larger, negative error wins over a later positive one");
+    near(reading.mean, (5 * 0.2 - 0.8 + 0.6) * ps / 7, 1e-18, "lock: mean error");
+    near(lock_reading(cycles, 4 * period, 9 * period).worst, 0.6 * ps, 1e-18, "lock: worst without the negative cycle");
+    throws([&] { lock_reading(cycles, 20 * period, 30 * period); }, "lock: an empty window fails");
+
+    // error of 100 ps per volt falling, zero at 0.93 V
+    const auto line = [](double v) { return (0.93 - v) * 100 * ps; };
+    near(lock_guess({{0.8, line(0.8)}, {1.0, line(1.0)}, {1.1, line(1.1)}}), 0.93, 1e-9, "lock guess: bracketed");
+    near(lock_guess({{1.1, line(1.1)}, {0.8, line(0.8)}}), 0.93, 1e-9, "lock guess: bracketed, points in either order");
+    near(lock_guess({{1.0, line(1.0)}, {1.1, line(1.1)}}), 0.93, 1e-9, "lock guess: extrapolated from one side");
+    // a bent curve: the secant of the two best points stays inside their bracket and beats the far end
+    const auto bent = [](double v) { return (0.93 - v) * 100 * ps + (0.93 - v) * (0.93 - v) * 2000 * ps; };
+    const double guess = lock_guess({{0.8, bent(0.8)}, {0.95, bent(0.95)}, {0.92, bent(0.92)}});
+    check(guess > 0.92 && guess < 0.95 && std::fabs(bent(guess)) < std::fabs(bent(0.92)), "lock guess: secant inside the bracket");
+    near(lock_guess({{0.95, -0.5 * ps}, {0.96, -0.6 * ps}, {0.93, 1.0 * ps}}), 0.93 + 0.02 / 1.5, 1e-9,
+         "lock guess: a secant leaving the bracket falls back on it");
+    throws([] { lock_guess({{0.9, 1e-12}}); }, "lock guess: one point fails");
+    throws([] { lock_guess({{0.9, 1e-12}, {1.0, 1e-12}}); }, "lock guess: a flat error fails");
+    throws([] { lock_guess({{0.9, NAN}, {1.0, 1e-12}}); }, "lock guess: NaN fails");
+}
+
+void test_netlist(const std::string&)
+{
+    const std::string netlist =
+        ".subckt tap_mux sela0 sela1 sela2 selb0 selb1 selb2 out vdd vss\n"
+        "Xfa0 dsa0 ck pa0 na0 vdd vss flop\n"
+        "Xfa2 dsa2 ck pa2 na2 vdd vss flop\n"
+        "Xfb8 dsb8 ck pb8 nb8 vdd vss flop\n"
+        ".ends tap_mux\n"
+        ".subckt flop d ckb q qb vdd vss\n"
+        "XM1 m1 ckb d vss nfet\n"
+        "XM2 q m1 vss vss nfet\n"
+        "+ w=1\n"
+        ".ends flop\n";
+    const auto mux = subcircuit(netlist, "tap_mux");
+    check(mux.ports.size() == 9 && mux.lines.size() == 3, "netlist: tap_mux ports and lines");
+    const auto levels = mux_flop_levels(netlist, mux, 2, 8, 1.8);
+    check(levels.size() == 6 && levels[0].first == "pa0" && levels[0].second == 1.8 && levels[2].first == "pa2" &&
+              levels[2].second == 0 && levels[3].second == 1.8 && levels[4].second == 0,
+          "netlist: the chosen taps' gates low, the others high");
+    const auto masters = mux_master_levels(netlist, mux, 0, 8, 1.8);
+    check(masters.size() == 3 && masters[0].first == "xfa0.m1" && masters[0].second == 0 && masters[1].second == 1.8,
+          "netlist: masters hold the same levels");
+    throws([&] { subcircuit(netlist, "interpolator"); }, "netlist: a missing subcircuit fails");
+    const std::string no_master = netlist.substr(0, netlist.find(".subckt flop")) + ".subckt flop d ckb q qb vdd vss\n.ends flop\n";
+    throws([&] { mux_master_levels(no_master, subcircuit(no_master, "tap_mux"), 0, 8, 1.8); }, "netlist: a flop without m1 fails");
+}
+
 const test::Case selects_case("fine_selects", test_selects);
 const test::Case phase_case("fine_code_phase", test_code_phase);
 const test::Case linearity_case("fine_linearity", test_linearity);
 const test::Case runt_case("fine_runts", test_runts);
 const test::Case duty_case("fine_duty", test_duty);
 const test::Case settle_case("fine_settle", test_settle);
+const test::Case steps_case("fine_steps", test_steps);
+const test::Case band_case("fine_band", test_band);
+const test::Case landing_case("fine_landing", test_landing);
+const test::Case rail_case("fine_rail_gap", test_rail_gap);
+const test::Case misplaced_case("fine_misplaced", test_misplaced);
+const test::Case lock_case("fine_lock", test_lock);
+const test::Case netlist_case("fine_netlist", test_netlist);
 
 }  // namespace

@@ -1,0 +1,185 @@
+* Line and interpolator bench: the fine path of maadll_core with vctrl held, one short run a code or step
+
+* one supply for every block
+vsupply supply 0 {vdd}
+
+* reference from the chip PLL, 40 ps edges through 100 Ohm
+vclk clk_source 0 pulse(0 {vdd} {t_first} 40p 40p {period/2-40p} {period})
+rclk clk_source clk_in 100
+cclk clk_in 0 5f $ estimated wire load
+
+* vctrl held by the bench
+* The pump stays off (enable low), so this source sets vctrl. In the band search (cal = 1) it copies
+* bias_init's own vcal node, since vctrl draws no DC current. cal_hold stays low, because with cal_hold
+* high the operating point search fails on bias_init's divider and leaves vctrl near -0.85 V.
+bhold hold_source 0 v=v(xinit.vcal)*{cal}+{vhold*(1-cal)}
+rhold hold_source vctrl 1k
+
+* static levels through 1 kOhm
+vband0 band0_source 0 {vdd*bit0}
+vband1 band1_source 0 {vdd*bit1}
+vband2 band2_source 0 {vdd*bit2}
+rband0 band0_source band0 1k
+rband1 band1_source band1 1k
+rband2 band2_source band2 1k
+vhalf half_source 0 {vdd*half}
+rhalf half_source half_rate 1k
+vhigh_levels high_levels 0 {vdd}
+rreset high_levels reset_n 1k
+vlow_levels low_levels 0 0
+renable low_levels enable 1k
+rinit low_levels init 1k
+rcal low_levels cal_hold 1k
+rcopy low_levels copy_sel 1k
+rcsel0 low_levels csel0 1k
+rcsel1 low_levels csel1 1k
+rcsel2 low_levels csel2 1k
+rcsel3 low_levels csel3 1k
+rpick low_levels load_pick 1k
+
+* The divider counts by 8 in both modes, so that a load comes every 8 periods and a step run stays short.
+* Its load is one registered state of tap 6 either way, so the load's width and timing do not change.
+rdivhalf high_levels div_half 1k
+
+* Gray selects, one step at t_change through 1 kOhm
+vsela0 sela0_source 0 pwl(0 {vdd*a0} {t_change} {vdd*a0} {t_change+100p} {vdd*a0_next})
+vsela1 sela1_source 0 pwl(0 {vdd*a1} {t_change} {vdd*a1} {t_change+100p} {vdd*a1_next})
+vsela2 sela2_source 0 pwl(0 {vdd*a2} {t_change} {vdd*a2} {t_change+100p} {vdd*a2_next})
+vselb0 selb0_source 0 pwl(0 {vdd*b0} {t_change} {vdd*b0} {t_change+100p} {vdd*b0_next})
+vselb1 selb1_source 0 pwl(0 {vdd*b1} {t_change} {vdd*b1} {t_change+100p} {vdd*b1_next})
+vselb2 selb2_source 0 pwl(0 {vdd*b2} {t_change} {vdd*b2} {t_change+100p} {vdd*b2_next})
+rsela0 sela0_source sela0 1k
+rsela1 sela1_source sela1 1k
+rsela2 sela2_source sela2 1k
+rselb0 selb0_source selb0 1k
+rselb1 selb1_source selb1 1k
+rselb2 selb2_source selb2 1k
+
+* output and logic loads
+cfine clk_fine 0 50f
+ccoarse clk_coarse 0 50f
+clogic clk_logic 0 10f
+cpattern0 pattern0 0 2f
+cpattern1 pattern1 0 2f
+cpattern2 pattern2 0 2f
+cpattern3 pattern3 0 2f
+cpattern4 pattern4 0 2f
+cpattern5 pattern5 0 2f
+cpattern6 pattern6 0 2f
+cpattern7 pattern7 0 2f
+cearly early 0 2f
+clate late 0 2f
+cvlow vlow 0 2f
+cvhigh vhigh 0 2f
+
+* reference and line
+xref clk_in ref_p ref_n supply 0 ref_buffer
+xline ref_p ref_n vbn vbp band0 band1 band2 tap0a tap0b tap0c tap1a tap1b tap1c tap2a tap2b tap2c tap3a tap3b tap3c
++ tap4a tap4b tap4c tap5a tap5b tap5c tap6a tap6b tap6c tap7a tap7b tap7c tap8a tap8b tap8c supply 0 dll_line
+xbias vctrl vbn vbp ipump supply 0 line_bias
+
+* loop blocks, idle with enable low
+xpfd tap0c tap8c enable up upb dn dnb supply 0 pfd
+xpump up upb dn dnb ipump vctrl supply 0 charge_pump
+xfilter vctrl half_rate 0 loop_filter
+xinit init cal_hold vctrl supply 0 bias_init
+xsampler tap0c tap1c tap2c tap3c tap4c tap5c tap6c tap7c tap8c strobe vctrl pattern0 pattern1 pattern2 pattern3
++ pattern4 pattern5 pattern6 pattern7 early late vlow vhigh supply 0 phase_sampler
+
+* fine path
+xmux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b
++ sela0 sela1 sela2 selb0 selb1 selb2 load half_rate reset_n vbn vbp band0 band1 band2 out_a out_b supply 0 tap_mux
+xinterp out_a out_b half_rate fine supply 0 interpolator
+xdrvfine fine clk_fine supply 0 output_driver
+
+* coarse path
+xdiv tap6c div_half reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9
++ phase10 phase11 phase12 phase13 phase14 phase15 strobe load clk_logic supply 0 johnson_divider
+xretimer phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 phase11 phase12 phase13 phase14
++ phase15 csel0 csel1 csel2 csel3 copy_sel load fine coarse supply 0 coarse_retimer
+xdrvcoarse coarse clk_coarse supply 0 output_driver
+
+* estimated wire loads between blocks, as in the core
+cw_ref_p ref_p 0 2f
+cw_ref_n ref_n 0 2f
+cw_vbn vbn 0 20f
+cw_vbp vbp 0 20f
+cw_vctrl vctrl 0 10f
+cw_ipump ipump 0 5f
+cw_tap0a tap0a 0 3f
+cw_tap0b tap0b 0 3f
+cw_tap1a tap1a 0 3f
+cw_tap1b tap1b 0 3f
+cw_tap2a tap2a 0 3f
+cw_tap2b tap2b 0 3f
+cw_tap3a tap3a 0 3f
+cw_tap3b tap3b 0 3f
+cw_tap4a tap4a 0 3f
+cw_tap4b tap4b 0 3f
+cw_tap5a tap5a 0 3f
+cw_tap5b tap5b 0 3f
+cw_tap6a tap6a 0 3f
+cw_tap6b tap6b 0 3f
+cw_tap7a tap7a 0 3f
+cw_tap7b tap7b 0 3f
+cw_tap8a tap8a 0 3f
+cw_tap8b tap8b 0 3f
+cw_tap0c tap0c 0 6f
+cw_tap1c tap1c 0 4f
+cw_tap2c tap2c 0 4f
+cw_tap3c tap3c 0 4f
+cw_tap4c tap4c 0 4f
+cw_tap5c tap5c 0 4f
+cw_tap6c tap6c 0 6f
+cw_tap7c tap7c 0 4f
+cw_tap8c tap8c 0 6f
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
+cw_out_a out_a 0 3f
+cw_out_b out_b 0 3f
+cw_fine fine 0 3f
+cw_coarse coarse 0 3f
+cw_strobe strobe 0 3f
+cw_load load 0 3f
+cw_phase0 phase0 0 3f
+cw_phase1 phase1 0 3f
+cw_phase2 phase2 0 3f
+cw_phase3 phase3 0 3f
+cw_phase4 phase4 0 3f
+cw_phase5 phase5 0 3f
+cw_phase6 phase6 0 3f
+cw_phase7 phase7 0 3f
+cw_phase8 phase8 0 3f
+cw_phase9 phase9 0 3f
+cw_phase10 phase10 0 3f
+cw_phase11 phase11 0 3f
+cw_phase12 phase12 0 3f
+cw_phase13 phase13 0 3f
+cw_phase14 phase14 0 3f
+cw_phase15 phase15 0 3f
+
+* bias_init's divider starts at its own ratios. Without this the operating point search can stop on the
+* divider's body model (out of range for ^ in xr22) or leave its taps tens of volts off.
+.nodeset v(xinit.d1)={vdd*21/22} v(xinit.d2)={vdd*20/22} v(xinit.d3)={vdd*19/22} v(xinit.d4)={vdd*18/22} v(xinit.d5)={vdd*17/22} v(xinit.d6)={vdd*16/22} v(xinit.vtop)={vdd*15/22}
++ v(xinit.d8)={vdd*14/22} v(xinit.d9)={vdd*13/22} v(xinit.d10)={vdd*12/22} v(xinit.vcal)={vdd*11/22} v(xinit.d12)={vdd*10/22} v(xinit.d13)={vdd*9/22} v(xinit.d14)={vdd*8/22}
++ v(xinit.d15)={vdd*7/22} v(xinit.d16)={vdd*6/22} v(xinit.d17)={vdd*5/22} v(xinit.d18)={vdd*4/22} v(xinit.d19)={vdd*3/22} v(xinit.d20)={vdd*2/22} v(xinit.d21)={vdd*1/22}
+
+* select flops and divider state of this run
+.include fine_preset.inc
+
+.options method=trap klu
+.save v(supply) v(vctrl) v(xinit.vcal) v(clk_in) v(clk_fine) v(load) v(out_a) v(out_b) v(xinterp.mix)
++ v(tap0c) v(tap1c) v(tap2c) v(tap3c) v(tap4c) v(tap5c) v(tap6c) v(tap7c) v(tap8c)
+.save v(xmux.pa0) v(xmux.na0) v(xmux.pa1) v(xmux.na1) v(xmux.pa2) v(xmux.na2) v(xmux.pa3) v(xmux.na3) v(xmux.pa4) v(xmux.na4) v(xmux.pa5) v(xmux.na5) v(xmux.pa6) v(xmux.na6) v(xmux.pa7) v(xmux.na7)
+.save v(xmux.pb1) v(xmux.nb1) v(xmux.pb2) v(xmux.nb2) v(xmux.pb3) v(xmux.nb3) v(xmux.pb4) v(xmux.nb4) v(xmux.pb5) v(xmux.nb5) v(xmux.pb6) v(xmux.nb6) v(xmux.pb7) v(xmux.nb7) v(xmux.pb8) v(xmux.nb8)
+.tran {t_step} {t_stop} 0 {t_max}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata fine_run.dat v(supply) v(vctrl) v(xinit.vcal) v(clk_in) v(clk_fine) v(load) v(out_a) v(out_b) v(xinterp.mix) v(tap0c) v(tap1c) v(tap2c) v(tap3c) v(tap4c) v(tap5c) v(tap6c) v(tap7c) v(tap8c) v(xmux.pa0) v(xmux.na0) v(xmux.pa1) v(xmux.na1) v(xmux.pa2) v(xmux.na2) v(xmux.pa3) v(xmux.na3) v(xmux.pa4) v(xmux.na4) v(xmux.pa5) v(xmux.na5) v(xmux.pa6) v(xmux.na6) v(xmux.pa7) v(xmux.na7) v(xmux.pb1) v(xmux.nb1) v(xmux.pb2) v(xmux.nb2) v(xmux.pb3) v(xmux.nb3) v(xmux.pb4) v(xmux.nb4) v(xmux.pb5) v(xmux.nb5) v(xmux.pb6) v(xmux.nb6) v(xmux.pb7) v(xmux.nb7) v(xmux.pb8) v(xmux.nb8)
+.endc
+.end
