@@ -6,7 +6,8 @@ cases through it at the worst corner and reported only faults that they could sh
 came from the first round and were fixed in the plan. R19 to R22 came from a second reading of the plan
 and the specification, done by reading only. R23 to R27 came from reading the first transistor loop's
 netlists and waveforms, and R28 to R32 from a reading of the plan of the calibration work against the
-landed blocks. All are handled as the table says. Each row gives the
+landed blocks. R33 to R41 came from reading the calibrated loop, the fine path and the first drawn slice,
+with a few runs at conditions CI does not use. All are handled as the table says. Each row gives the
 failing case, its severity, the fix, and the run or test that covers it. A row whose bench is not built
 yet says so and names the bench; every such bench is on the pending list that CI prints.
 
@@ -111,7 +112,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
        path can't sit in both over corners.
      - serious
      - The loading edge is the fine output's fall delayed by a replica cell biased like the line.
-     - built, then reworked: the Gray decode now sits ahead of one-hot enable flops, whose gated clock is out_a's fall through an inverter, with a slower branch switched in by half_rate. The finepath block benches walk every code up and down across the wrap with the divider's real load, at 640 and 320 MHz, and give 0 runt pulses at tt, ss and ff in both modes, with early and late margins of at least 19.9 ps (project rows finepath_* and finepath_half_*). On the whole core the fine bench still counts 26 runt pulses at ss, so glitch_free stays pending (see R30).
+     - built, then reworked: the Gray decode now sits ahead of one-hot enable flops, whose gated clock is out_a's fall through an inverter, with a slower branch switched in by half_rate. The finepath block benches walk every code up and down across the wrap with the divider's real load, at 640 and 320 MHz, and give 0 runt pulses at tt, ss and ff in both modes, with early and late margins now of at least 72.5 ps at 640 MHz and 118.2 ps at 320 MHz after the R35 repair (project rows finepath_* and finepath_half_*, floors 50 ps). The walk on the line's own taps belongs to the line and interpolator bench, which is not in CI yet, so glitch_free stays pending (see R39).
    * - R16
      - Jitter read at tap 8 understates the flicker term, which peaks at the middle taps.
      - serious
@@ -212,7 +213,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - The select-loading replica hardly scales with the period, so no fixed path fits both modes.
      - serious
      - Make the loading delay follow the period in both modes.
-     - built: half_rate switches a slower branch into the flops' clock. finepath_half at 320 MHz gives 0 runt pulses and early and late margins of 328 / 432, 580 / 168 and 151 / 609 ps at tt, ss and ff (rows finepath_half_*).
+     - built: in half-rate mode the flops' clock also waits for a node that rises through a line cell's head on vbp and carries the cell's band loads, so the hold follows T/8 in every band (R35). finepath_half at 320 MHz gives 0 runt pulses and a worst early margin of 168.3 ps (ff) and late margin of 118.2 ps (ss) over tt, ss and ff (rows finepath_half_*, schematic). Its vctrl is held at 0.93 V, within about 60 mV of band 7's lock point at every corner.
    * - R32
      - vlow trips at 0.47 V at ss, under the window, so an input at 0.9 times the lowest frequency reads
        locked.
@@ -220,3 +221,75 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - The comparators take their thresholds from a small bandgap reference in phase_sampler, at about
        0.55 and 1.21 V, in place of a vdd divider.
      - sampler bench at tt, ss and ff, at -40 and 85 °C (project rows vlow_threshold and vhigh_threshold: 0.547 to 0.552 V and 1.206 to 1.216 V). Out-of-band cases of the model at every corner (project row out_of_band, met at tt and ss, pending at ff for the bench's run limit).
+   * - R33
+     - At ss the fine codes alternate with the tap's parity (DNL 0.68 LSB, INL 1.05 LSB, duty 42.4 to
+       57.2% on the whole core), because the interpolator's mixing node never reaches the rails and its
+       window follows the taps' duty.
+     - serious
+     - The mixing MIMs are 2.4 µm instead of 4 µm, so mix settles within half a period, and the output
+       driver is skewed toward a fast rise to centre the duty (notes "Interpolator: the mixing node did not
+       settle at ss" and "Output driver: clk_fine duty below 47.5% at tt").
+     - private fine-path runs on the line at its lock point, all 16 codes at 640 MHz (schematic): mix
+       within 0, 2.7 and 0% of vdd of the rails, DNL 0.108, 0.138 and 0.161 LSB, INL 0.131, 0.171 and
+       0.184 LSB, duty 47.4 to 52.5% at tt, ss and ff. At ss and -40 °C mix stops 12.2% short and the
+       duty falls to 36 to 42%, which the crossings list carries. The line and interpolator bench that
+       prints the mix row and the fine rows is built but not in CI yet (R39).
+   * - R34
+     - The half-rate loop drifts or oscillates when its static error is read, and the 640 MHz loop rings
+       after both steps.
+     - serious
+     - Find the slow mode, the pump servo first, and read the static error only once the 20-cycle mean
+       has stopped moving.
+     - open: the loop benches print static_error_drift_ps beside the static error, but no bound is held
+       yet and the servo is unchanged (pending phase_step_overshoot and model_frequency_step).
+   * - R35
+     - The select loading path left 20.7 ps before T/2 at ss and 640 MHz, because it is a fixed gate
+       chain that spreads by about 260 ps from ss to ff.
+     - serious
+     - The 640 MHz gates are faster, en2 now settles before ld1 rises at ss, and the half-rate hold rises
+       through a line cell's head on vbp with the cell's band loads, so it follows T/8. A replica cell in
+       the 640 MHz path was tried three ways and landed later at ss each time, because out_a's slow fall
+       and not the head sets its delay (note "Select landing too close to T/2 at ss").
+     - finepath and finepath_half at tt, ss and ff, margins held at 50 ps (rows finepath_early,
+       finepath_late and their half-rate copies): worst 72.5 ps early at ff and 73.0 ps late at ss at
+       640 MHz, 168.3 ps early at ff and 118.2 ps late at ss at 320 MHz (schematic, ideal taps). Private
+       runs of the same walks gave 81.9 ps at ss and -40 °C. The same margins on the line's own
+       taps are read by the line and interpolator bench, which is not in CI yet.
+   * - R36
+     - The faster line was judged on its schematic and locks in a heavy band.
+     - serious
+     - Raise the current at the window top alone and set the line's wire estimates from the drawn slice.
+     - open (pending drawn_line and extraction_margin).
+   * - R37
+     - The model assumes more pump charge than the transistors deliver, and the servo repair was held back
+       for a model row.
+     - serious
+     - Land the servo repair, a dump that follows vctrl and the measured pump gain in the model.
+     - open (pending pump_gain, phase_step_overshoot and model_frequency_step).
+   * - R38
+     - The PFD takes 0.60 mW at tt against its 0.3 mW share.
+     - serious
+     - Clock the start flop from a line dummy, drop the long clock delays and the dummy flop.
+     - open (pending pfd_power). The loop bench prints the PFD's power at tt (0.60 mW).
+   * - R39
+     - The whole-core fine bench takes 58 minutes a corner and 33 a sample, so the fine rows can't run in
+       CI.
+     - serious
+     - A line and interpolator bench: the fine path at its own lock point, in short runs side by side, and
+       the whole-core walk kept as a recorded make target (fine_core).
+     - partly built: `maadll_bench fine` finds the band and the lock point and runs every step of both modes
+       side by side (make fine-bench). Its only full run, at tt, stopped on its own 1 ps lock check, since
+       the line's delay moves with the code at a held vctrl (note "Line and interpolator bench: the loop
+       error moves with the code"), and a corner costs about two core-hours, so it is not in CI and the fine
+       rows stay pending. The line bench now runs as parallel short runs and prints the tap-spacing row
+       (rising edge: 5.7, 7.9 and 6.7 ps at tt, ss and ff against 8 ps).
+   * - R40
+     - The sequencer's unused state has no case arm.
+     - minor
+     - The default arm goes to INIT.
+     - open.
+   * - R41
+     - bias_init's presets settle too slowly at ss and -40 °C.
+     - serious
+     - Switches that are on across the whole window at the lowest supply and coldest corner.
+     - open (pending crossings).

@@ -84,7 +84,8 @@ prints.
 | `make loop-half`, `make loop-gap` | the 320 MHz loop and the clock-gap run at tt |
 | `make loop-lag` | the line started 0.1 ns long at tt, a recorded run outside CI (doc/plots/lag_transient.png) |
 | `make reset-bench` | the Icarus reset run of maadll_ctrl |
-| `make fine`, `make fine-mismatch` | the whole-core fine walk at tt, ss and ff, and on the ten mismatch samples at tt, recorded runs outside CI (about an hour a corner) |
+| `make fine-bench` | the line and interpolator bench at tt, outside CI until its runs fit (about two core-hours) |
+| `make fine` | the whole-core fine walk at tt and ss, a recorded run outside CI that cross-checks the line and interpolator bench (about an hour a corner) |
 | `make noise` | the random jitter estimate at ss, a recorded run outside CI |
 | `make gds`, `make gds-png` | draws the dll_line slice and line into build/gds with gdstk, and the slice's picture in doc/img |
 
@@ -99,9 +100,9 @@ iverilog), and gdstk from PyPI, through scripts/install_deps.sh, so they run on 
 |---|---|
 | circuits/ | one subcircuit a block, and maadll_core.spice, which ties them together |
 | rtl/ | maadll_ctrl in SystemVerilog |
-| benches/ | ngspice block benches; core/ holds the whole-core loop, fine and noise decks and the configurations of the runs kept out of CI, blocks/ the characterisation decks of the loop model, logic/ the Icarus reset bench, bringup/ the behavioural stand-ins the loop was first closed on |
+| benches/ | ngspice block benches and the deck bodies of the command benches (line_run.sp of the line bench, fine.sp of the line and interpolator bench); core/ holds the whole-core loop, fine and noise decks and the configurations of the runs kept out of CI, blocks/ the characterisation decks of the loop model, logic/ the Icarus reset bench, bringup/ the behavioural stand-ins the loop was first closed on |
 | model/ | the C++17 loop model, its closure around the Verilated maadll_ctrl, and the model and logic benches |
-| meas/ | C++17 measurement code: the deck runner, the block characterisation, the transistor loop benches, edges, settling fits and power |
+| meas/ | C++17 measurement code: the deck runner (one deck or a set side by side), the block characterisation, the line, fine and transistor loop benches, edges, settling fits and power |
 | tests/ | unit tests on synthetic edges and made-up deck output (cases/ holds the small decks they run), and faults/ the planted test bugs |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | layout/ | the gdstk script of the delay line, its extraction-factor deck and its README |

@@ -144,8 +144,10 @@ The rows on DNL, INL, duty, glitch-free code changes and jitter have figures onl
 | out_of_band: inputs at 1.1 f_max and 0.9 f_min not ending in cal_failed | 0 | 0 | 0 | 0 | model, model |
 | finepath_runts, finepath_half_runts: runt clk_fine pulses in the block walk, 640 / 320 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, finepath, finepath_half |
 | finepath_unloaded, finepath_half_unloaded: steps never loaded | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, finepath, finepath_half |
-| finepath_early, finepath_half_early: first gate edge after its window opens (ps) | at least 0 | 195 / 328 | 350 / 581 | 92 / 153 | schematic, finepath, finepath_half |
-| finepath_late, finepath_half_late: last gate edge before its window closes (ps) | at least 0 | 178 / 432 | 20.7 / 169 | 285 / 604 | schematic, finepath, finepath_half |
+| finepath_early, finepath_half_early: first gate edge after its window opens (ps) | at least 50 | 173 / 369 | 303 / 631 | 72.5 / 168 | schematic, finepath, finepath_half |
+| finepath_late, finepath_half_late: last gate edge before its window closes (ps) | at least 50 | 204 / 389 | 73.0 / 118 | 307 / 581 | schematic, finepath, finepath_half |
+| tap_spacing: adjacent tap spacings apart at the 640 MHz lock point, rising edge (ps) | at most 8 | 5.7 | 7.9 | 6.7 | schematic, line |
+| ctrl_directed: failed directed checks of maadll_ctrl | 0 | 0 | | | RTL in Icarus, ctrl |
 
 ## Loop dynamics
 
@@ -216,29 +218,36 @@ frequency step.
 
 ## Fine codes and jitter, outside CI
 
-The whole-core fine walk and the jitter estimate are run by `make fine` and `make noise`, outside CI,
-because a fine run takes about an hour a corner. Their rows stay on the pending list. The figures below are
-from private runs of those benches on the schematic, with the reworked tap_mux and the interpolator before
-its floating-plate fix, so they describe the present fine path only roughly.
+The fine rows (DNL, INL, duty and glitch-free code changes) belong to the line and interpolator bench,
+`maadll_bench fine`. It holds vctrl at the line's own lock point (tap 8 − tap 0 = T within 1 ps, found by
+short runs of the same deck), picks the band the calibration would pick, and runs every step of the walk
+in both modes as short runs side by side on the line, muxes, interpolator and driver with the core's tap
+loads. It is built and runs with `make fine-bench`, but it is not in CI yet: a corner costs about two
+core-hours and each run about 1.7 GB, and its only full run, at tt, stopped on its own lock check because
+the line's delay moves by up to 1.3 ps with the code at a held vctrl. Its rows stay on the pending list.
 
-The fine bench locks the whole core at 640 MHz from a start 0.1 ns short, then walks the code up through
-all 16 codes, across the wrap, back across it and down through every code, one step for each divider load.
-A mismatch sample walks the 16 codes up once.
+The interpolator was repaired this revision (design review R33): its mixing MIMs are 2.4 µm instead of 4 µm,
+so the mixing node reaches the rails within half a period, and the output driver is skewed toward a fast
+rise to centre the duty. Private fine-path runs on the line at its lock point, with every code held in its
+own run, give these figures at 640 MHz (schematic, runs build/h1/fin640_tt, _ss and _ff; notes
+"Interpolator: the mixing node did not settle at ss" and "Output driver: clk_fine duty below 47.5% at tt").
+Those runs load the third tap copies with small inverters rather than the PFD, sampler and divider.
 
-| figure | limit | tt | ss | tt, two mismatch samples |
+| figure, 640 MHz, no mismatch | limit | tt | ss | ff |
 |---|---|---|---|---|
-| DNL (LSB) | at most 0.5 | 0.096 | 0.682 | 0.207, 0.310 |
-| INL, endpoint fit (LSB) | at most 0.8 | 0.098 | 1.054 | 0.243, 0.341 |
-| duty, worst code (%) | 45 to 55 | 44.93 | 42.36 (up to 57.17) | 41.30, 43.33 |
-| runt pulses over the walk | 0 | 0 | 26 | 0, 0 (15 up steps only) |
+| DNL (LSB) | at most 0.5 | 0.108 | 0.138 | 0.161 |
+| INL, endpoint fit (LSB) | at most 0.8 | 0.131 | 0.171 | 0.184 |
+| duty over the 16 codes (%) | 45 to 55 | 47.7 to 48.9 | 49.6 to 52.5 | 47.4 to 48.9 |
+| mixing node short of the rail before the next input edge (% of vdd) | at most 10 | 0 | 2.7 | 0 |
 
-The runs are build/fine/s6_tt, build/fine/s6_ss and build/fine/s6_mc2; ff was not run. At ss the steps
-alternate with the tap's parity (298, 92, 272, 146 ps where both muxes sit on one tap), while the finepath
-block bench with ideal taps stays even, so the fault lies between the line's taps and the muxes. It has not
-been found yet. Duty sits about 5% low at every code at tt.
+At 320 MHz the same runs (codes 0 to 7 only) step by 178 to 210 ps against 195.3 ps, with the duty at 48.0
+to 50.6% over the three corners. At ss and -40 °C the mixing node stops 12.2% of vdd short of ground and the
+duty falls to 36 to 42%, because out_a itself is high for only 37 to 42% of the period there. No mismatch
+sample has been run on the repaired fine path. The earlier whole-core figures (0.68 LSB DNL at ss, 26 runt
+pulses) describe the interpolator before its repair and are kept in the note "Fine walk on the whole core".
 
-The jitter estimate at ss comes to 2.63 ps rms at code 15, the worst of the 16 codes (1.28 ps at code 0),
-against 3 ps. It is an estimate from charge-kick sensitivities and .noise at the cycle's bias points, and
+The jitter estimate at ss, from the interpolator before its repair, comes to 2.63 ps rms at code 15, the
+worst of the 16 codes (1.28 ps at code 0), against 3 ps. It is an estimate from charge-kick sensitivities and .noise at the cycle's bias points, and
 four of the bench's own checks are still out of range (run build/noise/s6_ss2), so the row is not met yet.
 
 | source, code 15 | estimate (ps rms) | flicker part (ps rms) |
@@ -349,8 +358,10 @@ The first dll_line slice and the whole line are drawn in gdstk and are DRC and L
 configurations, but no bench in CI simulates the drawn line yet. Extracted, a slice runs at 0.64 of
 schematic speed in band 0. A trial with 2.5 times the head and foot current reached 871.9 MHz at ss on the
 extracted line but drew 4.19 mW at tt, so it was not adopted (note "The drawn slice runs at 0.64 of schematic
-speed in band 0"). The logic has not been through its flow, so its power and slack are unknown. The fine and noise
-benches run outside CI only (section Fine codes and jitter, outside CI), ff and eight of the ten mismatch
-samples were not run, and the coarse bench is not written, so coarse codes have no figure. The blocks have not been run at the crossings of the ranges (ss cold, ff hot at low supply,
+speed in band 0"). The logic has not been through its flow, so its power and slack are unknown. The line and interpolator
+bench and the noise bench run outside CI only (section Fine codes and jitter, outside CI), no mismatch
+sample of the repaired fine path was run, and the whole-core walk (make fine) was not rerun on this
+revision. The coarse bench is not written, so coarse codes have no figure, and the retimer's window has not
+been checked since the interpolator repair moved the fine clock about 115 ps earlier at tt. The blocks have not been run at the crossings of the ranges (ss cold, ff hot at low supply,
 passives against transistors). No transistor run of an out-of-band input was made; those cases run on the
 model only. signoff/pending lists each of these.
