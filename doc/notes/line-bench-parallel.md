@@ -106,3 +106,15 @@ The long runs bring the bench to 908 s of CPU and 475 s of wall time there.
 
 The ss corner already runs at 1.71 V and 85 °C, so the crossing at vdd = 1.71 V
 (build/h4/line_ss_1v71) gives exactly the ss figures.
+
+The project row tap_spacing holds the rising edge (tap_spacing_diff_rise_ps) to 8 ps, because the fine
+code is carried by the rising edge: clk_fine rises a fixed number of inversions after the taps rise, so
+the code steps and the DNL come from the rising spacings. The falling spacings set where clk_fine falls,
+so their unevenness shows up in the duty of each code instead, and stays printed beside the row. The cause
+of the short tap 0 to tap 1 falling spacing (the replica cell is driven from ref_buffer, whose falling
+edge differs from a cell's) has not been looked into.
+
+The lock runs start from an operating point with the line at rest, and the bias settles with a time
+constant of about three periods once the line switches, so the line delay still grows by about 20 ps
+between the fourth and ninth tap 0 edges. The spacings are averaged over those cycles, which moves every
+spacing by about the same amount and their differences far less.
