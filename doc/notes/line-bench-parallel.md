@@ -110,9 +110,9 @@ The ss corner already runs at 1.71 V and 85 °C, so the crossing at vdd = 1.71 V
 The project row tap_spacing holds the rising edge (tap_spacing_diff_rise_ps) to 8 ps, because the fine
 code is carried by the rising edge: clk_fine rises a fixed number of inversions after the taps rise, so
 the code steps and the DNL come from the rising spacings. The falling spacings set where clk_fine falls,
-so their unevenness shows up in the duty of each code instead, and stays printed beside the row. The cause
-of the short tap 0 to tap 1 falling spacing (the replica cell is driven from ref_buffer, whose falling
-edge differs from a cell's) has not been looked into.
+so their unevenness shows up in the duty of each code instead, and stays printed beside the row. The short
+tap 0 to tap 1 falling spacing has not been looked into. The replica cell behind tap 0 is the only cell
+driven from ref_buffer, so that is the first place to look.
 
 The lock runs start from an operating point with the line at rest, and the bias settles with a time
 constant of about three periods once the line switches, so the line delay still grows by about 20 ps
