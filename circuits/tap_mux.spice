@@ -14,14 +14,11 @@ XMe2_p ld1b ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * half-rate hold
 * In half-rate mode the clock gate also waits for sl1. sl1 rises through a line cell's head on vbp and
 * carries the cell's band capacitors, so the hold scales with T/8 in every band. It starts from ld1b and
-* not from out_a, because every gate on out_a delays the 640 MHz landing at ss. The head is switched on
-* only in half-rate mode while a load is enabled, so sl1 stays low on every other edge.
+* not from out_a, because every gate on out_a delays the 640 MHz landing at ss. In half-rate mode the head
+* draws its pulse on every edge, like a ninth line cell. Gated to the load cycles only, it kicked vbp once
+* every eight periods and moved the locked line by about 10 ps on those cycles.
 XMhs vhs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ as the line head, k = 7 against the vbp diode
-XMhr vhr holdb vhs vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wide, so the head alone sets the current
-XMho_n1 holdb half_rate hom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static mode input
-XMho_n2 hom gate_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, settles half a period ahead
-XMho_p1 holdb half_rate vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMho_p2 holdb gate_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMhr vhr hrb vhs vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ wide, so the head alone sets the current
 XMs1_p sl1 ld1b vhr vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as the line's input pfet
 XMs1_n sl1 ld1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, resets sl1 while ld1b is high
 Xhrb half_rate hrb vdd vss tap_mux_inv
