@@ -112,7 +112,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
        path can't sit in both over corners.
      - serious
      - The loading edge is the fine output's fall delayed by a replica cell biased like the line.
-     - built, then reworked: the Gray decode now sits ahead of one-hot enable flops, whose gated clock is out_a's fall through an inverter, with a slower branch switched in by half_rate. The finepath block benches walk every code up and down across the wrap with the divider's real load, at 640 and 320 MHz, and give 0 runt pulses at tt, ss and ff in both modes, with early and late margins now of at least 72.5 ps at 640 MHz and 118.2 ps at 320 MHz after the R35 repair (project rows finepath_* and finepath_half_*, floors 50 ps). The walk on the line's own taps belongs to the line and interpolator bench, which is not in CI yet, so glitch_free stays pending (see R39).
+     - built, then reworked: the Gray decode now sits ahead of one-hot enable flops, whose gated clock is out_a's fall through an inverter, with a slower branch switched in by half_rate. The finepath block benches walk every code up and down across the wrap with the divider's real load, at 640 and 320 MHz, and give 0 runt pulses at tt, ss and ff in both modes, with early and late margins now of at least 72.5 ps at 640 MHz and 136.5 ps at 320 MHz after the R35 repair (clean-clone CI run of this revision) (project rows finepath_* and finepath_half_*, floors 50 ps). The walk on the line's own taps belongs to the line and interpolator bench, which is not in CI yet, so glitch_free stays pending (see R39).
    * - R16
      - Jitter read at tap 8 understates the flicker term, which peaks at the middle taps.
      - serious
@@ -213,7 +213,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - The select-loading replica hardly scales with the period, so no fixed path fits both modes.
      - serious
      - Make the loading delay follow the period in both modes.
-     - built: in half-rate mode the flops' clock also waits for a node that rises through a line cell's head on vbp and carries the cell's band loads, so the hold follows T/8 in every band (R35). finepath_half at 320 MHz gives 0 runt pulses and a worst early margin of 168.3 ps (ff) and late margin of 118.2 ps (ss) over tt, ss and ff (rows finepath_half_*, schematic). Its vctrl is held at 0.93 V, within about 60 mV of band 7's lock point at every corner.
+     - built: in half-rate mode the flops' clock also waits for a node that rises through a line cell's head on vbp and carries the cell's band loads, so the hold follows T/8 in every band (R35). finepath_half at 320 MHz gives 0 runt pulses and a worst early margin of 167.0 ps (ff) and late margin of 136.5 ps (ss) over tt, ss and ff (rows finepath_half_*, schematic, clean-clone CI run of this revision). Its first version pulsed the hold only on load cycles and kicked vbp every eighth period, which cost the half-rate loop its lock at tt (note "tap_mux: the half-rate hold kicked vbp once every eight periods"). Its vctrl is held at 0.93 V, within about 60 mV of band 7's lock point at every corner.
    * - R32
      - vlow trips at 0.47 V at ss, under the window, so an input at 0.9 times the lowest frequency reads
        locked.
@@ -251,8 +251,9 @@ yet says so and names the bench; every such bench is on the pending list that CI
        the 640 MHz path was tried three ways and landed later at ss each time, because out_a's slow fall
        and not the head sets its delay (note "Select landing too close to T/2 at ss").
      - finepath and finepath_half at tt, ss and ff, margins held at 50 ps (rows finepath_early,
-       finepath_late and their half-rate copies): worst 72.5 ps early at ff and 73.0 ps late at ss at
-       640 MHz, 168.3 ps early at ff and 118.2 ps late at ss at 320 MHz (schematic, ideal taps). Private
+       finepath_late and their half-rate copies): worst 72.5 ps early at ff and 73.3 ps late at ss at
+       640 MHz, 167.0 ps early at ff and 136.5 ps late at ss at 320 MHz (schematic, ideal taps, clean-clone
+       CI run of this revision). Private
        runs of the same walks gave 81.9 ps at ss and -40 °C. The same margins on the line's own
        taps are read by the line and interpolator bench, which is not in CI yet.
    * - R36

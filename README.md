@@ -37,13 +37,13 @@ a first gdstk drawing (layout/), DRC and LVS clean, but no bench simulates it ye
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
-| settling: cycles to stay within 40 ps | at most 60 | 10 | 14 | 7 | schematic, loop |
-| static_error (ps) | at most 40 | 5.8 | 13.4 | 4.1 | schematic, loop |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.45 | 3.04 | 3.88 | schematic, loop |
-| model_phase_step (%) | at most 20 | 7.0 | 1.3 | 4.8 | model and schematic, loop |
-| model_frequency_step (%) | at most 20 | 32.7 | 2.7 | no figure | model and schematic, loop |
+| settling: cycles to stay within 40 ps | at most 60 | 10 | 14 | 8 | schematic, loop |
+| static_error (ps) | at most 40 | 7.7 | 13.3 | 5.6 | schematic, loop |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.42 | 3.04 | 3.85 | schematic, loop |
+| model_phase_step (%) | at most 20 | 6.5 | 1.6 | 1.8 | model and schematic, loop |
+| model_frequency_step (%) | at most 20 | 27.8 | 2.7 | no figure | model and schematic, loop |
 | lock_half_rate | 1 | 1 | 1 | 1 | schematic, loop_half |
-| static_error_half_rate (ps) | at most 40 | 27.8 | 12.5 | 10.6 | schematic, loop_half |
+| static_error_half_rate (ps) | at most 40 | 32.0 | 6.8 | 5.8 | schematic, loop_half |
 | range_640 (MHz) | at least 640 | 997 | 878 | 1073 | schematic, line |
 | range_320 (MHz) | at most 320 | 72.9 | 97.9 | 34.0 | schematic, line |
 | band_overlap (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
@@ -52,17 +52,21 @@ a first gdstk drawing (layout/), DRC and LVS clean, but no bench simulates it ye
 | cold_start at 640 and 320 MHz (µs) | at most 10 | 3.6 | 3.63 | 3.6 | model, model |
 | logic_bench, logic_cases | 0 failed, at least 6 cases | 0, 8 | | | model, logic |
 | reset_known | 0 unknown outputs | 0 | | | RTL in Icarus, reset |
+| tap_spacing, project row (ps) | at most 8 | 5.7 | 7.9 | 6.7 | schematic, line |
+| finepath_early / finepath_late, project rows, 640 MHz (ps) | at least 50 | 174 / 204 | 302 / 73.3 | 72.5 / 307 | schematic, finepath |
+| finepath_half_early / finepath_half_late, project rows, 320 MHz (ps) | at least 50 | 366 / 394 | 615 / 136 | 167 / 587 | schematic, finepath_half |
 
-The loop, line and loop_half figures come from a clean-clone CI run on the revision before the last change
-to the loop filter. That run read 40.05 MHz for band 0 at ff on bandwidth_640, over the row, so the filter
-plates were made 0.5% larger, and the bandwidth rows above come from model bench runs on the larger filter
-(build/lead/model_c767_tt, _ss and _ff). model_frequency_step misses at tt, where the transistor error
-falls faster than the model's after the 1% step and then wanders back by a few ps, and at ff the transistor
-error after the step leaves no decaying step to fit. The bandwidth rows hold with 0.5% to spare at ss and 0.3% at ff, but the
-model takes the pump's charge per cycle as I·e/C, and a held-error run shows the pump delivering a sixth to
-a quarter less, so those figures are optimistic (datasheet, Loop dynamics). DNL, INL, duty, glitch-free
-code changes and jitter have figures only from runs outside CI (datasheet, Fine codes and jitter, outside
-CI), and coarse codes and the logic's flow have none yet. signoff/pending lists these and the project rows still missed, each with its reason.
+The table's figures come from the clean-clone CI run of this revision (CI wall time 2398 s on 8 cores).
+model_frequency_step misses at tt (27.8%), where the transistor error falls faster than the model's after
+the 1% step and then wanders back by a few ps, and at ff the transistor error after the step leaves no
+decaying step to fit. The bandwidth rows hold with 0.5% to spare at ss and 0.3% at ff, but the model takes
+the pump's charge per cycle as I·e/C, and a held-error run shows the pump delivering a sixth to a quarter
+less, so those figures are optimistic (datasheet, Loop dynamics). The half-rate loop's static error at tt
+(32.0 ps) is within its row but over its 20 ps budget. DNL, INL, duty and glitch-free code changes belong
+to the line and interpolator bench, which is built but not yet in CI, so they have figures only from
+private fine-path runs (datasheet, Fine codes and jitter, outside CI). Jitter, coarse codes and the logic's
+flow have no CI figure either. signoff/pending lists these and the project rows still missed, each with its
+reason.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 

@@ -103,13 +103,13 @@ a false lock out of lock sets lock_lost as well.
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
-| settling: cycles to stay within 40 ps | at most 60 | 10 | 14 | 7 | schematic, loop |
-| static_error: mean error over 20 locked cycles (ps) | at most 40 | 5.8 | 13.4 | 4.1 | schematic, loop |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.45 | 3.04 | 3.88 | schematic, loop |
-| model_phase_step: time constants apart (%) | at most 20 | 7.0 | 1.3 | 4.8 | model against schematic, loop |
-| model_frequency_step: time constants apart (%) | at most 20 | 32.7 | 2.7 | no figure | model against schematic, loop (missed at tt) |
+| settling: cycles to stay within 40 ps | at most 60 | 10 | 14 | 8 | schematic, loop |
+| static_error: mean error over 20 locked cycles (ps) | at most 40 | 7.7 | 13.3 | 5.6 | schematic, loop |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.42 | 3.04 | 3.85 | schematic, loop |
+| model_phase_step: time constants apart (%) | at most 20 | 6.5 | 1.6 | 1.8 | model against schematic, loop |
+| model_frequency_step: time constants apart (%) | at most 20 | 27.8 | 2.7 | no figure | model against schematic, loop (missed at tt) |
 | lock_half_rate: loop locks at 320 MHz | 1 | 1 | 1 | 1 | schematic, loop_half |
-| static_error_half_rate (ps) | at most 40 | 27.8 | 12.5 | 10.6 | schematic, loop_half |
+| static_error_half_rate (ps) | at most 40 | 32.0 | 6.8 | 5.8 | schematic, loop_half |
 | range_640: highest input frequency (MHz) | at least 640 | 997 | 878 | 1073 | schematic, line |
 | range_320: lowest input frequency (MHz) | at most 320 | 72.9 | 97.9 | 34.0 | schematic, line |
 | band_overlap: smallest overlap of adjacent bands (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
@@ -120,15 +120,15 @@ a false lock out of lock sets lock_lost as well.
 | logic_cases: cases run to the end | at least 6 | 8 | | | model, logic |
 | reset_known: unknown outputs after reset | 0 | 0 | | | RTL in Icarus, reset |
 
-The loop, line and loop_half figures come from a clean-clone CI run on the revision before the last change
-to the loop filter. That run read 40.05 MHz for band 0 at ff on bandwidth_640, over the row, so the filter
-plates were made 0.5% larger, and the bandwidth rows above come from model bench runs on the larger filter
-(build/lead/model_c767_tt, _ss and _ff). model_frequency_step misses at tt, where the transistor error
-falls faster than the model's after the 1% step and then wanders back by a few ps, and at ff the transistor
-error after the step leaves no decaying step to fit. The bandwidth rows are met with 0.5% to spare at ss and 0.3% at ff, and
+The figures come from the clean-clone CI run of this revision (CI wall time 2398 s on 8 cores), on the
+schematic. model_frequency_step misses at tt (27.8%), where the transistor error falls faster than the
+model's after the 1% step and then wanders back by a few ps, and at ff the transistor error after the step
+leaves no decaying step to fit. The bandwidth rows are met with 0.5% to spare at ss and 0.3% at ff, and
 they take the pump's charge per cycle as I·e/C, which the pump does not quite deliver (see Loop dynamics).
-The rows on DNL, INL, duty, glitch-free code changes and jitter have figures only from runs outside CI
-(section Fine codes and jitter, outside CI), and coarse codes and the logic's flow have none yet. signoff/pending lists each of them with its reason.
+The half-rate loop's static error at tt is 32.0 ps, within its row but over the 20 ps budget. The rows on
+DNL, INL, duty, glitch-free code changes and jitter have figures only from runs outside CI (section Fine
+codes and jitter, outside CI), and coarse codes and the logic's flow have none yet. signoff/pending lists
+each of them with its reason.
 
 ### Project rows
 
@@ -144,8 +144,8 @@ The rows on DNL, INL, duty, glitch-free code changes and jitter have figures onl
 | out_of_band: inputs at 1.1 f_max and 0.9 f_min not ending in cal_failed | 0 | 0 | 0 | 0 | model, model |
 | finepath_runts, finepath_half_runts: runt clk_fine pulses in the block walk, 640 / 320 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, finepath, finepath_half |
 | finepath_unloaded, finepath_half_unloaded: steps never loaded | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, finepath, finepath_half |
-| finepath_early, finepath_half_early: first gate edge after its window opens (ps) | at least 50 | 173 / 369 | 303 / 631 | 72.5 / 168 | schematic, finepath, finepath_half |
-| finepath_late, finepath_half_late: last gate edge before its window closes (ps) | at least 50 | 204 / 389 | 73.0 / 118 | 307 / 581 | schematic, finepath, finepath_half |
+| finepath_early, finepath_half_early: first gate edge after its window opens (ps) | at least 50 | 174 / 366 | 302 / 615 | 72.5 / 167 | schematic, finepath, finepath_half |
+| finepath_late, finepath_half_late: last gate edge before its window closes (ps) | at least 50 | 204 / 394 | 73.3 / 136 | 307 / 587 | schematic, finepath, finepath_half |
 | tap_spacing: adjacent tap spacings apart at the 640 MHz lock point, rising edge (ps) | at most 8 | 5.7 | 7.9 | 6.7 | schematic, line |
 | ctrl_directed: failed directed checks of maadll_ctrl | 0 | 0 | | | RTL in Icarus, ctrl |
 
@@ -282,16 +282,16 @@ Mean supply power over 20 locked cycles of the loop bench at tt, each block on i
 
 | block | mW | block | mW |
 |---|---|---|---|
-| dll_line (cells, 27 tap buffers, dummies) | 1.514 | pfd | 0.599 |
+| dll_line (cells, 27 tap buffers, dummies) | 1.518 | pfd | 0.599 |
 | line_bias | 0.179 | charge_pump | 0.207 |
 | ref_buffer | 0.081 | bias_init | 0.021 |
-| tap_mux | 0.122 | phase_sampler | 0.117 |
-| interpolator | 0.119 | johnson_divider | 0.202 |
-| output drivers (two, 50 fF each) | 0.165 | coarse_retimer | 0.125 |
-| total | 3.451 | | |
+| tap_mux | 0.128 | phase_sampler | 0.118 |
+| interpolator | 0.075 | johnson_divider | 0.202 |
+| output drivers (two, 50 fF each) | 0.166 | coarse_retimer | 0.122 |
+| total | 3.415 | | |
 
-These are from the clean-clone CI run of this revision before the loop filter's last change, on the
-schematic.
+These are from the clean-clone CI run of this revision, on the schematic. The interpolator's smaller mixing
+MIMs took 0.044 mW off its share.
 
 maadll_ctrl's power will be added from its flow report once the flow exists.
 
