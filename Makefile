@@ -105,7 +105,7 @@ loop-gap: deps all
 
 # Whole-core fine walk at tt and ss and the jitter estimate, recorded runs outside CI; the notes "Fine walk
 # on the whole core" and "Random jitter estimate at the slow corner" hold their last figures. The fine
-# rows themselves come from the line and interpolator bench in CI, samples included.
+# rows belong to the line and interpolator bench below, which is not in CI yet.
 .PHONY: fine noise
 fine: deps all
 	signoff sim benches/core/fine.toml fine_core --corner tt,ss -D bin=$(BIN)
