@@ -19,6 +19,6 @@ the kernel killed them.
 
 The corner runs are started with `--samples 0` and the samples with `-j 1`, and MAADLL_WORKERS sets the
 runs a bench may start. In CI, where signoff runs benches and samples on every core at once and a bench
-left without MAADLL_WORKERS starts one run per hardware thread, the fine bench alone can ask for 8 x 8
-runs of 1.7 GB. The CI configuration must cap it, for example with MAADLL_WORKERS=1 for every fine run,
+left without MAADLL_WORKERS starts four runs, the fine bench's three corners and ten samples alone could
+ask for up to 8 x 4 runs of 1.7 GB at once. The CI configuration must cap it, for example with MAADLL_WORKERS=1 for every fine run,
 which costs no CPU time, since the runs are independent.
