@@ -61,7 +61,7 @@ model_frequency_step misses at tt (27.8%), where the transistor error falls fast
 the 1% step and then wanders back by a few ps, and at ff the transistor error after the step leaves no
 decaying step to fit. The bandwidth rows hold with 0.5% to spare at ss and 0.3% at ff, but the model takes
 the pump's charge per cycle as I·e/C, and a held-error run shows the pump delivering a sixth to a quarter
-less, so those figures are optimistic (datasheet, Loop dynamics). The half-rate loop's static error at tt
+less, so those figures are optimistic (datasheet, Loop dynamics). At ff both loops are still moving when their static error is read: the 640 MHz error wanders between -13 and +8 ps with a period of about 20 cycles and its 20-cycle mean moves by -4.3 ps, and the 320 MHz mean by -3.9 ps, so the ff static errors (5.6 and 5.8 ps) are not settled figures (pending loop_drift, design review R34). The half-rate loop's static error at tt
 (32.0 ps) is within its row but over its 20 ps budget. DNL, INL, duty and glitch-free code changes belong
 to the line and interpolator bench, which is built but not yet in CI, so they have figures only from
 private fine-path runs (datasheet, Fine codes and jitter, outside CI). Jitter, coarse codes and the logic's

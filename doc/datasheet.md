@@ -125,7 +125,7 @@ schematic. model_frequency_step misses at tt (27.8%), where the transistor error
 model's after the 1% step and then wanders back by a few ps, and at ff the transistor error after the step
 leaves no decaying step to fit. The bandwidth rows are met with 0.5% to spare at ss and 0.3% at ff, and
 they take the pump's charge per cycle as I·e/C, which the pump does not quite deliver (see Loop dynamics).
-The half-rate loop's static error at tt is 32.0 ps, within its row but over the 20 ps budget. The rows on
+At ff both loops are still moving when their static error is read: the 640 MHz error wanders between -13 and +8 ps with a period of about 20 cycles and its 20-cycle mean moves by -4.3 ps, and the 320 MHz mean by -3.9 ps, so the ff static errors (5.6 and 5.8 ps) are not settled figures (pending loop_drift, design review R34). The half-rate loop's static error at tt is 32.0 ps, within its row but over the 20 ps budget. The rows on
 DNL, INL, duty, glitch-free code changes and jitter have figures only from runs outside CI (section Fine
 codes and jitter, outside CI), and coarse codes and the logic's flow have none yet. signoff/pending lists
 each of them with its reason.
