@@ -104,17 +104,16 @@ loop-gap: deps all
 	signoff sim $(CONFIG) loop_gap --corner tt -D bin=$(BIN)
 
 # Whole-core fine walk at tt and ss and the jitter estimate, recorded runs outside CI; the notes "Fine walk
-# on the whole core" and "Random jitter estimate at the slow corner" hold their last figures. The fine
-# rows belong to the line and interpolator bench below, which is not in CI yet.
+# on the whole core" and "Random jitter estimate at the slow corner" hold their last figures. The whole-core
+# walk cross-checks the code phases of the line and interpolator bench, which gives the fine rows in CI.
 .PHONY: fine noise
 fine: deps all
 	signoff sim benches/core/fine.toml fine_core --corner tt,ss -D bin=$(BIN)
 
-# Line and interpolator bench at tt, outside CI: a corner takes about two core-hours and each run of it
-# about 1.7 GB, so it runs on two workers (note "Line and interpolator bench: memory of its ngspice runs")
+# Line and interpolator bench at tt alone, while working (CI runs it at every corner with its samples)
 .PHONY: fine-bench
 fine-bench: deps all
-	MAADLL_WORKERS=2 signoff sim benches/core/fine.toml fine --corner tt --samples 0 -D bin=$(BIN)
+	signoff sim signoff/maadll.toml fine --corner tt --samples 0 -D bin=$(BIN)
 
 noise: deps all
 	signoff sim benches/core/noise.toml noise --corner ss -D bin=$(BIN)

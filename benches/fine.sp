@@ -1,4 +1,4 @@
-* Line and interpolator bench: the fine path of maadll_core with vctrl held, one short run a code or step
+* Line and interpolator bench: the fine path of maadll_core with vctrl held, in short runs side by side
 
 * one supply for every block
 vsupply supply 0 {vdd}
@@ -25,29 +25,23 @@ rband2 band2_source band2 1k
 vhalf half_source 0 {vdd*half}
 rhalf half_source half_rate 1k
 vhigh_levels high_levels 0 {vdd}
-rreset high_levels reset_n 1k
+
+* reset released before the first clk_in edge, so every run starts from the state the product's reset gives:
+* the muxes on code 0, and the divider's first load with its fourth tap 6 edge
+vreset reset_source 0 pwl(0 0 {t_reset} 0 {t_reset+100p} {vdd})
+rreset reset_source reset_n 1k
 vlow_levels low_levels 0 0
 renable low_levels enable 1k
 rinit low_levels init 1k
 rcal low_levels cal_hold 1k
-rcopy low_levels copy_sel 1k
-rcsel0 low_levels csel0 1k
-rcsel1 low_levels csel1 1k
-rcsel2 low_levels csel2 1k
-rcsel3 low_levels csel3 1k
 rpick low_levels load_pick 1k
 
 * The divider counts by 8 in both modes, so that a load comes every 8 periods and a step run stays short.
 * Its load is one registered state of tap 6 either way, so the load's width and timing do not change.
 rdivhalf high_levels div_half 1k
 
-* Gray selects, one step at t_change through 1 kOhm
-vsela0 sela0_source 0 pwl(0 {vdd*a0} {t_change} {vdd*a0} {t_change+100p} {vdd*a0_next})
-vsela1 sela1_source 0 pwl(0 {vdd*a1} {t_change} {vdd*a1} {t_change+100p} {vdd*a1_next})
-vsela2 sela2_source 0 pwl(0 {vdd*a2} {t_change} {vdd*a2} {t_change+100p} {vdd*a2_next})
-vselb0 selb0_source 0 pwl(0 {vdd*b0} {t_change} {vdd*b0} {t_change+100p} {vdd*b0_next})
-vselb1 selb1_source 0 pwl(0 {vdd*b1} {t_change} {vdd*b1} {t_change+100p} {vdd*b1_next})
-vselb2 selb2_source 0 pwl(0 {vdd*b2} {t_change} {vdd*b2} {t_change+100p} {vdd*b2_next})
+* Gray selects from the bench's walk generator, each through 1 kOhm
+.include fine_selects.inc
 rsela0 sela0_source sela0 1k
 rsela1 sela1_source sela1 1k
 rsela2 sela2_source sela2 1k
@@ -57,7 +51,6 @@ rselb2 selb2_source selb2 1k
 
 * output and logic loads
 cfine clk_fine 0 50f
-ccoarse clk_coarse 0 50f
 clogic clk_logic 0 10f
 cpattern0 pattern0 0 2f
 cpattern1 pattern1 0 2f
@@ -92,12 +85,34 @@ xmux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap
 xinterp out_a out_b half_rate fine supply 0 interpolator
 xdrvfine fine clk_fine supply 0 output_driver
 
-* coarse path
+* divider and the coarse retimer's inputs
 xdiv tap6c div_half reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9
 + phase10 phase11 phase12 phase13 phase14 phase15 strobe load clk_logic supply 0 johnson_divider
-xretimer phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 phase11 phase12 phase13 phase14
-+ phase15 csel0 csel1 csel2 csel3 copy_sel load fine coarse supply 0 coarse_retimer
-xdrvcoarse coarse clk_coarse supply 0 output_driver
+* The retimer's own nodes do not reach the fine path, so only its input gates are here, as in
+* coarse_retimer: the first gate of its clock chain (with the second as its load) on fine, its load gate
+* (with the enable NOR) on load, and the phase mux's 16 gates on the divider's phases, phase 0's on as with
+* csel at 0. The whole retimer has 360 devices and triples the deck's parse time.
+xret_ck1 fine ret_fd1 supply 0 cr_inv wn=0.42 wp=0.84
+xret_ck2 ret_fd1 ret_fd2 supply 0 cr_inv wn=0.42 wp=0.84
+xret_lb load ret_loadb supply 0 cr_inv wn=0.42 wp=0.84
+xret_en ret_loadb low_levels ret_en0 supply 0 cr_nor2
+xret_mx0 phase0 ret_mx high_levels low_levels supply 0 cr_tg
+xret_mx1 phase1 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx2 phase2 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx3 phase3 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx4 phase4 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx5 phase5 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx6 phase6 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx7 phase7 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx8 phase8 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx9 phase9 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx10 phase10 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx11 phase11 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx12 phase12 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx13 phase13 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx14 phase14 ret_mx low_levels high_levels supply 0 cr_tg
+xret_mx15 phase15 ret_mx low_levels high_levels supply 0 cr_tg
+cw_ret_mx ret_mx 0 5f
 
 * estimated wire loads between blocks, as in the core
 cw_ref_p ref_p 0 2f
@@ -140,7 +155,6 @@ cw_dnb dnb 0 3f
 cw_out_a out_a 0 3f
 cw_out_b out_b 0 3f
 cw_fine fine 0 3f
-cw_coarse coarse 0 3f
 cw_strobe strobe 0 3f
 cw_load load 0 3f
 cw_phase0 phase0 0 3f
@@ -165,9 +179,6 @@ cw_phase15 phase15 0 3f
 .nodeset v(xinit.d1)={vdd*21/22} v(xinit.d2)={vdd*20/22} v(xinit.d3)={vdd*19/22} v(xinit.d4)={vdd*18/22} v(xinit.d5)={vdd*17/22} v(xinit.d6)={vdd*16/22} v(xinit.vtop)={vdd*15/22}
 + v(xinit.d8)={vdd*14/22} v(xinit.d9)={vdd*13/22} v(xinit.d10)={vdd*12/22} v(xinit.vcal)={vdd*11/22} v(xinit.d12)={vdd*10/22} v(xinit.d13)={vdd*9/22} v(xinit.d14)={vdd*8/22}
 + v(xinit.d15)={vdd*7/22} v(xinit.d16)={vdd*6/22} v(xinit.d17)={vdd*5/22} v(xinit.d18)={vdd*4/22} v(xinit.d19)={vdd*3/22} v(xinit.d20)={vdd*2/22} v(xinit.d21)={vdd*1/22}
-
-* select flops and divider state of this run
-.include fine_preset.inc
 
 .options method=trap klu
 .save v(supply) v(vctrl) v(xinit.vcal) v(clk_in) v(clk_fine) v(load) v(out_a) v(out_b) v(xinterp.mix)

@@ -211,6 +211,35 @@ std::vector<FineStep> walk_steps()
     return steps;
 }
 
+std::vector<std::vector<int>> walk_segments(std::size_t steps, bool up_only)
+{
+    if (steps == 0) throw MeasError("walk segments: a segment needs at least one step");
+    std::vector<std::vector<int>> segments;
+    for (const auto& step : walk_steps()) {
+        if (up_only && step.to != (step.from + 1) % fine_codes) break;
+        // a new segment when the last is full or the walk turns (the down walk starts again from code 15)
+        if (segments.empty() || segments.back().size() == steps + 1 || segments.back().back() != step.from)
+            segments.push_back({step.from});
+        segments.back().push_back(step.to);
+    }
+    return segments;
+}
+
+double locked_correction(int code, double error)
+{
+    const int tap_a = code / 2;
+    const int tap_b = code == 0 ? 8 : tap_a + code % 2;
+    return (tap_a + tap_b) * error / 16;
+}
+
+double locked_phase(double phase, int code, double error, double period)
+{
+    if (!(period > 0) || !std::isfinite(phase) || !std::isfinite(error)) throw MeasError("locked phase: bad input");
+    if (code < 0 || code >= fine_codes) throw MeasError("locked phase: no such code");
+    const double moved = phase - locked_correction(code, error);
+    return moved - period * std::floor(moved / period);
+}
+
 std::pair<std::string, std::string> gate_nets(bool mux_b, int tap)
 {
     if (tap < 0 || tap > 8) throw MeasError("gate nets: tap out of range");

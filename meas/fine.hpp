@@ -73,6 +73,19 @@ FineStep fine_step(int from, int to);
 // The 32 steps of a walk: every step up (0 to 1 ... 15 to 0), then every step down (15 to 14 ... 0 to 15)
 std::vector<FineStep> walk_steps();
 
+// The walk's steps in segments of at most `steps` steps, each given as its codes in order and starting at its
+// own code, so that together they hold every step of walk_steps() once, in its order. A segment also ends
+// where the walk turns. up_only keeps the segments of the up walk. Throws for a segment length of zero.
+std::vector<std::vector<int>> walk_segments(std::size_t steps, bool up_only);
+
+// A code's phase taken to the lock point as the loop would take it: for a loop error e (tap 8 less the next
+// tap 0 edge) the loop moves each of the eight cells by -e/8, and a code moves by the mean of its two taps'
+// moves, (tap A + tap B) e / 16. That is c e / 16 for code c, except code 0, whose mux B takes tap 8 and which
+// moves by e / 2. locked_correction is the amount taken off; locked_phase folds the result into [0, period)
+// and throws for a period that is not positive, a value that is not finite or a code out of range.
+double locked_correction(int code, double error);
+double locked_phase(double phase, int code, double error, double period);
+
 // tap_mux gate nets of one tap (pa3 and na3, or pb8 and nb8)
 std::pair<std::string, std::string> gate_nets(bool mux_b, int tap);
 

@@ -13,7 +13,6 @@
 
 #include "edges.hpp"
 #include "fine.hpp"
-#include "netlist.hpp"
 #include "waveform.hpp"
 
 namespace maadll {
@@ -23,23 +22,28 @@ namespace {
 constexpr double ps = 1e-12;
 constexpr int band_count = 8;
 
-// Run timing in reference periods, counted from the first clk_in edge. vbp settles from the operating
-// point with a time constant of about three periods at 640 MHz and moves the line by 70 ps on the way, so
-// nothing is read before edge 11. The starting code is read over three periods, the divider loads with
-// every eighth tap 6 edge (the 7th, 15th and so on), the selects change half a load period (four periods)
-// before the load of the 15th edge, and the new code is read over three periods from edge 17. The load of
-// the 7th edge only reloads the starting code.
+// Run timing in reference periods, counted from the first clk_in edge. Every run starts from reset, released
+// before that edge, so the muxes show code 0 and the divider, counting by 8, loads with every eighth tap 6
+// edge from the fourth on. vbp settles from the operating point with a time constant of about three periods
+// at 640 MHz and moves the line by 70 ps on the way, so nothing is read before edge 11. A held run (band and
+// lock search) reads the loop error over edges 11 to 15. A walk segment sets the selects of its first code
+// from the start, so the first two loads load it; each later load takes the next code of the walk, whose
+// selects move half a load period (four periods) before it, as maadll_ctrl's walker moves them. The first
+// clk_fine edge after a step lands up to about 25 ps off and the second up to 2 ps, and either may come one
+// period after the load or two, so a code is read over four periods from 3.5 periods after the load that
+// took it, which ends half a period before the next load.
 constexpr double first_edge = 200 * ps;
+constexpr double reset_release = 100 * ps;
 constexpr int settle_periods = 11;
-constexpr int read_periods = 3;
-constexpr int load_edge = 15;
-constexpr int new_read_start = 17;
 constexpr int lock_read_end = 15;
+constexpr int load_periods = 8;
 constexpr int select_lead = 4;
+constexpr double read_delay = 3.5;
+constexpr int read_periods = 4;
 constexpr double tail = 0.7;
+constexpr std::size_t segment_steps = 8;
 
 constexpr double runt_fraction = 0.4;
-constexpr double lock_bound = 1 * ps;
 constexpr double lock_target = 0.5 * ps;
 constexpr int lock_rounds = 6;
 constexpr double mix_lead = 20 * ps;
@@ -47,12 +51,14 @@ constexpr double mix_lead = 20 * ps;
 struct Mode {
     bool half = false;
     double period = 0;
+    double load_offset = 0;  // load k comes at edge(8 k) + load_offset, measured in the lock runs
 
     std::string name(const std::string& base, const std::string& unit) const
     {
         return base + (half ? "_half" : "") + (unit.empty() ? "" : "_" + unit);
     }
     double edge(double k) const { return first_edge + k * period; }
+    double load(int k) const { return edge(load_periods * k) + load_offset; }
 };
 
 std::string number(double value)
@@ -70,54 +76,57 @@ bool mismatch_sample()
 
 // ---- decks
 
+struct Window {
+    double from = 0;
+    double to = 0;
+};
+
+// A run: a held run has one code and no step; a walk segment has its codes in order, codes[j] taken by
+// load j + 1 (j >= 1), with the select change before it.
 struct RunSpec {
     std::string name;
     const Mode* mode = nullptr;
     int band = 0;
     double vhold = 0;
     bool calibrate = false;
-    int from_code = 0;
-    int to_code = 0;
-    double change = 0;
+    std::vector<int> codes{0};
+    std::vector<double> changes;  // changes[j - 1] is the select change to codes[j]
+    std::vector<Window> reads;    // reads[j] is the window of codes[j]
     double stop = 0;
 };
 
-// Divider preset: Johnson state 0111 of the divide-by-8 count, six clocks before the state that loads.
-// Stages 5 to 8 hold the state's history, and the load register is low.
-std::string divider_preset(double vdd)
+// The generator of the walk's selects: one PWL source a select line, each moving with a 100 ps edge at the
+// change times of the run.
+std::string select_sources(const RunSpec& run, double vdd)
 {
-    const double qb[] = {vdd, 0, 0, 0, 0, vdd, vdd, vdd, vdd};
     std::ostringstream out;
-    out << ".ic";
-    for (int k = 0; k < 9; ++k) out << " v(xdiv.qbd" << k + 1 << ")=" << number(qb[k]);
-    return out.str() + "\n";
+    out << "* Gray selects of this run, written by the line and interpolator bench (meas/fine_bench.cpp)\n";
+    for (const char* mux : {"a", "b"})
+        for (int bit = 0; bit < 3; ++bit) {
+            const auto level = [&](int code) {
+                const auto sel = fine_selects(code);
+                return ((std::string(mux) == "a" ? sel.sel_a : sel.sel_b) >> bit) & 1 ? vdd : 0.0;
+            };
+            out << "vsel" << mux << bit << " sel" << mux << bit << "_source 0 pwl(0 " << number(level(run.codes[0]));
+            for (std::size_t j = 1; j < run.codes.size(); ++j)
+                out << " " << number(run.changes[j - 1]) << " " << number(level(run.codes[j - 1])) << " "
+                    << number(run.changes[j - 1] + 100 * ps) << " " << number(level(run.codes[j]));
+            out << ")\n";
+        }
+    return out.str();
 }
 
-// Select flops hold the starting code in their master latches. Setting q and qb instead lets the open
-// slave copy an unset master at the first clock, and setting every latch node costs twice the CPU in the
-// operating point.
-std::string mux_preset(const std::string& netlist, const Subcircuit& mux, int code, double vdd)
-{
-    const int tap_a = code / 2;
-    const int tap_b = code == 0 ? 8 : tap_a + code % 2;
-    std::ostringstream out;
-    out << ".ic";
-    for (const auto& [node, level] : mux_master_levels(netlist, mux, tap_a, tap_b, vdd))
-        out << " v(xmux." << node << ")=" << number(level);
-    return out.str() + "\n";
-}
-
-DeckJob deck_job(const RunSpec& run, const BenchEnv& env, const std::string& netlist, const Subcircuit& mux)
+DeckJob deck_job(const RunSpec& run, const BenchEnv& env)
 {
     const Mode& mode = *run.mode;
     DeckJob job;
     job.name = run.name;
     job.body_file = "benches/fine.sp";
-    job.files["fine_preset.inc"] = mux_preset(netlist, mux, run.from_code, env.vdd) + divider_preset(env.vdd);
+    job.files["fine_selects.inc"] = select_sources(run, env.vdd);
     auto& p = job.params;
     p["period"] = number(mode.period);
     p["t_first"] = number(first_edge);
-    p["t_change"] = number(run.change);
+    p["t_reset"] = number(reset_release);
     p["t_stop"] = number(run.stop);
     p["t_step"] = "10p";
     p["t_max"] = number(std::floor(mode.period / 50 / ps * 10) / 10 * ps);
@@ -125,29 +134,29 @@ DeckJob deck_job(const RunSpec& run, const BenchEnv& env, const std::string& net
     p["cal"] = run.calibrate ? "1" : "0";
     p["half"] = mode.half ? "1" : "0";
     for (int bit = 0; bit < 3; ++bit) p["bit" + std::to_string(bit)] = std::to_string((run.band >> bit) & 1);
-    const auto from = fine_selects(run.from_code);
-    const auto to = fine_selects(run.to_code);
-    for (int bit = 0; bit < 3; ++bit) {
-        const std::string b = std::to_string(bit);
-        p["a" + b] = std::to_string((from.sel_a >> bit) & 1);
-        p["a" + b + "_next"] = std::to_string((to.sel_a >> bit) & 1);
-        p["b" + b] = std::to_string((from.sel_b >> bit) & 1);
-        p["b" + b + "_next"] = std::to_string((to.sel_b >> bit) & 1);
-    }
     return job;
+}
+
+// Each run of the deck peaks at about 1.4 GB, and signoff runs the corners and the mismatch samples side by
+// side on every core, so a corner starts at most two runs at once and a sample one, unless MAADLL_WORKERS
+// says otherwise (note "Line and interpolator bench: memory of its ngspice runs").
+int fine_workers(std::size_t jobs, bool sample)
+{
+    const char* set = std::getenv("MAADLL_WORKERS");
+    if (set != nullptr && *set != '\0') return deck_workers(jobs);
+    return static_cast<int>(std::max<std::size_t>(1, std::min<std::size_t>(jobs, sample ? 1 : 2)));
 }
 
 struct Runner {
     const BenchEnv& env;
-    std::string netlist;
-    Subcircuit mux;
+    bool sample = false;
     int runs = 0;
 
     std::vector<Table> run(const std::vector<RunSpec>& specs)
     {
         std::vector<DeckJob> jobs;
-        for (const auto& spec : specs) jobs.push_back(deck_job(spec, env, netlist, mux));
-        run_decks(env, jobs, deck_workers(jobs.size()));
+        for (const auto& spec : specs) jobs.push_back(deck_job(spec, env));
+        run_decks(env, jobs, fine_workers(jobs.size(), sample));
         runs += static_cast<int>(jobs.size());
         std::vector<Table> tables;
         for (const auto& spec : specs) tables.push_back(read_table_file(env.dir + "/" + spec.name + "/fine_run.dat"));
@@ -219,6 +228,7 @@ struct Operating {
     double vcal = 0;
     double vctrl = 0;
     double error = 0;
+    bool measured = false;  // the band search ran the chosen band at vcal, and error is its reading
 };
 
 RunSpec held_run(const std::string& name, const Mode& mode, int band, double vhold, bool calibrate)
@@ -229,83 +239,94 @@ RunSpec held_run(const std::string& name, const Mode& mode, int band, double vho
     run.band = band;
     run.vhold = vhold;
     run.calibrate = calibrate;
+    run.reads = {{mode.edge(settle_periods), mode.edge(lock_read_end)}};
     run.stop = mode.edge(lock_read_end + tail);
-    run.change = run.stop + mode.period;
     return run;
 }
 
-// The calibration's band rule (heaviest band still short at vcal), bands 4, 2 and 6 side by side and then
-// the last bit, for every mode at once
+// Where the divider's loads come in a held run, against edge(8 k)
+std::vector<double> load_offsets(const Table& table, const Mode& mode)
+{
+    std::vector<double> offsets;
+    const auto loads = Trace(table).edges("v(load)", Edge::rising);
+    for (double load : loads) {
+        const double k = std::round((load - first_edge) / (load_periods * mode.period) - 0.5);
+        offsets.push_back(load - mode.edge(load_periods * k));
+    }
+    return offsets;
+}
+
+// The calibration's band rule (heaviest band still short at vcal) as the binary search from the top bit,
+// one band a round, for every mode at once
 std::vector<Operating> find_bands(Runner& runner, const std::vector<Mode>& modes)
 {
     std::vector<std::map<int, bool>> short_at(modes.size());
     std::vector<std::map<int, double>> vcal(modes.size());
     std::vector<std::map<int, double>> error(modes.size());
-    const auto measure = [&](const std::vector<std::pair<std::size_t, int>>& wanted) {
+    std::vector<int> band(modes.size(), 0);
+    for (int bit = band_count / 2; bit > 0; bit /= 2) {
         std::vector<RunSpec> specs;
-        for (const auto& [m, band] : wanted)
-            specs.push_back(held_run(modes[m].name("band" + std::to_string(band), ""), modes[m], band, 0, true));
+        for (std::size_t m = 0; m < modes.size(); ++m)
+            specs.push_back(held_run(modes[m].name("band" + std::to_string(band[m] | bit), ""), modes[m], band[m] | bit, 0, true));
         const auto tables = runner.run(specs);
-        for (std::size_t k = 0; k < wanted.size(); ++k) {
-            const auto [m, band] = wanted[k];
+        for (std::size_t m = 0; m < modes.size(); ++m) {
             const Mode& mode = modes[m];
-            const double reading = line_error(tables[k], mode);
-            short_at[m][band] = reading < 0;
-            error[m][band] = reading;
-            vcal[m][band] = Trace(tables[k]).mean("v(vctrl)", mode.edge(settle_periods), mode.edge(lock_read_end));
+            const int tried = band[m] | bit;
+            const double reading = line_error(tables[m], mode);
+            short_at[m][tried] = reading < 0;
+            error[m][tried] = reading;
+            vcal[m][tried] = Trace(tables[m]).mean("v(vctrl)", mode.edge(settle_periods), mode.edge(lock_read_end));
             std::fprintf(stderr, "fine bench: %s band %d at vcal %.4f V: line %+.1f ps from T\n", mode.half ? "320 MHz" : "640 MHz",
-                         band, vcal[m][band], reading / ps);
+                         tried, vcal[m][tried], reading / ps);
+            if (short_at[m][tried]) band[m] = tried;
         }
-    };
-
-    std::vector<std::pair<std::size_t, int>> first;
-    for (std::size_t m = 0; m < modes.size(); ++m)
-        for (int band : {band_count / 2, band_count / 4, 3 * band_count / 4}) first.push_back({m, band});
-    measure(first);
-
-    std::vector<std::pair<std::size_t, int>> second;
-    for (std::size_t m = 0; m < modes.size(); ++m) {
-        const int top = short_at[m][band_count / 2] ? (short_at[m][3 * band_count / 4] ? 3 * band_count / 4 : band_count / 2)
-                                                    : (short_at[m][band_count / 4] ? band_count / 4 : 0);
-        second.push_back({m, top | 1});
     }
-    measure(second);
 
     std::vector<Operating> result;
     for (std::size_t m = 0; m < modes.size(); ++m) {
         Operating point;
         point.band = binary_band(short_at[m], band_count);
+        if (point.band != band[m]) throw MeasError("fine bench: the band search and binary_band disagree");
         // Band 0 is the only one the search can choose without running it; its vcal is that of the others.
         point.vcal = vcal[m].count(point.band) ? vcal[m][point.band] : vcal[m].begin()->second;
-        point.error = error[m].count(point.band) ? error[m][point.band] : 0;
+        point.measured = error[m].count(point.band) > 0;
+        point.error = point.measured ? error[m][point.band] : 0;
         result.push_back(point);
     }
     return result;
 }
 
-// vctrl where tap 8 - tap 0 = T: a point either side of vcal, then single secant points until one lands
-// within lock_target
-void find_locks(Runner& runner, const std::vector<Mode>& modes, std::vector<Operating>& points)
+// First guess of the lock point from one (vctrl, error) point: around the lock point the line's error falls
+// by about two periods per volt of vctrl (tt: 3.06 ns/V at 640 MHz in band 0, 6.53 ns/V at 320 MHz in band 6),
+// and the guess moves by at most 0.15 V.
+double slope_guess(const std::pair<double, double>& point, const Mode& mode)
+{
+    const double move = point.second / (2 * mode.period);
+    return point.first + std::clamp(move, -0.15, 0.15);
+}
+
+// vctrl where tap 8 - tap 0 = T: from the band run at vcal (or a run at vcal when the band was chosen without
+// one), a guess along the expected slope, then single secant points until one lands within lock_target.
+// The lock runs also give the time of the divider's loads at that point.
+void find_locks(Runner& runner, std::vector<Mode>& modes, std::vector<Operating>& points)
 {
     std::vector<std::vector<std::pair<double, double>>> tried(modes.size());
+    std::vector<std::vector<double>> offsets(modes.size());
     std::vector<bool> done(modes.size(), false);
+    for (std::size_t m = 0; m < modes.size(); ++m)
+        if (points[m].measured) tried[m].push_back({points[m].vcal, points[m].error});
     for (int round = 0; round < lock_rounds; ++round) {
         std::vector<RunSpec> specs;
         std::vector<std::size_t> owner;
         for (std::size_t m = 0; m < modes.size(); ++m) {
             if (done[m]) continue;
-            std::vector<double> values;
-            if (round == 0)
-                values = {points[m].vcal - 0.1, points[m].vcal + 0.1};
-            else
-                values = {lock_guess(tried[m])};
-            for (double v : values) {
-                specs.push_back(held_run(modes[m].name("lock" + std::to_string(round) + "_" + std::to_string(specs.size()), ""),
-                                         modes[m], points[m].band, v, false));
-                owner.push_back(m);
-            }
+            const double v = tried[m].empty() ? points[m].vcal
+                             : tried[m].size() == 1 ? slope_guess(tried[m].front(), modes[m])
+                                                    : lock_guess(tried[m]);
+            specs.push_back(held_run(modes[m].name("lock" + std::to_string(round), ""), modes[m], points[m].band, v, false));
+            owner.push_back(m);
         }
-        if (specs.empty()) return;
+        if (specs.empty()) break;
         const auto tables = runner.run(specs);
         for (std::size_t k = 0; k < specs.size(); ++k) {
             const std::size_t m = owner[k];
@@ -313,124 +334,149 @@ void find_locks(Runner& runner, const std::vector<Mode>& modes, std::vector<Oper
             tried[m].push_back({specs[k].vhold, error});
             std::fprintf(stderr, "fine bench: %s lock round %d, vctrl %.5f V: line %+.2f ps from T\n",
                          modes[m].half ? "320 MHz" : "640 MHz", round, specs[k].vhold, error / ps);
-            if (std::fabs(error) <= lock_target && (!done[m] || std::fabs(error) < std::fabs(points[m].error))) {
+            if (std::fabs(error) <= lock_target) {
                 points[m].vctrl = specs[k].vhold;
                 points[m].error = error;
+                offsets[m] = load_offsets(tables[k], modes[m]);
                 done[m] = true;
             }
         }
     }
-    for (std::size_t m = 0; m < modes.size(); ++m)
+    for (std::size_t m = 0; m < modes.size(); ++m) {
         if (!done[m])
             throw MeasError(std::string("fine bench: no lock point within 0.5 ps after ") + std::to_string(lock_rounds) +
                             " rounds at " + (modes[m].half ? "320" : "640") + " MHz");
+        if (offsets[m].size() < 2) throw MeasError("fine bench: fewer than two loads in the lock run");
+        const auto [low, high] = std::minmax_element(offsets[m].begin(), offsets[m].end());
+        if (*high - *low > modes[m].period / 4) throw MeasError("fine bench: the divider's loads do not come every eight periods");
+        double sum = 0;
+        for (double offset : offsets[m]) sum += offset;
+        modes[m].load_offset = sum / offsets[m].size();
+    }
 }
 
-// ---- code and step runs
+// ---- walk segments
 
 struct Reading {
-    CodePhase phase;
+    int code = 0;
+    CodePhase phase;       // phase.phase corrected to the lock point, see read_code
+    double correction = 0; // s, taken off the measured phase
     double duty = 0;
+    double rail_gap = 0;
+    LockReading lock;
 };
 
 struct StepResult {
     FineStep step;
-    Reading before;
-    Reading after;
-    std::size_t runts = 0;
+    const Reading* before = nullptr;
+    const Reading* after = nullptr;
     bool unloaded = false;
     Landing landing;
-    double rail_gap = 0;
-    double lock_mean = 0;
-    double lock_cycle = 0;
 };
 
-RunSpec code_run(const std::string& name, const Mode& mode, const Operating& point, int from, int to, bool step)
+struct SegmentResult {
+    std::vector<Reading> readings;
+    std::vector<StepResult> steps;
+    std::size_t runts = 0;
+};
+
+RunSpec segment_run(const std::string& name, const Mode& mode, const Operating& point, const std::vector<int>& codes)
 {
     RunSpec run;
     run.name = name;
     run.mode = &mode;
     run.band = point.band;
     run.vhold = point.vctrl;
-    run.from_code = from;
-    run.to_code = to;
-    // The first load comes about 0.75 T after the copy of edge load_edge - 1 reaches tap 6.
-    run.change = mode.edge(load_edge - 1 + 0.75 - select_lead);
-    run.stop = mode.edge((step ? new_read_start + read_periods : settle_periods + read_periods) + tail);
+    run.codes = codes;
+    run.reads.clear();
+    for (std::size_t j = 0; j < codes.size(); ++j) {
+        const double load = mode.load(static_cast<int>(j) + 1);
+        if (j > 0) run.changes.push_back(load - select_lead * mode.period);
+        run.reads.push_back({load + read_delay * mode.period, load + (read_delay + read_periods) * mode.period});
+    }
+    run.stop = run.reads.back().to + tail * mode.period;
     return run;
 }
 
-Reading read_code(const Trace& trace, const Mode& mode, double from, double to)
+Reading read_code(const Trace& trace, const Mode& mode, int code, const Window& window, const std::string& run)
 {
     const auto reference = trace.edges("v(clk_in)", Edge::rising);
     const auto rising = trace.edges("v(clk_fine)", Edge::rising);
     const auto falling = trace.edges("v(clk_fine)", Edge::falling);
     Reading reading;
-    reading.phase = code_phase(rising, reference, from, to, mode.period);
-    reading.duty = window_duty(rising, falling, from, to);
-    return reading;
-}
+    reading.code = code;
+    reading.phase = code_phase(rising, reference, window.from, window.to, mode.period);
+    reading.duty = window_duty(rising, falling, window.from, window.to);
 
-// Lock check over [from, to]: the mean loop error within lock_bound. Single cycles move by up to about a
-// ps around the mean with the divider's loads and are only reported.
-LockReading checked_lock(const Trace& trace, const Mode& mode, double from, double to, const std::string& run)
-{
-    const auto reading = lock_reading(trace.cycles(mode.period), from, to);
-    if (reading.cycles + 1 < static_cast<std::size_t>(read_periods))
+    const auto input_up = trace.edges("v(out_a)", Edge::rising);
+    const auto input_down = trace.edges("v(out_a)", Edge::falling);
+    reading.rail_gap = rail_gap(trace.table.column("time"), trace.table.column("v(xinterp.mix)"), input_up, input_down,
+                                window.from, window.to, 2 * trace.half_supply, mix_lead);
+
+    // The lock must still hold. At a held vctrl the loop error moves with the code by about 1 ps at 640 MHz
+    // and 2 ps at 320 MHz (the taps' loads change with the selects), and by a ps or more from run to run with
+    // the simulator's time steps. So the window's mean loop error must stay within 0.05 LSB (5 ps at
+    // 640 MHz, 10 ps at 320 MHz), and the code's phase is taken back to the lock point as the loop would
+    // take it (locked_phase: every cell moves by -e/8 and a code by the mean of its two taps). Single cycles move
+    // by up to a few ps around the mean with the divider's loads and are only reported.
+    reading.lock = lock_reading(trace.cycles(mode.period), window.from, window.to);
+    if (reading.lock.cycles + 1 < static_cast<std::size_t>(read_periods))
         throw MeasError("fine bench: too few loop cycles traced in " + run);
-    if (std::fabs(reading.mean) > lock_bound)
-        throw MeasError("fine bench: tap 8 - tap 0 is " + number(reading.mean / ps) + " ps from T in " + run);
+    if (std::fabs(reading.lock.mean) > mode.period / fine_codes / 20)
+        throw MeasError("fine bench: tap 8 - tap 0 is " + number(reading.lock.mean / ps) + " ps from T in " + run +
+                        " at code " + std::to_string(code));
+    const double locked = locked_phase(reading.phase.phase, code, reading.lock.mean, mode.period);
+    reading.correction = locked_correction(code, reading.lock.mean);
+    reading.phase.phase = locked;
     return reading;
 }
 
-StepResult read_step(const Table& table, const Mode& mode, const FineStep& step, const RunSpec& run)
+SegmentResult read_segment(const Table& table, const RunSpec& run)
 {
+    const Mode& mode = *run.mode;
     const Trace trace(table);
-    const double old_from = mode.edge(settle_periods);
-    const double old_to = mode.edge(settle_periods + read_periods);
-    const double new_from = mode.edge(new_read_start);
-    const double new_to = mode.edge(new_read_start + read_periods);
-
-    // the load must come half a load period after the select change
-    const auto loads = trace.edges("v(load)", Edge::rising);
-    const auto load = std::upper_bound(loads.begin(), loads.end(), run.change);
-    if (load == loads.end() || std::fabs(*load - run.change - select_lead * mode.period) > mode.period / 2)
-        throw MeasError("fine bench: the load in " + run.name + " does not come " + std::to_string(select_lead) +
-                        " periods after the select change");
-    if (*load < old_to) throw MeasError("fine bench: the load in " + run.name + " comes before the starting code is read");
-
-    StepResult result;
-    result.step = step;
-    result.before = read_code(trace, mode, old_from, old_to);
-    result.after = read_code(trace, mode, new_from, new_to);
-    for (const auto& lock : {checked_lock(trace, mode, old_from, old_to, run.name), checked_lock(trace, mode, new_from, new_to, run.name)}) {
-        if (std::fabs(lock.mean) > std::fabs(result.lock_mean)) result.lock_mean = lock.mean;
-        if (std::fabs(lock.worst) > std::fabs(result.lock_cycle)) result.lock_cycle = lock.worst;
-    }
+    SegmentResult result;
+    result.readings.reserve(run.codes.size());
+    for (std::size_t j = 0; j < run.codes.size(); ++j)
+        result.readings.push_back(read_code(trace, mode, run.codes[j], run.reads[j], run.name));
 
     const auto rising = trace.edges("v(clk_fine)", Edge::rising);
     const auto falling = trace.edges("v(clk_fine)", Edge::falling);
     const auto reference = trace.edges("v(clk_in)", Edge::rising);
-    result.runts = runt_pulses(rising, falling, old_from, new_to, runt_fraction * mode.period);
-    const std::size_t misplaced = misplaced_periods(rising, reference, result.before.phase.phase, old_from, new_to, mode.period);
+    const auto loads = trace.edges("v(load)", Edge::rising);
+    result.runts = runt_pulses(rising, falling, run.reads.front().from, run.reads.back().to, runt_fraction * mode.period);
 
-    std::vector<std::vector<double>> gates;
-    for (int tap : {step.old_tap, step.new_tap}) {
-        const auto [p, n] = gate_nets(step.mux_b, tap);
-        gates.push_back(trace.both("v(xmux." + p + ")", run.change));
-        gates.push_back(trace.both("v(xmux." + n + ")", run.change));
+    for (std::size_t j = 1; j < run.codes.size(); ++j) {
+        const double change = run.changes[j - 1];
+        const double next_change = j < run.changes.size() ? run.changes[j] : run.stop;
+        // the load must come half a load period after the select change
+        const auto load = std::upper_bound(loads.begin(), loads.end(), change);
+        if (load == loads.end() || std::fabs(*load - change - select_lead * mode.period) > mode.period / 2)
+            throw MeasError("fine bench: the load after change " + std::to_string(j) + " in " + run.name + " does not come " +
+                            std::to_string(select_lead) + " periods after it");
+        if (*load < run.reads[j - 1].to) throw MeasError("fine bench: a load in " + run.name + " comes before its code is read");
+
+        StepResult step;
+        step.step = fine_step(run.codes[j - 1], run.codes[j]);
+        step.before = &result.readings[j - 1];
+        step.after = &result.readings[j];
+        const std::size_t misplaced =
+            misplaced_periods(rising, reference, step.before->phase.phase, run.reads[j - 1].from, run.reads[j].to, mode.period);
+
+        std::vector<std::vector<double>> gates;
+        for (int tap : {step.step.old_tap, step.step.new_tap}) {
+            const auto [p, n] = gate_nets(step.step.mux_b, tap);
+            for (const auto& net : {p, n}) {
+                auto edges = trace.both("v(xmux." + net + ")", change);
+                edges.erase(std::lower_bound(edges.begin(), edges.end(), next_change), edges.end());
+                gates.push_back(edges);
+            }
+        }
+        const auto earlier = trace.edges("v(tap" + std::to_string(step.step.earlier_tap) + "c)", Edge::falling);
+        step.landing = step_landing(gates, earlier, mode.period);
+        step.unloaded = !step.landing.found || misplaced > 0;
+        result.steps.push_back(step);
     }
-    const auto earlier = trace.edges("v(tap" + std::to_string(step.earlier_tap) + "c)", Edge::falling);
-    result.landing = step_landing(gates, earlier, mode.period);
-    result.unloaded = !result.landing.found || misplaced > 0;
-
-    const auto input_up = trace.edges("v(out_a)", Edge::rising);
-    const auto input_down = trace.edges("v(out_a)", Edge::falling);
-    const auto& time = table.column("time");
-    const auto& mix = table.column("v(xinterp.mix)");
-    const double vdd = 2 * trace.half_supply;
-    result.rail_gap = std::max(rail_gap(time, mix, input_up, input_down, old_from, old_to, vdd, mix_lead),
-                               rail_gap(time, mix, input_up, input_down, new_from, new_to, vdd, mix_lead));
     return result;
 }
 
@@ -450,57 +496,77 @@ void print_linearity(const Mode& mode, const std::vector<double>& phases, const 
     std::printf("%s = %.3f\n", mode.name("duty", "pct").c_str(), 100 * worst_duty(duties));
 }
 
-void print_walk(const Mode& mode, const std::vector<StepResult>& results)
+// Codes, duty and lock of every reading. A code's phase is the first reading of it; every later reading of
+// the same code must repeat it.
+void print_codes(const Mode& mode, const std::vector<SegmentResult>& segments)
 {
     std::vector<double> phases(fine_codes, -1);
-    for (const auto& r : results)
-        if (r.step.to == (r.step.from + 1) % fine_codes) phases[r.step.from] = r.before.phase.phase;
+    for (const auto& segment : segments)
+        for (const auto& reading : segment.readings)
+            if (phases[reading.code] < 0) phases[reading.code] = reading.phase.phase;
     for (double phase : phases)
-        if (phase < 0) throw MeasError("fine bench: a code has no up step to read it from");
+        if (phase < 0) throw MeasError("fine bench: a code was never read");
 
     std::vector<double> duties;
     double spread = 0;
     double repeat = 0;
-    double early = 0;
-    double late = 0;
     double gap = 0;
     double lock = 0;
     double cycle = 0;
-    std::size_t runts = 0;
-    std::size_t unloaded = 0;
-    bool first = true;
-    for (const auto& r : results) {
-        for (const auto* reading : {&r.before, &r.after}) {
-            duties.push_back(reading->duty);
-            spread = std::max(spread, reading->phase.spread);
-        }
-        for (const auto& [code, reading] : {std::pair{r.step.from, &r.before}, std::pair{r.step.to, &r.after}}) {
-            const double shift = reading->phase.phase - phases[code];
-            repeat = std::max(repeat, std::fabs(shift - mode.period * std::floor(shift / mode.period + 0.5)));
-        }
-        runts += r.runts;
-        if (r.unloaded) ++unloaded;
-        if (r.landing.found) {
-            early = first ? r.landing.early : std::min(early, r.landing.early);
-            late = first ? r.landing.late : std::min(late, r.landing.late);
-            first = false;
-        }
-        gap = std::max(gap, r.rail_gap);
-        if (std::fabs(r.lock_mean) > std::fabs(lock)) lock = r.lock_mean;
-        if (std::fabs(r.lock_cycle) > std::fabs(cycle)) cycle = r.lock_cycle;
+    double run_lock = 0;
+    double correction = 0;
+    for (const auto& segment : segments) {
+        double sum = 0;
+        for (const auto& reading : segment.readings) sum += reading.lock.mean;
+        const double mean = sum / segment.readings.size();
+        if (std::fabs(mean) > std::fabs(run_lock)) run_lock = mean;
     }
-    if (first) throw MeasError("fine bench: no step switched its gates");
-
+    for (const auto& segment : segments)
+        for (const auto& reading : segment.readings) {
+            correction = std::max(correction, std::fabs(reading.correction));
+            duties.push_back(reading.duty);
+            spread = std::max(spread, reading.phase.spread);
+            const double shift = reading.phase.phase - phases[reading.code];
+            repeat = std::max(repeat, std::fabs(shift - mode.period * std::floor(shift / mode.period + 0.5)));
+            gap = std::max(gap, reading.rail_gap);
+            if (std::fabs(reading.lock.mean) > std::fabs(lock)) lock = reading.lock.mean;
+            if (std::fabs(reading.lock.worst) > std::fabs(cycle)) cycle = reading.lock.worst;
+        }
     print_linearity(mode, phases, duties);
-    std::printf("%s = %zu\n", mode.name("runt", "pulses").c_str(), runts);
-    std::printf("%s = %zu\n", mode.name("unloaded", "steps").c_str(), unloaded);
-    std::printf("%s = %.1f\n", mode.name("land_margin_early", "ps").c_str(), early / ps);
-    std::printf("%s = %.1f\n", mode.name("land_margin_late", "ps").c_str(), late / ps);
     std::printf("%s = %.2f\n", mode.name("mix_rail_gap", "pct").c_str(), 100 * gap);
     std::printf("%s = %.3f\n", mode.name("code_spread_max", "ps").c_str(), spread / ps);
     std::printf("%s = %.3f\n", mode.name("repeat_shift_max", "ps").c_str(), repeat / ps);
     std::printf("%s = %.3f\n", mode.name("lock_error_max", "ps").c_str(), std::fabs(lock) / ps);
     std::printf("%s = %.3f\n", mode.name("lock_cycle_error_max", "ps").c_str(), std::fabs(cycle) / ps);
+    std::printf("%s = %.3f\n", mode.name("lock_run_error_max", "ps").c_str(), std::fabs(run_lock) / ps);
+    std::printf("%s = %.3f\n", mode.name("phase_correction_max", "ps").c_str(), correction / ps);
+}
+
+void print_walk(const Mode& mode, const std::vector<SegmentResult>& segments)
+{
+    double early = 0;
+    double late = 0;
+    std::size_t runts = 0;
+    std::size_t unloaded = 0;
+    std::size_t steps = 0;
+    bool first = true;
+    for (const auto& segment : segments) {
+        runts += segment.runts;
+        for (const auto& step : segment.steps) {
+            ++steps;
+            if (step.unloaded) ++unloaded;
+            if (!step.landing.found) continue;
+            early = first ? step.landing.early : std::min(early, step.landing.early);
+            late = first ? step.landing.late : std::min(late, step.landing.late);
+            first = false;
+        }
+    }
+    if (first) throw MeasError("fine bench: no step switched its gates");
+    if (steps != walk_steps().size()) throw MeasError("fine bench: the segments do not hold every step of the walk");
+    std::printf("%s = %zu\n", mode.name("runt", "pulses").c_str(), runts);
+    std::printf("%s = %zu\n", mode.name("unloaded", "steps").c_str(), unloaded);
+    std::printf("%s = %.1f\n", mode.name("land_margin_early", "ps").c_str(), early / ps);
+    std::printf("%s = %.1f\n", mode.name("land_margin_late", "ps").c_str(), late / ps);
 }
 
 }  // namespace
@@ -511,15 +577,13 @@ int fine_bench(const BenchEnv& env)
     const double cpu_start = child_cpu_seconds();
     const bool sample = mismatch_sample();
     if (sample)
-        std::fprintf(stderr, "fine bench: mismatch sample, so only the band, the lock point and the 16 codes at 640 MHz "
-                             "are run, and only dnl_lsb, inl_lsb and duty_pct (with its lowest and highest) are printed\n");
+        std::fprintf(stderr, "fine bench: mismatch sample, so only the band, the lock point and the up walk at 640 MHz "
+                             "are run, and only the codes, dnl_lsb, inl_lsb and duty_pct (with its lowest and highest) are printed\n");
 
     std::vector<Mode> modes{{false, 1562.5 * ps}};
     if (!sample) modes.push_back({true, 3125 * ps});
 
-    Runner runner{env, slurp_file(env.netlist), {}, 0};
-    runner.mux = subcircuit(runner.netlist, "tap_mux");
-
+    Runner runner{env, sample, 0};
     auto points = find_bands(runner, modes);
     find_locks(runner, modes, points);
     for (std::size_t m = 0; m < modes.size(); ++m) {
@@ -527,45 +591,25 @@ int fine_bench(const BenchEnv& env)
         std::printf("%s = %.4f\n", modes[m].name("vcal", "").c_str(), points[m].vcal);
         std::printf("%s = %.5f\n", modes[m].name("lock_vctrl", "").c_str(), points[m].vctrl);
         std::printf("%s = %.3f\n", modes[m].name("lock_point_error", "ps").c_str(), points[m].error / ps);
+        std::printf("%s = %.1f\n", modes[m].name("load_offset", "ps").c_str(), modes[m].load_offset / ps);
     }
 
-    if (sample) {
-        const Mode& mode = modes.front();
-        std::vector<RunSpec> specs;
-        for (int code = 0; code < fine_codes; ++code)
-            specs.push_back(code_run("code" + std::to_string(code), mode, points.front(), code, code, false));
-        const auto tables = runner.run(specs);
-        std::vector<double> phases;
-        std::vector<double> duties;
-        double lock = 0;
-        for (std::size_t k = 0; k < specs.size(); ++k) {
-            const Trace trace(tables[k]);
-            const double from = mode.edge(settle_periods);
-            const double to = mode.edge(settle_periods + read_periods);
-            const auto reading = read_code(trace, mode, from, to);
-            phases.push_back(reading.phase.phase);
-            duties.push_back(reading.duty);
-            const double mean = checked_lock(trace, mode, from, to, specs[k].name).mean;
-            if (std::fabs(mean) > std::fabs(lock)) lock = mean;
-        }
-        print_linearity(mode, phases, duties);
-        std::printf("lock_error_max_ps = %.3f\n", std::fabs(lock) / ps);
-    } else {
-        std::vector<RunSpec> specs;
-        std::vector<FineStep> steps;
-        for (std::size_t m = 0; m < modes.size(); ++m)
-            for (const auto& step : walk_steps()) {
-                const std::string name = modes[m].name("step" + std::to_string(step.from) + "_" + std::to_string(step.to), "");
-                specs.push_back(code_run(name, modes[m], points[m], step.from, step.to, true));
-                steps.push_back(step);
-            }
-        const auto tables = runner.run(specs);
-        for (std::size_t m = 0; m < modes.size(); ++m) {
-            std::vector<StepResult> results;
-            for (std::size_t k = 0; k < specs.size(); ++k)
-                if (specs[k].mode == &modes[m]) results.push_back(read_step(tables[k], modes[m], steps[k], specs[k]));
-            print_walk(modes[m], results);
-        }
+    std::vector<RunSpec> specs;
+    for (const auto& mode : modes) {
+        const std::size_t m = &mode - modes.data();
+        for (const auto& codes : walk_segments(segment_steps, sample))
+            specs.push_back(segment_run(mode.name("walk" + std::to_string(codes.front()) + "_" + std::to_string(codes.back()) +
+                                                      (codes[1] == (codes[0] + 1) % fine_codes ? "_up" : "_down"),
+                                                  ""),
+                                        mode, points[m], codes));
+    }
+    const auto tables = runner.run(specs);
+    for (const auto& mode : modes) {
+        std::vector<SegmentResult> segments;
+        for (std::size_t k = 0; k < specs.size(); ++k)
+            if (specs[k].mode == &mode) segments.push_back(read_segment(tables[k], specs[k]));
+        print_codes(mode, segments);
+        if (!sample) print_walk(mode, segments);
     }
 
     const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall_start).count();

@@ -161,6 +161,7 @@ void measure_walk(const Table& table, const std::vector<int>& codes, const std::
 
     // phase, duty and loop error of every entry
     std::vector<double> phases(fine_codes, 0);
+    std::vector<double> locked(fine_codes, 0);
     std::vector<double> duties;
     double spread = 0;
     double lock_error = 0;
@@ -173,6 +174,8 @@ void measure_walk(const Table& table, const std::vector<int>& codes, const std::
         duties.push_back(window_duty(rising, falling, start, end));
         if (n < static_cast<std::size_t>(fine_codes)) {
             phases[codes[n]] = phase.phase;
+            // the phase at the exact lock point, as the line and interpolator bench reads it
+            locked[codes[n]] = locked_phase(phase.phase, codes[n], lock_reading(cycles, start, end).mean, period);
         } else {
             const double shift = phase.phase - phases[codes[n]];
             repeat_shift = std::max(repeat_shift, std::fabs(shift - period * std::floor(shift / period + 0.5)));
@@ -194,6 +197,7 @@ void measure_walk(const Table& table, const std::vector<int>& codes, const std::
     const auto fine = fine_linearity(phases, period);
     for (int c = 0; c < fine_codes; ++c) std::printf("phase_c%d_ps = %.3f\n", c, phases[c] / ps);
     for (int c = 0; c < fine_codes; ++c) std::printf("step_c%d_ps = %.3f\n", c, fine.steps[c] / ps);
+    for (int c = 0; c < fine_codes; ++c) std::printf("locked_phase_c%d_ps = %.3f\n", c, locked[c] / ps);
     std::printf("code_spread_max_ps = %.3f\n", spread / ps);
     std::printf("repeat_shift_max_ps = %.3f\n", repeat_shift / ps);
     std::printf("lock_error_max_ps = %.3f\n", lock_error / ps);

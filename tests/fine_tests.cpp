@@ -344,6 +344,53 @@ void test_lock(const std::string&)
     throws([] { lock_guess({{0.9, NAN}, {1.0, 1e-12}}); }, "lock guess: NaN fails");
 }
 
+void test_segments(const std::string&)
+{
+    const auto walk = walk_steps();
+    const auto whole = walk_segments(8, false);
+    check(whole.size() == 4, "segments: four segments of eight steps");
+    check(whole[0] == std::vector<int>{0, 1, 2, 3, 4, 5, 6, 7, 8}, "segments: the first goes up from code 0");
+    check(whole[1] == std::vector<int>{8, 9, 10, 11, 12, 13, 14, 15, 0}, "segments: the second crosses the wrap up");
+    check(whole[2] == std::vector<int>{15, 14, 13, 12, 11, 10, 9, 8, 7}, "segments: the third goes down from code 15");
+    check(whole[3] == std::vector<int>{7, 6, 5, 4, 3, 2, 1, 0, 15}, "segments: the fourth crosses the wrap down");
+    // uneven segments still hold every step of the walk once, in order
+    const auto odd = walk_segments(5, false);
+    std::vector<std::pair<int, int>> held;
+    for (const auto& codes : odd) {
+        check(codes.size() >= 2 && codes.size() <= 6, "segments: at most five steps each");
+        for (std::size_t k = 1; k < codes.size(); ++k) held.push_back({codes[k - 1], codes[k]});
+    }
+    check(held.size() == walk.size(), "segments: every step once");
+    bool same = true;
+    for (std::size_t k = 0; k < std::min(held.size(), walk.size()); ++k)
+        same = same && held[k].first == walk[k].from && held[k].second == walk[k].to;
+    check(same, "segments: the steps in the walk's order");
+    const auto up = walk_segments(8, true);
+    check(up.size() == 2 && up[1].back() == 0, "segments: the up walk alone ends across the wrap at code 0");
+    const auto up_odd = walk_segments(5, true);
+    std::size_t up_steps = 0;
+    for (const auto& codes : up_odd) {
+        up_steps += codes.size() - 1;
+        for (std::size_t k = 1; k < codes.size(); ++k) check(codes[k] == (codes[k - 1] + 1) % 16, "segments: up steps only");
+    }
+    check(up_steps == 16, "segments: the up walk holds sixteen steps");
+    throws([] { walk_segments(0, false); }, "segments: zero steps fail");
+}
+
+void test_locked_phase(const std::string&)
+{
+    near(locked_phase(1000 * ps, 8, 16 * ps, period), 992 * ps, 1e-18, "locked phase: code 8 takes half the error off");
+    near(locked_phase(1000 * ps, 0, 16 * ps, period), 992 * ps, 1e-18, "locked phase: code 0 mixes taps 0 and 8, half the error");
+    near(locked_phase(1000 * ps, 1, 16 * ps, period), 999 * ps, 1e-18, "locked phase: code 1 sits half a cell after tap 0");
+    near(locked_correction(15, 16 * ps), 15 * ps, 1e-18, "locked correction: code 15 on taps 7 and 8");
+    near(locked_phase(1000 * ps, 4, -8 * ps, period), 1002 * ps, 1e-18, "locked phase: a short line moves it later");
+    near(locked_phase(2 * ps, 15, 16 * ps, period), period - 13 * ps, 1e-18, "locked phase: folded into the period");
+    near(locked_phase(period - 1 * ps, 15, -16 * ps, period), 14 * ps, 1e-18, "locked phase: folded from above");
+    throws([] { locked_phase(1e-9, 3, 1e-12, 0); }, "locked phase: no period fails");
+    throws([] { locked_phase(NAN, 3, 1e-12, period); }, "locked phase: NaN fails");
+    throws([] { locked_phase(1e-9, 16, 1e-12, period); }, "locked phase: code 16 fails");
+}
+
 void test_netlist(const std::string&)
 {
     const std::string netlist =
@@ -384,5 +431,7 @@ const test::Case rail_case("fine_rail_gap", test_rail_gap);
 const test::Case misplaced_case("fine_misplaced", test_misplaced);
 const test::Case lock_case("fine_lock", test_lock);
 const test::Case netlist_case("fine_netlist", test_netlist);
+const test::Case segments_case("fine_segments", test_segments);
+const test::Case locked_case("fine_locked_phase", test_locked_phase);
 
 }  // namespace

@@ -88,7 +88,7 @@ prints.
 | `make loop-half`, `make loop-gap` | the 320 MHz loop and the clock-gap run at tt |
 | `make loop-lag` | the line started 0.1 ns long at tt, a recorded run outside CI (doc/plots/lag_transient.png) |
 | `make reset-bench` | the Icarus reset run of maadll_ctrl |
-| `make fine-bench` | the line and interpolator bench at tt, outside CI until its runs fit (about two core-hours) |
+| `make fine-bench` | the line and interpolator bench at tt alone, while working (CI runs it at every corner and on the ten samples) |
 | `make fine` | the whole-core fine walk at tt and ss, a recorded run outside CI that cross-checks the line and interpolator bench (about an hour a corner) |
 | `make noise` | the random jitter estimate at ss, a recorded run outside CI |
 | `make gds`, `make gds-png` | draws the dll_line slice and line into build/gds with gdstk, and the slice's picture in doc/img |

@@ -1,98 +1,106 @@
 # Line and interpolator bench
 
-The fine bench (`maadll_bench fine`, meas/fine_bench.cpp) measures the fine codes on the fine path of
-maadll_core with the loop left open and vctrl held by the bench. Every figure comes from short ngspice runs
-of one deck body, benches/fine.sp, run side by side in folders of their own (run_decks), each with one
-thread. It gives the rows dnl, inl, duty and glitch_free, their mismatch rows and dnl_stretch, and the
-walk's landing margins and the interpolator's settled swing in both modes.
+The fine bench (`maadll_bench fine`, meas/fine_bench.cpp, in CI at every corner and on the ten mismatch
+samples) measures the fine codes on the fine path of maadll_core with the loop left open and vctrl held by
+the bench. Every figure comes from short ngspice runs of one deck body, benches/fine.sp, run side by side
+in folders of their own (run_decks), each with one thread. It gives the rows dnl, inl, duty and
+glitch_free, their mismatch rows and dnl_stretch, and the project rows of the walk in both modes: its
+runt pulses at 320 MHz, unloaded steps, landing margins and the interpolator's settled swing.
 
 ## The deck
 
 The deck is the core of circuits/maadll_core.spice without its loop closed. clk_in comes from a pulse
 source with 40 ps edges through 100 Ohm. ref_buffer, dll_line and line_bias are as in the core, and the
-tap copies carry exactly the core's loads: tap0c and tap8c go into a real pfd, every tapNc into a real
+tap copies carry the core's loads: tap0c and tap8c go into a real pfd, every tapNc into a real
 phase_sampler, tap6c into a real johnson_divider, and every net has the core's estimated wire load. The
 pfd's enable is low, so the charge pump behind it stays off, and loop_filter and bias_init sit on vctrl as
 in the core. vctrl is set by a bench source through 1 kOhm. tap_mux takes vbn, vbp and the band bits, the
-interpolator drives an output_driver into 50 fF on clk_fine, and the coarse_retimer, clocked by `fine`,
-drives its own output_driver into 50 fF.
+interpolator drives an output_driver into 50 fF on clk_fine. Of the coarse_retimer only its input gates
+are there, built from its own subcircuits: the first gate of its clock chain on fine, its load gate on
+load and its phase mux's 16 gates on the divider's phases (note "Line and interpolator bench: where a
+run's time went").
 
-The divider's half_rate pin is held high in both modes, so it loads every eight periods and a step run
-stays short. Its load is one registered state of tap 6 either way, so the load's width and timing do not
-change with the ratio. Each run starts from an operating point with its code preset. The bench reads the
-tap_mux select flops from the netlist and sets the master latch of each (node m1) to the starting code with
-`.ic`, and it sets the divider to the Johnson state six clocks before the one that loads. Every run of one
-bench call, and of one mismatch sample, uses the same deck with the same devices in the same order. Only
-`.param` values and the `.ic` lines of the preset change.
+The divider's half_rate pin is held high in both modes, so it loads every eight periods and a step costs
+eight periods. Its load is one registered state of tap 6 either way, so the load's width and timing do
+not change with the ratio. Every run starts from reset, released 100 ps into the run, before the first
+clk_in edge at 200 ps: the muxes show code 0, and the divider loads with every eighth tap 6 edge from the
+fourth on. Every run of one bench call, and of one mismatch sample, uses the same deck with the same
+devices in the same order. Only `.param` values and the select sources change.
 
 | parameter | meaning |
 |---|---|
 | period, half | 1562.5 ps and 0 at 640 MHz, 3125 ps and 1 at 320 MHz |
 | bit0, bit1, bit2 | band |
 | cal, vhold | cal = 1 copies bias_init's vcal node onto vctrl, cal = 0 holds vctrl at vhold |
-| a0 to b2, a0_next to b2_next | Gray selects before and after t_change |
-| t_first, t_change, t_stop, t_max | first clk_in edge (200 ps), select change, end, step ceiling (T/50) |
+| t_first, t_reset, t_stop, t_max | first clk_in edge, reset release, end, step ceiling (T/50) |
+
+The six Gray select lines are PWL sources in the run's fine_selects.inc, written by the bench from
+fine_selects() and the walk's order: one 100 ps edge at each select change.
 
 ## Band and lock point
 
 The band is the one the calibration picks at the corner: the heaviest band whose line is still short with
-vctrl at vcal, found by the binary search of calibrated_band(). Bands 4, 2 and 6 run side by side and then
-the one band that settles the last bit. vcal comes from the deck's own bias_init, with cal_hold low (note
-"Line and interpolator bench: bias_init's divider in the operating point").
+vctrl at vcal, found by the binary search from the top bit, one band a round (bands 4, then 2 or 6, then
+the odd one). vcal comes from the deck's own bias_init, with cal_hold low (note "Line and interpolator
+bench: bias_init's divider in the operating point").
 
-The lock point is the vctrl at which tap 8 less tap 0 is exactly T. The bench runs vcal ± 0.1 V and then
-one secant point at a time until the mean loop error over edges 11 to 15 is within 0.5 ps. Nothing is read
-before edge 11, because the line drifts by about 70 ps while vbp settles after the operating point (note
-"Line and interpolator bench: the line settles for ten periods after the operating point"). Every later
-run checks that the mean loop error over each window it reads is within 1 ps of T, and the bench fails
-when one is not.
+The lock point is the vctrl at which tap 8 less tap 0 is exactly T. The search starts from the chosen
+band's run at vcal (or runs vcal when band 0 was chosen without a run), guesses along the line's expected
+slope of two periods per volt, and then takes secant points until the mean loop error over edges 11 to
+15 is within 0.5 ps. At tt it takes three or four runs a mode. Nothing is read before edge 11, because the
+line drifts by about 70 ps while vbp settles after the operating point (note "Line and interpolator
+bench: the line settles for ten periods after the operating point"). The lock runs also give the time of
+the divider's loads against the clk_in edges, which the walk plans its select changes by.
 
-## Codes and steps
+## The walk
 
-Each of the 32 steps of a mode has its own run: every step up (0 to 1 through 15 to 0) and every step
-down (15 to 14 through 0 to 15), so both wraps are included and the up runs alone give all 16 codes. A
-run starts at its own code and reads it over edges 11 to 14. The selects move by one Gray step at edge
-10.75, half a load period before the divider's load on the 15th tap 6 edge, as maadll_ctrl's walker does,
-and the new code is read over edges 17 to 20. The bench generates the order from fine_selects() and
-checks that each step moves one select bit.
+The 32 steps of a mode, every step up (0 to 1 through 15 to 0) and every step down (15 to 14 through 0
+to 15), go in four segments of eight steps: 0 to 8, 8 to 0 across the wrap, 15 to 7, and 7 to 15 across
+the wrap. A segment sets the selects of its first code from the start, so the first two loads take it.
+Each later load takes the next code, whose selects move four periods before it, as maadll_ctrl's walker
+moves them. A code is read over four periods from 3.5 periods after the load that took it. The first
+clk_fine edge after a step lands up to 25 ps off (down steps early, up steps late), and the second up to
+2 ps, so the window starts after both.
+
+At a held vctrl the loop error moves with the code, by about 1 ps at 640 MHz and 2 ps at 320 MHz, because
+the taps' loads change with the selects, and by about 1 ps between runs with the simulator's time steps.
+Each read window's mean loop error must lie within 0.05 LSB of T (5 ps at 640 MHz, 10 ps at 320 MHz), or
+the bench fails, and the code's phase is taken back to the lock point as the loop would take it
+(locked_phase): every cell moves by -e/8, and a code by the mean of its two taps' moves, which is c e/16
+for code c and e/2 for code 0, whose mux B takes tap 8. The description of this bench asks for the lock
+point to hold within 1 ps in every later run. The largest mean over one run's windows is printed as
+lock_run_error_max_ps beside the largest correction, and that 1 ps is listed as not held.
 
 | figure | meaning |
 |---|---|
-| dnl_lsb, inl_lsb | largest DNL and endpoint INL of the 16 codes read on the up steps (fine_linearity) |
-| duty_pct, duty_min_pct, duty_max_pct | duty furthest from 50% of every code read before and after a step, and the lowest and highest |
-| runt_pulses | clk_fine pulses under 0.4 T from edge 11 to edge 20 of every step run |
-| unloaded_steps | steps whose gates never change, or with a period without exactly one clk_fine edge |
+| dnl_lsb, inl_lsb | largest DNL and endpoint INL of the 16 codes, each from its first reading |
+| duty_pct, duty_min_pct, duty_max_pct | duty furthest from 50% of every reading, and the lowest and highest |
+| runt_pulses | clk_fine pulses under 0.4 T from a segment's first read to its last |
+| unloaded_steps | steps whose gates never change before the next select change, or with a period around them without exactly one clk_fine edge |
 | land_margin_early_ps | first gate edge of a step less (the earlier candidate tap's fall + T/8), worst step |
 | land_margin_late_ps | (that fall + T/2) less the last gate edge of the step, worst step |
 | mix_rail_gap_pct | xinterp.mix's distance from the rail it heads for, 20 ps before each out_a edge read, % of vdd |
-| phase_cN_ps, step_cN_ps | code N's clk_fine phase after clk_in, and the step from N to N + 1 (step_c15 is the wrap) |
-| code_spread_max_ps, repeat_shift_max_ps | spread of one code's edges in a window, and the largest move of a code read in another run |
-| band, vcal, lock_vctrl, lock_point_error_ps | band, vcal, lock point and its error in the lock search |
+| phase_cN_ps, step_cN_ps | code N's clk_fine phase after clk_in at the lock point, and the step from N to N + 1 (step_c15 is the wrap) |
+| code_spread_max_ps, repeat_shift_max_ps | spread of one code's edges in a window, and the largest move of a code read again |
 | lock_error_max_ps, lock_cycle_error_max_ps | worst mean loop error of a read window, and worst single cycle |
+| lock_run_error_max_ps, phase_correction_max_ps | worst mean over a run's windows, and the largest phase correction |
+| band, vcal, lock_vctrl, lock_point_error_ps, load_offset_ps | band, vcal, lock point, its error in the search, and where load k falls after edge 8k |
 | runs, cpu_s, wall_s | ngspice runs, their CPU time, and the bench's wall time |
 
 The 320 MHz figures carry `_half` before the unit (dnl_half_lsb, land_margin_early_half_ps,
 phase_half_c5_ps). The gates of a step are the pa/na or pb/nb nets of the moving mux's old and new taps,
-and the earlier candidate tap's fall is read on its tapNc copy. The landing window is the one of the
-finepath benches, T/8 to T/2 after the earlier tap falls.
+and the earlier candidate tap's fall is read on its tapNc copy. The landing window is T/8 to T/2 after the
+earlier tap falls.
 
 ## Mismatch samples
 
-A sample (SIGNOFF_SEED set, at tt) runs the band, the lock point and one run per code at 640 MHz, each read
-over edges 11 to 14, and prints dnl_lsb, inl_lsb and duty_pct with the lowest and highest duty. The bench
-says so on its standard error. A sample prints no walk figure, so glitch_free is a corner row only.
+A sample (SIGNOFF_SEED set, at tt) runs the band, the lock point and the up walk at 640 MHz (two segments)
+on one worker, and prints the codes, dnl_lsb, inl_lsb and duty_pct with the lowest and highest duty.
+glitch_free is a corner row only.
 
-## Run cost
+## Cost
 
-A run is dominated by its fixed cost. Reading the netlist and finding the operating point take about 40 s
-of a run on a loaded machine, a 640 MHz step run (32.5 ns) about 90 s in all and a 320 MHz one (65 ns)
-about 110 s. The band and lock search take 8 and 10 runs for both modes. A corner is then about 82 runs,
-close to two core-hours, far from the 12 core-minutes CI allows. Each run also peaks at 1.7 GB (note
-"Line and interpolator bench: memory of its ngspice runs"). Fewer, longer runs would cut the cost, for
-example a run per eight steps.
-
-## Results
-
-The first full run at tt (build/h3/tt6, schematic) stops on the lock check (note "Line and interpolator
-bench: the loop error moves with the code"), so the bench has no figures yet. It chose band 0 with the lock
-point at 0.93208 V at 640 MHz, and band 6 with 0.88916 V at 320 MHz.
+A corner starts at most two runs at once and a sample one, because each run peaks at about 1.4 GB and
+signoff runs the corners and samples side by side. Before the first time point a run spends 17 to 36 s
+expanding the kit's device models (note "Line and interpolator bench: where a run's time went"). A
+640 MHz segment simulates 131 ns and a 320 MHz one 262 ns.

@@ -181,3 +181,32 @@ The two samples (tt, schematic, build/fine/s6_mc2, the 16 codes walked up once) 
 Mismatch widens the duty spread from code to code as ss does, and both samples miss the duty row. Sample
 2 passed the lock check with no cycle to spare, and at ss the margin was two cycles, so the lock window is
 tight and a later sample may fail the check rather than a row.
+
+## Cross-check of the line and interpolator bench (this revision)
+
+`make fine` ran on the repaired circuits at tt and ss (private folder build/s1/core, schematic). It took
+about 35 minutes for both corners side by side, with the fine bench's corner runs on the same machine.
+
+| figure | tt | ss |
+|---|---|---|
+| dnl_lsb | 0.107 | 0.178 |
+| inl_lsb | 0.088 | 0.118 |
+| duty_pct, lowest to highest | 47.01 to 48.01 | 48.81 to 52.47 |
+| runt_pulses, 32 steps | 0 | 9 |
+| lock_error_max_ps | 11.3 | 28.7 |
+
+The whole core reads its codes on a loop that is not exactly at T: the mean loop error over the read
+windows is about +17 ps at ss, and wanders between -2 and +21 ps at tt (R34). Its raw code phases
+therefore differ from the line and interpolator bench's by up to 8.3 ps at tt and 18.0 ps at ss, growing
+with the code. Taken to the exact lock point with each window's own loop error (locked_phase, the same
+correction the line and interpolator bench applies), the two benches agree within 2.6 ps at tt and 3.9 ps
+at ss at every code, inside the 5 ps the cross-check asks for. Those corrected figures were computed from
+the run's saved waveforms with the formula of locked_phase, read over the same eight cycles as the
+bench's phases; the bench now prints them itself as locked_phase_cN_ps.
+
+Code 0 needs the right correction. Its mux B takes tap 8, so it moves by half the loop error, where a
+code c >= 1 moves by c/16 of it. The first version of locked_phase moved code 0 by nothing, which left
+code 0 13.9 ps apart at ss (note "Line and interpolator bench").
+
+The 9 runt pulses at ss are the same low pulses after mux B's down steps that the line and interpolator
+bench finds (note "Fine path: a short low pulse after a down step at ss").
