@@ -45,7 +45,7 @@ constexpr std::size_t segment_steps = 8;
 
 constexpr double runt_fraction = 0.4;
 constexpr double lock_target = 0.5 * ps;
-constexpr int lock_rounds = 6;
+constexpr int lock_rounds = 10;
 constexpr double mix_lead = 20 * ps;
 
 struct Mode {
