@@ -53,18 +53,26 @@ a first gdstk drawing (layout/), DRC and LVS clean, but no bench simulates it ye
 | logic_bench, logic_cases | 0 failed, at least 6 cases | 0, 8 | | | model, logic |
 | reset_known | 0 unknown outputs | 0 | | | RTL in Icarus, reset |
 | tap_spacing, project row (ps) | at most 8 | 5.7 | 7.9 | 6.7 | schematic, line |
-| finepath_early / finepath_late, project rows, 640 MHz (ps) | at least 50 | 174 / 204 | 302 / 73.3 | 72.5 / 307 | schematic, finepath |
-| finepath_half_early / finepath_half_late, project rows, 320 MHz (ps) | at least 50 | 366 / 394 | 615 / 136 | 167 / 587 | schematic, finepath_half |
-
-The table's figures come from the clean-clone CI run of this revision (CI wall time 2398 s on 8 cores).
+| dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.096 | 0.160 | 0.146 | schematic, fine |
+| inl, endpoint (LSB) | at most 0.8 | 0.128 | 0.211 | 0.138 | schematic, fine |
+| duty at every fine code, 640 MHz (%) | 45 to 55 | 46.96 to 48.17 | 48.82 to 52.20 | 46.81 to 48.35 | schematic, fine |
+| glitch_free: runt clk_fine pulses over the walk, 640 MHz | 0 | 0 | 9 (missed) | 0 | schematic, fine |
+| dnl_mismatch / inl_mismatch, worst of ten samples at tt (LSB) | 0.5 / 0.8 | 0.363 / 0.423 (8 samples) | | | schematic, fine |
+| duty_mismatch, lowest of ten samples at tt (%) | 45 to 55 | 42.29 to 56.36 (missed) | | | schematic, fine |
+| land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 177 / 178 | 290 / 43.9 (missed) | 95.1 / 264 | schematic, fine |
+| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 417 / 306 | 645 / 55.8 | 222 / 492 | schematic, fine |
+The table's figures come from the clean-clone CI run on 1156f41 (CI wall time 2947 s on 8 cores), whose circuits this revision keeps; the fine rows' two missing samples are explained below.
 model_frequency_step misses at tt (27.8%), where the transistor error falls faster than the model's after
 the 1% step and then wanders back by a few ps, and at ff the transistor error after the step leaves no
 decaying step to fit. The bandwidth rows hold with 0.5% to spare at ss and 0.3% at ff, but the model takes
 the pump's charge per cycle as I·e/C, and a held-error run shows the pump delivering a sixth to a quarter
 less, so those figures are optimistic (datasheet, Loop dynamics). At ff both loops are still moving when their static error is read: the 640 MHz error wanders between -13 and +8 ps with a period of about 20 cycles and its 20-cycle mean moves by -4.3 ps, and the 320 MHz mean by -3.9 ps, so the ff static errors (5.6 and 5.8 ps) are not settled figures (pending loop_drift, design review R34). The half-rate loop's static error at tt
-(32.0 ps) is within its row but over its 20 ps budget. DNL, INL, duty and glitch-free code changes belong
-to the line and interpolator bench, which is built but not yet in CI, so they have figures only from
-private fine-path runs (datasheet, Fine codes and jitter, outside CI). Jitter, coarse codes and the logic's
+(32.0 ps) is within its row but over its 20 ps budget. DNL, INL, duty and glitch-free code changes come from the line and interpolator bench (bench fine), now in
+CI at every corner and on the ten samples. At ss a down step of mux B leaves a low pulse of 0.34 T, so
+glitch_free misses there, and the late landing margin is 43.9 ps (datasheet, Fine codes). Mismatch takes the
+duty out of 45 to 55% in six of the eight samples that gave figures. In that run samples 5 and 10 gave no figure (an operating point
+that failed on bias_init's divider, and a lock search that ran out of rounds); this revision holds the
+divider through the operating point and allows ten rounds. Jitter, coarse codes and the logic's
 flow have no CI figure either. signoff/pending lists these and the project rows still missed, each with its
 reason.
 
@@ -89,7 +97,7 @@ prints.
 | `make loop-lag` | the line started 0.1 ns long at tt, a recorded run outside CI (doc/plots/lag_transient.png) |
 | `make reset-bench` | the Icarus reset run of maadll_ctrl |
 | `make fine-bench` | the line and interpolator bench at tt alone, while working (CI runs it at every corner and on the ten samples) |
-| `make fine` | the whole-core fine walk at tt and ss, a recorded run outside CI that cross-checks the line and interpolator bench (about an hour a corner) |
+| `make fine` | the whole-core fine walk at tt and ss, a recorded run outside CI that cross-checks the line and interpolator bench (about 35 minutes for both corners side by side) |
 | `make noise` | the random jitter estimate at ss, a recorded run outside CI |
 | `make gds`, `make gds-png` | draws the dll_line slice and line into build/gds with gdstk, and the slice's picture in doc/img |
 

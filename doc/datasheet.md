@@ -120,14 +120,13 @@ a false lock out of lock sets lock_lost as well.
 | logic_cases: cases run to the end | at least 6 | 8 | | | model, logic |
 | reset_known: unknown outputs after reset | 0 | 0 | | | RTL in Icarus, reset |
 
-The figures come from the clean-clone CI run of this revision (CI wall time 2398 s on 8 cores), on the
-schematic. model_frequency_step misses at tt (27.8%), where the transistor error falls faster than the
+The figures come from the clean-clone CI run on 1156f41 (CI wall time 2947 s on 8 cores), on the
+schematic; this revision keeps its circuits. model_frequency_step misses at tt (27.8%), where the transistor error falls faster than the
 model's after the 1% step and then wanders back by a few ps, and at ff the transistor error after the step
 leaves no decaying step to fit. The bandwidth rows are met with 0.5% to spare at ss and 0.3% at ff, and
 they take the pump's charge per cycle as I·e/C, which the pump does not quite deliver (see Loop dynamics).
-At ff both loops are still moving when their static error is read: the 640 MHz error wanders between -13 and +8 ps with a period of about 20 cycles and its 20-cycle mean moves by -4.3 ps, and the 320 MHz mean by -3.9 ps, so the ff static errors (5.6 and 5.8 ps) are not settled figures (pending loop_drift, design review R34). The half-rate loop's static error at tt is 32.0 ps, within its row but over the 20 ps budget. The rows on
-DNL, INL, duty, glitch-free code changes and jitter have figures only from runs outside CI (section Fine
-codes and jitter, outside CI), and coarse codes and the logic's flow have none yet. signoff/pending lists
+At ff both loops are still moving when their static error is read: the 640 MHz error wanders between -13 and +8 ps with a period of about 20 cycles and its 20-cycle mean moves by -4.3 ps, and the 320 MHz mean by -3.9 ps, so the ff static errors (5.6 and 5.8 ps) are not settled figures (pending loop_drift, design review R34). The half-rate loop's static error at tt is 32.0 ps, within its row but over the 20 ps budget. The fine-code rows come from the line and interpolator bench in CI (section Fine codes). Jitter has figures
+only from runs outside CI, and coarse codes and the logic's flow have none yet. signoff/pending lists
 each of them with its reason.
 
 ### Project rows
@@ -142,10 +141,13 @@ each of them with its reason.
 | divider_reset_release: rst_n rising to the first clk_logic edge (ns) | at most 1000 | 24.1 | 24.4 | 24.2 | schematic, divider |
 | reset_release: rst_n rising to the logic leaving reset (ns) | at most 1000 | 75 | | | RTL in Icarus, reset |
 | out_of_band: inputs at 1.1 f_max and 0.9 f_min not ending in cal_failed | 0 | 0 | 0 | 0 | model, model |
-| finepath_runts, finepath_half_runts: runt clk_fine pulses in the block walk, 640 / 320 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, finepath, finepath_half |
-| finepath_unloaded, finepath_half_unloaded: steps never loaded | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, finepath, finepath_half |
-| finepath_early, finepath_half_early: first gate edge after its window opens (ps) | at least 50 | 174 / 366 | 302 / 615 | 72.5 / 167 | schematic, finepath, finepath_half |
-| finepath_late, finepath_half_late: last gate edge before its window closes (ps) | at least 50 | 204 / 394 | 73.3 / 136 | 307 / 587 | schematic, finepath, finepath_half |
+| glitch_free_half: runt clk_fine pulses over the 320 MHz walk | 0 | 0 | 0 | 0 | schematic, fine |
+| walk_unloaded, walk_unloaded_half: steps not loaded cleanly, 640 / 320 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, fine |
+| land_early, land_early_half: first gate edge after its window opens (ps) | at least 50 | 177 / 417 | 290 / 645 | 95.1 / 222 | schematic, fine |
+| land_late, land_late_half: last gate edge before its window closes (ps) | at least 50 | 178 / 306 | 43.9 / 55.8 | 264 / 492 | schematic, fine (missed at ss, 640 MHz) |
+| mix_settle, mix_settle_half: mixing node short of its rail (% of vdd) | at most 10 | 0 / 0 | 4.63 / 0.31 | 0.03 / 0.25 | schematic, fine |
+| duty_centre: duty of every code at 640 MHz (%) | 47.5 to 52.5 | 46.96 to 48.17 | 48.82 to 52.20 | 46.81 to 48.35 | schematic, fine (missed at tt and ff) |
+| fine_lock_hold, fine_lock_hold_half: the bench's lock point in later runs (ps) | at most 1 | 0.72 / 1.77 | 0.62 / 1.01 | 0.25 / 0.82 | schematic, fine (320 MHz missed at tt and ss) |
 | tap_spacing: adjacent tap spacings apart at the 640 MHz lock point, rising edge (ps) | at most 8 | 5.7 | 7.9 | 6.7 | schematic, line |
 | ctrl_directed: failed directed checks of maadll_ctrl | 0 | 0 | | | RTL in Icarus, ctrl |
 
@@ -216,35 +218,48 @@ The plot is the loop bench at tt on the schematic, as `make loop` draws it: the 
 against tap 0 one period later for the transistor loop and the model, through the phase step and the 1%
 frequency step.
 
-## Fine codes and jitter, outside CI
+## Fine codes
 
-The fine rows (DNL, INL, duty and glitch-free code changes) belong to the line and interpolator bench,
-`maadll_bench fine`. It holds vctrl at the line's own lock point (tap 8 − tap 0 = T within 1 ps, found by
-short runs of the same deck), picks the band the calibration would pick, and runs every step of the walk
-in both modes as short runs side by side on the line, muxes, interpolator and driver with the core's tap
-loads. It is built and runs with `make fine-bench`, but it is not in CI yet: a corner costs about two
-core-hours and each run about 1.7 GB, and its only full run, at tt, stopped on its own lock check because
-the line's delay moves by up to 1.3 ps with the code at a held vctrl. Its rows stay on the pending list.
+The fine rows come from the line and interpolator bench, `maadll_bench fine`, in CI at tt, ss and ff and on
+ten mismatch samples at tt (note "Line and interpolator bench"). It holds vctrl at the line's own lock point
+(tap 8 − tap 0 = T, found within 0.5 ps by short runs of the same deck), in the band the calibration picks,
+on the line, muxes, interpolator and driver with the core's tap loads and the divider giving the select
+load. Every step of the walk, up and down and across the wrap in both modes, runs in segments of eight
+steps side by side, each started from reset at its own code. Each code's phase is taken back to the exact
+lock point with its own read window's loop error. Figures are from the clean-clone CI run on 1156f41,
+schematic.
 
-The interpolator was repaired this revision (design review R33): its mixing MIMs are 2.4 µm instead of 4 µm,
-so the mixing node reaches the rails within half a period, and the output driver is skewed toward a fast
-rise to centre the duty. Private fine-path runs on the line at its lock point, with every code held in its
-own run, give these figures at 640 MHz (schematic, runs build/h1/fin640_tt, _ss and _ff; notes
-"Interpolator: the mixing node did not settle at ss" and "Output driver: clk_fine duty below 47.5% at tt").
-Those runs load the third tap copies with small inverters rather than the PFD, sampler and divider.
-
-| figure, 640 MHz, no mismatch | limit | tt | ss | ff |
+| figure, no mismatch | limit | tt | ss | ff |
 |---|---|---|---|---|
-| DNL (LSB) | at most 0.5 | 0.108 | 0.138 | 0.161 |
-| INL, endpoint fit (LSB) | at most 0.8 | 0.131 | 0.171 | 0.184 |
-| duty over the 16 codes (%) | 45 to 55 | 47.7 to 48.9 | 49.6 to 52.5 | 47.4 to 48.9 |
-| mixing node short of the rail before the next input edge (% of vdd) | at most 10 | 0 | 2.7 | 0 |
+| DNL at 640 MHz (LSB) | at most 0.5 | 0.096 | 0.160 | 0.146 |
+| INL at 640 MHz, endpoint (LSB) | at most 0.8 | 0.128 | 0.211 | 0.138 |
+| duty at 640 MHz over every code read (%) | 45 to 55 | 46.96 to 48.17 | 48.82 to 52.20 | 46.81 to 48.35 |
+| runt clk_fine pulses over the 640 MHz walk | 0 | 0 | 9 | 0 |
+| DNL / INL at 320 MHz (LSB) | | 0.098 / 0.129 | 0.067 / 0.108 | 0.104 / 0.077 |
+| duty at 320 MHz (%) | | 48.18 to 49.52 | 49.07 to 50.57 | 47.89 to 49.91 |
+| band at 640 / 320 MHz | | 0 / 6 | 0 / 4 | 0 / 7 |
 
-At 320 MHz the same runs (codes 0 to 7 only) step by 178 to 210 ps against 195.3 ps, with the duty at 48.0
-to 50.6% over the three corners. At ss and -40 °C the mixing node stops 12.2% of vdd short of ground and the
-duty falls to 36 to 42%, because out_a itself is high for only 37 to 42% of the period there. No mismatch
-sample has been run on the repaired fine path. The earlier whole-core figures (0.68 LSB DNL at ss, 26 runt
-pulses) describe the interpolator before its repair and are kept in the note "Fine walk on the whole core".
+![Code to delay at 640 and 320 MHz](plots/code_delay.png)
+
+doc/plots/code_delay.png is drawn by doc/plots/code_delay.sh from the three corner runs of that CI run.
+
+At ss each down step of mux B leaves one low pulse of 0.34 to 0.36 T at 640 MHz, 9 in all. At ss the mux
+outputs settle too slowly, so the first clk_fine edge after such a step comes about 106 ps before the new
+code's phase (note "Fine path: a short low pulse after a down step at ss"). The whole-core walk at ss
+shows the same 9 pulses. glitch_free and land_late stay pending at ss.
+
+The ten samples at tt ran with a fixed seed each. Eight gave figures: DNL 0.153 to 0.363 LSB, INL 0.191
+to 0.423 LSB, duty 42.29 to 56.36%. Five samples fall under 45% and one goes over 55%, so duty_mismatch
+misses, and two samples miss DNL's 0.3 LSB stretch goal (0.310 and 0.363 LSB).
+Samples 5 and 10 gave no figure in that run: the first stopped on an operating point of bias_init's divider
+and the second ran out of lock-search rounds at vctrl 1.10 V. This revision holds the divider through the
+operating point and allows ten rounds.
+
+The whole-core walk (make fine, run on this revision at tt and ss) agrees with the bench within 2.6 ps at tt
+and 3.9 ps at ss at every code, once both are taken to the exact lock point (note "Fine walk on the whole
+core"). It gives DNL 0.107 and 0.178 LSB, duty 47.01 to 48.01% and 48.81 to 52.47%, and 0 and 9 runt pulses.
+
+## Jitter, outside CI
 
 The jitter estimate at ss, from the interpolator before its repair, comes to 2.63 ps rms at code 15, the
 worst of the 16 codes (1.28 ps at code 0), against 3 ps. It is an estimate from charge-kick sensitivities and .noise at the cycle's bias points, and
@@ -358,10 +373,8 @@ The first dll_line slice and the whole line are drawn in gdstk and are DRC and L
 configurations, but no bench in CI simulates the drawn line yet. Extracted, a slice runs at 0.64 of
 schematic speed in band 0. A trial with 2.5 times the head and foot current reached 871.9 MHz at ss on the
 extracted line but drew 4.19 mW at tt, so it was not adopted (note "The drawn slice runs at 0.64 of schematic
-speed in band 0"). The logic has not been through its flow, so its power and slack are unknown. The line and interpolator
-bench and the noise bench run outside CI only (section Fine codes and jitter, outside CI), no mismatch
-sample of the repaired fine path was run, and the whole-core walk (make fine) was not rerun on this
-revision. The coarse bench is not written, so coarse codes have no figure, and the retimer's window has not
+speed in band 0"). The logic has not been through its flow, so its power and slack are unknown. The noise bench runs outside CI only (section Jitter, outside CI). The fine bench's mismatch samples 5
+and 10 gave no figure in the CI run that the tables quote (section Fine codes). The coarse bench is not written, so coarse codes have no figure, and the retimer's window has not
 been checked since the interpolator repair moved the fine clock about 115 ps earlier at tt. The blocks have not been run at the crossings of the ranges (ss cold, ff hot at low supply,
 passives against transistors). No transistor run of an out-of-band input was made; those cases run on the
 model only. signoff/pending lists each of these.

@@ -104,3 +104,15 @@ A corner starts at most two runs at once and a sample one, because each run peak
 signoff runs the corners and samples side by side. Before the first time point a run spends 17 to 36 s
 expanding the kit's device models (note "Line and interpolator bench: where a run's time went"). A
 640 MHz segment simulates 131 ns and a 320 MHz one 262 ns.
+
+## Results
+
+The clean-clone CI run on 1156f41 (schematic) gives, at tt, ss and ff: DNL 0.096, 0.160 and 0.146 LSB,
+INL 0.128, 0.211 and 0.138 LSB, duty 46.96 to 48.17, 48.82 to 52.20 and 46.81 to 48.35%, and 0, 9 and 0
+runt pulses at 640 MHz (note "Fine path: a short low pulse after a down step at ss"). Every 320 MHz walk
+is clean. The bench's wall time was 1188, 1116 and 1678 s a corner and 615 to 729 s a sample, and its
+CPU 1738, 1607 and 2563 s and 497 to 626 s. Eight of the ten samples gave DNL 0.153 to 0.363 LSB, INL 0.191
+to 0.423 LSB and duty 42.29 to 56.36%. Sample 5 stopped on `out of range for ^` in bias_init's divider in
+a lock run, with the divider under a .nodeset, and sample 10, whose lock point lies at 1.10 V, ran out of
+the six lock rounds then allowed. The divider is now held by .ic through the operating point (a rerun of
+sample 5's failing run then ended cleanly) and the search has ten rounds.

@@ -22,3 +22,7 @@ runs a bench may start. In CI, where signoff runs benches and samples on every c
 left without MAADLL_WORKERS starts four runs, the fine bench's three corners and ten samples alone could
 ask for up to 8 x 4 runs of 1.7 GB at once. The CI configuration must cap it, for example with MAADLL_WORKERS=1 for every fine run,
 which costs no CPU time, since the runs are independent.
+
+The bench now caps itself: without MAADLL_WORKERS a corner starts at most two runs at once and a mismatch
+sample one. With the retimer reduced to its input gates a run peaks at about 1.4 GB (note "Line and
+interpolator bench: where a run's time went").
