@@ -116,3 +116,9 @@ to 0.423 LSB and duty 42.29 to 56.36%. Sample 5 stopped on `out of range for ^` 
 a lock run, with the divider under a .nodeset, and sample 10, whose lock point lies at 1.10 V, ran out of
 the six lock rounds then allowed. The divider is now held by .ic through the operating point (a rerun of
 sample 5's failing run then ended cleanly) and the search has ten rounds.
+
+The second clean-clone CI run (d00367b, CI wall time 3282 s) gave sample 10 its figures (DNL 0.220 LSB,
+INL 0.345 LSB, duty 46.34%), but sample 5 stopped again with the same `out of range for ^`, now in its
+first lock run at vcal in band 0, with the divider held by .ic. So the overflow is not the divider's
+operating point alone, and which expression overflows has not been traced. dnl_mismatch and inl_mismatch
+are pending with 9 of 10 figures, and that run ended SIGNOFF FAIL because they were not listed.
