@@ -176,8 +176,9 @@ cw_phase15 phase15 0 3f
 
 * bias_init's divider is held at its own ratios through the operating point and let go at the start.
 * Without this the operating point search can stop on the divider's body model (out of range for ^ in
-* xr22) or leave its taps tens of volts off; a .nodeset still failed so on one mismatch sample in about 90
-* runs. The divider carries only 1 fF wire loads, so its taps reach a sample's own ratios at once.
+* xr22) or leave its taps tens of volts off. One mismatch sample (sample 5 at tt) still stops with an out of
+* range ^ in a lock run, under a .nodeset as under this .ic, and the expression has not been traced. The
+* divider carries only 1 fF wire loads, so its taps reach a sample's own ratios at once.
 .ic v(xinit.d1)={vdd*21/22} v(xinit.d2)={vdd*20/22} v(xinit.d3)={vdd*19/22} v(xinit.d4)={vdd*18/22} v(xinit.d5)={vdd*17/22} v(xinit.d6)={vdd*16/22} v(xinit.vtop)={vdd*15/22}
 + v(xinit.d8)={vdd*14/22} v(xinit.d9)={vdd*13/22} v(xinit.d10)={vdd*12/22} v(xinit.vcal)={vdd*11/22} v(xinit.d12)={vdd*10/22} v(xinit.d13)={vdd*9/22} v(xinit.d14)={vdd*8/22}
 + v(xinit.d15)={vdd*7/22} v(xinit.d16)={vdd*6/22} v(xinit.d17)={vdd*5/22} v(xinit.d18)={vdd*4/22} v(xinit.d19)={vdd*3/22} v(xinit.d20)={vdd*2/22} v(xinit.d21)={vdd*1/22}

@@ -109,21 +109,4 @@ std::vector<std::pair<std::string, double>> mux_flop_levels(const std::string& n
     return levels;
 }
 
-std::vector<std::pair<std::string, double>> mux_master_levels(const std::string& netlist, const Subcircuit& mux,
-                                                              int sa, int sb, double vdd)
-{
-    std::vector<std::pair<std::string, double>> levels;
-    for (const auto& flop : flop_levels(netlist, mux, sa, sb, vdd)) {
-        const Subcircuit body = subcircuit(netlist, flop.model);
-        const bool has_master = std::any_of(body.lines.begin(), body.lines.end(), [](const std::vector<std::string>& tokens) {
-            return std::find(tokens.begin() + 1, tokens.end(), "m1") != tokens.end();
-        });
-        if (!has_master) throw MeasError("netlist: " + flop.model + " has no master node m1");
-        std::string instance = flop.instance;
-        std::transform(instance.begin(), instance.end(), instance.begin(), ::tolower);
-        levels.push_back({instance + ".m1", flop.level});
-    }
-    return levels;
-}
-
 }  // namespace maadll

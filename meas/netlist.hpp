@@ -22,9 +22,4 @@ Subcircuit subcircuit(const std::string& netlist, const std::string& name);
 std::vector<std::pair<std::string, double>> mux_flop_levels(const std::string& netlist, const Subcircuit& mux,
                                                             int sa, int sb, double vdd);
 
-// The same code held in the flops' master latches (node m1 of each flop instance, which follows q), as
-// paths below the mux instance. Throws when a flop has no m1 node.
-std::vector<std::pair<std::string, double>> mux_master_levels(const std::string& netlist, const Subcircuit& mux,
-                                                              int sa, int sb, double vdd);
-
 }  // namespace maadll

@@ -410,12 +410,7 @@ void test_netlist(const std::string&)
     check(levels.size() == 6 && levels[0].first == "pa0" && levels[0].second == 1.8 && levels[2].first == "pa2" &&
               levels[2].second == 0 && levels[3].second == 1.8 && levels[4].second == 0,
           "netlist: the chosen taps' gates low, the others high");
-    const auto masters = mux_master_levels(netlist, mux, 0, 8, 1.8);
-    check(masters.size() == 3 && masters[0].first == "xfa0.m1" && masters[0].second == 0 && masters[1].second == 1.8,
-          "netlist: masters hold the same levels");
     throws([&] { subcircuit(netlist, "interpolator"); }, "netlist: a missing subcircuit fails");
-    const std::string no_master = netlist.substr(0, netlist.find(".subckt flop")) + ".subckt flop d ckb q qb vdd vss\n.ends flop\n";
-    throws([&] { mux_master_levels(no_master, subcircuit(no_master, "tap_mux"), 0, 8, 1.8); }, "netlist: a flop without m1 fails");
 }
 
 const test::Case selects_case("fine_selects", test_selects);
