@@ -54,14 +54,14 @@ a first gdstk drawing (layout/), DRC and LVS clean, but no bench simulates it ye
 | reset_known | 0 unknown outputs | 0 | | | RTL in Icarus, reset |
 | tap_spacing, project row (ps) | at most 8 | 5.7 | 7.9 | 6.7 | schematic, line |
 | dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.096 | 0.160 | 0.146 | schematic, fine |
-| inl, endpoint (LSB) | at most 0.8 | 0.128 | 0.211 | 0.138 | schematic, fine |
-| duty at every fine code, 640 MHz (%) | 45 to 55 | 46.96 to 48.17 | 48.82 to 52.20 | 46.81 to 48.35 | schematic, fine |
+| inl, endpoint (LSB) | at most 0.8 | 0.128 | 0.211 | 0.141 | schematic, fine |
+| duty at every fine code, 640 MHz (%) | 45 to 55 | 46.96 to 48.17 | 48.82 to 52.20 | 46.85 to 48.35 | schematic, fine |
 | glitch_free: runt clk_fine pulses over the walk, 640 MHz | 0 | 0 | 9 (missed) | 0 | schematic, fine |
-| dnl_mismatch / inl_mismatch, worst of ten samples at tt (LSB) | 0.5 / 0.8 | 0.363 / 0.423 (8 samples) | | | schematic, fine |
+| dnl_mismatch / inl_mismatch, worst of ten samples at tt (LSB) | 0.5 / 0.8 | 0.363 / 0.424 (9 samples) | | | schematic, fine |
 | duty_mismatch, lowest of ten samples at tt (%) | 45 to 55 | 42.29 to 56.36 (missed) | | | schematic, fine |
 | land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 177 / 178 | 290 / 43.9 (missed) | 95.1 / 264 | schematic, fine |
-| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 417 / 306 | 645 / 55.8 | 222 / 492 | schematic, fine |
-The table's figures come from the clean-clone CI run on 1156f41 (CI wall time 2947 s on 8 cores), whose circuits this revision keeps; the fine rows' two missing samples are explained below.
+| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 417 / 302 | 645 / 55.8 | 222 / 493 | schematic, fine |
+The table's figures come from the clean-clone CI run on 5749c29 (CI wall time 3979 s on 8 cores), whose circuits this revision keeps; the fine rows' two missing samples are explained below.
 model_frequency_step misses at tt (27.8%), where the transistor error falls faster than the model's after
 the 1% step and then wanders back by a few ps, and at ff the transistor error after the step leaves no
 decaying step to fit. The bandwidth rows hold with 0.5% to spare at ss and 0.3% at ff, but the model takes
@@ -70,9 +70,9 @@ less, so those figures are optimistic (datasheet, Loop dynamics). At ff both loo
 (32.0 ps) is within its row but over its 20 ps budget. DNL, INL, duty and glitch-free code changes come from the line and interpolator bench (bench fine), now in
 CI at every corner and on the ten samples. At ss a down step of mux B leaves a low pulse of 0.34 T, so
 glitch_free misses there, and the late landing margin is 43.9 ps (datasheet, Fine codes). Mismatch takes the
-duty out of 45 to 55% in six of the eight samples that gave figures. In that run samples 5 and 10 gave no figure (an operating point
-that failed on bias_init's divider, and a lock search that ran out of rounds); this revision holds the
-divider through the operating point and allows ten rounds. Jitter, coarse codes and the logic's
+duty out of 45 to 55% in six of the nine samples that gave figures. Sample 5 gives no figure: ngspice
+stops with an out-of-range power in one of its lock runs, which has not been traced, so dnl_mismatch and
+inl_mismatch stay pending with nine figures each. Jitter, coarse codes and the logic's
 flow have no CI figure either. signoff/pending lists these and the project rows still missed, each with its
 reason.
 

@@ -122,3 +122,9 @@ INL 0.345 LSB, duty 46.34%), but sample 5 stopped again with the same `out of ra
 first lock run at vcal in band 0, with the divider held by .ic. So the overflow is not the divider's
 operating point alone, and which expression overflows has not been traced. dnl_mismatch and inl_mismatch
 are pending with 9 of 10 figures, and that run ended SIGNOFF FAIL because they were not listed.
+
+The third clean-clone CI run (5749c29, CI wall time 3979 s, SIGNOFF OPEN) gave the same corner figures
+within 0.04% of duty and 0.003 LSB (the code-0 correction and the .ic moved them slightly), nine samples
+with DNL 0.153 to 0.363 LSB, INL 0.192 to 0.424 LSB and duty 42.29 to 56.36%, and sample 5 stopped as
+before. The bench took 2607 to 3830 s of CPU a corner and 768 to 1000 s a sample there, with the machine
+fully loaded.
