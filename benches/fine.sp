@@ -31,7 +31,6 @@ vhigh_levels high_levels 0 {vdd}
 vreset reset_source 0 pwl(0 0 {t_reset} 0 {t_reset+100p} {vdd})
 rreset reset_source reset_n 1k
 vlow_levels low_levels 0 0
-renable low_levels enable 1k
 rinit low_levels init 1k
 rcal low_levels cal_hold 1k
 rpick low_levels load_pick 1k
@@ -52,18 +51,6 @@ rselb2 selb2_source selb2 1k
 * output and logic loads
 cfine clk_fine 0 50f
 clogic clk_logic 0 10f
-cpattern0 pattern0 0 2f
-cpattern1 pattern1 0 2f
-cpattern2 pattern2 0 2f
-cpattern3 pattern3 0 2f
-cpattern4 pattern4 0 2f
-cpattern5 pattern5 0 2f
-cpattern6 pattern6 0 2f
-cpattern7 pattern7 0 2f
-cearly early 0 2f
-clate late 0 2f
-cvlow vlow 0 2f
-cvhigh vhigh 0 2f
 
 * reference and line
 xref clk_in ref_p ref_n supply 0 ref_buffer
@@ -72,12 +59,58 @@ xline ref_p ref_n vbn vbp band0 band1 band2 tap0a tap0b tap0c tap1a tap1b tap1c 
 xbias vctrl vbn vbp ipump supply 0 line_bias
 
 * loop blocks, idle with enable low
-xpfd tap0c tap8c enable up upb dn dnb supply 0 pfd
+* The PFD's and the sampler's inputs hang on the line's c tap copies, which the fine path does not read,
+* and with enable low nothing else of theirs moves. Their first gates stand in for them, each with the
+* gates or the load that follows it in its block, as the retimer's do below. Taken whole they hold 451 of
+* the deck's devices; with these gates the taps' edges move by less than 0.3 ps (note "Line and
+* interpolator bench: where a run's time went").
+* PFD: ref_in and fb_in, each loaded as in pfd (two small inverters and one inverter on ref_b, as on fb_b)
+xpfd_ref tap0c pfd_ref_b supply 0 pfd_inv_small
+xpfd_ref_d1 pfd_ref_b pfd_ref_d1 supply 0 pfd_inv_small
+xpfd_ref_dummy pfd_ref_b pfd_ref_dummy supply 0 pfd_inv
+xpfd_ref_sync pfd_ref_b pfd_ref_sync supply 0 pfd_inv_small
+xpfd_fb tap8c pfd_fb_b supply 0 pfd_inv_small
+xpfd_fb_d1 pfd_fb_b pfd_fb_d1 supply 0 pfd_inv_small
+xpfd_fb_start pfd_fb_b pfd_fb_start supply 0 pfd_inv
+xpfd_fb_sync pfd_fb_b pfd_fb_sync supply 0 pfd_inv_small
+cpfd_ref_d1 pfd_ref_d1 0 1f
+cpfd_ref_dummy pfd_ref_dummy 0 2f
+cpfd_ref_sync pfd_ref_sync 0 1f
+cpfd_fb_d1 pfd_fb_d1 0 1f
+cpfd_fb_start pfd_fb_start 0 2f
+cpfd_fb_sync pfd_fb_sync 0 1f
+* the PFD's idle outputs, as pfd drives them with enable low
+rup low_levels up 1k
+rdn low_levels dn 1k
+rupb high_levels upb 1k
+rdnb high_levels dnb 1k
+* sampler: its ten input inverters, each with about the 2 fF of flop inputs and wire that follow it, and
+* tap 0's copy with the driver that follows it
+xsin0 tap0c sin0_n supply 0 phase_sampler_input
+csin0 sin0_n 0 2f
+xsin1 tap1c sin1_n supply 0 phase_sampler_input
+csin1 sin1_n 0 2f
+xsin2 tap2c sin2_n supply 0 phase_sampler_input
+csin2 sin2_n 0 2f
+xsin3 tap3c sin3_n supply 0 phase_sampler_input
+csin3 sin3_n 0 2f
+xsin4 tap4c sin4_n supply 0 phase_sampler_input
+csin4 sin4_n 0 2f
+xsin5 tap5c sin5_n supply 0 phase_sampler_input
+csin5 sin5_n 0 2f
+xsin6 tap6c sin6_n supply 0 phase_sampler_input
+csin6 sin6_n 0 2f
+xsin7 tap7c sin7_n supply 0 phase_sampler_input
+csin7 sin7_n 0 2f
+xsin8 tap8c sin8_n supply 0 phase_sampler_input
+csin8 sin8_n 0 2f
+xsin_strobe strobe sin_strobe_n supply 0 phase_sampler_input
+csin_strobe sin_strobe_n 0 2f
+xsin0_copy sin0_n sin0_p supply 0 phase_sampler_driver
+csin0_p sin0_p 0 4f
 xpump up upb dn dnb ipump vctrl supply 0 charge_pump
 xfilter vctrl half_rate 0 loop_filter
 xinit init cal_hold vctrl supply 0 bias_init
-xsampler tap0c tap1c tap2c tap3c tap4c tap5c tap6c tap7c tap8c strobe vctrl pattern0 pattern1 pattern2 pattern3
-+ pattern4 pattern5 pattern6 pattern7 early late vlow vhigh supply 0 phase_sampler
 
 * fine path
 xmux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b
@@ -176,13 +209,30 @@ cw_phase15 phase15 0 3f
 
 * bias_init's divider is held at its own ratios through the operating point and let go at the start.
 * Without this the operating point search can stop on the divider's body model (out of range for ^ in
-* xr22) or leave its taps tens of volts off. One mismatch sample (sample 5 at tt) still stops with an out of
-* range ^ in a lock run, under a .nodeset as under this .ic, and the expression has not been traced. The
-* divider carries only 1 fF wire loads, so its taps reach a sample's own ratios at once.
+* xr22) or leave its taps tens of volts off. The divider carries only 1 fF wire loads, so its taps reach a
+* sample's own ratios at once.
 .ic v(xinit.d1)={vdd*21/22} v(xinit.d2)={vdd*20/22} v(xinit.d3)={vdd*19/22} v(xinit.d4)={vdd*18/22} v(xinit.d5)={vdd*17/22} v(xinit.d6)={vdd*16/22} v(xinit.vtop)={vdd*15/22}
 + v(xinit.d8)={vdd*14/22} v(xinit.d9)={vdd*13/22} v(xinit.d10)={vdd*12/22} v(xinit.vcal)={vdd*11/22} v(xinit.d12)={vdd*10/22} v(xinit.d13)={vdd*9/22} v(xinit.d14)={vdd*8/22}
 + v(xinit.d15)={vdd*7/22} v(xinit.d16)={vdd*6/22} v(xinit.d17)={vdd*5/22} v(xinit.d18)={vdd*4/22} v(xinit.d19)={vdd*3/22} v(xinit.d20)={vdd*2/22} v(xinit.d21)={vdd*1/22}
 
+* The bottom plates of the line's band capacitors float on their off switches in the bands not chosen,
+* so the operating point alone does not fix them: one search path left them at 0 V and another at 1.69 V,
+* where the capacitors barely load the line and every tap came up to 12 ps early. They are held at 0 V,
+* as power-up leaves them, and the off switch then clamps each plate a threshold below ground within the
+* first periods (note "Line and interpolator bench: the band plates in the operating point").
+.ic v(xline.xcell0.s0p)=0 v(xline.xcell0.s0n)=0 v(xline.xcell0.s1p)=0 v(xline.xcell0.s1n)=0 v(xline.xcell0.s2p)=0 v(xline.xcell0.s2n)=0
++ v(xline.xcell1.s0p)=0 v(xline.xcell1.s0n)=0 v(xline.xcell1.s1p)=0 v(xline.xcell1.s1n)=0 v(xline.xcell1.s2p)=0 v(xline.xcell1.s2n)=0
++ v(xline.xcell2.s0p)=0 v(xline.xcell2.s0n)=0 v(xline.xcell2.s1p)=0 v(xline.xcell2.s1n)=0 v(xline.xcell2.s2p)=0 v(xline.xcell2.s2n)=0
++ v(xline.xcell3.s0p)=0 v(xline.xcell3.s0n)=0 v(xline.xcell3.s1p)=0 v(xline.xcell3.s1n)=0 v(xline.xcell3.s2p)=0 v(xline.xcell3.s2n)=0
++ v(xline.xcell4.s0p)=0 v(xline.xcell4.s0n)=0 v(xline.xcell4.s1p)=0 v(xline.xcell4.s1n)=0 v(xline.xcell4.s2p)=0 v(xline.xcell4.s2n)=0
++ v(xline.xcell5.s0p)=0 v(xline.xcell5.s0n)=0 v(xline.xcell5.s1p)=0 v(xline.xcell5.s1n)=0 v(xline.xcell5.s2p)=0 v(xline.xcell5.s2n)=0
++ v(xline.xcell6.s0p)=0 v(xline.xcell6.s0n)=0 v(xline.xcell6.s1p)=0 v(xline.xcell6.s1n)=0 v(xline.xcell6.s2p)=0 v(xline.xcell6.s2n)=0
++ v(xline.xcell7.s0p)=0 v(xline.xcell7.s0n)=0 v(xline.xcell7.s1p)=0 v(xline.xcell7.s1n)=0 v(xline.xcell7.s2p)=0 v(xline.xcell7.s2n)=0
++ v(xline.xcell8.s0p)=0 v(xline.xcell8.s0n)=0 v(xline.xcell8.s1p)=0 v(xline.xcell8.s1n)=0 v(xline.xcell8.s2p)=0 v(xline.xcell8.s2n)=0
+
+* Where the operating point search starts, written by the bench (meas/fine_bench.cpp): gmin stepping
+* (noopiter) in a corner's or sample's first run, and that run's operating point as a nodeset after it.
+.include fine_op_start.inc
 .options method=trap klu
 .save v(supply) v(vctrl) v(xinit.vcal) v(clk_in) v(clk_fine) v(load) v(out_a) v(out_b) v(xinterp.mix)
 + v(tap0c) v(tap1c) v(tap2c) v(tap3c) v(tap4c) v(tap5c) v(tap6c) v(tap7c) v(tap8c)

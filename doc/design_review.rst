@@ -280,7 +280,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - A line and interpolator bench: the fine path at its own lock point, in short runs side by side, and
        the whole-core walk kept as a recorded make target (fine_core).
      - built and in CI: `maadll_bench fine` finds the band and the lock point, walks every step of both
-       modes in segments of eight side by side from reset, and runs the ten samples on one worker each. It
+       modes in two segments of sixteen steps a mode side by side from reset, and runs the ten samples on one worker each. It
        costs 2607 to 3830 s of CPU a corner and 768 to 1000 s a sample in the clean-clone CI run on
        5749c29, over the 12 and 2 core-minutes aimed at (pending fine_bench_cost; note "Line and
        interpolator bench: where a run's time went"). Its lock point holds within 1 ps at 640 MHz but not at

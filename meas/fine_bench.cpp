@@ -41,7 +41,7 @@ constexpr int select_lead = 4;
 constexpr double read_delay = 3.5;
 constexpr int read_periods = 4;
 constexpr double tail = 0.7;
-constexpr std::size_t segment_steps = 8;
+constexpr std::size_t segment_steps = 16;
 
 constexpr double runt_fraction = 0.4;
 constexpr double lock_target = 0.5 * ps;
@@ -147,17 +147,37 @@ int fine_workers(std::size_t jobs, bool sample)
     return static_cast<int>(std::max<std::size_t>(1, std::min<std::size_t>(jobs, sample ? 1 : 2)));
 }
 
+// Where the deck's operating point search starts (fine_op_start.inc). From all nodes at 0 V the direct Newton
+// iteration fails on this deck after its 100 iterations and can take the kit's xhigh_po body expression out
+// of range on the way (mismatch sample 5 at tt did, in the whole sampler's reference), so the first run of a
+// corner or sample goes straight to gmin stepping (noopiter), about 730 iterations and 20 s. Every later run
+// starts from that run's operating point as a nodeset and converges in about 45 iterations and 1.5 s, or
+// falls back to gmin stepping. The reset, the band plates and bias_init's divider are fixed by the deck's
+// own .ic, so the start only speeds the search.
+const char* const scratch_start =
+    "* no earlier operating point: gmin stepping from the start\n"
+    ".options noopiter\n";
+
 struct Runner {
     const BenchEnv& env;
     bool sample = false;
     int runs = 0;
+    std::string op_start = scratch_start;
+    bool have_nodeset = false;
 
     std::vector<Table> run(const std::vector<RunSpec>& specs)
     {
         std::vector<DeckJob> jobs;
-        for (const auto& spec : specs) jobs.push_back(deck_job(spec, env));
-        run_decks(env, jobs, fine_workers(jobs.size(), sample));
+        for (const auto& spec : specs) {
+            jobs.push_back(deck_job(spec, env));
+            jobs.back().files["fine_op_start.inc"] = op_start;
+        }
+        const auto results = run_decks(env, jobs, fine_workers(jobs.size(), sample));
         runs += static_cast<int>(jobs.size());
+        if (!have_nodeset && !results.empty()) {
+            op_start = operating_point_nodeset(results.front().output);
+            have_nodeset = true;
+        }
         std::vector<Table> tables;
         for (const auto& spec : specs) tables.push_back(read_table_file(env.dir + "/" + spec.name + "/fine_run.dat"));
         return tables;

@@ -118,6 +118,34 @@ SpiceResult run_deck(const BenchEnv& env, const std::string& name, const std::st
     return result;
 }
 
+std::string operating_point_nodeset(const std::vector<std::string>& output)
+{
+    auto line = std::find_if(output.begin(), output.end(),
+                             [](const std::string& text) { return text.find("Initial Transient Solution") != std::string::npos; });
+    if (line == output.end()) throw MeasError("bench: no operating point table in the run's output");
+    line = std::find_if(line, output.end(), [](const std::string& text) { return text.rfind("Node", 0) == 0; });
+    if (line == output.end() || ++line == output.end()) throw MeasError("bench: the operating point table has no header");
+    std::ostringstream out;
+    out << "* operating point of an earlier run of this circuit, as a nodeset\n";
+    int count = 0;
+    for (++line; line != output.end(); ++line) {
+        std::istringstream fields(*line);
+        std::string name;
+        std::string value;
+        std::string extra;
+        if (!(fields >> name >> value) || (fields >> extra)) break;
+        char* end = nullptr;
+        const double number = std::strtod(value.c_str(), &end);
+        if (end == value.c_str() || *end != '\0' || !std::isfinite(number))
+            throw MeasError("bench: operating point line not read: " + *line);
+        if (name.find("#branch") != std::string::npos) continue;
+        out << ".nodeset v(" << name << ")=" << value << "\n";
+        ++count;
+    }
+    if (count == 0) throw MeasError("bench: the operating point table holds no node");
+    return out.str();
+}
+
 std::vector<SpiceResult> run_decks(const BenchEnv& env, const std::vector<DeckJob>& jobs, int workers)
 {
     if (workers < 1) throw MeasError("bench: run_decks needs at least one worker");

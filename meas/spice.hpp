@@ -56,6 +56,12 @@ int deck_workers(std::size_t jobs);
 // CPU seconds of every ngspice run this process has waited for so far.
 double child_cpu_seconds();
 
+// The operating point that ngspice printed before a transient (its "Initial Transient Solution" table) as a
+// .nodeset of every node voltage, branch currents left out. A later run of the same circuit that includes it
+// starts its operating point search there. Throws MeasError when the output holds no such table or the
+// table no node.
+std::string operating_point_nodeset(const std::vector<std::string>& output);
+
 // The figure, or MeasError naming the deck when the run did not print it.
 double figure(const SpiceResult& result, const std::string& name);
 

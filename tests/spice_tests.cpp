@@ -74,7 +74,23 @@ void parallel_runner(const std::string& folder)
     unsetenv("MAADLL_WORKERS");
 }
 
+// The operating point of a transient run read back as a nodeset; a run without one is refused
+void nodeset_from_run(const std::string& folder)
+{
+    const BenchEnv env = scratch_env(folder);
+    const auto result = run_deck(env, "divider_tran", "tests/cases/divider_tran_body.sp", {}, false);
+    const std::string nodeset = operating_point_nodeset(result.output);
+    check(nodeset.find(".nodeset v(mid)=0.45\n") != std::string::npos, "operating_point_nodeset: the midpoint is set");
+    check(nodeset.find(".nodeset v(top)=1.8\n") != std::string::npos, "operating_point_nodeset: the supply node is set");
+    check(nodeset.find("branch") == std::string::npos, "operating_point_nodeset: branch currents are left out");
+    const auto op = run_deck(env, "divider", "tests/cases/divider_body.sp", {{"ratio", "0.25"}}, false);
+    throws([&] { operating_point_nodeset(op.output); }, "operating_point_nodeset: a run without a transient is refused");
+    throws([&] { operating_point_nodeset({"Initial Transient Solution", "Node  Voltage", "----  -------", "mid  0.4x"}); },
+           "operating_point_nodeset: an unreadable value is refused");
+}
+
 const test::Case runner_case("spice_runner", runner);
 const test::Case parallel_case("spice_parallel_runner", parallel_runner);
+const test::Case nodeset_case("spice_nodeset", nodeset_from_run);
 
 }  // namespace

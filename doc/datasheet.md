@@ -224,8 +224,8 @@ The fine rows come from the line and interpolator bench, `maadll_bench fine`, in
 ten mismatch samples at tt (note "Line and interpolator bench"). It holds vctrl at the line's own lock point
 (tap 8 − tap 0 = T, found within 0.5 ps by short runs of the same deck), in the band the calibration picks,
 on the line, muxes, interpolator and driver with the core's tap loads and the divider giving the select
-load. Every step of the walk, up and down and across the wrap in both modes, runs in segments of eight
-steps side by side, each started from reset at its own code. Each code's phase is taken back to the exact
+load. Every step of the walk, up and down and across the wrap in both modes, runs in two segments of
+sixteen steps a mode side by side, each started from reset at its own code. Each code's phase is taken back to the exact
 lock point with its own read window's loop error. Figures are from the clean-clone CI run on 5749c29,
 schematic.
 

@@ -36,3 +36,28 @@ clk_fine moved by 2.8 ps, 0.4 ps and 0.8 ps. The 10 ps ceiling takes 2.6 times t
 offset is nearly the same for every code at 640 MHz, so the steps and DNL do not see it. At 320 MHz the
 ceiling is 62 ps, and a walk segment rerun with 31 ps moved the code phases by 0.4 to 13.8 ps, which is
 up to 0.07 LSB there. The bench keeps T/50 in both modes and its figures carry that floor.
+
+## The loop blocks and the operating point
+
+Two more costs came to light once each run was read with ngspice's `rusage all` (deck of the walk segment
+0 to 8 at 640 MHz at tt, private runs in build/s5).
+
+- **The loop blocks that hang on the c taps.** The whole pfd (137 devices) and phase_sampler (314) were in
+  the deck, though with the loop open only their input gates touch the line. The deck now holds those
+  gates, from pfd's and phase_sampler's own subcircuits, with the gates or load that follow them, and the
+  PFD's idle outputs as levels. The deck falls from 1,826 to 1,413 devices, model expansion to 4.3 s
+  (plus 1.7 s of parsing), the walk segment from 231 to 176 s with two runs side by side, and the peak
+  from 1.40 to 1.09 GB. Its edges stay within 0.8 ps of the whole deck's (clk_fine's mean 0.01 ps, the
+  loop error 0.14 ps) once the band plates are fixed (note "Line and interpolator bench: the band plates
+  in the operating point").
+- **The operating point.** The direct Newton iteration fails on this deck from all nodes at 0 V, so every
+  run went on to dynamic gmin stepping: 730 to 860 iterations and 18 to 21 s a run, more than the model
+  expansion. A run that starts from another run's operating point as a nodeset needs 37 to 45 iterations
+  and 1.3 to 1.5 s, and lands on the same point (within 0.28 mV at one divider node and 1e-7 V elsewhere,
+  with the band, the mode and vctrl all changed from the run that gave the nodeset). The bench now starts
+  a corner's or sample's first run with gmin stepping (noopiter) and every later run from that run's
+  operating point.
+
+A mismatch sample draws its random device values in the deck's order, so cutting the deck gave every
+sample a different draw: sample 5's vcal moved from 0.8991 to 0.9057 V and its band 1 error at vcal from
++58.9 to +39.4 ps.

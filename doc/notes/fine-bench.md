@@ -11,14 +11,21 @@ runt pulses at 320 MHz, unloaded steps, landing margins and the interpolator's s
 
 The deck is the core of circuits/maadll_core.spice without its loop closed. clk_in comes from a pulse
 source with 40 ps edges through 100 Ohm. ref_buffer, dll_line and line_bias are as in the core, and the
-tap copies carry the core's loads: tap0c and tap8c go into a real pfd, every tapNc into a real
-phase_sampler, tap6c into a real johnson_divider, and every net has the core's estimated wire load. The
-pfd's enable is low, so the charge pump behind it stays off, and loop_filter and bias_init sit on vctrl as
-in the core. vctrl is set by a bench source through 1 kOhm. tap_mux takes vbn, vbp and the band bits, the
-interpolator drives an output_driver into 50 fF on clk_fine. Of the coarse_retimer only its input gates
-are there, built from its own subcircuits: the first gate of its clock chain on fine, its load gate on
-load and its phase mux's 16 gates on the divider's phases (note "Line and interpolator bench: where a
-run's time went").
+tap copies carry the core's loads: tap6c goes into a real johnson_divider, and every net has the core's
+estimated wire load. Of the pfd and the phase_sampler only their input gates are there, built from their
+own subcircuits with the gates or load that follow them: pfd's two input inverters on tap0c and tap8c, and
+the sampler's ten input inverters on every tapNc and on the strobe. With the loop open the PFD's enable is
+low and its outputs idle, so the deck holds them at those levels, the charge pump behind them stays
+off, and loop_filter and bias_init sit on vctrl as in the core. vctrl is set by a bench source through 1
+kOhm. tap_mux takes vbn, vbp and the band bits, the interpolator drives an output_driver into 50 fF on
+clk_fine. Of the coarse_retimer only its input gates are there too: the first gate of its clock chain on
+fine, its load gate on load and its phase mux's 16 gates on the divider's phases (note "Line and
+interpolator bench: where a run's time went").
+
+The bottom plates of the line's band capacitors are held at 0 V through the operating point, as power-up
+leaves them, because in the bands not chosen nothing else fixes them (note "Line and interpolator bench:
+the band plates in the operating point"). The operating point search of a corner's or sample's first run
+starts with gmin stepping; every later run starts from that run's operating point as a nodeset.
 
 The divider's half_rate pin is held high in both modes, so it loads every eight periods and a step costs
 eight periods. Its load is one registered state of tap 6 either way, so the load's width and timing do
@@ -55,8 +62,9 @@ the divider's loads against the clk_in edges, which the walk plans its select ch
 ## The walk
 
 The 32 steps of a mode, every step up (0 to 1 through 15 to 0) and every step down (15 to 14 through 0
-to 15), go in four segments of eight steps: 0 to 8, 8 to 0 across the wrap, 15 to 7, and 7 to 15 across
-the wrap. A segment sets the selects of its first code from the start, so the first two loads take it.
+to 15), go in two segments of sixteen steps: 0 up to 0 across the wrap, and 15 down to 15 across the
+wrap. A segment spends about 20 periods before its first step settles, so two long segments cost 12%
+fewer simulated periods than the four segments of eight steps used before. A segment sets the selects of its first code from the start, so the first two loads take it.
 Each later load takes the next code, whose selects move four periods before it, as maadll_ctrl's walker
 moves them. A code is read over four periods from 3.5 periods after the load that took it. The first
 clk_fine edge after a step lands up to 25 ps off (down steps early, up steps late), and the second up to
@@ -94,7 +102,7 @@ earlier tap falls.
 
 ## Mismatch samples
 
-A sample (SIGNOFF_SEED set, at tt) runs the band, the lock point and the up walk at 640 MHz (two segments)
+A sample (SIGNOFF_SEED set, at tt) runs the band, the lock point and the up walk at 640 MHz (one segment)
 on one worker, and prints the codes, dnl_lsb, inl_lsb and duty_pct with the lowest and highest duty.
 glitch_free is a corner row only.
 
@@ -128,3 +136,16 @@ within 0.04% of duty and 0.003 LSB (the code-0 correction and the .ic moved them
 with DNL 0.153 to 0.363 LSB, INL 0.192 to 0.424 LSB and duty 42.29 to 56.36%, and sample 5 stopped as
 before. The bench took 2607 to 3830 s of CPU a corner and 768 to 1000 s a sample there, with the machine
 fully loaded.
+
+Sample 5 was traced afterwards. Its failing lock run, rerun by hand with signoff's ngspice settings
+(.spiceinit with ngbehavior=hsa), prints `Error: 2.51778e+277, 2 out of range for ^ in line
+b.xsampler.xreference.xrlb.x0.brbody` during the operating point, before the gmin stepping that then
+converges and lets the transient finish: the direct Newton iteration from all nodes at 0 V takes the
+body expression of the sampler reference's xhigh_po resistor (its `**2` of the voltage across the body)
+out of range. The bench's runner fails any run that prints an error, so the sample stopped. The deck no
+longer holds the sampler's reference, the first run of a corner or sample goes straight to gmin stepping,
+and every later run starts from that run's operating point (note "Line and interpolator bench: where a
+run's time went"). Private runs of this revision at tt (build in a scratch copy of the tree) gave all ten
+samples their figures: DNL 0.158 to 0.338 LSB, INL 0.141 to 0.411 LSB, and duty 42.48 to 57.08%, with
+sample 5 at 0.253 LSB, 0.321 LSB and 46.98%. These draws differ from the earlier runs' because the deck's
+devices changed. The corners at tt, ss and ff repeat the earlier figures within 0.008 LSB and 0.1% of duty.
