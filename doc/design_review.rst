@@ -106,13 +106,13 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - At 320 MHz the taps are 391 ps apart and a 250 ps single-input edge puts odd codes 70 ps early.
      - minor
      - Interpolator tail current switched with half_rate.
-     - built: the interpolator switches a MIM load in through a transmission gate with half_rate. The line and interpolator bench (fine) walks every code at 320 MHz at tt, ss and ff in CI, with DNL 0.096, 0.067 and 0.097 LSB and duty 48.1 to 50.6% (clean-clone CI run on 5749c29, schematic).
+     - built: the interpolator switches a MIM load in through a transmission gate with half_rate. The line and interpolator bench (fine) walks every code at 320 MHz at tt, ss and ff in CI, with DNL 0.095, 0.068 and 0.106 LSB and duty 48.0 to 50.6% (clean-clone CI run on 7c2337c, schematic).
    * - R15
      - The select retime window is 195 to 684 ps at 640 MHz and 391 to 1367 ps at 320 MHz, and one fixed
        path can't sit in both over corners.
      - serious
      - The loading edge is the fine output's fall delayed by a replica cell biased like the line.
-     - built, then reworked: the Gray decode now sits ahead of one-hot enable flops, whose gated clock is out_a's fall through an inverter, with a slower branch switched in by half_rate. The line and interpolator bench (fine, in CI) walks every code up and down across the wrap on the line's own taps with the divider's real load, at 640 and 320 MHz: 0 runt pulses at tt and ff in both modes and at ss at 320 MHz, but 9 low pulses of 0.34 T after mux B's down steps at ss at 640 MHz, and a late landing margin of 43.9 ps there against the 50 ps floor (rows glitch_free, land_late; clean-clone CI run on 5749c29; note "Fine path: a short low pulse after a down step at ss"). The ideal-tap finepath benches that gave 0 runts at ss are retired.
+     - built, then reworked: the Gray decode now sits ahead of one-hot enable flops, whose gated clock is out_a's fall through an inverter, with a slower branch switched in by half_rate. The line and interpolator bench (fine, in CI) walks every code up and down across the wrap on the line's own taps with the divider's real load, at 640 and 320 MHz: 0 runt pulses at tt and ff in both modes and at ss at 320 MHz, but 9 low pulses of 0.34 T after mux B's down steps at ss at 640 MHz, and a late landing margin of 43.1 ps there against the 50 ps floor (rows glitch_free, land_late; clean-clone CI run on 7c2337c; note "Fine path: a short low pulse after a down step at ss"). The ideal-tap finepath benches that gave 0 runts at ss are retired.
    * - R16
      - Jitter read at tap 8 understates the flicker term, which peaks at the middle taps.
      - serious
@@ -208,12 +208,12 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - The divider's load strobe is one period wide, while the select flops need 1.5T.
      - serious
      - Widen the load for the tap_mux flops and check the retimer's window again.
-     - built in tap_mux rather than the divider, so the retimer's load keeps its width: tap_mux samples the strobe on both edges of its loading clock and acts only on samples half a period old, so the divider's one-period strobe loads the flops as a 1.5-period one would. The line and interpolator bench, with the divider's real load on the line's own taps, gives 0 unloaded steps at tt, ss and ff in both modes (rows walk_unloaded, walk_unloaded_half, clean-clone CI run on 5749c29).
+     - built in tap_mux rather than the divider, so the retimer's load keeps its width: tap_mux samples the strobe on both edges of its loading clock and acts only on samples half a period old, so the divider's one-period strobe loads the flops as a 1.5-period one would. The line and interpolator bench, with the divider's real load on the line's own taps, gives 0 unloaded steps at tt, ss and ff in both modes (rows walk_unloaded, walk_unloaded_half, clean-clone CI run on 7c2337c).
    * - R31
      - The select-loading replica hardly scales with the period, so no fixed path fits both modes.
      - serious
      - Make the loading delay follow the period in both modes.
-     - built: in half-rate mode the flops' clock also waits for a node that rises through a line cell's head on vbp and carries the cell's band loads, so the hold follows T/8 in every band (R35). The line and interpolator bench at 320 MHz gives 0 runt pulses, early margins of at least 222 ps (ff) and late margins of at least 55.8 ps (ss) over tt, ss and ff on the line's own taps (rows glitch_free_half, land_early_half, land_late_half, clean-clone CI run on 5749c29). Its first version pulsed the hold only on load cycles and kicked vbp every eighth period, which cost the half-rate loop its lock at tt (note "tap_mux: the half-rate hold kicked vbp once every eight periods").
+     - built: in half-rate mode the flops' clock also waits for a node that rises through a line cell's head on vbp and carries the cell's band loads, so the hold follows T/8 in every band (R35). The line and interpolator bench at 320 MHz gives 0 runt pulses, early margins of at least 224 ps (ff) and late margins of at least 55.7 ps (ss) over tt, ss and ff on the line's own taps (rows glitch_free_half, land_early_half, land_late_half, clean-clone CI run on 7c2337c). Its first version pulsed the hold only on load cycles and kicked vbp every eighth period, which cost the half-rate loop its lock at tt (note "tap_mux: the half-rate hold kicked vbp once every eight periods").
    * - R32
      - vlow trips at 0.47 V at ss, under the window, so an input at 0.9 times the lowest frequency reads
        locked.
@@ -229,11 +229,12 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - The mixing MIMs are 2.4 µm instead of 4 µm, so mix settles within half a period, and the output
        driver is skewed toward a fast rise to centre the duty (notes "Interpolator: the mixing node did not
        settle at ss" and "Output driver: clk_fine duty below 47.5% at tt").
-     - the line and interpolator bench in CI (clean-clone run on 5749c29, schematic): mix within 0, 4.63
-       and 0.03% of vdd of its rails at tt, ss and ff (0, 0.31 and 0.25% at 320 MHz), DNL 0.096, 0.160 and
-       0.146 LSB, INL 0.128, 0.211 and 0.141 LSB, duty 46.8 to 52.2% (rows mix_settle, dnl, inl, duty). The
+     - the line and interpolator bench in CI (clean-clone run on 7c2337c, schematic): mix within 0, 4.63
+       and 0.02% of vdd of its rails at tt, ss and ff (0, 0.33 and 0.24% at 320 MHz), DNL 0.094, 0.160 and
+       0.139 LSB, INL 0.129, 0.212 and 0.138 LSB, duty 46.8 to 52.2% (rows mix_settle, dnl, inl, duty). The
        duty is not centred within 50 +- 2.5% at tt and ff (row duty_centre, pending), and mismatch takes it
-       out of 45 to 55% in six of the nine samples that gave figures (duty_mismatch, pending). At ss and -40 °C private runs had
+       out of 45 to 55% in eight of the ten samples (duty_mismatch, pending), while all ten meet
+       dnl_mismatch and inl_mismatch. At ss and -40 °C private runs had
        mix 12.2% short, which the crossings list carries.
    * - R34
      - The half-rate loop drifts or oscillates when its static error is read, and the 640 MHz loop rings
@@ -252,9 +253,9 @@ yet says so and names the bench; every such bench is on the pending list that CI
        the 640 MHz path was tried three ways and landed later at ss each time, because out_a's slow fall
        and not the head sets its delay (note "Select landing too close to T/2 at ss").
      - the line and interpolator bench at tt, ss and ff on the line's own taps, margins held at 50 ps
-       (rows land_early, land_late and their half-rate copies): early 95.1 ps at worst (ff) and late
-       43.9 ps at ss at 640 MHz, which misses (pending land_late); 222 ps early (ff) and 55.8 ps late (ss)
-       at 320 MHz (clean-clone CI run on 5749c29, schematic). The ideal-tap block benches had given 73.3 ps
+       (rows land_early, land_late and their half-rate copies): early 92.8 ps at worst (ff) and late
+       43.1 ps at ss at 640 MHz, which misses (pending land_late); 224 ps early (ff) and 55.7 ps late (ss)
+       at 320 MHz (clean-clone CI run on 7c2337c, schematic). The ideal-tap block benches had given 73.3 ps
        late at ss; the line's slow mux outputs at ss delay out_a's fall (note "Fine path: a short low pulse
        after a down step at ss").
    * - R36
@@ -280,11 +281,13 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - A line and interpolator bench: the fine path at its own lock point, in short runs side by side, and
        the whole-core walk kept as a recorded make target (fine_core).
      - built and in CI: `maadll_bench fine` finds the band and the lock point, walks every step of both
-       modes in two segments of sixteen steps a mode side by side from reset, and runs the ten samples on one worker each. It
-       costs 2607 to 3830 s of CPU a corner and 768 to 1000 s a sample in the clean-clone CI run on
-       5749c29, over the 12 and 2 core-minutes aimed at (pending fine_bench_cost; note "Line and
+       modes in two segments of sixteen steps a mode side by side from reset, and runs the ten samples on one worker each. Of
+       the PFD and the sampler only their input gates are in its deck, the band plates are held at 0 V
+       through the operating point, and each run after a corner's first starts its operating point from
+       that run's. It costs 1964 to 2778 s of CPU a corner and 535 to 644 s a sample in the clean-clone CI
+       run on 7c2337c, over the 12 and 2 core-minutes aimed at (pending fine_bench_cost; note "Line and
        interpolator bench: where a run's time went"). Its lock point holds within 1 ps at 640 MHz but not at
-       320 MHz (1.63 ps at tt, pending fine_lock_hold_half). The whole-core walk (make fine) agrees within
+       320 MHz (1.62 ps at tt, pending fine_lock_hold_half). The whole-core walk (make fine) agrees within
        2.6 ps at tt and 3.9 ps at ss once both are taken to the lock point. The finepath block benches are
        retired. The line bench runs as parallel short runs and prints the tap-spacing row (rising edge: 5.7,
        7.9 and 6.7 ps at tt, ss and ff against 8 ps).

@@ -53,15 +53,15 @@ a first gdstk drawing (layout/), DRC and LVS clean, but no bench simulates it ye
 | logic_bench, logic_cases | 0 failed, at least 6 cases | 0, 8 | | | model, logic |
 | reset_known | 0 unknown outputs | 0 | | | RTL in Icarus, reset |
 | tap_spacing, project row (ps) | at most 8 | 5.7 | 7.9 | 6.7 | schematic, line |
-| dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.096 | 0.160 | 0.146 | schematic, fine |
-| inl, endpoint (LSB) | at most 0.8 | 0.128 | 0.211 | 0.141 | schematic, fine |
-| duty at every fine code, 640 MHz (%) | 45 to 55 | 46.96 to 48.17 | 48.82 to 52.20 | 46.85 to 48.35 | schematic, fine |
+| dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.094 | 0.160 | 0.139 | schematic, fine |
+| inl, endpoint (LSB) | at most 0.8 | 0.129 | 0.212 | 0.138 | schematic, fine |
+| duty at every fine code, 640 MHz (%) | 45 to 55 | 46.95 to 48.17 | 48.81 to 52.20 | 46.83 to 48.26 | schematic, fine |
 | glitch_free: runt clk_fine pulses over the walk, 640 MHz | 0 | 0 | 9 (missed) | 0 | schematic, fine |
-| dnl_mismatch / inl_mismatch, worst of ten samples at tt (LSB) | 0.5 / 0.8 | 0.363 / 0.424 (9 samples) | | | schematic, fine |
-| duty_mismatch, lowest of ten samples at tt (%) | 45 to 55 | 42.29 to 56.36 (missed) | | | schematic, fine |
-| land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 177 / 178 | 290 / 43.9 (missed) | 95.1 / 264 | schematic, fine |
-| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 417 / 302 | 645 / 55.8 | 222 / 493 | schematic, fine |
-The table's figures come from the clean-clone CI run on 5749c29 (CI wall time 3979 s on 8 cores), whose circuits this revision keeps; the fine rows' two missing samples are explained below.
+| dnl_mismatch / inl_mismatch, worst of ten samples at tt (LSB) | 0.5 / 0.8 | 0.338 / 0.411 | | | schematic, fine |
+| duty_mismatch, lowest of ten samples at tt (%) | 45 to 55 | 42.48 to 57.08 (missed) | | | schematic, fine |
+| land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 177 / 176 | 289 / 43.1 (missed) | 92.8 / 265 | schematic, fine |
+| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 418 / 307 | 643 / 55.7 | 224 / 495 | schematic, fine |
+The table's figures come from the clean-clone CI run on 7c2337c (CI wall time 3903 s on 8 cores, SIGNOFF OPEN, 40 of 52 spec items passed); this revision keeps its circuits and benches.
 model_frequency_step misses at tt (27.8%), where the transistor error falls faster than the model's after
 the 1% step and then wanders back by a few ps, and at ff the transistor error after the step leaves no
 decaying step to fit. The bandwidth rows hold with 0.5% to spare at ss and 0.3% at ff, but the model takes
@@ -69,10 +69,9 @@ the pump's charge per cycle as I·e/C, and a held-error run shows the pump deliv
 less, so those figures are optimistic (datasheet, Loop dynamics). At ff both loops are still moving when their static error is read: the 640 MHz error wanders between -13 and +8 ps with a period of about 20 cycles and its 20-cycle mean moves by -4.3 ps, and the 320 MHz mean by -3.9 ps, so the ff static errors (5.6 and 5.8 ps) are not settled figures (pending loop_drift, design review R34). The half-rate loop's static error at tt
 (32.0 ps) is within its row but over its 20 ps budget. DNL, INL, duty and glitch-free code changes come from the line and interpolator bench (bench fine), now in
 CI at every corner and on the ten samples. At ss a down step of mux B leaves a low pulse of 0.34 T, so
-glitch_free misses there, and the late landing margin is 43.9 ps (datasheet, Fine codes). Mismatch takes the
-duty out of 45 to 55% in six of the nine samples that gave figures. Sample 5 gives no figure: ngspice
-stops with an out-of-range power in one of its lock runs, which has not been traced, so dnl_mismatch and
-inl_mismatch stay pending with nine figures each. Jitter, coarse codes and the logic's
+glitch_free misses there, and the late landing margin is 43.1 ps (datasheet, Fine codes). All ten mismatch samples now give
+figures and meet dnl_mismatch and inl_mismatch, but mismatch takes the duty out of 45 to 55% in eight of
+them. Jitter, coarse codes and the logic's
 flow have no CI figure either. signoff/pending lists these and the project rows still missed, each with its
 reason.
 

@@ -120,8 +120,8 @@ a false lock out of lock sets lock_lost as well.
 | logic_cases: cases run to the end | at least 6 | 8 | | | model, logic |
 | reset_known: unknown outputs after reset | 0 | 0 | | | RTL in Icarus, reset |
 
-The figures come from the clean-clone CI run on 5749c29 (CI wall time 3979 s on 8 cores), on the
-schematic; this revision keeps its circuits. model_frequency_step misses at tt (27.8%), where the transistor error falls faster than the
+The figures come from the clean-clone CI run on 7c2337c (CI wall time 3903 s on 8 cores), on the
+schematic; this revision keeps its circuits and benches. model_frequency_step misses at tt (27.8%), where the transistor error falls faster than the
 model's after the 1% step and then wanders back by a few ps, and at ff the transistor error after the step
 leaves no decaying step to fit. The bandwidth rows are met with 0.5% to spare at ss and 0.3% at ff, and
 they take the pump's charge per cycle as I·e/C, which the pump does not quite deliver (see Loop dynamics).
@@ -143,9 +143,9 @@ each of them with its reason.
 | out_of_band: inputs at 1.1 f_max and 0.9 f_min not ending in cal_failed | 0 | 0 | 0 | 0 | model, model |
 | glitch_free_half: runt clk_fine pulses over the 320 MHz walk | 0 | 0 | 0 | 0 | schematic, fine |
 | walk_unloaded, walk_unloaded_half: steps not loaded cleanly, 640 / 320 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, fine |
-| land_early, land_early_half: first gate edge after its window opens (ps) | at least 50 | 177 / 417 | 290 / 645 | 95.1 / 222 | schematic, fine |
-| land_late, land_late_half: last gate edge before its window closes (ps) | at least 50 | 178 / 302 | 43.9 / 55.8 | 264 / 493 | schematic, fine (missed at ss, 640 MHz) |
-| mix_settle, mix_settle_half: mixing node short of its rail (% of vdd) | at most 10 | 0 / 0 | 4.63 / 0.31 | 0.03 / 0.25 | schematic, fine |
+| land_early, land_early_half: first gate edge after its window opens (ps) | at least 50 | 177 / 418 | 289 / 643 | 92.8 / 224 | schematic, fine |
+| land_late, land_late_half: last gate edge before its window closes (ps) | at least 50 | 176 / 307 | 43.1 / 55.7 | 265 / 495 | schematic, fine (missed at ss, 640 MHz) |
+| mix_settle, mix_settle_half: mixing node short of its rail (% of vdd) | at most 10 | 0 / 0 | 4.63 / 0.33 | 0.02 / 0.24 | schematic, fine |
 | duty_centre: duty of every code at 640 MHz (%) | 47.5 to 52.5 | 46.96 to 48.17 | 48.82 to 52.20 | 46.85 to 48.35 | schematic, fine (missed at tt and ff) |
 | fine_lock_hold, fine_lock_hold_half: the bench's lock point in later runs (ps) | at most 1 | 0.72 / 1.63 | 0.62 / 1.06 | 0.16 / 0.83 | schematic, fine (320 MHz missed at tt and ss) |
 | tap_spacing: adjacent tap spacings apart at the 640 MHz lock point, rising edge (ps) | at most 8 | 5.7 | 7.9 | 6.7 | schematic, line |
@@ -223,20 +223,20 @@ frequency step.
 The fine rows come from the line and interpolator bench, `maadll_bench fine`, in CI at tt, ss and ff and on
 ten mismatch samples at tt (note "Line and interpolator bench"). It holds vctrl at the line's own lock point
 (tap 8 − tap 0 = T, found within 0.5 ps by short runs of the same deck), in the band the calibration picks,
-on the line, muxes, interpolator and driver with the core's tap loads and the divider giving the select
-load. Every step of the walk, up and down and across the wrap in both modes, runs in two segments of
+on the line, muxes, interpolator and driver with the core's tap loads (the divider whole, the PFD's and
+the sampler's input gates) and the divider giving the select load. Every step of the walk, up and down and across the wrap in both modes, runs in two segments of
 sixteen steps a mode side by side, each started from reset at its own code. Each code's phase is taken back to the exact
-lock point with its own read window's loop error. Figures are from the clean-clone CI run on 5749c29,
+lock point with its own read window's loop error. Figures are from the clean-clone CI run on 7c2337c,
 schematic.
 
 | figure, no mismatch | limit | tt | ss | ff |
 |---|---|---|---|---|
-| DNL at 640 MHz (LSB) | at most 0.5 | 0.096 | 0.160 | 0.146 |
-| INL at 640 MHz, endpoint (LSB) | at most 0.8 | 0.128 | 0.211 | 0.141 |
-| duty at 640 MHz over every code read (%) | 45 to 55 | 46.96 to 48.17 | 48.82 to 52.20 | 46.85 to 48.35 |
+| DNL at 640 MHz (LSB) | at most 0.5 | 0.094 | 0.160 | 0.139 |
+| INL at 640 MHz, endpoint (LSB) | at most 0.8 | 0.129 | 0.212 | 0.138 |
+| duty at 640 MHz over every code read (%) | 45 to 55 | 46.95 to 48.17 | 48.81 to 52.20 | 46.83 to 48.26 |
 | runt clk_fine pulses over the 640 MHz walk | 0 | 0 | 9 | 0 |
-| DNL / INL at 320 MHz (LSB) | | 0.096 / 0.118 | 0.067 / 0.109 | 0.097 / 0.096 |
-| duty at 320 MHz (%) | | 48.20 to 49.57 | 49.07 to 50.56 | 48.06 to 49.81 |
+| DNL / INL at 320 MHz (LSB) | | 0.095 / 0.121 | 0.068 / 0.110 | 0.106 / 0.106 |
+| duty at 320 MHz (%) | | 48.19 to 49.61 | 49.07 to 50.57 | 48.03 to 50.30 |
 | band at 640 / 320 MHz | | 0 / 6 | 0 / 4 | 0 / 7 |
 
 ![Code to delay at 640 and 320 MHz](plots/code_delay.png)
@@ -248,12 +248,13 @@ outputs settle too slowly, so the first clk_fine edge after such a step comes ab
 code's phase (note "Fine path: a short low pulse after a down step at ss"). The whole-core walk at ss
 shows the same 9 pulses. glitch_free and land_late stay pending at ss.
 
-The ten samples at tt ran with a fixed seed each. Nine gave figures: DNL 0.153 to 0.363 LSB, INL 0.192
-to 0.424 LSB, duty 42.29 to 56.36%. Five samples fall under 45% and one goes over 55%, so duty_mismatch
-misses, and two samples miss DNL's 0.3 LSB stretch goal (0.310 and 0.363 LSB).
-Sample 5 gives no figure: ngspice stops with "out of range for ^" in its first lock run, with bias_init's
-divider held through the operating point, and the expression has not been traced. Sample 10, whose lock
-point lies at 1.10 V, needs more than six lock-search rounds, and the bench now allows ten.
+The ten samples at tt ran with a fixed seed each, and all ten gave figures: DNL 0.158 to 0.338 LSB, INL
+0.141 to 0.411 LSB, duty 42.48 to 57.08%. dnl_mismatch and inl_mismatch are met. Seven samples fall under
+45% and one goes over 55%, so duty_mismatch misses, and two samples miss DNL's 0.3 LSB stretch goal (0.334
+and 0.338 LSB). Sample 5 used to stop in ngspice on an overflow in the sampler reference's resistor model
+during the operating point search; the bench deck now holds only the sampler's input gates and starts
+that search with gmin stepping (note "Line and interpolator bench"). The deck's change gave every sample a
+new draw of its device values, so these samples are not the earlier ones.
 
 The whole-core walk (make fine, run on this revision at tt and ss) agrees with the bench within 2.6 ps at tt
 and 3.9 ps at ss at every code, once both are taken to the exact lock point (note "Fine walk on the whole

@@ -149,3 +149,12 @@ run's time went"). Private runs of this revision at tt (build in a scratch copy 
 samples their figures: DNL 0.158 to 0.338 LSB, INL 0.141 to 0.411 LSB, and duty 42.48 to 57.08%, with
 sample 5 at 0.253 LSB, 0.321 LSB and 46.98%. These draws differ from the earlier runs' because the deck's
 devices changed. The corners at tt, ss and ff repeat the earlier figures within 0.008 LSB and 0.1% of duty.
+
+The fourth clean-clone CI run (7c2337c, CI wall time 3903 s, SIGNOFF OPEN, 40 of 52 spec items passed)
+repeats those private figures exactly: all ten samples give figures and meet dnl_mismatch and
+inl_mismatch, and the corners give DNL 0.094, 0.160 and 0.139 LSB and INL 0.129, 0.212 and 0.138 LSB at
+tt, ss and ff. The bench took 1964 to 2778 s of CPU a corner and 535 to 644 s a sample there, and 1298 to
+1920 s of wall time a corner and 604 to 829 s a sample. signoff runs eight bench jobs at once and each of
+them starts up to two ngspice runs, so the machine stays over-committed through the spec checks, and the
+CI wall time fell by only 76 s although the bench's CPU fell by about a third; the loop benches took
+longer than before (loop 1391 s, loop_half 1348 s against 1083 and 1045 s).
