@@ -218,8 +218,10 @@ cw_phase15 phase15 0 3f
 * The bottom plates of the line's band capacitors float on their off switches in the bands not chosen,
 * so the operating point alone does not fix them: one search path left them at 0 V and another at 1.69 V,
 * where the capacitors barely load the line and every tap came up to 12 ps early. They are held at 0 V,
-* as power-up leaves them, and the off switch then clamps each plate a threshold below ground within the
-* first periods (note "Line and interpolator bench: the band plates in the operating point").
+* where the whole deck's search left them. That suits a plate whose cell output is low at the operating
+* point. A plate whose output is high is pushed about 0.7 V below ground at the first fall and is still
+* creeping up after 15 ns, where power-up would have left it near 1.6 V; the right start is open (note
+* "Line and interpolator bench: the band plates in the operating point").
 .ic v(xline.xcell0.s0p)=0 v(xline.xcell0.s0n)=0 v(xline.xcell0.s1p)=0 v(xline.xcell0.s1n)=0 v(xline.xcell0.s2p)=0 v(xline.xcell0.s2n)=0
 + v(xline.xcell1.s0p)=0 v(xline.xcell1.s0n)=0 v(xline.xcell1.s1p)=0 v(xline.xcell1.s1n)=0 v(xline.xcell1.s2p)=0 v(xline.xcell1.s2n)=0
 + v(xline.xcell2.s0p)=0 v(xline.xcell2.s0n)=0 v(xline.xcell2.s1p)=0 v(xline.xcell2.s1n)=0 v(xline.xcell2.s2p)=0 v(xline.xcell2.s2n)=0

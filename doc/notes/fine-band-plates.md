@@ -19,27 +19,36 @@ band capacitors (xline.xcellK.s0p to s2n) at 1.59 to 1.69 V instead of 0 V.
 ## Cause
 
 In the bands not chosen, a band capacitor's bottom plate hangs on its off switch alone. Nothing holds it
-at DC, so the operating point search leaves it wherever its path ends. From 0 V, the plate follows the
-cell output through the capacitor, goes below ground on the first falling edge, and the off switch
-conducts backwards (its gate at 0 V is then above its source) and clamps it about a threshold below
-ground. That is the state power-up gives, and the one the chip runs in. From 1.69 V the plate swings well
-above the supply, its switch's junction is reverse biased, only subthreshold leakage brings it down over
-microseconds, and the capacitor barely loads the line. Every run of the deck before the cut happened to
+at DC, so the operating point search leaves it wherever its path ends. From 1.69 V, a plate whose cell
+output is low swings well above the supply, its switch's junction is reverse biased, only subthreshold
+leakage brings it down over microseconds, and the capacitor barely loads the line. Every run of the deck before the cut happened to
 start from 0 V (the operating point tables of the private tt runs in build/s5, including mismatch sample 5,
 print 0 for all 54 plates).
 
 ## Fix
 
-The bench deck (benches/fine.sp) holds all 54 plates at 0 V with `.ic`, as power-up leaves them. With that,
+The bench deck (benches/fine.sp) holds all 54 plates at 0 V with `.ic`, where the whole deck's search left them. With that,
 the cut deck gives the whole deck's edges: clk_fine within 0.8 ps (mean 0.01 ps), tap 0 and tap 8 within
 0.5 ps, the loop error within 0.14 ps over the last 40 cycles, and the loads 0.4 ps apart (private runs
 build/s5/w_full against build/s5/w_new, the whole 132 ns walk segment at tt).
+
+A 15 ns run of the fixed deck that saved cell 4's plates (tt, 640 MHz, band 0, private run
+build/s5/w_new_op/wp.sp) shows that 0 V is right for only half of them. The plate on op4, whose output is
+low at the operating point, follows it between -0.015 and 1.64 V from the start. The plate on on4, whose
+output is high there, is pushed to -0.74 V at the first fall, where its switch conducts backwards, and its
+lowest point is still creeping up after 15 ns (-0.73, -0.51 and -0.49 V over 1.5 to 5, 5 to 10 and 10 to 15
+ns). Power-up, with every node starting at 0 V, would have left that plate near 1.6 V with its output high,
+so its lowest point would sit near 0 V as on the other side. So the deck (and every earlier run of it, and
+the whole deck whose search gave 0 V) starts the two sides of each cell from different plate states, one
+of them still drifting during the read windows. What that does to the code phases and the duty has not been
+measured; a start with each plate at its output's operating voltage times the capacitive ratio is the next
+thing to try.
 
 ## Open
 
 The same floating plates are in every deck that holds the line: the line bench, the loop benches, the
 whole-core fine walk and the noise bench. Their operating point tables have not been read for the plates.
-The design question stays open as well: an off band capacitor's plate is clamped once a cycle by its
+The right start of the plates that face a high output is open (above), and the design question too: an off band capacitor's plate is clamped once a cycle by its
 switch conducting backwards, so the load it leaves on the cell is set by that clamp, and the line bench's
 band tuning and the noise bench's memory both see it. The interpolator's half-rate capacitor had the same
 kind of floating plate and was given a hold device (note "Interpolator: the half-rate capacitor's plate

@@ -22,8 +22,9 @@ clk_fine. Of the coarse_retimer only its input gates are there too: the first ga
 fine, its load gate on load and its phase mux's 16 gates on the divider's phases (note "Line and
 interpolator bench: where a run's time went").
 
-The bottom plates of the line's band capacitors are held at 0 V through the operating point, as power-up
-leaves them, because in the bands not chosen nothing else fixes them (note "Line and interpolator bench:
+The bottom plates of the line's band capacitors are held at 0 V through the operating point, where the
+whole deck's search left them, because in the bands not chosen nothing else fixes them; this suits only
+the plates whose output is low at that point (note "Line and interpolator bench:
 the band plates in the operating point"). The operating point search of a corner's or sample's first run
 starts with gmin stepping; every later run starts from that run's operating point as a nodeset.
 
