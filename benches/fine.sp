@@ -62,8 +62,8 @@ xbias vctrl vbn vbp ipump supply 0 line_bias
 * The PFD's and the sampler's inputs hang on the line's c tap copies, which the fine path does not read,
 * and with enable low nothing else of theirs moves. Their first gates stand in for them, each with the
 * gates or the load that follows it in its block, as the retimer's do below. Taken whole they hold 451 of
-* the deck's devices; with these gates the taps' edges move by less than 0.3 ps (note "Line and
-* interpolator bench: where a run's time went").
+* the deck's devices; with these gates and the band plates below, clk_fine's edges stay within 0.8 ps of
+* the whole deck's and the taps' within 0.5 ps (note "Line and interpolator bench: where a run's time went").
 * PFD: ref_in and fb_in, each loaded as in pfd (two small inverters and one inverter on ref_b, as on fb_b)
 xpfd_ref tap0c pfd_ref_b supply 0 pfd_inv_small
 xpfd_ref_d1 pfd_ref_b pfd_ref_d1 supply 0 pfd_inv_small
