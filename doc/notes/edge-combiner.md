@@ -61,6 +61,10 @@ The coarse edge is about 11 ps later than before and the fall about 12 ps earlie
 
 Attempts 1 and 2 ran at tt alone, and attempts 6 to 8 at three to five of the corners. Up to the first run of attempt 8 the old driver, kept for comparison, hung on the measured out node. It added 3.25 µm of gate and moved the duty at tt by 0.2% (50.24% with it, 50.44% without), so the kept sizes were measured with it on a copy of its own.
 
+## Mismatch
+
+Ten mismatch seeds of the same testbench at tt and 640 MHz (`.lib` tt_mm, seeds 1 to 10) give a difference between the fall and rise delays of −10.3 to 11.5 ps from the inputs to clk_fine (mean 1.4 ps, σ 6.4 ps). That is 49.34 to 50.73% of duty, or 48.86 to 51.32% as mean ± 3σ. From the inputs to out alone it is −3.4 to 6.2 ps (σ 3.2 ps), so the driver's own devices carry most of the spread. The testbench's input inverters get mismatch as well, which is why the delays are read from rise and fall rather than from the sources.
+
 ## Not covered yet
 
-No figure here includes mismatch, the second mux pair and interpolator, or the real fall input from code c+8. Those come from the line and interpolator bench once the core carries the second path, where duty_mismatch and the duty at ss −40 °C should be read again. The retimer now takes its clock about 90 ps later at tt than from the interpolator output, so its landing window should be checked in the coarse bench.
+No figure here includes the second mux pair and interpolator, or the real fall input from code c+8. Those come from the line and interpolator bench once the core carries the second path, where duty_mismatch and the duty at ss −40 °C should be read again. The retimer now takes its clock about 90 ps later at tt than from the interpolator output, so its landing window should be checked in the coarse bench.
