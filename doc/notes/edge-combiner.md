@@ -31,7 +31,7 @@ The figures come from a private block testbench with the kit's models (`.lib` tt
 | ss, 1.71 V, −40 °C | 49.78% | 49.85% | 257.7 | 254.2 | −3.5 | 108.0 / 81.8 |
 | ff, 1.71 V, 85 °C | 50.49% | 50.24% | 194.7 | 202.3 | 7.6 | 88.1 / 77.4 |
 
-Delays and times are at 640 MHz. The duty must stay within 50 ± 1% with the inputs exactly T/2 apart. A one-step move of either input (97.7 ps at 640 MHz, 195.3 ps at 320 MHz, earlier or later) gives a shortest high or low pulse of 0.431 T or more at every corner and both rates, against a floor of 0.4 T.
+Delays and times are at 640 MHz. The duty must stay within 50 ± 1% with the inputs exactly T/2 apart. The duty of rise and fall themselves hardly matters: with both inputs high for 35% or 65% of the period in place of 50%, clk_fine's duty moves by 0.08% at most at tt and at ss −40 °C. A one-step move of either input (97.7 ps at 640 MHz, 195.3 ps at 320 MHz, earlier or later) gives a shortest high or low pulse of 0.431 T or more at every corner and both rates, against a floor of 0.4 T.
 
 At tt and 640 MHz the combiner draws 146 µW and the fine driver 163 µW (157 µW with the old driver). The clk_coarse driver adds 13 µW at 40 MHz, so both drivers stay within their 0.3 mW budget. The combiner is about three times the 0.05 mW it was given. About 13 µW of it is the driver's and retimer's input gates, which the interpolator used to drive, and the rest is the two delay chains, the 5 µm set pfet's gate and the out node. A smaller set pfet saves power but brings back the slow rise.
 
