@@ -41,7 +41,7 @@ XMp_rst reset reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87
 * Both inputs rise, so the fall of out passes one more stage (the reset inverter) than its rise. We
 * make up for it with a strong inverter and nfet rather than a weak XMp_set, because the driver's delay
 * follows the slope of out and a slow rise drifts from hot to cold.
-XMp_set out set_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about twice XMn_reset for similar edges on out, gate load near the reset inverter's
+XMp_set out set_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about twice XMn_reset for similar edges on out
 XMn_reset out reset vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ sets the duty at tt
 
 * keeper

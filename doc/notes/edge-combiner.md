@@ -11,11 +11,11 @@ The fine clock now takes both of its edges from locked edges. A second mux pair 
 
 ## Operation
 
-Each input has its own rising-edge detector, and the two are the same cell with the same loads. The detector is a NAND of the input and its complement delayed by five minimum inverters, so pulse_b goes low on the input's rise and comes back high once the chain catches up. The falling edge of an input does nothing, so the duty of rise and fall themselves does not matter. set_b drives a pfet that pulls out high. reset_b goes through one inverter and drives an nfet that pulls out low. A weak keeper (an inverter and a 0.3 µm long feedback inverter) holds out between pulses.
+Each input has its own rising-edge detector, and the two are the same cell. Their loads are close, the 5 µm set pfet on one and the reset inverter (3.4 µm of gate) on the other. The detector is a NAND of the input and its complement delayed by five minimum inverters, so pulse_b goes low on the input's rise and comes back high once the chain catches up. The falling edge of an input does nothing, so the duty of rise and fall themselves does not matter. set_b drives a pfet that pulls out high. reset_b goes through one inverter and drives an nfet that pulls out low. A weak keeper (an inverter and a 0.3 µm long feedback inverter) holds out between pulses.
 
 Because both inputs arrive as rising edges, out's fall passes one more stage than its rise. No static CMOS arrangement avoids this, since a rising input reaches a rising output through an even number of inversions and a falling output through an odd number. We make up the extra stage with a strong reset inverter (3 µm pfet) and reset nfet (2.7 µm) and keep XMp_set (5 µm) at about twice the nfet. The obvious alternative, a weak set pfet, delays the rise just as well at tt, but it gives out a slow rising edge, and the driver's delay follows that slope. With a 3 µm set pfet the duty moved from 48.8% at ss −40 °C to 50.3% at ff 85 °C 1.71 V.
 
-The pulse is about 190 to 200 ps at ff and 400 ps at ss −40 °C, against at least 684 ps between the two inputs' rising edges after a one-step code change at 640 MHz. The latch has no state that a pulse doesn't overwrite, so it comes up right on the first rising edge of either input, whatever level out and the keeper start from.
+The pulse is about 190 to 200 ps at ff and 400 ps at ss −40 °C, against at least 684 ps between the two inputs' rising edges after a one-step code change at 640 MHz. Every pulse overwrites the latch, so it comes up right on the first rising edge of either input. Runs started with out at 0, vdd/2 and vdd gave the same clk_fine edges as the steady run from the second period on, at every corner and both rates.
 
 output_driver is now symmetric. Its old skew toward the high time (27 ps at tt) made up for out_a being high only 45% of the period (note "Output driver: clk_fine duty below 47.5% at tt"). The fall no longer comes from out_a, so the skew would now be an error of its own. The two stages are 1/2.4 µm and 3.3/8.4 µm, sized for equal rise and fall delay from a sharp input. The load on out is about the same as the old driver's load on fine (3.4 against 3.25 µm of gate).
 
