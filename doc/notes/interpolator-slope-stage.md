@@ -70,6 +70,8 @@ vctrl was set so that tap 8 lands within a few ps of tap 0 plus T. With these co
 
 Every midpoint error is within 10 ps. ss at 320 MHz (8.6 ps) and ss at -40 °C at 320 MHz (-8.8 ps) miss the 5 ps we aimed at, and ff at 320 MHz is at -5.7 ps. The spread between ss at 85 °C and at -40 °C is 9 ps at 640 MHz and 17 ps at 320 MHz, and the sizes only move it around. At 640 MHz the steps at ss and -40 °C alternate (108.4 and 89.7 ps) with the line's own tap spacing there, and the midpoint error takes that out. At 320 MHz fine still moves by up to 9.5 ps over the five read periods in one run, the same way in every code, so the differences hold but the runs are not fully settled.
 
+Two checks ran on three codes each. With the stand-in's second inverter cut to 0.42/0.84 µm, out_a's edges grow to 54 ps at tt and 65 to 71 ps at ss, and the code 5 midpoint error is 0.7 ps at tt 640 MHz (build/interp/slow_tt640), 8.6 ps at ss 320 MHz (slow_ss320) and -9.1 ps at ss and -40 °C 320 MHz (slow_sscold320). At the top of the line, codes 14 to 16 (taps 7 and 8) give a code 15 error of 0.8 ps at tt and -4.5 ps at ss and -40 °C, at 640 MHz (wrap_tt640, wrap_sscold640).
+
 Read at tt 640 MHz and code 5, ramp_a leaves ground about 60 ps after out_a and rises almost linearly, reaching 1.66 V after 440 ps. ramp_b follows one tap later, mix falls from 1.76 V to 0.17 V between 240 and 490 ps, and fine rises 469 ps after out_a. mix stays within 0.03 V of the rails for the rest of each half period.
 
 The interpolator uses 156 µW at tt 640 MHz (h = 0) and 175 µW with h = 1, split as below for codes 4 and 5 (build/interp/pw_final_c4 and pw_final_c5, the same decks with the groups on separate supplies). The core carries two interpolators, so they take about 0.33 mW against the 0.3 mW that the muxes and interpolator share, and the IP would go from 3.42 mW to about 3.7 mW before the muxes' new stages are counted. The slope stages take half of it. They copy a line node's load, so they can only be made cheaper together with the line.
@@ -108,4 +110,4 @@ Each attempt has its own run folder under build/interp. Unless a row says otherw
 
 ## Not yet run
 
-The line and interpolator bench, the finepath benches, the noise bench and the mismatch samples have not been run with this interpolator, because their decks still use the old port list. The real tap_mux restoring stage and the edge combiner were not in the deck either. Its stand-in gives 30 to 45 ps edges, which is faster than the 50 to 80 ps expected, and the midpoint should be checked again with the real stage.
+The line and interpolator bench, the finepath benches, the noise bench and the mismatch samples have not been run with this interpolator, because their decks still use the old port list. The real tap_mux restoring stage and the edge combiner were not in the deck either, so the midpoint should be read again with the real stage. Only codes 4 to 8 and 14 to 16 ran, and the other bands at each frequency did not.
