@@ -108,6 +108,23 @@ Each attempt has its own run folder under build/interp. Unless a row says otherw
 | t1 | as mb at 0.8 of the line's plates, pfet 1.15 µm | 320 MHz ss 14.5, ss -40 °C -2.5 | the ratio moves both corners alike |
 | t2, final3 | as mb at 0.8 of the line's plates | 320 MHz ss 8.6, ss -40 °C -8.8 | the circuit as committed |
 
+## Line and interpolator bench at tt
+
+We also ran the line and interpolator bench at tt (`signoff sim signoff/maadll.toml fine --corner tt --samples 0 --out build/interp/fb_tt`) on a copy of its deck with the new instance line and its nine band plates held at 0 V by .ic. That deck still has the old tap_mux, whose out_a and out_b are the slow pass-gate nodes, so these figures show the interpolator behind the old muxes and not the product's path.
+
+| row, tt | before (README) | build/interp/fb_tt |
+|---|---|---|
+| dnl (LSB) | 0.094 | 0.0831 |
+| inl (LSB) | 0.129 | 0.0686 |
+| duty, 640 MHz (%) | 46.95 to 48.17 | 44.66 to 46.98 (missed) |
+| duty, 320 MHz (%) | | 47.44 to 49.70 |
+| glitch_free, both modes | 0 | 0 |
+| mix_settle, 640 and 320 MHz (%) | | 0.36, 0.02 |
+| land_early, land_late (ps) | 177, 176 | 172, 182.4 |
+| fine_lock_hold, 640 and 320 MHz (ps) | | 1.412 (missed), 0.77 |
+
+The duty falls because fine's fall now comes from the feet's ramps behind the old mux outputs. In the core the fall is taken from the second interpolator's rising edge. fine_lock_hold misses its 1 ps at 640 MHz, and we have not yet found out whether the slope stages' kicks on vbn and vbp move the line.
+
 ## Not yet run
 
-The line and interpolator bench, the finepath benches, the noise bench and the mismatch samples have not been run with this interpolator, because their decks still use the old port list. The real tap_mux restoring stage and the edge combiner were not in the deck either, so the midpoint should be read again with the real stage. Only codes 4 to 8 and 14 to 16 ran, and the other bands at each frequency did not.
+The line and interpolator bench at the other corners, the finepath benches, the noise bench and the mismatch samples have not been run with this interpolator, and their decks still use the old port list. The real tap_mux restoring stage and the edge combiner were not in the deck either, so the midpoint should be read again with the real stage. Only codes 4 to 8 and 14 to 16 ran, and the other bands at each frequency did not.
