@@ -123,7 +123,7 @@ We also ran the line and interpolator bench at tt (`signoff sim signoff/maadll.t
 | land_early, land_late (ps) | 177, 176 | 172, 182.4 |
 | fine_lock_hold, 640 and 320 MHz (ps) | | 1.412 (missed), 0.77 |
 
-The duty falls because fine's fall now comes from the feet's ramps behind the old mux outputs. In the core the fall is taken from the second interpolator's rising edge. fine_lock_hold misses its 1 ps at 640 MHz, and we have not yet found out whether the slope stages' kicks on vbn and vbp move the line.
+fine's fall now comes from the feet's ramps, and we have not yet traced how much of the lower duty that explains. In the core the fall is taken from the second interpolator's rising edge. fine_lock_hold misses its 1 ps at 640 MHz, and we have not yet found out whether the slope stages' kicks on vbn and vbp move the line.
 
 ## Not yet run
 
