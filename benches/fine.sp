@@ -58,32 +58,14 @@ xline ref_p ref_n vbn vbp band0 band1 band2 tap0a tap0b tap0c tap1a tap1b tap1c 
 + tap4a tap4b tap4c tap5a tap5b tap5c tap6a tap6b tap6c tap7a tap7b tap7c tap8a tap8b tap8c supply 0 dll_line
 xbias vctrl vbn vbp ipump supply 0 line_bias
 
-* loop blocks, idle with enable low
+* loop blocks
 * The PFD's and the sampler's inputs hang on the line's c tap copies, which the fine path does not read,
 * and with enable low nothing else of theirs moves. Their first gates stand in for them, each with the
 * gates or the load that follows it in its block, as the retimer's do below. Taken whole they hold 451 of
 * the deck's devices; with these gates and the band plates below, clk_fine's edges stay within 0.8 ps of
 * the whole deck's and the taps' within 0.5 ps (note "Line and interpolator bench: where a run's time went").
-* PFD: ref_in and fb_in, each loaded as in pfd (two small inverters and one inverter on ref_b, as on fb_b)
-xpfd_ref tap0c pfd_ref_b supply 0 pfd_inv_small
-xpfd_ref_d1 pfd_ref_b pfd_ref_d1 supply 0 pfd_inv_small
-xpfd_ref_dummy pfd_ref_b pfd_ref_dummy supply 0 pfd_inv
-xpfd_ref_sync pfd_ref_b pfd_ref_sync supply 0 pfd_inv_small
-xpfd_fb tap8c pfd_fb_b supply 0 pfd_inv_small
-xpfd_fb_d1 pfd_fb_b pfd_fb_d1 supply 0 pfd_inv_small
-xpfd_fb_start pfd_fb_b pfd_fb_start supply 0 pfd_inv
-xpfd_fb_sync pfd_fb_b pfd_fb_sync supply 0 pfd_inv_small
-cpfd_ref_d1 pfd_ref_d1 0 1f
-cpfd_ref_dummy pfd_ref_dummy 0 2f
-cpfd_ref_sync pfd_ref_sync 0 1f
-cpfd_fb_d1 pfd_fb_d1 0 1f
-cpfd_fb_start pfd_fb_start 0 2f
-cpfd_fb_sync pfd_fb_sync 0 1f
-* the PFD's idle outputs, as pfd drives them with enable low
-rup low_levels up 1k
-rdn low_levels dn 1k
-rupb high_levels upb 1k
-rdnb high_levels dnb 1k
+* The lock runs hold the whole PFD, enabled, instead (at the end of the instances). The pump's
+* output goes through an ammeter, so those runs read its net charge per cycle.
 * sampler: its ten input inverters, each with about the 2 fF of flop inputs and wire that follow it, and
 * tap 0's copy with the driver that follows it
 xsin0 tap0c sin0_n supply 0 phase_sampler_input
@@ -108,7 +90,8 @@ xsin_strobe strobe sin_strobe_n supply 0 phase_sampler_input
 csin_strobe sin_strobe_n 0 2f
 xsin0_copy sin0_n sin0_p supply 0 phase_sampler_driver
 csin0_p sin0_p 0 4f
-xpump up upb dn dnb ipump vctrl supply 0 charge_pump
+xpump up upb dn dnb ipump pump_out supply 0 charge_pump
+vpump_sense pump_out vctrl 0
 xfilter vctrl half_rate 0 loop_filter
 xinit init cal_hold vctrl supply 0 bias_init
 
@@ -207,6 +190,11 @@ cw_phase13 phase13 0 3f
 cw_phase14 phase14 0 3f
 cw_phase15 phase15 0 3f
 
+* PFD, cut to its input gates (fine_pfd_gates.inc) or whole and enabled (fine_pfd_whole.inc)
+* The bench writes one of the two as fine_pfd.inc. Both sit after every other device, so a mismatch sample
+* draws the same values for the rest of the deck in the lock runs as in the walk.
+.include fine_pfd.inc
+
 * bias_init's divider is held at its own ratios through the operating point and let go at the start.
 * Without this the operating point search can stop on the divider's body model (out of range for ^ in
 * xr22) or leave its taps tens of volts off. The divider carries only 1 fF wire loads, so its taps reach a
@@ -236,7 +224,7 @@ cw_phase15 phase15 0 3f
 * (noopiter) in a corner's or sample's first run, and that run's operating point as a nodeset after it.
 .include fine_op_start.inc
 .options method=trap klu
-.save v(supply) v(vctrl) v(xinit.vcal) v(clk_in) v(clk_fine) v(load) v(out_a) v(out_b) v(xinterp.mix)
+.save i(vpump_sense) v(supply) v(vctrl) v(xinit.vcal) v(clk_in) v(clk_fine) v(load) v(out_a) v(out_b) v(xinterp.mix)
 + v(tap0c) v(tap1c) v(tap2c) v(tap3c) v(tap4c) v(tap5c) v(tap6c) v(tap7c) v(tap8c)
 .save v(xmux.pa0) v(xmux.na0) v(xmux.pa1) v(xmux.na1) v(xmux.pa2) v(xmux.na2) v(xmux.pa3) v(xmux.na3) v(xmux.pa4) v(xmux.na4) v(xmux.pa5) v(xmux.na5) v(xmux.pa6) v(xmux.na6) v(xmux.pa7) v(xmux.na7)
 .save v(xmux.pb1) v(xmux.nb1) v(xmux.pb2) v(xmux.nb2) v(xmux.pb3) v(xmux.nb3) v(xmux.pb4) v(xmux.nb4) v(xmux.pb5) v(xmux.nb5) v(xmux.pb6) v(xmux.nb6) v(xmux.pb7) v(xmux.nb7) v(xmux.pb8) v(xmux.nb8)
@@ -246,6 +234,6 @@ cw_phase15 phase15 0 3f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata fine_run.dat v(supply) v(vctrl) v(xinit.vcal) v(clk_in) v(clk_fine) v(load) v(out_a) v(out_b) v(xinterp.mix) v(tap0c) v(tap1c) v(tap2c) v(tap3c) v(tap4c) v(tap5c) v(tap6c) v(tap7c) v(tap8c) v(xmux.pa0) v(xmux.na0) v(xmux.pa1) v(xmux.na1) v(xmux.pa2) v(xmux.na2) v(xmux.pa3) v(xmux.na3) v(xmux.pa4) v(xmux.na4) v(xmux.pa5) v(xmux.na5) v(xmux.pa6) v(xmux.na6) v(xmux.pa7) v(xmux.na7) v(xmux.pb1) v(xmux.nb1) v(xmux.pb2) v(xmux.nb2) v(xmux.pb3) v(xmux.nb3) v(xmux.pb4) v(xmux.nb4) v(xmux.pb5) v(xmux.nb5) v(xmux.pb6) v(xmux.nb6) v(xmux.pb7) v(xmux.nb7) v(xmux.pb8) v(xmux.nb8)
+wrdata fine_run.dat i(vpump_sense) v(supply) v(vctrl) v(xinit.vcal) v(clk_in) v(clk_fine) v(load) v(out_a) v(out_b) v(xinterp.mix) v(tap0c) v(tap1c) v(tap2c) v(tap3c) v(tap4c) v(tap5c) v(tap6c) v(tap7c) v(tap8c) v(xmux.pa0) v(xmux.na0) v(xmux.pa1) v(xmux.na1) v(xmux.pa2) v(xmux.na2) v(xmux.pa3) v(xmux.na3) v(xmux.pa4) v(xmux.na4) v(xmux.pa5) v(xmux.na5) v(xmux.pa6) v(xmux.na6) v(xmux.pa7) v(xmux.na7) v(xmux.pb1) v(xmux.nb1) v(xmux.pb2) v(xmux.nb2) v(xmux.pb3) v(xmux.nb3) v(xmux.pb4) v(xmux.nb4) v(xmux.pb5) v(xmux.nb5) v(xmux.pb6) v(xmux.nb6) v(xmux.pb7) v(xmux.nb7) v(xmux.pb8) v(xmux.nb8)
 .endc
 .end

@@ -318,6 +318,34 @@ double rail_gap(const std::vector<double>& time, const std::vector<double>& node
     return worst;
 }
 
+double mux_rail_gap(const std::vector<double>& time, const std::vector<double>& node, double from, double to,
+                    double vdd)
+{
+    if (time.size() != node.size() || time.size() < 2 || !(vdd > 0) || !(to > from))
+        throw MeasError("mux rail gap: bad trace or window");
+    if (!ascending(time) || !finite_all(node)) throw MeasError("mux rail gap: trace out of order or not finite");
+    const auto up = crossings(time, node, vdd / 2, Edge::rising);
+    const auto down = crossings(time, node, vdd / 2, Edge::falling);
+    std::vector<double> edges;
+    for (double t : up)
+        if (t >= from && t <= to) edges.push_back(t);
+    for (double t : down)
+        if (t >= from && t <= to) edges.push_back(t);
+    std::sort(edges.begin(), edges.end());
+    if (edges.size() < 2) throw MeasError("mux rail gap: no whole half period in the window");
+
+    double worst = 0;
+    for (std::size_t k = 0; k + 1 < edges.size(); ++k) {
+        const auto begin = std::upper_bound(time.begin(), time.end(), edges[k]) - time.begin();
+        const auto end = std::lower_bound(time.begin(), time.end(), edges[k + 1]) - time.begin();
+        if (begin >= end) throw MeasError("mux rail gap: no sample inside a half period");
+        const auto [low, high] = std::minmax_element(node.begin() + begin, node.begin() + end);
+        const bool high_half = *low + *high > vdd;
+        worst = std::max(worst, high_half ? (vdd - *high) / vdd : *low / vdd);
+    }
+    return worst;
+}
+
 std::size_t misplaced_periods(const std::vector<double>& output, const std::vector<double>& reference, double phase,
                               double from, double to, double period)
 {
@@ -351,6 +379,41 @@ LockReading lock_reading(const std::vector<Cycle>& cycles, double from, double t
     if (result.cycles == 0) throw MeasError("lock reading: no loop cycle in the window");
     result.mean = sum / result.cycles;
     return result;
+}
+
+double midpoint_error(const std::vector<double>& phases, double period)
+{
+    const auto fine = fine_linearity(phases, period);
+    double worst = 0;
+    for (int k = 0; k < fine_codes / 2; ++k) worst = std::max(worst, std::fabs(fine.steps[2 * k] - fine.steps[2 * k + 1]) / 2);
+    return worst;
+}
+
+double window_charge(const std::vector<double>& time, const std::vector<double>& current, double from, double to)
+{
+    if (time.size() != current.size() || time.size() < 2 || !(to > from)) throw MeasError("window charge: bad trace or window");
+    if (!ascending(time) || !finite_all(current)) throw MeasError("window charge: trace out of order or not finite");
+    if (from < time.front() || to > time.back()) throw MeasError("window charge: the window leaves the trace");
+    const auto value_at = [&](double t) {
+        const auto upper = std::upper_bound(time.begin(), time.end(), t);
+        if (upper == time.end()) return current.back();
+        const std::size_t k = static_cast<std::size_t>(upper - time.begin());
+        const double span = time[k] - time[k - 1];
+        return span > 0 ? current[k - 1] + (current[k] - current[k - 1]) * (t - time[k - 1]) / span : current[k];
+    };
+
+    double charge = 0;
+    double last_time = from;
+    double last_value = value_at(from);
+    for (std::size_t k = 0; k < time.size(); ++k) {
+        if (time[k] <= from) continue;
+        if (time[k] >= to) break;
+        charge += (time[k] - last_time) * (current[k] + last_value) / 2;
+        last_time = time[k];
+        last_value = current[k];
+    }
+    charge += (to - last_time) * (value_at(to) + last_value) / 2;
+    return charge;
 }
 
 double lock_guess(const std::vector<std::pair<double, double>>& points)

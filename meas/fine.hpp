@@ -111,6 +111,12 @@ Landing step_landing(const std::vector<std::vector<double>>& gate_edges, const s
 double rail_gap(const std::vector<double>& time, const std::vector<double>& node, const std::vector<double>& rising,
                 const std::vector<double>& falling, double from, double to, double vdd, double lead);
 
+// Worst distance from the rail of a mux output, as a fraction of vdd: between each pair of neighbouring
+// vdd/2 crossings that both lie in [from, to], the node's highest value is taken from vdd in a high half and
+// its lowest from ground in a low half. Throws for a garbled trace or a window without one whole half.
+double mux_rail_gap(const std::vector<double>& time, const std::vector<double>& node, double from, double to,
+                    double vdd);
+
 // Periods that do not hold exactly one output rising edge. Each reference edge in [from, to - period]
 // opens the span of half a period either side of reference + phase.
 std::size_t misplaced_periods(const std::vector<double>& output, const std::vector<double>& reference, double phase,
@@ -123,6 +129,13 @@ struct LockReading {
     std::size_t cycles = 0;
 };
 LockReading lock_reading(const std::vector<Cycle>& cycles, double from, double to);
+
+// Midpoint error of the h = 1 codes: the largest |phase(2k+1) - (phase(2k) + phase(2k+2)) / 2| over k, code
+// 16 being code 0 one period later. phases as for fine_linearity.
+double midpoint_error(const std::vector<double>& phases, double period);
+
+// Charge through a current trace over [from, to], trapezoids with the ends interpolated
+double window_charge(const std::vector<double>& time, const std::vector<double>& current, double from, double to);
 
 // Next vctrl to try from (vctrl, error) points: the secant through the two points of smallest error, or,
 // when that leaves the pair of neighbours that brackets zero, the line between those neighbours.

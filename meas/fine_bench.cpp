@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <fstream>
 #include <map>
 #include <sstream>
 #include <string>
@@ -42,11 +43,27 @@ constexpr double read_delay = 3.5;
 constexpr int read_periods = 4;
 constexpr double tail = 0.7;
 constexpr std::size_t segment_steps = 16;
+constexpr double step_ceiling = 31 * ps;
+
+// The lock runs step at 10 ps. At 31 ps the trapezoidal rule rings on the pump's output current from one
+// time point to the next, and the net charge a period spread over 0.39 fC (about 24 ps of loop error) where
+// a 10 ps ceiling gives the same charge every period within 0.001 fC.
+constexpr double lock_ceiling = 10 * ps;
 
 constexpr double runt_fraction = 0.4;
 constexpr double lock_target = 0.5 * ps;
 constexpr int lock_rounds = 10;
+constexpr double pump_gain_guess = 16e-6;  // C a period for each second of loop error, tt at 640 MHz
+constexpr double probe_min = 2 * ps;
+constexpr double probe_max = 40 * ps;
 constexpr double mix_lead = 20 * ps;
+constexpr double static_swing = 40 * ps;
+
+// mux outputs for the rail gap
+const std::vector<std::string> mux_nodes{"v(out_a)", "v(out_b)"};
+
+// the step ceiling check reruns these codes at half the ceiling
+const std::vector<int> convergence_codes{15, 0, 1};
 
 struct Mode {
     bool half = false;
@@ -74,6 +91,13 @@ bool mismatch_sample()
     return seed != nullptr && *seed != '\0';
 }
 
+// The cold slow crossing reruns this bench at ss and -40 C, where only the short form fits CI's time.
+bool cold_crossing(const BenchEnv& env)
+{
+    const char* process = std::getenv("SIGNOFF_PROCESS");
+    return process != nullptr && std::string(process) == "ss" && env.temp == -40;
+}
+
 // ---- decks
 
 struct Window {
@@ -93,6 +117,8 @@ struct RunSpec {
     std::vector<double> changes;  // changes[j - 1] is the select change to codes[j]
     std::vector<Window> reads;    // reads[j] is the window of codes[j]
     double stop = 0;
+    bool whole_pfd = false;
+    double ceiling = step_ceiling;
 };
 
 // The generator of the walk's selects: one PWL source a select line, each moving with a 100 ps edge at the
@@ -116,6 +142,16 @@ std::string select_sources(const RunSpec& run, double vdd)
     return out.str();
 }
 
+std::string pfd_form(const BenchEnv& env, bool whole)
+{
+    const std::string path = env.root + (whole ? "/benches/fine_pfd_whole.inc" : "/benches/fine_pfd_gates.inc");
+    std::ifstream in(path);
+    if (!in) throw MeasError("fine bench: cannot read " + path);
+    std::ostringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
 DeckJob deck_job(const RunSpec& run, const BenchEnv& env)
 {
     const Mode& mode = *run.mode;
@@ -123,13 +159,14 @@ DeckJob deck_job(const RunSpec& run, const BenchEnv& env)
     job.name = run.name;
     job.body_file = "benches/fine.sp";
     job.files["fine_selects.inc"] = select_sources(run, env.vdd);
+    job.files["fine_pfd.inc"] = pfd_form(env, run.whole_pfd);
     auto& p = job.params;
     p["period"] = number(mode.period);
     p["t_first"] = number(first_edge);
     p["t_reset"] = number(reset_release);
     p["t_stop"] = number(run.stop);
     p["t_step"] = "10p";
-    p["t_max"] = number(std::floor(mode.period / 50 / ps * 10) / 10 * ps);
+    p["t_max"] = number(run.ceiling);
     p["vhold"] = number(run.vhold);
     p["cal"] = run.calibrate ? "1" : "0";
     p["half"] = mode.half ? "1" : "0";
@@ -158,25 +195,40 @@ const char* const scratch_start =
     "* no earlier operating point: gmin stepping from the start\n"
     ".options noopiter\n";
 
+// The runs with the whole PFD keep a start of their own. Their first run starts from the other runs' point
+// without the stand-in gates' nodes, which that deck does not have.
+std::string without_stand_ins(const std::string& nodeset)
+{
+    std::istringstream lines(nodeset);
+    std::ostringstream out;
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.find("(pfd_") == std::string::npos) out << line << "\n";
+    return out.str();
+}
+
 struct Runner {
     const BenchEnv& env;
     bool sample = false;
     int runs = 0;
-    std::string op_start = scratch_start;
-    bool have_nodeset = false;
+    std::string op_start[2] = {scratch_start, scratch_start};
+    bool have_nodeset[2] = {false, false};
 
     std::vector<Table> run(const std::vector<RunSpec>& specs)
     {
         std::vector<DeckJob> jobs;
         for (const auto& spec : specs) {
             jobs.push_back(deck_job(spec, env));
-            jobs.back().files["fine_op_start.inc"] = op_start;
+            jobs.back().files["fine_op_start.inc"] = op_start[spec.whole_pfd];
         }
         const auto results = run_decks(env, jobs, fine_workers(jobs.size(), sample));
         runs += static_cast<int>(jobs.size());
-        if (!have_nodeset && !results.empty()) {
-            op_start = operating_point_nodeset(results.front().output);
-            have_nodeset = true;
+        for (std::size_t k = 0; k < specs.size(); ++k) {
+            const int form = specs[k].whole_pfd;
+            if (have_nodeset[form]) continue;
+            op_start[form] = operating_point_nodeset(results[k].output);
+            have_nodeset[form] = true;
+            if (form == 0 && !have_nodeset[1]) op_start[1] = without_stand_ins(op_start[0]);
         }
         std::vector<Table> tables;
         for (const auto& spec : specs) tables.push_back(read_table_file(env.dir + "/" + spec.name + "/fine_run.dat"));
@@ -211,6 +263,13 @@ struct Trace {
         for (int k = 0; k <= 8; ++k) taps.push_back(edges("v(tap" + std::to_string(k) + "c)", Edge::rising));
         return traced_cycles(taps, period);
     }
+    // net charge the pump gives vctrl per period, over the whole periods from `from` to `to`
+    double pump_charge(double from, double to, double period) const
+    {
+        const std::string name = table.has("i(vpump_sense)") ? "i(vpump_sense)" : "vpump_sense#branch";
+        return window_charge(table.column("time"), table.column(name), from, to) / std::round((to - from) / period);
+    }
+
     double mean(const std::string& column, double from, double to) const
     {
         const auto& time = table.column("time");
@@ -247,7 +306,9 @@ struct Operating {
     int band = 0;
     double vcal = 0;
     double vctrl = 0;
-    double error = 0;
+    double error = 0;       // loop error at vctrl, the static error once the lock search is done
+    double charge = 0;      // C a period, net charge of the pump at vctrl
+    double residual = 0;    // s, charge over the pump's gain, how far the error is from zero charge
     bool measured = false;  // the band search ran the chosen band at vcal, and error is its reading
 };
 
@@ -325,46 +386,72 @@ double slope_guess(const std::pair<double, double>& point, const Mode& mode)
     return point.first + std::clamp(move, -0.15, 0.15);
 }
 
-// vctrl where tap 8 - tap 0 = T: from the band run at vcal (or a run at vcal when the band was chosen without
-// one), a guess along the expected slope, then single secant points until one lands within lock_target.
-// The lock runs also give the time of the divider's loads at that point.
+// Pump gain (net charge a period for each second of loop error) between the two points of least charge
+double pump_gain(const std::vector<Operating>& tried)
+{
+    auto points = tried;
+    std::sort(points.begin(), points.end(), [](const auto& a, const auto& b) { return std::fabs(a.charge) < std::fabs(b.charge); });
+    if (points[0].error == points[1].error) throw MeasError("fine bench: the loop error does not move with vctrl");
+    return (points[0].charge - points[1].charge) / (points[0].error - points[1].error);
+}
+
+// The lock point is where the loop itself holds the line: the vctrl at which the pump's net charge a period
+// is zero, read in runs with the whole PFD enabled and vctrl held. The first run goes from the band run at
+// vcal along the expected slope to a loop error of zero, the second the way the charge pushes by its guess
+// of the error it is worth, and then secant points on the charge follow until it is worth at most 0.5 ps of loop error. The loop error
+// at that point is the line's static error. The lock runs also give the time of the divider's loads.
 void find_locks(Runner& runner, std::vector<Mode>& modes, std::vector<Operating>& points)
 {
-    std::vector<std::vector<std::pair<double, double>>> tried(modes.size());
+    std::vector<std::vector<Operating>> tried(modes.size());
     std::vector<std::vector<double>> offsets(modes.size());
     std::vector<bool> done(modes.size(), false);
-    for (std::size_t m = 0; m < modes.size(); ++m)
-        if (points[m].measured) tried[m].push_back({points[m].vcal, points[m].error});
     for (int round = 0; round < lock_rounds; ++round) {
         std::vector<RunSpec> specs;
         std::vector<std::size_t> owner;
         for (std::size_t m = 0; m < modes.size(); ++m) {
             if (done[m]) continue;
-            const double v = tried[m].empty() ? points[m].vcal
-                             : tried[m].size() == 1 ? slope_guess(tried[m].front(), modes[m])
-                                                    : lock_guess(tried[m]);
+            double v = points[m].vcal;
+            if (tried[m].empty() && points[m].measured) {
+                v = slope_guess({points[m].vcal, points[m].error}, modes[m]);
+            } else if (tried[m].size() == 1) {
+                const auto& first = tried[m].front();
+                const double probe = std::clamp(std::fabs(first.charge) / pump_gain_guess, probe_min, probe_max);
+                v = first.vctrl + std::copysign(probe, first.charge) / (2 * modes[m].period);
+            } else if (tried[m].size() > 1) {
+                std::vector<std::pair<double, double>> charges;
+                for (const auto& point : tried[m]) charges.push_back({point.vctrl, point.charge});
+                v = lock_guess(charges);
+            }
             specs.push_back(held_run(modes[m].name("lock" + std::to_string(round), ""), modes[m], points[m].band, v, false));
+            specs.back().whole_pfd = true;
+            specs.back().ceiling = lock_ceiling;
             owner.push_back(m);
         }
         if (specs.empty()) break;
         const auto tables = runner.run(specs);
         for (std::size_t k = 0; k < specs.size(); ++k) {
             const std::size_t m = owner[k];
-            const double error = line_error(tables[k], modes[m]);
-            tried[m].push_back({specs[k].vhold, error});
-            std::fprintf(stderr, "fine bench: %s lock round %d, vctrl %.5f V: line %+.2f ps from T\n",
-                         modes[m].half ? "320 MHz" : "640 MHz", round, specs[k].vhold, error / ps);
-            if (std::fabs(error) <= lock_target) {
-                points[m].vctrl = specs[k].vhold;
-                points[m].error = error;
-                offsets[m] = load_offsets(tables[k], modes[m]);
+            const Mode& mode = modes[m];
+            Operating point = points[m];
+            point.vctrl = specs[k].vhold;
+            point.error = line_error(tables[k], mode);
+            point.charge = Trace(tables[k]).pump_charge(mode.edge(settle_periods), mode.edge(lock_read_end), mode.period);
+            tried[m].push_back(point);
+            if (tried[m].size() > 1) tried[m].back().residual = point.charge / pump_gain(tried[m]);
+            const auto& last = tried[m].back();
+            std::fprintf(stderr, "fine bench: %s lock round %d, vctrl %.5f V: line %+.2f ps from T, pump %+.3f fC a period (%+.2f ps)\n",
+                         mode.half ? "320 MHz" : "640 MHz", round, last.vctrl, last.error / ps, last.charge * 1e15,
+                         last.residual / ps);
+            if (tried[m].size() > 1 && std::fabs(last.residual) <= lock_target) {
+                points[m] = last;
+                offsets[m] = load_offsets(tables[k], mode);
                 done[m] = true;
             }
         }
     }
     for (std::size_t m = 0; m < modes.size(); ++m) {
         if (!done[m])
-            throw MeasError(std::string("fine bench: no lock point within 0.5 ps after ") + std::to_string(lock_rounds) +
+            throw MeasError(std::string("fine bench: no zero-charge point within 0.5 ps after ") + std::to_string(lock_rounds) +
                             " rounds at " + (modes[m].half ? "320" : "640") + " MHz");
         if (offsets[m].size() < 2) throw MeasError("fine bench: fewer than two loads in the lock run");
         const auto [low, high] = std::minmax_element(offsets[m].begin(), offsets[m].end());
@@ -380,9 +467,12 @@ void find_locks(Runner& runner, std::vector<Mode>& modes, std::vector<Operating>
 struct Reading {
     int code = 0;
     CodePhase phase;       // phase.phase corrected to the lock point, see read_code
+    double measured = 0;   // s, the phase as read
     double correction = 0; // s, taken off the measured phase
+    double drift = 0;      // s, the window's mean loop error less the static error
     double duty = 0;
     double rail_gap = 0;
+    double mux_gap = 0;
     LockReading lock;
 };
 
@@ -400,7 +490,8 @@ struct SegmentResult {
     std::size_t runts = 0;
 };
 
-RunSpec segment_run(const std::string& name, const Mode& mode, const Operating& point, const std::vector<int>& codes)
+RunSpec segment_run(const std::string& name, const Mode& mode, const Operating& point, const std::vector<int>& codes,
+                    double ceiling = step_ceiling)
 {
     RunSpec run;
     run.name = name;
@@ -415,10 +506,12 @@ RunSpec segment_run(const std::string& name, const Mode& mode, const Operating& 
         run.reads.push_back({load + read_delay * mode.period, load + (read_delay + read_periods) * mode.period});
     }
     run.stop = run.reads.back().to + tail * mode.period;
+    run.ceiling = ceiling;
     return run;
 }
 
-Reading read_code(const Trace& trace, const Mode& mode, int code, const Window& window, const std::string& run)
+Reading read_code(const Trace& trace, const Mode& mode, double static_error, int code, const Window& window,
+                  const std::string& run)
 {
     const auto reference = trace.edges("v(clk_in)", Edge::rising);
     const auto rising = trace.edges("v(clk_fine)", Edge::rising);
@@ -432,33 +525,38 @@ Reading read_code(const Trace& trace, const Mode& mode, int code, const Window& 
     const auto input_down = trace.edges("v(out_a)", Edge::falling);
     reading.rail_gap = rail_gap(trace.table.column("time"), trace.table.column("v(xinterp.mix)"), input_up, input_down,
                                 window.from, window.to, 2 * trace.half_supply, mix_lead);
+    for (const auto& node : mux_nodes)
+        reading.mux_gap = std::max(reading.mux_gap, mux_rail_gap(trace.table.column("time"), trace.table.column(node), window.from,
+                                                                 window.to, 2 * trace.half_supply));
 
     // The lock must still hold. At a held vctrl the loop error moves with the code by about 1 ps at 640 MHz
     // and 2 ps at 320 MHz (the taps' loads change with the selects), and by a ps or more from run to run with
     // the simulator's time steps. So the window's mean loop error must stay within 0.05 LSB (5 ps at
-    // 640 MHz, 10 ps at 320 MHz), and the code's phase is taken back to the lock point as the loop would
-    // take it (locked_phase: every cell moves by -e/8 and a code by the mean of its two taps). Single cycles move
-    // by up to a few ps around the mean with the divider's loads and are only reported.
+    // 640 MHz, 10 ps at 320 MHz) of the static error, and the code's phase is taken to tap 8 - tap 0 = T + e
+    // as the loop would take it (locked_phase: every cell moves by -e/8 and a code by the mean of its two
+    // taps). Single cycles move by up to a few ps around the mean with the divider's loads and are only
+    // reported.
     reading.lock = lock_reading(trace.cycles(mode.period), window.from, window.to);
     if (reading.lock.cycles + 1 < static_cast<std::size_t>(read_periods))
         throw MeasError("fine bench: too few loop cycles traced in " + run);
-    if (std::fabs(reading.lock.mean) > mode.period / fine_codes / 20)
-        throw MeasError("fine bench: tap 8 - tap 0 is " + number(reading.lock.mean / ps) + " ps from T in " + run +
+    reading.drift = reading.lock.mean - static_error;
+    if (std::fabs(reading.drift) > mode.period / fine_codes / 20)
+        throw MeasError("fine bench: tap 8 - tap 0 is " + number(reading.drift / ps) + " ps from T + e in " + run +
                         " at code " + std::to_string(code));
-    const double locked = locked_phase(reading.phase.phase, code, reading.lock.mean, mode.period);
-    reading.correction = locked_correction(code, reading.lock.mean);
-    reading.phase.phase = locked;
+    reading.measured = reading.phase.phase;
+    reading.correction = locked_correction(code, reading.drift);
+    reading.phase.phase = locked_phase(reading.measured, code, reading.drift, mode.period);
     return reading;
 }
 
-SegmentResult read_segment(const Table& table, const RunSpec& run)
+SegmentResult read_segment(const Table& table, const RunSpec& run, double static_error)
 {
     const Mode& mode = *run.mode;
     const Trace trace(table);
     SegmentResult result;
     result.readings.reserve(run.codes.size());
     for (std::size_t j = 0; j < run.codes.size(); ++j)
-        result.readings.push_back(read_code(trace, mode, run.codes[j], run.reads[j], run.name));
+        result.readings.push_back(read_code(trace, mode, static_error, run.codes[j], run.reads[j], run.name));
 
     const auto rising = trace.edges("v(clk_fine)", Edge::rising);
     const auto falling = trace.edges("v(clk_fine)", Edge::falling);
@@ -520,12 +618,15 @@ void print_linearity(const Mode& mode, const std::vector<double>& phases, const 
 // the same code must repeat it.
 void print_codes(const Mode& mode, const std::vector<SegmentResult>& segments)
 {
-    std::vector<double> phases(fine_codes, -1);
+    std::vector<const Reading*> first(fine_codes, nullptr);
     for (const auto& segment : segments)
         for (const auto& reading : segment.readings)
-            if (phases[reading.code] < 0) phases[reading.code] = reading.phase.phase;
-    for (double phase : phases)
-        if (phase < 0) throw MeasError("fine bench: a code was never read");
+            if (first[reading.code] == nullptr) first[reading.code] = &reading;
+    std::vector<double> phases;
+    for (const auto* reading : first) {
+        if (reading == nullptr) throw MeasError("fine bench: a code was never read");
+        phases.push_back(reading->phase.phase);
+    }
 
     std::vector<double> duties;
     double spread = 0;
@@ -535,9 +636,10 @@ void print_codes(const Mode& mode, const std::vector<SegmentResult>& segments)
     double cycle = 0;
     double run_lock = 0;
     double correction = 0;
+    double mux_gap = 0;
     for (const auto& segment : segments) {
         double sum = 0;
-        for (const auto& reading : segment.readings) sum += reading.lock.mean;
+        for (const auto& reading : segment.readings) sum += reading.drift;
         const double mean = sum / segment.readings.size();
         if (std::fabs(mean) > std::fabs(run_lock)) run_lock = mean;
     }
@@ -549,11 +651,26 @@ void print_codes(const Mode& mode, const std::vector<SegmentResult>& segments)
             const double shift = reading.phase.phase - phases[reading.code];
             repeat = std::max(repeat, std::fabs(shift - mode.period * std::floor(shift / mode.period + 0.5)));
             gap = std::max(gap, reading.rail_gap);
-            if (std::fabs(reading.lock.mean) > std::fabs(lock)) lock = reading.lock.mean;
+            mux_gap = std::max(mux_gap, reading.mux_gap);
+            if (std::fabs(reading.drift) > std::fabs(lock)) lock = reading.drift;
             if (std::fabs(reading.lock.worst) > std::fabs(cycle)) cycle = reading.lock.worst;
         }
     print_linearity(mode, phases, duties);
+    std::printf("%s = %.3f\n", mode.name("midpoint_error", "ps").c_str(), midpoint_error(phases, mode.period) / ps);
+
+    // the same readings taken to a static error of +-40 ps
+    for (double swing : {static_swing, -static_swing}) {
+        std::vector<double> moved;
+        for (const auto* reading : first)
+            moved.push_back(locked_phase(reading->measured, reading->code, reading->lock.mean - swing, mode.period));
+        const auto fine = fine_linearity(moved, mode.period);
+        const std::string tag = swing > 0 ? "static_plus40" : "static_minus40";
+        std::printf("%s = %.4f\n", mode.name("dnl_" + tag, "lsb").c_str(), std::fabs(fine.linearity.worst_dnl));
+        std::printf("%s = %.4f\n", mode.name("inl_" + tag, "lsb").c_str(), std::fabs(fine.linearity.worst_inl));
+    }
+
     std::printf("%s = %.2f\n", mode.name("mix_rail_gap", "pct").c_str(), 100 * gap);
+    std::printf("%s = %.2f\n", mode.name("mux_rail_gap", "pct").c_str(), 100 * mux_gap);
     std::printf("%s = %.3f\n", mode.name("code_spread_max", "ps").c_str(), spread / ps);
     std::printf("%s = %.3f\n", mode.name("repeat_shift_max", "ps").c_str(), repeat / ps);
     std::printf("%s = %.3f\n", mode.name("lock_error_max", "ps").c_str(), std::fabs(lock) / ps);
@@ -589,6 +706,25 @@ void print_walk(const Mode& mode, const std::vector<SegmentResult>& segments)
     std::printf("%s = %.1f\n", mode.name("land_margin_late", "ps").c_str(), late / ps);
 }
 
+// Largest move of a code's phase as read, between a segment at the bench's step ceiling and the same at half
+// of it
+double step_convergence(const Mode& mode, const SegmentResult& full, const SegmentResult& half)
+{
+    double worst = 0;
+    for (std::size_t j = 0; j < full.readings.size(); ++j) {
+        const double shift = half.readings[j].measured - full.readings[j].measured;
+        worst = std::max(worst, std::fabs(shift - mode.period * std::floor(shift / mode.period + 0.5)));
+    }
+    return worst;
+}
+
+std::string segment_name(const Mode& mode, const std::vector<int>& codes, const std::string& suffix = "")
+{
+    return mode.name("walk" + std::to_string(codes.front()) + "_" + std::to_string(codes.back()) +
+                         (codes[1] == (codes[0] + 1) % fine_codes ? "_up" : "_down") + suffix,
+                     "");
+}
+
 }  // namespace
 
 int fine_bench(const BenchEnv& env)
@@ -596,12 +732,17 @@ int fine_bench(const BenchEnv& env)
     const auto wall_start = std::chrono::steady_clock::now();
     const double cpu_start = child_cpu_seconds();
     const bool sample = mismatch_sample();
+    const bool cold = !sample && cold_crossing(env);
+    const bool short_form = sample || cold;
     if (sample)
         std::fprintf(stderr, "fine bench: mismatch sample, so only the band, the lock point and the up walk at 640 MHz "
                              "are run, and only the codes, dnl_lsb, inl_lsb and duty_pct (with its lowest and highest) are printed\n");
+    if (cold)
+        std::fprintf(stderr, "fine bench: short form at ss and -40 C: only the band, the lock point and the up walk at "
+                             "640 MHz are run, and dnl_lsb, inl_lsb, duty_pct and runt_pulses come from that walk\n");
 
     std::vector<Mode> modes{{false, 1562.5 * ps}};
-    if (!sample) modes.push_back({true, 3125 * ps});
+    if (!short_form) modes.push_back({true, 3125 * ps});
 
     Runner runner{env, sample, 0};
     auto points = find_bands(runner, modes);
@@ -610,26 +751,60 @@ int fine_bench(const BenchEnv& env)
         std::printf("%s = %d\n", modes[m].name("band", "").c_str(), points[m].band);
         std::printf("%s = %.4f\n", modes[m].name("vcal", "").c_str(), points[m].vcal);
         std::printf("%s = %.5f\n", modes[m].name("lock_vctrl", "").c_str(), points[m].vctrl);
-        std::printf("%s = %.3f\n", modes[m].name("lock_point_error", "ps").c_str(), points[m].error / ps);
+        std::printf("%s = %.3f\n", modes[m].name("loop_static_error", "ps").c_str(), points[m].error / ps);
+        std::printf("%s = %.3f\n", modes[m].name("lock_point_residual", "ps").c_str(), points[m].residual / ps);
+        std::printf("%s = %.4f\n", modes[m].name("lock_point_charge", "fc").c_str(), points[m].charge * 1e15);
         std::printf("%s = %.1f\n", modes[m].name("load_offset", "ps").c_str(), modes[m].load_offset / ps);
     }
 
     std::vector<RunSpec> specs;
     for (const auto& mode : modes) {
         const std::size_t m = &mode - modes.data();
-        for (const auto& codes : walk_segments(segment_steps, sample))
-            specs.push_back(segment_run(mode.name("walk" + std::to_string(codes.front()) + "_" + std::to_string(codes.back()) +
-                                                      (codes[1] == (codes[0] + 1) % fine_codes ? "_up" : "_down"),
-                                                  ""),
-                                        mode, points[m], codes));
+        for (const auto& codes : walk_segments(segment_steps, short_form))
+            specs.push_back(segment_run(segment_name(mode, codes), mode, points[m], codes));
+    }
+    // The ceiling check runs beside the walk, at the same ceiling and at half of it, so that both readings
+    // come from runs with the same history.
+    const std::size_t walk_runs = specs.size();
+    for (const auto& mode : modes) {
+        const std::size_t m = &mode - modes.data();
+        specs.push_back(held_run(mode.name("hold", ""), mode, points[m].band, points[m].vctrl, false));
+    }
+    const std::size_t check_runs = specs.size();
+    if (!short_form) {
+        specs.push_back(segment_run(segment_name(modes[0], convergence_codes, "_check"), modes[0], points[0], convergence_codes));
+        specs.push_back(segment_run(segment_name(modes[0], convergence_codes, "_fine_step"), modes[0], points[0],
+                                    convergence_codes, step_ceiling / 2));
     }
     const auto tables = runner.run(specs);
+
+    // The walk steps at 31 ps, which reads the loop error a few ps off the lock runs' 10 ps. So the walk's
+    // lock is checked against a held run at the walk's own ceiling, at the same vctrl.
+    std::vector<double> walk_error;
     for (const auto& mode : modes) {
+        const std::size_t m = &mode - modes.data();
+        walk_error.push_back(line_error(tables[walk_runs + m], mode));
+        std::printf("%s = %.3f\n", mode.name("walk_static_error", "ps").c_str(), walk_error[m] / ps);
+    }
+
+    for (const auto& mode : modes) {
+        const std::size_t m = &mode - modes.data();
         std::vector<SegmentResult> segments;
-        for (std::size_t k = 0; k < specs.size(); ++k)
-            if (specs[k].mode == &mode) segments.push_back(read_segment(tables[k], specs[k]));
+        for (std::size_t k = 0; k < walk_runs; ++k)
+            if (specs[k].mode == &mode) segments.push_back(read_segment(tables[k], specs[k], walk_error[m]));
         print_codes(mode, segments);
-        if (!sample) print_walk(mode, segments);
+        if (!short_form) {
+            print_walk(mode, segments);
+        } else if (cold) {
+            std::size_t runts = 0;
+            for (const auto& segment : segments) runts += segment.runts;
+            std::printf("%s = %zu\n", mode.name("runt", "pulses").c_str(), runts);
+        }
+    }
+    if (!short_form) {
+        const auto full = read_segment(tables[check_runs], specs[check_runs], walk_error[0]);
+        const auto half = read_segment(tables[check_runs + 1], specs[check_runs + 1], walk_error[0]);
+        std::printf("step_convergence_ps = %.3f\n", step_convergence(modes[0], full, half) / ps);
     }
 
     const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall_start).count();

@@ -299,6 +299,73 @@ void test_rail_gap(const std::string&)
     throws([&] { rail_gap(time, mix, {0.01e-9}, {}, 0, 2e-9, 1.8, 20 * ps); }, "rail gap: an edge before the trace fails");
 }
 
+void test_mux_rail_gap(const std::string&)
+{
+    // a triangle between low and high, crossing 0.9 V at 1, 3, 5 and 7 ns
+    const auto triangle = [](double low, double high) {
+        std::vector<double> time;
+        std::vector<double> node;
+        for (int k = 0; k <= 8; ++k) {
+            time.push_back(k * 1e-9);
+            node.push_back(k % 4 == 0 ? low : k % 4 == 2 ? high : 0.9);
+        }
+        return std::make_pair(time, node);
+    };
+    const auto [time, node] = triangle(0.09, 1.71);
+    near(mux_rail_gap(time, node, 0, 8e-9, 1.8), 0.05, 1e-9, "mux rail gap: 5% short of both rails");
+
+    // unequal halves, in both orders
+    const auto [time_a, low_short] = triangle(0.36, 1.71);
+    near(mux_rail_gap(time_a, low_short, 0, 8e-9, 1.8), 0.2, 1e-9, "mux rail gap: the low half short");
+    const auto [time_b, high_short] = triangle(0.09, 1.44);
+    near(mux_rail_gap(time_b, high_short, 0, 8e-9, 1.8), 0.2, 1e-9, "mux rail gap: the high half short");
+
+    // only halves lying whole in the window count
+    auto late_dip = node;
+    late_dip[8] = 0.8;
+    near(mux_rail_gap(time, late_dip, 0, 8e-9, 1.8), 0.05, 1e-9, "mux rail gap: a tail after the last crossing is left out");
+    near(mux_rail_gap(time, high_short, 2.5e-9, 5.5e-9, 1.8), 0.05, 1e-9, "mux rail gap: one low half in the window");
+
+    throws([&] { mux_rail_gap({}, {}, 0, 8e-9, 1.8); }, "mux rail gap: an empty trace fails");
+    throws([&] { mux_rail_gap(time, {0.09, 1.71}, 0, 8e-9, 1.8); }, "mux rail gap: a short column fails");
+    auto garbled = node;
+    garbled[3] = std::nan("");
+    throws([&] { mux_rail_gap(time, garbled, 0, 8e-9, 1.8); }, "mux rail gap: a value that is not a number fails");
+    auto unsorted = time;
+    std::swap(unsorted[2], unsorted[3]);
+    throws([&] { mux_rail_gap(unsorted, node, 0, 8e-9, 1.8); }, "mux rail gap: time out of order fails");
+    throws([&] { mux_rail_gap(time, node, 2e-9, 2.5e-9, 1.8); }, "mux rail gap: no whole half fails");
+    throws([&] { mux_rail_gap(time, std::vector<double>(9, 1.7), 0, 8e-9, 1.8); }, "mux rail gap: a node that never crosses fails");
+}
+
+void test_midpoint(const std::string&)
+{
+    near(midpoint_error(phases(100 * ps), period), 0, 1e-15, "midpoint: ideal codes");
+    std::vector<double> error(16, 0.0);
+    error[5] = 0.1;
+    near(midpoint_error(phases(100 * ps, error), period), 0.1 * lsb, 1e-15, "midpoint: code 5 a tenth late");
+    error[5] = 0;
+    error[15] = -0.2;
+    near(midpoint_error(phases(1500 * ps, error), period), 0.2 * lsb, 1e-15, "midpoint: code 15 against code 0 a period later");
+    error[15] = 0;
+    error[4] = 0.3;
+    near(midpoint_error(phases(0, error), period), 0.15 * lsb, 1e-15, "midpoint: an even code moves both neighbours' midpoints");
+    throws([] { midpoint_error(std::vector<double>(15, 0.0), period); }, "midpoint: fifteen codes fail");
+}
+
+void test_charge(const std::string&)
+{
+    const std::vector<double> time = {0, 1e-9, 2e-9, 3e-9};
+    const std::vector<double> current = {0, 10e-6, 10e-6, 0};
+    near(window_charge(time, current, 0, 3e-9), 20e-15, 1e-24, "charge: a trapezoid pulse");
+    near(window_charge(time, current, 0.5e-9, 1.5e-9), 8.75e-15, 1e-24, "charge: ends interpolated");
+    near(window_charge(time, current, 1.2e-9, 1.4e-9), 2e-15, 1e-24, "charge: a window between two samples");
+    near(window_charge(time, {0, -10e-6, -10e-6, 0}, 0, 3e-9), -20e-15, 1e-24, "charge: negative current");
+    throws([&] { window_charge(time, current, 0, 4e-9); }, "charge: a window past the trace fails");
+    throws([&] { window_charge(time, {0, 1}, 0, 1e-9); }, "charge: a short column fails");
+    throws([&] { window_charge(time, current, 2e-9, 1e-9); }, "charge: a reversed window fails");
+}
+
 void test_misplaced(const std::string&)
 {
     const auto reference = edges(1e-9, 12);
@@ -423,6 +490,9 @@ const test::Case steps_case("fine_steps", test_steps);
 const test::Case band_case("fine_band", test_band);
 const test::Case landing_case("fine_landing", test_landing);
 const test::Case rail_case("fine_rail_gap", test_rail_gap);
+const test::Case mux_rail_case("fine_mux_rail_gap", test_mux_rail_gap);
+const test::Case midpoint_case("fine_midpoint", test_midpoint);
+const test::Case charge_case("fine_charge", test_charge);
 const test::Case misplaced_case("fine_misplaced", test_misplaced);
 const test::Case lock_case("fine_lock", test_lock);
 const test::Case netlist_case("fine_netlist", test_netlist);

@@ -17,7 +17,12 @@ own subcircuits with the gates or load that follow them: pfd's two input inverte
 the sampler's ten input inverters on every tapNc and on the strobe. With the loop open the PFD's enable is
 low and its outputs idle, so the deck holds them at those levels, the charge pump behind them stays
 off, and loop_filter and bias_init sit on vctrl as in the core. vctrl is set by a bench source through 1
-kOhm. tap_mux takes vbn, vbp and the band bits, the interpolator drives an output_driver into 50 fF on
+kOhm. The lock runs hold the whole pfd instead, with enable rising at the reset release, so the real PFD
+drives the real charge pump while vctrl stays held. The pump's output reaches vctrl through a 0 V source
+(vpump_sense), whose current gives the pump's net charge. The two forms of the PFD are in
+benches/fine_pfd_gates.inc and benches/fine_pfd_whole.inc, and the bench copies one of them into each run
+as fine_pfd.inc. Both sit after every other device, so a mismatch sample draws the same values for the
+rest of the deck in either form. tap_mux takes vbn, vbp and the band bits, the interpolator drives an output_driver into 50 fF on
 clk_fine. Of the coarse_retimer only its input gates are there too: the first gate of its clock chain on
 fine, its load gate on load and its phase mux's 16 gates on the divider's phases (note "Line and
 interpolator bench: where a run's time went").
@@ -40,7 +45,7 @@ devices in the same order. Only `.param` values and the select sources change.
 | period, half | 1562.5 ps and 0 at 640 MHz, 3125 ps and 1 at 320 MHz |
 | bit0, bit1, bit2 | band |
 | cal, vhold | cal = 1 copies bias_init's vcal node onto vctrl, cal = 0 holds vctrl at vhold |
-| t_first, t_reset, t_stop, t_max | first clk_in edge, reset release, end, step ceiling (T/50) |
+| t_first, t_reset, t_stop, t_max | first clk_in edge, reset release, end, step ceiling (31 ps, 10 ps in the lock runs) |
 
 The six Gray select lines are PWL sources in the run's fine_selects.inc, written by the bench from
 fine_selects() and the walk's order: one 100 ps edge at each select change.
@@ -52,13 +57,26 @@ vctrl at vcal, found by the binary search from the top bit, one band a round (ba
 the odd one). vcal comes from the deck's own bias_init, with cal_hold low (note "Line and interpolator
 bench: bias_init's divider in the operating point").
 
-The lock point is the vctrl at which tap 8 less tap 0 is exactly T. The search starts from the chosen
-band's run at vcal (or runs vcal when band 0 was chosen without a run), guesses along the line's expected
-slope of two periods per volt, and then takes secant points until the mean loop error over edges 11 to
-15 is within 0.5 ps. At tt it takes three or four runs a mode. Nothing is read before edge 11, because the
-line drifts by about 70 ps while vbp settles after the operating point (note "Line and interpolator
-bench: the line settles for ten periods after the operating point"). The lock runs also give the time of
-the divider's loads against the clk_in edges, which the walk plans its select changes by.
+The lock point is where the loop itself would hold the line: the vctrl at which the pump's net charge over
+a period is zero, with the whole PFD enabled. In the product the loop settles there, and the line then
+sits a static error e away from tap 8 - tap 0 = T, set by the PFD's input paths and the pump's mismatch.
+The search runs the whole-PFD deck at a held vctrl and reads, over edges 11 to 15, the mean loop error and
+the charge through vpump_sense a period. Its first point goes from the chosen band's run at vcal along the
+line's expected slope of two periods per volt to an error of zero (or runs vcal when band 0 was chosen
+without a run). The second moves the way the charge pushes, by the error the charge is worth at a guessed
+pump gain of 16 µA (charge a period for each second of error, as read at tt), between 2 and 40 ps. Secant
+points on the charge follow until the charge, divided by the pump gain read from the two points of least
+charge, is worth at most 0.5 ps of loop error. The loop error at that point is printed as
+loop_static_error_ps. Nothing is read before edge 11, because the line drifts by about 70 ps while vbp
+settles after the operating point (note "Line and interpolator bench: the line settles for ten periods
+after the operating point"). The lock runs also give the time of the divider's loads against the clk_in
+edges, which the walk plans its select changes by.
+
+The lock runs step at 10 ps, because at the walk's 31 ps the trapezoidal rule rings on the pump's output
+current and the charge a period moves by a few tenths of a fC (note "Line and interpolator bench: the
+pump's charge at a 31 ps step"). The same ceiling also reads the loop error a few ps differently, so one
+held run with the PFD's input gates at the walk's own ceiling and the lock point's vctrl goes beside the
+walk. Its loop error (walk_static_error_ps) is the reference for the walk's lock check.
 
 ## The walk
 
@@ -73,12 +91,23 @@ clk_fine edge after a step lands up to 25 ps off (down steps early, up steps lat
 
 At a held vctrl the loop error moves with the code, by about 1 ps at 640 MHz and 2 ps at 320 MHz, because
 the taps' loads change with the selects, and by about 1 ps between runs with the simulator's time steps.
-Each read window's mean loop error must lie within 0.05 LSB of T (5 ps at 640 MHz, 10 ps at 320 MHz), or
-the bench fails, and the code's phase is taken back to the lock point as the loop would take it
-(locked_phase): every cell moves by -e/8, and a code by the mean of its two taps' moves, which is c e/16
-for code c and e/2 for code 0, whose mux B takes tap 8. The description of this bench asks for the lock
-point to hold within 1 ps in every later run. The largest mean over one run's windows is printed as
-lock_run_error_max_ps beside the largest correction, and that 1 ps is listed as not held.
+Each read window's mean loop error must lie within 0.05 LSB (5 ps at 640 MHz, 10 ps at 320 MHz) of the held
+run's reading at the walk's ceiling, or the bench fails, and the code's phase is taken to the lock point,
+tap 8 - tap 0 = T + e, as the loop would take it (locked_phase): every cell moves by -e/8, and a code by the
+mean of its two taps' moves, which is c e/16 for code c and e/2 for code 0, whose mux B takes tap 8. The
+description of this bench asks for the lock point to hold within 1 ps in every later run. The largest mean
+over one run's windows, less the reference, is printed as lock_run_error_max_ps beside the largest
+correction.
+
+Since the correction is linear in e, the same readings also give the codes at a static error of +40 ps and
+-40 ps, the edges of the static_error row. For example, at e = +40 ps the steps from code 15 to 0 and from
+0 to 1 are each 17.5 ps short of T/16 and the other steps 2.5 ps long, so e alone gives a DNL of about 0.18
+LSB at 640 MHz.
+
+The walk steps at 31 ps in both modes. To show what that costs, each corner runs a short segment (codes
+15, 0 and 1, across the wrap at 640 MHz) twice beside the walk, at 31 ps and at 15.5 ps, and prints the
+largest move of a code's phase as read between the two as step_convergence_ps. The 640 MHz walk is the
+one checked, because at the same ceiling its edges have the fewer time points a period.
 
 | figure | meaning |
 |---|---|
@@ -89,11 +118,17 @@ lock_run_error_max_ps beside the largest correction, and that 1 ps is listed as 
 | land_margin_early_ps | first gate edge of a step less (the earlier candidate tap's fall + T/8), worst step |
 | land_margin_late_ps | (that fall + T/2) less the last gate edge of the step, worst step |
 | mix_rail_gap_pct | xinterp.mix's distance from the rail it heads for, 20 ps before each out_a edge read, % of vdd |
+| mux_rail_gap_pct | worst distance from the rail that out_a or out_b reaches between two of its mid-rail crossings in a read window, % of vdd |
+| midpoint_error_ps | largest distance of an h = 1 code from the midpoint of its neighbours (code 16 is code 0 a period later) |
+| dnl_static_plus40_lsb, inl_static_plus40_lsb | DNL and INL with every code taken to e = +40 ps, and the same for -40 ps (minus40) |
+| loop_static_error_ps, lock_point_residual_ps, lock_point_charge_fc | static error e, the error the remaining charge is worth, and that charge a period |
+| walk_static_error_ps | loop error of the held run at the walk's ceiling and the lock point's vctrl |
+| step_convergence_ps | largest move of a code between the check segment at 31 ps and at 15.5 ps, 640 MHz |
 | phase_cN_ps, step_cN_ps | code N's clk_fine phase after clk_in at the lock point, and the step from N to N + 1 (step_c15 is the wrap) |
 | code_spread_max_ps, repeat_shift_max_ps | spread of one code's edges in a window, and the largest move of a code read again |
 | lock_error_max_ps, lock_cycle_error_max_ps | worst mean loop error of a read window, and worst single cycle |
 | lock_run_error_max_ps, phase_correction_max_ps | worst mean over a run's windows, and the largest phase correction |
-| band, vcal, lock_vctrl, lock_point_error_ps, load_offset_ps | band, vcal, lock point, its error in the search, and where load k falls after edge 8k |
+| band, vcal, lock_vctrl, load_offset_ps | band, vcal, lock point, and where load k falls after edge 8k |
 | runs, cpu_s, wall_s | ngspice runs, their CPU time, and the bench's wall time |
 
 The 320 MHz figures carry `_half` before the unit (dnl_half_lsb, land_margin_early_half_ps,
@@ -103,16 +138,21 @@ earlier tap falls.
 
 ## Mismatch samples
 
-A sample (SIGNOFF_SEED set, at tt) runs the band, the lock point and the up walk at 640 MHz (one segment)
-on one worker, and prints the codes, dnl_lsb, inl_lsb and duty_pct with the lowest and highest duty.
-glitch_free is a corner row only.
+A sample (SIGNOFF_SEED set, at tt) runs the band, its own lock point and the up walk at 640 MHz (one
+segment) on one worker, and prints its static error, the codes, dnl_lsb, inl_lsb and duty_pct with the
+lowest and highest duty. glitch_free is a corner row only.
+
+## The cold slow crossing
+
+With SIGNOFF_PROCESS at ss and SIGNOFF_TEMP at -40 the bench runs the same short form as a sample, on two
+workers, and also prints runt_pulses from the up walk. It says so on stderr. The down walk, the 320 MHz
+mode and the ceiling check are not run there.
 
 ## Cost
 
 A corner starts at most two runs at once and a sample one, because each run peaks at about 1.4 GB and
-signoff runs the corners and samples side by side. Before the first time point a run spends 17 to 36 s
-expanding the kit's device models (note "Line and interpolator bench: where a run's time went"). A
-640 MHz segment simulates 131 ns and a 320 MHz one 262 ns.
+signoff runs the corners and samples side by side. A 640 MHz segment simulates 131 ns and a 320 MHz one
+262 ns, and the 320 MHz segments now step at 31 ps instead of 62 ps.
 
 ## Results
 

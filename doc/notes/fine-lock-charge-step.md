@@ -1,0 +1,31 @@
+# Line and interpolator bench: the pump's charge at a 31 ps step
+
+## What was seen
+
+The fine bench now finds its lock point where the pump's net charge a period is zero, read through a 0 V
+source between the charge pump and vctrl with the whole PFD enabled. The first lock runs at tt stepped at
+the walk's 31 ps ceiling. Their charge jumped from period to period at a held vctrl: in the 320 MHz run at
+0.88836 V in band 6, periods 6 to 14 gave 0.086, 0.158, 0.274, 0.151, 0.276, 0.154, -0.114, 0.200 and
+0.049 fC. The pump gain is about 16 µA (1.46 fC a period at +89 ps of loop error at 640 MHz), so that
+spread of 0.39 fC is worth about 24 ps of loop error, and the secant between two lock runs 10 ps apart put the
+640 MHz zero-charge point 146 ps away.
+
+## Cause
+
+The trapezoidal rule rings on the pump's output current. Through each UP and DN pulse the current read at
+the ammeter swings between about +80 and -60 µA from one time point to the next, and the swing is cut off
+differently in each period by the clk_in breakpoints. Copies of the same run (private, in
+build/finebench/num) gave:
+
+| run | charge a period, periods 6 to 14 (fC) | CPU (s) |
+|---|---|---|
+| trap, 31 ps | 0.086 to 0.276, and -0.114 in period 12 | not read |
+| gear, 31 ps | -0.040 to -0.071, and -0.108 and +0.167 in periods 12 and 13 | 176 |
+| trap, 10 ps | -0.100 in period 6 and -0.067 in 7, then within 0.001 fC of -0.050 from period 10 | 279 |
+
+## Fix
+
+The lock runs step at 10 ps, where every settled period gives the same charge within 0.001 fC (worth less
+than 0.1 ps of error). The walk keeps 31 ps. Because the ceiling also shifts the loop error by a few ps,
+the walk's lock check reads its reference from a held run at 31 ps and the lock point's vctrl, run beside
+the walk.
