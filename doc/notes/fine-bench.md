@@ -199,3 +199,32 @@ tt, ss and ff. The bench took 1964 to 2778 s of CPU a corner and 535 to 644 s a 
 them starts up to two ngspice runs, so the machine stays over-committed through the spec checks, and the
 CI wall time fell by only 76 s although the bench's CPU fell by about a third; the loop benches took
 longer than before (loop 1391 s, loop_half 1348 s against 1083 and 1045 s).
+
+The first run with the lock point at zero pump charge (private, tt, schematic, build/finebench/tt) found
+band 0 and a lock point of 0.92887 V at 640 MHz in four lock rounds, and band 6 and 0.88799 V at 320 MHz
+in three. The static error is +5.4 ps at 640 MHz and +3.7 ps at 320 MHz, with the remaining charge worth
+0.42 and -0.14 ps. The held runs at the walk's 31 ps read the same points 8.4 and 4.4 ps long, so the
+ceiling alone moves the loop error by about 3 ps at 640 MHz.
+
+| figure | 640 MHz | 320 MHz |
+|---|---|---|
+| dnl_lsb, inl_lsb | 0.108, 0.117 | 0.058, 0.078 |
+| dnl and inl at e = +40 ps (LSB) | 0.250, 0.250 | 0.119, 0.119 |
+| dnl and inl at e = -40 ps (LSB) | 0.271, 0.271 | 0.120, 0.120 |
+| midpoint_error_ps | 9.18 | 8.86 |
+| mux_rail_gap_pct | 13.01 | 0.54 |
+| duty_pct (lowest to highest) | 47.00 to 48.09 | 48.38 to 49.39 |
+| lock_run_error_max_ps | 0.29 | 0.31 |
+| runt pulses, unloaded steps | 0, 0 | 0, 0 |
+| landing margins, early and late (ps) | 175.1, 178.3 | 422.6, 304.1 |
+
+The mux outputs at 640 MHz miss the 10% bound. In the high halves out_a and out_b peak about 13% of vdd
+short of the rail in every read window, and the median half reaches within 7.5%. The low halves and the
+whole 320 MHz walk settle. step_convergence_ps is 7.27 ps against its 1 ps bound. At 15.5 ps every
+clk_fine edge of the check segment comes 4.8 to 7.3 ps earlier and the loop error reads 2.8 ps lower, so
+most of the move is common to the codes, but the steps across the wrap still move by up to 2 ps.
+
+The bench took 2305 s of CPU and 1682 s of wall time in 21 runs at tt, on a machine shared with other
+work. The seven lock runs at 10 ps took about 100 to 220 s each, and a 320 MHz walk segment at 31 ps took
+about 430 s, no more than it did at 62 ps, because the simulator's steps on that segment are set by its
+edges more than by the ceiling.
