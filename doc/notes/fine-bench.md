@@ -63,10 +63,13 @@ sits a static error e away from tap 8 - tap 0 = T, set by the PFD's input paths 
 The search runs the whole-PFD deck at a held vctrl and reads, over edges 11 to 15, the mean loop error and
 the charge through vpump_sense a period. Its first point goes from the chosen band's run at vcal along the
 line's expected slope of two periods per volt to an error of zero (or runs vcal when band 0 was chosen
-without a run). The second moves the way the charge pushes, by the error the charge is worth at a guessed
-pump gain of 16 µA (charge a period for each second of error, as read at tt), between 2 and 40 ps. Secant
-points on the charge follow until the charge, divided by the pump gain read from the two points of least
-charge, is worth at most 0.5 ps of loop error. The loop error at that point is printed as
+without a run). While the loop error is over 50 ps the search steers on the error, as the band runs do,
+because out there the PFD's charge no longer tracks it (at ss and -40 °C it stayed near 4.2 fC a period
+while vctrl moved by 7 mV). Within 50 ps the next point moves the way the charge pushes, by the error the
+charge is worth at a guessed pump gain of 16 µA (charge a period for each second of error, as read at tt),
+between 2 and 40 ps. Secant points on the charge follow until the charge, divided by the pump gain read
+from the two points of least charge, is worth at most 0.5 ps of loop error. No round moves vctrl by more
+than 0.15 V. The loop error at that point is printed as
 loop_static_error_ps. Nothing is read before edge 11, because the line drifts by about 70 ps while vbp
 settles after the operating point (note "Line and interpolator bench: the line settles for ten periods
 after the operating point"). The lock runs also give the time of the divider's loads against the clk_in
@@ -201,8 +204,9 @@ CI wall time fell by only 76 s although the bench's CPU fell by about a third; t
 longer than before (loop 1391 s, loop_half 1348 s against 1083 and 1045 s).
 
 The first run with the lock point at zero pump charge (private, tt, schematic, build/finebench/tt) found
-band 0 and a lock point of 0.92887 V at 640 MHz in four lock rounds, and band 6 and 0.88799 V at 320 MHz
-in three. The static error is +5.4 ps at 640 MHz and +3.7 ps at 320 MHz, with the remaining charge worth
+band 0 and a lock point of 0.92887 V at 640 MHz, and band 6 and 0.88799 V at 320 MHz. That run's search
+still probed by the charge from its first point, 87 ps out, and took four lock rounds at 640 MHz and
+three at 320 MHz. The static error is +5.4 ps at 640 MHz and +3.7 ps at 320 MHz, with the remaining charge worth
 0.42 and -0.14 ps. The held runs at the walk's 31 ps read the same points 8.4 and 4.4 ps long, so the
 ceiling alone moves the loop error by about 3 ps at 640 MHz.
 
