@@ -232,3 +232,10 @@ The bench took 2305 s of CPU and 1682 s of wall time in 21 runs at tt, on a mach
 work. The seven lock runs at 10 ps took about 100 to 220 s each, and a 320 MHz walk segment at 31 ps took
 about 430 s, no more than it did at 62 ps, because the simulator's steps on that segment are set by its
 edges more than by the ceiling.
+
+The short form at the cold slow crossing (ss, -40 °C, build/finebench/ss_cold) found band 0 and a lock
+point of 1.07138 V, with a static error of +21.2 ps (23.7 ps at the walk's ceiling), after six lock rounds
+that started 503 ps long at vcal. Its up walk misses DNL, duty and glitch_free, because the mux outputs
+reach only 1.33 V (note "Fine path: the mux outputs do not reach the rail at ss and -40 °C"). It took 798 s
+of CPU in 11 runs. An earlier form of the search, which steered on the charge from the first point, went
+off to a vctrl of 0.094 V there and stopped.
