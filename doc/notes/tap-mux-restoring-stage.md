@@ -68,9 +68,10 @@ The second run is the committed block.
 
 The committed block's ss run and its ff run (build/tapmux/r2/ff) went side by side with one ngspice
 process each (MAADLL_WORKERS=1), so the ss wall time is not comparable with the first run's, which used
-two. The ff run had not finished its last 320 MHz walk when we stopped, so it has no bench figures. Its
-two 640 MHz walks, read directly, have no clk_fine pulse shorter than 0.4 T, and mux_a and mux_b reach
-within 1.1% of each rail before every edge.
+two. At ff the committed block gives 0 runt pulses in both modes, land margins of 100.5 / 246.4 ps early /
+late at 640 MHz and 226.7 / 494.8 ps at 320 MHz, DNL 0.387 and INL 0.373 LSB at 640 MHz, DNL 0.505 and
+INL 0.515 LSB at 320 MHz, duty from 47.14%, mix_rail_gap 0 and no unloaded step (cpu_s 2987, wall_s
+3238). mux_a and mux_b reach within 1.1% of each rail before every edge in its 640 MHz walks.
 
 At ss the codes now alternate long and short, about 121 and 75 ps at 640 MHz and 270 and 130 ps at
 320 MHz. The h = 1 codes land late because out_a and out_b now have sharp edges, and the interpolator's
