@@ -52,16 +52,22 @@ Cw_vbp vbp 0 20f
 Cw_vctrl vctrl 0 10f
 Cw_ipump ipump 0 5f
 
-* tap loads, an off tap_mux pass gate on each mux copy and a small inverter on the third copy
+* tap loads, two off tap_mux pass gates on each mux copy and a small inverter on the third copy
 .subckt bias_step_load tapa tapb tapc vdd vss
 XMan tapa vss mux_a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMan8 tapa vss mux_a8 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMap tapa vdd mux_a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMap8 tapa vdd mux_a8 vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMbn tapb vss mux_b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMbn8 tapb vss mux_b8 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMbp tapb vdd mux_b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMbp8 tapb vdd mux_b8 vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMcn user tapc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMcp user tapc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Cmux_a mux_a vss 5f
+Cmux_a8 mux_a8 vss 5f
 Cmux_b mux_b vss 5f
+Cmux_b8 mux_b8 vss 5f
 Cuser user vss 2f
 .ends bias_step_load
 Xload0 tap0a tap0b tap0c vdd 0 bias_step_load

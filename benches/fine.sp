@@ -97,8 +97,11 @@ xinit init cal_hold vctrl supply 0 bias_init
 
 * fine path
 xmux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b
-+ sela0 sela1 sela2 selb0 selb1 selb2 load half_rate reset_n vbn vbp band0 band1 band2 out_a out_b supply 0 tap_mux
-xinterp out_a out_b half_rate fine supply 0 interpolator
++ sela0 sela1 sela2 selb0 selb1 selb2 load half_rate reset_n vbn vbp band0 band1 band2 out_a out_b out_a8 out_b8 supply 0
++ tap_mux
+xinterp out_a out_b vbn vbp band0 band1 band2 fine_rise supply 0 interpolator
+xinterp8 out_a8 out_b8 vbn vbp band0 band1 band2 fine_fall supply 0 interpolator
+xcombiner fine_rise fine_fall fine supply 0 edge_combiner
 xdrvfine fine clk_fine supply 0 output_driver
 
 * divider and the coarse retimer's inputs
@@ -170,6 +173,10 @@ cw_dn dn 0 3f
 cw_dnb dnb 0 3f
 cw_out_a out_a 0 3f
 cw_out_b out_b 0 3f
+cw_out_a8 out_a8 0 3f
+cw_out_b8 out_b8 0 3f
+cw_fine_rise fine_rise 0 3f
+cw_fine_fall fine_fall 0 3f
 cw_fine fine 0 3f
 cw_strobe strobe 0 3f
 cw_load load 0 3f
@@ -219,12 +226,14 @@ cw_phase15 phase15 0 3f
 + v(xline.xcell6.s0p)=0 v(xline.xcell6.s0n)=0 v(xline.xcell6.s1p)=0 v(xline.xcell6.s1n)=0 v(xline.xcell6.s2p)=0 v(xline.xcell6.s2n)=0
 + v(xline.xcell7.s0p)=0 v(xline.xcell7.s0n)=0 v(xline.xcell7.s1p)=0 v(xline.xcell7.s1n)=0 v(xline.xcell7.s2p)=0 v(xline.xcell7.s2n)=0
 + v(xline.xcell8.s0p)=0 v(xline.xcell8.s0n)=0 v(xline.xcell8.s1p)=0 v(xline.xcell8.s1n)=0 v(xline.xcell8.s2p)=0 v(xline.xcell8.s2n)=0
+* The interpolators' band plates float the same way and are held at 0 V too.
+.ic v(xinterp.s0a)=0 v(xinterp.s1a)=0 v(xinterp.s2a)=0 v(xinterp.s0b)=0 v(xinterp.s1b)=0 v(xinterp.s2b)=0 v(xinterp.s0m)=0 v(xinterp.s1m)=0 v(xinterp.s2m)=0 v(xinterp8.s0a)=0 v(xinterp8.s1a)=0 v(xinterp8.s2a)=0 v(xinterp8.s0b)=0 v(xinterp8.s1b)=0 v(xinterp8.s2b)=0 v(xinterp8.s0m)=0 v(xinterp8.s1m)=0 v(xinterp8.s2m)=0
 
 * Where the operating point search starts, written by the bench (meas/fine_bench.cpp): gmin stepping
 * (noopiter) in a corner's or sample's first run, and that run's operating point as a nodeset after it.
 .include fine_op_start.inc
 .options method=trap klu
-.save i(vpump_sense) v(supply) v(vctrl) v(xinit.vcal) v(clk_in) v(clk_fine) v(load) v(out_a) v(out_b) v(xinterp.mix)
+.save i(vpump_sense) v(supply) v(vctrl) v(xinit.vcal) v(clk_in) v(clk_fine) v(load) v(out_a) v(out_b) v(xinterp.mix) v(xmux.mux_a) v(xmux.mux_b)
 + v(tap0c) v(tap1c) v(tap2c) v(tap3c) v(tap4c) v(tap5c) v(tap6c) v(tap7c) v(tap8c)
 .save v(xmux.pa0) v(xmux.na0) v(xmux.pa1) v(xmux.na1) v(xmux.pa2) v(xmux.na2) v(xmux.pa3) v(xmux.na3) v(xmux.pa4) v(xmux.na4) v(xmux.pa5) v(xmux.na5) v(xmux.pa6) v(xmux.na6) v(xmux.pa7) v(xmux.na7)
 .save v(xmux.pb1) v(xmux.nb1) v(xmux.pb2) v(xmux.nb2) v(xmux.pb3) v(xmux.nb3) v(xmux.pb4) v(xmux.nb4) v(xmux.pb5) v(xmux.nb5) v(xmux.pb6) v(xmux.nb6) v(xmux.pb7) v(xmux.nb7) v(xmux.pb8) v(xmux.nb8)
@@ -234,6 +243,6 @@ cw_phase15 phase15 0 3f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata fine_run.dat i(vpump_sense) v(supply) v(vctrl) v(xinit.vcal) v(clk_in) v(clk_fine) v(load) v(out_a) v(out_b) v(xinterp.mix) v(tap0c) v(tap1c) v(tap2c) v(tap3c) v(tap4c) v(tap5c) v(tap6c) v(tap7c) v(tap8c) v(xmux.pa0) v(xmux.na0) v(xmux.pa1) v(xmux.na1) v(xmux.pa2) v(xmux.na2) v(xmux.pa3) v(xmux.na3) v(xmux.pa4) v(xmux.na4) v(xmux.pa5) v(xmux.na5) v(xmux.pa6) v(xmux.na6) v(xmux.pa7) v(xmux.na7) v(xmux.pb1) v(xmux.nb1) v(xmux.pb2) v(xmux.nb2) v(xmux.pb3) v(xmux.nb3) v(xmux.pb4) v(xmux.nb4) v(xmux.pb5) v(xmux.nb5) v(xmux.pb6) v(xmux.nb6) v(xmux.pb7) v(xmux.nb7) v(xmux.pb8) v(xmux.nb8)
+wrdata fine_run.dat i(vpump_sense) v(supply) v(vctrl) v(xinit.vcal) v(clk_in) v(clk_fine) v(load) v(out_a) v(out_b) v(xinterp.mix) v(xmux.mux_a) v(xmux.mux_b) v(tap0c) v(tap1c) v(tap2c) v(tap3c) v(tap4c) v(tap5c) v(tap6c) v(tap7c) v(tap8c) v(xmux.pa0) v(xmux.na0) v(xmux.pa1) v(xmux.na1) v(xmux.pa2) v(xmux.na2) v(xmux.pa3) v(xmux.na3) v(xmux.pa4) v(xmux.na4) v(xmux.pa5) v(xmux.na5) v(xmux.pa6) v(xmux.na6) v(xmux.pa7) v(xmux.na7) v(xmux.pb1) v(xmux.nb1) v(xmux.pb2) v(xmux.nb2) v(xmux.pb3) v(xmux.nb3) v(xmux.pb4) v(xmux.nb4) v(xmux.pb5) v(xmux.nb5) v(xmux.pb6) v(xmux.nb6) v(xmux.pb7) v(xmux.nb7) v(xmux.pb8) v(xmux.nb8)
 .endc
 .end

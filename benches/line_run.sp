@@ -29,16 +29,22 @@ Xline ref_p ref_n vbn vbp band0 band1 band2
 * pump input, a PMOS diode like the charge pump's, 0.6 to 0.8 V below vdd
 XMq ipump ipump vddq vddq sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tap loads, an off pass gate for each mux copy and a small inverter for the third copy
+* tap loads, two off pass gates for each mux copy and a small inverter for the third copy
 .subckt line_bench_load tapa tapb tapc vdd vss
-XMan tapa vss mux_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMap tapa vdd mux_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMbn tapb vss mux_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMbp tapb vdd mux_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMan tapa vss mux_a vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMan8 tapa vss mux_a8 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMap tapa vdd mux_a vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMap8 tapa vdd mux_a8 vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMbn tapb vss mux_b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMbn8 tapb vss mux_b8 vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMbp tapb vdd mux_b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMbp8 tapb vdd mux_b8 vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMcn user tapc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMcp user tapc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Cmux_a mux_a vss 5f
+Cmux_a8 mux_a8 vss 5f
 Cmux_b mux_b vss 5f
+Cmux_b8 mux_b8 vss 5f
 Cuser user vss 2f
 .ends line_bench_load
 Xload0 tap0a tap0b tap0c vdd 0 line_bench_load

@@ -20,8 +20,11 @@ xsampler tap0c tap1c tap2c tap3c tap4c tap5c tap6c tap7c tap8c strobe vctrl patt
 
 * fine path
 xmux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b
-+ sela0 sela1 sela2 selb0 selb1 selb2 load half_rate reset_n vbn vbp band0 band1 band2 out_a out_b vdd_mux vss tap_mux
-xinterp out_a out_b half_rate fine vdd_interp vss interpolator
++ sela0 sela1 sela2 selb0 selb1 selb2 load half_rate reset_n vbn vbp band0 band1 band2 out_a out_b out_a8 out_b8 vdd_mux vss
++ tap_mux
+xinterp out_a out_b vbn vbp band0 band1 band2 fine_rise vdd_interp vss interpolator
+xinterp8 out_a8 out_b8 vbn vbp band0 band1 band2 fine_fall vdd_interp vss interpolator
+xcombiner fine_rise fine_fall fine vdd_interp vss edge_combiner
 xdrvfine fine clk_fine vdd_driver vss output_driver
 
 * coarse path
@@ -71,6 +74,10 @@ Cw_dn dn vss 3f
 Cw_dnb dnb vss 3f
 Cw_out_a out_a vss 3f
 Cw_out_b out_b vss 3f
+Cw_out_a8 out_a8 vss 3f
+Cw_out_b8 out_b8 vss 3f
+Cw_fine_rise fine_rise vss 3f
+Cw_fine_fall fine_fall vss 3f
 Cw_fine fine vss 3f
 Cw_coarse coarse vss 3f
 Cw_strobe strobe vss 3f

@@ -62,7 +62,7 @@ constexpr double mix_lead = 20 * ps;
 constexpr double static_swing = 40 * ps;
 
 // mux outputs for the rail gap
-const std::vector<std::string> mux_nodes{"v(out_a)", "v(out_b)"};
+const std::vector<std::string> mux_nodes{"v(xmux.mux_a)", "v(xmux.mux_b)"};
 
 // the step ceiling check reruns these codes at half the ceiling
 const std::vector<int> convergence_codes{15, 0, 1};
