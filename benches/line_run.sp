@@ -20,7 +20,7 @@ vb1 band1 0 {b1*vdd}
 vb2 band2 0 {b2*vdd}
 
 * blocks
-Xref clk_in ref_p ref_n vddr 0 ref_buffer
+Xref clk_in vbn vbp ref_p ref_n vddr 0 ref_buffer
 Xbias vctrl vbn vbp ipump vddb 0 line_bias
 Xline ref_p ref_n vbn vbp band0 band1 band2
 + tap0a tap0b tap0c tap1a tap1b tap1c tap2a tap2b tap2c tap3a tap3b tap3c tap4a tap4b tap4c

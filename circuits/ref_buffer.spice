@@ -1,26 +1,47 @@
 * ref_buffer
 
-.subckt ref_buffer clk_in ref_p ref_n vdd vss
+.subckt ref_buffer clk_in vbn vbp ref_p ref_n vdd vss
 
-* true path, two inverters
-XMp1 mid_p clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on clk_in
-XMn1 mid_p clk_in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
-XMp2 ref_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the replica cell, edges near a cell's own
-XMn2 ref_p mid_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the pfet
+* splitter
+XMp1 s1 clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on clk_in
+XMn1 s1 clk_in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet
+XMp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMp1
+XMn2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XMn1
 
-* complement path
-* The pass gate stands in for the first inverter's delay, so ref_n has one inversion and
-* still lines up with ref_p.
-XMtn mid_n vdd clk_in vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XMn1
-XMtp mid_n vss clk_in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMp1
-XMp3 ref_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMp2
-XMn3 ref_n mid_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMn2
+* drivers of the starved stage
+* mid_p comes one inverter after mid_n, so its driver is 1.5 times wider to take that delay back.
+* Both drivers have a weak pull-down, which puts the rising ref edges about 10 ps behind the falling
+* ones at tt. The line needs that lag (see the starved stage below).
+XMp3 mid_n s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ strong pull-up, sets the constant part of the lag
+XMn3 mid_n s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, weak pull-down
+XMp4 mid_p s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 1.5 times XMp3, takes back XMp2's delay
+XMn4 mid_p s2 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 1.5 times XMn3
+XMx1p mid_n mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled, pulls mid_p and mid_n together
+XMx1n mid_n mid_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMx2p mid_p mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XMx1p
+XMx2n mid_p mid_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMx1n
 
-* cross-coupled pair
-XMlp1 ref_p ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, pulls the crossings together
-XMln1 ref_p ref_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
-XMlp2 ref_n ref_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
-XMln2 ref_n ref_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
+* starved stage
+* A copy of a line cell without band loads, biased from vbn and vbp. In the line the rising output
+* crosses vdd/2 well after the falling one (about 20 ps at tt and 45 ps at ss -40 C), and the replica
+* cell must see the same lag or the taps alternate. Only a stage starved like the cells follows that
+* lag over corners. Inverters give about 1.5 times more lag at ss -40 C than at tt, the line 2.5 to 4.
+XMhp head_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ as a cell head
+XMpp ref_p mid_p head_p vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as a cell
+XMnp ref_p mid_p foot_p vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as a cell
+XMfp foot_p vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ as a cell foot
+XMhn head_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ as XMhp
+XMpn ref_n mid_n head_n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as XMpp
+XMnn ref_n mid_n foot_n vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMnp
+XMfn foot_n vbn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.25 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ as XMfp
+
+* cross-coupled pair, starved like the cells'
+XMlh latch_head vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.25 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ one eighth of XMhp
+XMlf latch_foot vbn vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.25 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ one eighth of XMfp
+XMlpp ref_p ref_n latch_head vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMlnp ref_p ref_n latch_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMlpn ref_n ref_p latch_head vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMlnn ref_n ref_p latch_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 Cw_ref_p ref_p vss 3f $ estimated wire load
 Cw_ref_n ref_n vss 3f $ estimated wire load

@@ -144,8 +144,12 @@ void report_mode(const BenchEnv& env, const Mode& mode, const std::vector<std::s
         const auto& tap4 = table.column("v(tap4a)");
         const double rise = nth(crossings(time, tap4, 0.8 * env.vdd, Edge::rising), 5, "tap 4 at 80%") -
                             nth(crossings(time, tap4, 0.2 * env.vdd, Edge::rising), 5, "tap 4 at 20%");
-        const double skew = nth(crossings(time, table.column("v(ref_p)"), level, Edge::rising), 5, "ref_p") -
-                            nth(crossings(time, table.column("v(ref_n)"), level, Edge::falling), 5, "ref_n");
+        const auto& ref_p = table.column("v(ref_p)");
+        const auto& ref_n = table.column("v(ref_n)");
+        const double skew = nth(crossings(time, ref_p, level, Edge::rising), 5, "ref_p") -
+                            nth(crossings(time, ref_n, level, Edge::falling), 5, "ref_n");
+        const double skew_fall = nth(crossings(time, ref_p, level, Edge::falling), 5, "ref_p") -
+                                 nth(crossings(time, ref_n, level, Edge::rising), 5, "ref_n");
 
         std::vector<double> steps;
         for (std::size_t k = 0; k + 1 < edge.size(); ++k) steps.push_back(edge[k + 1] - edge[k]);
@@ -160,6 +164,7 @@ void report_mode(const BenchEnv& env, const Mode& mode, const std::vector<std::s
         std::printf("power_bias_lock%s_uw = %.6g\n", tag.c_str(), bias);
         std::printf("tap_rise_lock%s_ps = %.6g\n", tag.c_str(), rise / ps);
         std::printf("ref_skew_lock%s_ps = %.6g\n", tag.c_str(), skew / ps);
+        std::printf("ref_skew_fall_lock%s_ps = %.6g\n", tag.c_str(), skew_fall / ps);
         std::printf("tap_step_dev_lock%s_ps = %.6g\n", tag.c_str(), step_dev / ps);
 
         // spacing of adjacent taps on both edges
@@ -175,6 +180,7 @@ void report_mode(const BenchEnv& env, const Mode& mode, const std::vector<std::s
             std::printf("tap_spacing_diff_rise_ps = %.6g\n", up.worst / ps);
             std::printf("tap_spacing_diff_fall_ps = %.6g\n", down.worst / ps);
             std::printf("tap_spacing_diff_ps = %.6g\n", worst);
+            std::printf("ref_skew_ps = %.6g\n", std::max(std::fabs(skew), std::fabs(skew_fall)) / ps);
         } else {
             std::printf("tap_spacing_diff_half_ps = %.6g\n", worst);
         }
