@@ -44,16 +44,18 @@ The line bench (`signoff sim signoff/maadll.toml line --samples 0`) on the new r
 | corner | tap_spacing_diff_rise_ps | tap_spacing_diff_fall_ps | ref_skew_lock640_ps | ref_skew_fall_lock640_ps | power_ref_lock640_uw | f_max_mhz | f_min_mhz | overlap_pct |
 |---|---|---|---|---|---|---|---|---|
 | tt | 3.35 | 8.62 | 13.7 | −9.9 | 138.9 | 996.5 | 72.8 | 98.2 |
-| ss | SS_RISE | SS_FALL | SS_SKEW | SS_SKEWF | SS_POWER | SS_FMAX | SS_FMIN | SS_OVER |
+| ss | 10.81 | 5.33 | 22.0 | −19.5 | 124.0 | 882.0 | 97.9 | 95.6 |
 | ff | 3.76 | 13.35 | 11.2 | −9.6 | 153.9 | 1068.6 | 33.6 | 99.5 |
 | ss −40 °C | 5.44 | 5.00 | 49.7 | −52.7 | 116.1 | 814.5 | 5.90 | 99.7 |
-| ff, 85 °C, 1.71 V | FH_RISE | FH_FALL | FH_SKEW | FH_SKEWF | FH_POWER | FH_FMAX | FH_FMIN | FH_OVER |
+| ff, 85 °C, 1.71 V | 3.62 | 10.03 | −10.0 | 13.8 | 130.9 | 1099.2 | 185.9 | 96.4 |
 
 At ss −40 °C the spacings are now 191.1, 196.5, 193.6, 193.8, 192.6, 195.7, 194.9 and 196.7 ps on the rising edge. The 320 MHz spacing difference (tap_spacing_diff_half_ps) falls from 95.8 to 32.4 ps there.
 
 ## Open points
 
+- tap_spacing misses at ss (10.8 ps against 8, where the last CI run gave 7.9 ps with the pass gate). The rising spacings are 188.0, 198.8, 190.9, 194.4, 191.2, 196.6, 193.4 and 197.2 ps, so the alternation runs the whole line instead of dying out. In the private deck a starved stage at 1.3 times a cell's current brought the lag at ss from 17 to 15 ps and left the difference at 11.1 ps, so the lag is not the whole cause there. That cause is still open.
 - ref_buffer draws 139 µW at tt, within its 0.15 mW share, but 154 µW at ff, because the starved stage runs at a full cell's current.
 - The stage adds one cell's worth of gate load to vbn and vbp. The line bias bandwidth has not been rerun.
+- The stage has no band loads, so its lag does not follow the band. At ff, 85 °C and 1.71 V the line locks in band 2 and still meets the row.
 - The lag keeps growing by about 3 ps over the first ten cycles at ss −40 °C while the bias settles, so the skew figures are read at the fifth edge as before.
-- The falling-edge spacing difference is still 8.6 to 13.4 ps at tt and ff, because the constant part of the lag is set for the rising edge.
+- The falling-edge spacing difference is still 8.6 to 13.4 ps at tt, ff and ff 85 °C, because the constant part of the lag is set for the rising edge.
