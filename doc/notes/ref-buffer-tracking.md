@@ -53,7 +53,7 @@ At ss −40 °C the spacings are now 191.1, 196.5, 193.6, 193.8, 192.6, 195.7, 1
 
 ## Open points
 
-- tap_spacing misses at ss (10.8 ps against 8, where the last CI run gave 7.9 ps with the pass gate). The rising spacings are 188.0, 198.8, 190.9, 194.4, 191.2, 196.6, 193.4 and 197.2 ps, so the alternation runs the whole line instead of dying out. In the private deck a starved stage at 1.3 times a cell's current brought the lag at ss from 17 to 15 ps and left the difference at 11.1 ps, so the lag is not the whole cause there. The pass gate buffer in the same deck at ss gives 4.0 ps with a lag of 14.2 ps, but with edges of 40 to 60 ps where the starved stage gives 130 to 160 ps. The slower edges into the replica cell are the likely difference, and a faster starved stage (wider devices at the same current) is the next thing to try.
+- tap_spacing misses at ss (10.8 ps against 8, where the last CI run gave 7.9 ps with the pass gate). The rising spacings are 188.0, 198.8, 190.9, 194.4, 191.2, 196.6, 193.4 and 197.2 ps, so the alternation runs the whole line instead of dying out. In the private deck a starved stage at 1.3 times a cell's current brought the lag at ss from 17 to 15 ps and left the difference at 11.1 ps, so the lag is not the whole cause there. The pass gate buffer in the same deck at ss gives 4.0 ps with a lag of 14.2 ps, but with edges of 40 to 60 ps where the starved stage gives 130 to 160 ps. The 1.3 times stage had edges of 105 to 130 ps and did no better, so we do not yet know whether the much faster edges explain the difference.
 - ref_buffer draws 139 µW at tt, within its 0.15 mW share, but 154 µW at ff, because the starved stage runs at a full cell's current.
 - The stage adds one cell's worth of gate load to vbn and vbp. The line bias bandwidth has not been rerun.
 - The stage has no band loads, so its lag does not follow the band. At ff, 85 °C and 1.71 V the line locks in band 2 and still meets the row.
