@@ -8,18 +8,19 @@ XMn1 s1 clk_in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 XMp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMp1
 XMn2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XMn1
 
+* pass gate in the short path
+* An always-on pass gate stands in for the extra inverter on the mid_p side, so mid_p and mid_n
+* cross within a few ps of each other at every corner. The starved stage then sets the whole lag.
+XMtn s1 vdd s1_pass vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMtp s1 vss s1_pass vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+
 * drivers of the starved stage
-* mid_p comes one inverter after mid_n, so its driver is 1.5 times wider to take that delay back.
-* Both drivers have a weak pull-down, which puts the rising ref edges about 10 ps behind the falling
-* ones at tt. The line needs that lag (see the starved stage below).
-XMp3 mid_n s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ strong pull-up, sets the constant part of the lag
-XMn3 mid_n s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, weak pull-down
-XMp4 mid_p s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ 1.5 times XMp3, takes back XMp2's delay
-XMn4 mid_p s2 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 1.5 times XMn3
-XMx1p mid_n mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cross-coupled, pulls mid_p and mid_n together
-XMx1n mid_n mid_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XMx2p mid_p mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XMx1p
-XMx2n mid_p mid_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMx1n
+* Keep mid_p and mid_n free of a cross-coupled pair. A pair here ends up in a ratioed fight with
+* the drivers, and the skew it leaves swings from -10 ps at ff to +10 ps at ss 85 C.
+XMp3 mid_n s1_pass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMp1
+XMn3 mid_n s1_pass vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as XMn1
+XMp4 mid_p s2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMp3
+XMn4 mid_p s2 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ 10% over XMn3, sets ref_p's rise a few ps earlier for ss -40 C
 
 * starved stage
 * A copy of a line cell without band loads, biased from vbn and vbp. In the line the rising output
