@@ -29,7 +29,7 @@ vstep vc_src 0 pwl(0 {vstart} {tstep-10p} {vstart} {tstep+10p} {vstart+stepped*(
 rstep vc_src vctrl 100
 
 * blocks
-Xref clk_in ref_p ref_n vddr 0 ref_buffer
+Xref clk_in vbn vbp ref_p ref_n vddr 0 ref_buffer
 Xbias vctrl vbn vbp ipump vddb 0 line_bias
 Xline ref_p ref_n vbn vbp band0 band1 band2
 + tap0a tap0b tap0c tap1a tap1b tap1c tap2a tap2b tap2c tap3a tap3b tap3c tap4a tap4b tap4c

@@ -53,7 +53,7 @@ cfine clk_fine 0 50f
 clogic clk_logic 0 10f
 
 * reference and line
-xref clk_in ref_p ref_n supply 0 ref_buffer
+xref clk_in vbn vbp ref_p ref_n supply 0 ref_buffer
 xline ref_p ref_n vbn vbp band0 band1 band2 tap0a tap0b tap0c tap1a tap1b tap1c tap2a tap2b tap2c tap3a tap3b tap3c
 + tap4a tap4b tap4c tap5a tap5b tap5c tap6a tap6b tap6c tap7a tap7b tap7c tap8a tap8b tap8c supply 0 dll_line
 xbias vctrl vbn vbp ipump supply 0 line_bias

@@ -5,7 +5,7 @@
 + vdd_sampler vdd_mux vdd_interp vdd_divider vdd_retimer vdd_driver vss
 
 * reference and line
-xref clk_in ref_p ref_n vdd_ref vss ref_buffer
+xref clk_in vbn vbp ref_p ref_n vdd_ref vss ref_buffer
 xline ref_p ref_n vbn vbp band0 band1 band2 tap0a tap0b tap0c tap1a tap1b tap1c tap2a tap2b tap2c tap3a tap3b tap3c
 + tap4a tap4b tap4c tap5a tap5b tap5c tap6a tap6b tap6c tap7a tap7b tap7c tap8a tap8b tap8c vdd_line vss dll_line
 xbias vctrl vbn vbp ipump vdd_bias vss line_bias

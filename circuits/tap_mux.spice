@@ -36,14 +36,6 @@ XMs0s s0s band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMs1s s1s band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the line cell
 XMs2s s2s band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the line cell
 
-* same input gates on the other three restoring stages
-XMdum1_n dum1 ld_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of Me1_n
-XMdum1_p dum1 ld_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of Me1_p
-XMdum2_n dum2 ld_a8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of Me1_n
-XMdum2_p dum2 ld_a8 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of Me1_p
-XMdum3_n dum3 ld_b8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of Me1_n
-XMdum3_p dum3 ld_b8 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ copy of Me1_p
-
 * load samples half a period old
 * The flops need a load of at least 1.5 periods, while the divider's strobe is one period wide and the
 * retimer's load rules depend on that width. We sample load at each ld1 edge and use only samples that
@@ -196,6 +188,8 @@ XMtg_d8n mux_b8 nb4 tap8b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as
 XMtg_d8p mux_b8 pb4 tap8b vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ as Mtg_a0p
 
 * restoring stages
+* Only ld_a drives the loading path. The other three ld branches stay unloaded, since they are there only
+* to give every mid the same gates, and a copy of the loading path's first stage on each cost about 0.1 mW.
 Xra mux_a out_a ld_a vdd vss tap_mux_restore
 Xrb mux_b out_b ld_b vdd vss tap_mux_restore
 Xra8 mux_a8 out_a8 ld_a8 vdd vss tap_mux_restore

@@ -37,7 +37,7 @@ Cuser user vss 2f
 * Each chain has its own reference buffer and line bias, so the two can't load each other.
 
 * drawn chain, four slices and an end load
-Xref_d clk_in dp0 dn0 vddr 0 ref_buffer
+Xref_d clk_in vbn_d vbp_d dp0 dn0 vddr 0 ref_buffer
 Xbias_d vctrl vbn_d vbp_d ipump_d vddb 0 line_bias
 XMq_d ipump_d ipump_d vddq vddq sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xd1 dp0 dn0 dp1 dn1 vbn_d vbp_d band0 band1 band2 d1a d1b d1c vdd 0 dll_slice
@@ -51,7 +51,7 @@ Xld3 d3a d3b d3c vdd 0 slice_load
 Xld4 d4a d4b d4c vdd 0 slice_load
 
 * schematic chain, line cells with their estimated wire loads
-Xref_s clk_in sp0 sn0 vddr 0 ref_buffer
+Xref_s clk_in vbn_s vbp_s sp0 sn0 vddr 0 ref_buffer
 Xbias_s vctrl vbn_s vbp_s ipump_s vddb 0 line_bias
 XMq_s ipump_s ipump_s vddq vddq sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xs1 sp0 sn0 sp1 sn1 vbn_s vbp_s band0 band1 band2 vdd 0 dll_line_cell

@@ -792,13 +792,13 @@ std::vector<PointDeck> line_decks(const BenchEnv& env, const Instants& at, const
 
     for (const std::string target : {"ref_p", "ref_n", "mid_p", "mid_n"}) {
         PointDeck deck(target);
-        for (const std::string n : {"clk_in", "ref_p", "ref_n", "mid_p", "mid_n"}) {
+        for (const std::string n : {"clk_in", "vbn", "vbp", "ref_p", "ref_n", "mid_p", "mid_n"}) {
             if (n == target)
                 deck.sense(n, at.at(target, n));
             else
                 deck.hold(n, at.at(target, n));
         }
-        deck.line(deck.instance("ref") + ' ' + deck.net("clk_in") + ' ' + deck.net("ref_p") + ' ' + deck.net("ref_n") + ' ' +
+        deck.line(deck.instance("ref") + ' ' + deck.net("clk_in") + ' ' + deck.net("vbn") + ' ' + deck.net("vbp") + ' ' + deck.net("ref_p") + ' ' + deck.net("ref_n") + ' ' +
                   deck.net("vdd") + " 0 " + deck.net("mid_p") + ' ' + deck.net("mid_n") + " ref_buffer_probed");
         decks.push_back(std::move(deck));
     }

@@ -15,7 +15,7 @@ vclk clk_src 0 pulse(0 {vdd} 200p 40p 40p 1n 2n)
 rclk clk_src clk_in 200
 
 * blocks
-Xref clk_in ref_p ref_n vdd 0 ref_buffer
+Xref clk_in vbn vbp ref_p ref_n vdd 0 ref_buffer
 Xbias vctrl vbn vbp ipump vdd 0 line_bias
 Xline ref_p ref_n vbn vbp band0 band1 band2
 + tap0a tap0b tap0c tap1a tap1b tap1c tap2a tap2b tap2c tap3a tap3b tap3c tap4a tap4b tap4c

@@ -39,7 +39,7 @@ vload load_source 0 {vdd}
 rload load_source load 1k
 
 * reference, line and bias
-xref clk_in ref_p ref_n p_path 0 mid_p mid_n ref_buffer_probed
+xref clk_in vbn vbp ref_p ref_n p_path 0 mid_p mid_n ref_buffer_probed
 xline ref_p ref_n vbn vbp band0 band1 band2 tap0a tap0b tap0c tap1a tap1b tap1c tap2a tap2b tap2c tap3a tap3b tap3c
 + tap4a tap4b tap4c tap5a tap5b tap5c tap6a tap6b tap6c tap7a tap7b tap7c tap8a tap8b tap8c p_path 0 op3 on3 op4 on4
 + op5 on5 op7 on7 dll_line_probed
