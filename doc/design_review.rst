@@ -7,7 +7,8 @@ came from the first round and were fixed in the plan. R19 to R22 came from a sec
 and the specification, done by reading only. R23 to R27 came from reading the first transistor loop's
 netlists and waveforms, and R28 to R32 from a reading of the plan of the calibration work against the
 landed blocks. R33 to R41 came from reading the calibrated loop, the fine path and the first drawn slice,
-with a few runs at conditions CI does not use. All are handled as the table says. Each row gives the
+with a few runs at conditions CI does not use, and R42 to R48 from reading the fine path in CI with runs at
+ss, 1.71 V and -40 °C and on a further draw of mismatch seeds. All are handled as the table says. Each row gives the
 failing case, its severity, the fix, and the run or test that covers it. A row whose bench is not built
 yet says so and names the bench; every such bench is on the pending list that CI prints.
 
@@ -301,3 +302,73 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - Switches that are on across the whole window at the lowest supply and coldest corner.
      - open (pending crossings).
+   * - R42
+     - The output's falling edge is never locked. Ten mismatch samples at tt give a duty of 42.5 to 57.1%, and
+       at ss, 1.71 V and -40 °C the duty is 31.6 to 39.7%, so every high pulse counts as a runt.
+     - serious
+     - A second pair of pass gates (A8 and B8) reads the taps four later on the same enables, a second
+       interpolator makes code c+8's edge, and edge_combiner sets clk_fine on code c's rising edge and
+       clears it on code c+8's, through a symmetric output driver (notes "Edge combiner and symmetric output driver" and
+       "tap_mux: restoring stages and the falling-edge pair").
+     - the line and interpolator bench in CI (clean-clone run on 81a70e4, schematic): duty 49.58 to 50.47,
+       49.47 to 50.35 and no figure to no figure% at tt, ss and ff over every code read (rows duty, duty_centre),
+       no figure to no figure% at ss, 1.71 V and -40 °C (row duty_cold), and 48.55 to 53.95% over the samples that found the loop's lock point (duty_mismatch, pending;
+       most samples found none, note "Line and interpolator bench: the loop's lock point under
+       mismatch").
+   * - R43
+     - A minimum tap buffer drives a pass gate into about 35 fF, so the mux outputs do not settle at ss
+       (9 runt pulses, land_late 43.1 ps) and the interpolator's midpoint rests on that slowness.
+     - serious
+     - Each mux drives a small restoring stage, which carries the interpolator and, for mux A, the loading
+       path. Each interpolator input goes through a slope stage starved from vbn and vbp and loaded like a
+       line node through the band bits, and the half-rate capacitor switch is gone (notes "Interpolator:
+       a slope stage ahead of the mixing node" and "tap_mux: restoring stages and the falling-edge pair").
+     - the same run: 0 runt pulses at every corner in both modes and no figure at the cold crossing
+       (glitch_free, glitch_free_half, glitch_free_cold); the pass-gate nodes within 3.38, 7.94
+       and no figure% of vdd of the rails (mux_settle); h = 1 codes within 4.2, 8.7 and
+       no figure ps of their neighbours' midpoint (midpoint, with _half copies). land_late at ss is
+       -114.0 ps against its 50 ps floor, pending.
+   * - R44
+     - The fine bench read the codes with the loop's static error taken out.
+     - serious
+     - The bench finds the vctrl where the real PFD and pump deliver no net charge a period, reads the codes
+       there and takes them to tap 8 - tap 0 = T + e, and prints DNL and INL with every code taken to
+       e = +40 and -40 ps (note "Line and interpolator bench").
+     - the same run: the loop's static error at the bench's lock point is 4.5, 10.2 and no figure
+       ps at tt, ss and ff, and DNL at e = +40 and -40 ps stays within 0.261 LSB (rows
+       dnl_static_plus40, dnl_static_minus40 and the inl copies). With mismatch, seven of the ten samples
+       deliver no net charge only 56 ps to over 200 ps from T, so the loop's own static error is far over its budget
+       there and those samples give no figure (pending static_error_mismatch, dnl_mismatch, inl_mismatch).
+   * - R45
+     - The line's off band plates float, and a deck's operating point leaves them anywhere.
+     - minor
+     - A minimum pfet keeper to the output, gated by the band bit, was tried and not adopted: it cost about
+       11% of band 0's speed and took tap_spacing at ff to 8.79 ps (note "Line: keepers on the band
+       plates").
+     - open (pending line_band_plates); the line and interpolator bench still holds the plates at 0 V.
+   * - R46
+     - The 320 MHz code phases were not converged in the simulator's step.
+     - minor
+     - One absolute step ceiling of 31 ps in both modes, and each corner reruns codes 15, 0 and 1 at half of
+       it.
+     - row step_convergence: 8.06, 8.21 and no figure ps at tt, ss and ff, so 31 ps does not converge to 1 ps (pending step_convergence).
+   * - R47
+     - DNL with mismatch has little margin, and nothing showed which devices set it.
+     - serious
+     - A sensitivity run with a 1 sigma threshold offset on one device group at a time (note "Fine path:
+       which devices set the code spread under mismatch"), and DNL and duty over the samples also as 3 sigma rows.
+     - the note's runs at tt (the per-tap path moves a code by 4.3 to 6.2 ps per 1 sigma against 1.7 ps
+       budgeted, pending tap_path_mismatch), and rows dnl_mismatch_3sigma and duty_mismatch_3sigma in CI
+       (both pending).
+   * - R48
+     - At ss, 1.71 V and -40 °C the taps alternate (tap_spacing 29.9 ps), from a skew between ref_p and
+       ref_n that ref_buffer's pass gate does not hold.
+     - serious
+     - The cells pull up more slowly than they pull down, so a rising output crosses mid-rail 20 ps (tt) to
+       52 ps (ss, -40 °C) after its partner's fall, and the replica cell must see the same lag. ref_buffer
+       now ends in a copy of a line cell's inverters starved from vbn and vbp (note "Tap spacing and the
+       lag the line wants from ref_buffer").
+     - the line bench in CI: tap_spacing 3.79, 3.30 and 4.21 ps at tt, ss and ff and
+       5.13 ps at ss, 1.71 V and -40 °C (row tap_spacing_cold); a private run at ff, 1.71 V and 85
+       °C gave 5.4 ps. The skew row that the finding asked for is not added, because the line needs tens of
+       ps of lag there (pending ref_skew_row).

@@ -8,7 +8,9 @@ takes 320 MHz and steps by 195.3 ps.
 The fine stage is a charge-pump DLL of eight current-starved pseudo-differential cells. Their bias current
 is linear in vctrl through a kit poly resistor and the pump current is a copy of it, so the loop gain per
 cycle is x·T/(R·C) whatever the band or the lock point. Two 8:1 tap multiplexers and a current-mode
-interpolator place the edge on a tap or halfway between two. A Johnson counter of TSPC flip-flops, clocked
+interpolator place the edge on a tap or halfway between two, and a second pair with its own interpolator
+gives the code half a period later. An edge combiner raises the fine clock on the first and drops it on the
+second, so both edges come from taps that the loop holds. A Johnson counter of TSPC flip-flops, clocked
 from tap 6, divides by 16 and a retimer clocked by the fine clock adds the fine step to its phase.
 maadll_ctrl, in SystemVerilog, runs on the divider's 40 MHz clock: it searches the band, enables the pump,
 watches lock, loss of lock and false lock, walks the phase codes and holds the host registers.
@@ -19,9 +21,9 @@ watches lock, loss of lock and false lock, walks the phase codes and holds the h
                           line_bias ◄── vctrl ◄── charge_pump ◄── pfd ◄──────┤     │ tap0, tap8
                               │ ipump   loop_filter, bias_init               │     └─► phase_sampler
                               └──────────────► charge_pump                   │
-                                                      tap_mux A, B ◄─────────┘
+                                              tap_mux A, B and A8, B8 ◄──────┘
                                                            ▼
-                                                      interpolator ─► output_driver ─► clk_fine
+                                          interpolator (c, c+8) ─► edge_combiner ─► output_driver ─► clk_fine
                   tap6 ─► johnson_divider ─► coarse_retimer (clocked by the fine clock) ─► output_driver ─► clk_coarse
                                └─► clk_logic (40 MHz) ─► maadll_ctrl (band, presets, pump enable, selects, registers)
 ```
@@ -37,43 +39,45 @@ a first gdstk drawing (layout/), DRC and LVS clean, but no bench simulates it ye
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
-| settling: cycles to stay within 40 ps | at most 60 | 10 | 14 | 8 | schematic, loop |
-| static_error (ps) | at most 40 | 7.7 | 13.3 | 5.6 | schematic, loop |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.42 | 3.04 | 3.85 | schematic, loop |
-| model_phase_step (%) | at most 20 | 6.5 | 1.6 | 1.8 | model and schematic, loop |
-| model_frequency_step (%) | at most 20 | 27.8 | 2.7 | no figure | model and schematic, loop |
+| settling: cycles to stay within 40 ps | at most 60 | 10 | 38 | 7 | schematic, loop |
+| static_error (ps) | at most 40 | 2.0 | 8.9 | 4.7 | schematic, loop |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 4.17 | 3.73 | 4.65 | schematic, loop (missed at tt) |
+| model_phase_step (%) | at most 20 | 3.1 | 10.7 | 15.9 | model and schematic, loop |
+| model_frequency_step (%) | at most 20 | 30.9 | 30.9 | 44.4 | model and schematic, loop (missed) |
 | lock_half_rate | 1 | 1 | 1 | 1 | schematic, loop_half |
-| static_error_half_rate (ps) | at most 40 | 32.0 | 6.8 | 5.8 | schematic, loop_half |
-| range_640 (MHz) | at least 640 | 997 | 878 | 1073 | schematic, line |
-| range_320 (MHz) | at most 320 | 72.9 | 97.9 | 34.0 | schematic, line |
+| static_error_half_rate (ps) | at most 40 | 24.0 | 8.6 | 2.4 | schematic, loop_half |
+| range_640 (MHz) | at least 640 | 996 | 879 | 1069 | schematic, line |
+| range_320 (MHz) | at most 320 | 72.8 | 97.8 | 33.6 | schematic, line |
 | band_overlap (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
-| bandwidth_640, every covering band (MHz) | 8 to 40 | 18.8 to 23.9 | 8.04 to 13.8 | 33.9 to 39.9 | model, model |
-| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.7 to 14.7 | 7.07 to 8.64 | 23.1 to 26.8 | model, model |
+| bandwidth_640, every covering band (MHz) | 8 to 40 | 18.8 to 23.7 | 8.18 to 13.8 | 33.6 to 39.5 | model, model |
+| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.9 to 14.8 | 7.14 to 8.7 | 23.1 to 26.7 | model, model |
 | cold_start at 640 and 320 MHz (µs) | at most 10 | 3.6 | 3.63 | 3.6 | model, model |
 | logic_bench, logic_cases | 0 failed, at least 6 cases | 0, 8 | | | model, logic |
 | reset_known | 0 unknown outputs | 0 | | | RTL in Icarus, reset |
-| tap_spacing, project row (ps) | at most 8 | 5.7 | 7.9 | 6.7 | schematic, line |
-| dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.094 | 0.160 | 0.139 | schematic, fine |
-| inl, endpoint (LSB) | at most 0.8 | 0.129 | 0.212 | 0.138 | schematic, fine |
-| duty at every fine code, 640 MHz (%) | 45 to 55 | 46.95 to 48.17 | 48.81 to 52.20 | 46.83 to 48.26 | schematic, fine |
-| glitch_free: runt clk_fine pulses over the walk, 640 MHz | 0 | 0 | 9 (missed) | 0 | schematic, fine |
-| dnl_mismatch / inl_mismatch, worst of ten samples at tt (LSB) | 0.5 / 0.8 | 0.338 / 0.411 | | | schematic, fine |
-| duty_mismatch, lowest of ten samples at tt (%) | 45 to 55 | 42.48 to 57.08 (missed) | | | schematic, fine |
-| land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 177 / 176 | 289 / 43.1 (missed) | 92.8 / 265 | schematic, fine |
-| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 418 / 307 | 643 / 55.7 | 224 / 495 | schematic, fine |
-The table's figures come from the clean-clone CI run on 7c2337c (CI wall time 3903 s on 8 cores, SIGNOFF OPEN, 40 of 52 spec items passed); this revision keeps its circuits and benches.
-model_frequency_step misses at tt (27.8%), where the transistor error falls faster than the model's after
-the 1% step and then wanders back by a few ps, and at ff the transistor error after the step leaves no
-decaying step to fit. The bandwidth rows hold with 0.5% to spare at ss and 0.3% at ff, but the model takes
-the pump's charge per cycle as I·e/C, and a held-error run shows the pump delivering a sixth to a quarter
-less, so those figures are optimistic (datasheet, Loop dynamics). At ff both loops are still moving when their static error is read: the 640 MHz error wanders between -13 and +8 ps with a period of about 20 cycles and its 20-cycle mean moves by -4.3 ps, and the 320 MHz mean by -3.9 ps, so the ff static errors (5.6 and 5.8 ps) are not settled figures (pending loop_drift, design review R34). The half-rate loop's static error at tt
-(32.0 ps) is within its row but over its 20 ps budget. DNL, INL, duty and glitch-free code changes come from the line and interpolator bench (bench fine), now in
-CI at every corner and on the ten samples. At ss a down step of mux B leaves a low pulse of 0.34 T, so
-glitch_free misses there, and the late landing margin is 43.1 ps (datasheet, Fine codes). All ten mismatch samples now give
-figures and meet dnl_mismatch and inl_mismatch, but mismatch takes the duty out of 45 to 55% in eight of
-them. Jitter, coarse codes and the logic's
-flow have no CI figure either. signoff/pending lists these and the project rows still missed, each with its
-reason.
+| tap_spacing, project row (ps) | at most 8 | 3.8 | 3.3 | 4.2 | schematic, line |
+| dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.077 | 0.111 | no figure | schematic, fine |
+| inl, endpoint (LSB) | at most 0.8 | 0.051 | 0.069 | no figure | schematic, fine |
+| duty at every fine code, 640 MHz (%) | 45 to 55 | 49.58 to 50.47 | 49.47 to 50.35 | no figure to no figure | schematic, fine |
+| glitch_free: runt clk_fine pulses over the walk, 640 MHz | 0 | 0 | 0 | no figure | schematic, fine |
+| dnl_mismatch / inl_mismatch, samples at tt that found their lock point (LSB) | 0.5 / 0.8 | 0.129 to 0.249 / 0.183 to 0.278 (3 of 10; no figure for 7, pending) | | | schematic, fine |
+| duty_mismatch, samples at tt that found their lock point (%) | 45 to 55 | 48.55 to 53.95 (3 of 10, pending) | | | schematic, fine |
+| land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 199.8 / 148.4 | 379.4 / -114.0 | no figure / no figure | schematic, fine (late missed at ss) |
+| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 416.0 / 300.5 | 627.1 / 84.7 | no figure / no figure | schematic, fine |
+The table's figures come from the clean-clone CI run on 81a70e4 (schematic). Where a cell reads "no
+figure", that run had not finished the bench when these pages were written.
+
+This revision takes clk_fine's fall from code c + 8 through a second mux pair, interpolator and edge
+combiner, puts a restoring stage behind each mux and slope stages ahead of each interpolator's mixing
+node, and gives ref_buffer a starved output stage that follows the cells. The fine codes are now read at
+the loop's own lock point. The duty sits within 49.5 to 50.5% at tt and ss and the ss walk has no runt
+pulse, but the new stages take the power at tt to 4.17 mW against 4 mW, land_late at ss falls to -114 ps,
+and the transistor loop overshoots the phase step by about 40% (pending power, land_late and
+phase_step_overshoot). With mismatch, most samples' PFD and pump hold the line 56 ps to over 200 ps off T,
+so those samples give no DNL (pending dnl_mismatch, inl_mismatch and static_error_mismatch).
+model_frequency_step misses at every corner (30.9, 30.9 and 44.4%), and the loops' 20-cycle means still
+move by up to 8.6 ps when their static error is read (pending loop_drift). Jitter, coarse codes and the
+logic's flow have no CI figure. signoff/pending lists these and the project rows still missed, each with
+its reason.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 

@@ -7,9 +7,8 @@ maadll shifts the phase of the chip PLL's 640 MHz clock in 16 fine steps of T/16
 Every figure in this datasheet comes either from the transistor schematic in ngspice with the kit's models
 or from the C++ loop model, whose parameters are measured on the same schematic at the same corner in the
 same run. Each table says which. Unless a table says otherwise, the figures are from one run of
-`signoff run signoff/maadll.toml` by .ci/run on a clean clone of this revision's circuits, benches and
-logic, and the bench is named beside each. The pump figures are from `signoff sim` runs of the pump bench,
-because that run of CI was stopped before the pump bench had finished. The corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R
+`signoff run signoff/maadll.toml` by .ci/run on a clean clone of this revision (81a70e4), and the bench is
+named beside each. The pump, sampler, divider and bias_step figures of the project rows are from earlier runs and were not reread here. The corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R
 and C) and ff (1.89 V, -40 °C, low R and C). The delay line has a first drawing, but no bench simulates it yet, so nothing here is extracted.
 
 ## Ports
@@ -103,37 +102,38 @@ a false lock out of lock sets lock_lost as well.
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
-| settling: cycles to stay within 40 ps | at most 60 | 10 | 14 | 8 | schematic, loop |
-| static_error: mean error over 20 locked cycles (ps) | at most 40 | 7.7 | 13.3 | 5.6 | schematic, loop |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.42 | 3.04 | 3.85 | schematic, loop |
-| model_phase_step: time constants apart (%) | at most 20 | 6.5 | 1.6 | 1.8 | model against schematic, loop |
-| model_frequency_step: time constants apart (%) | at most 20 | 27.8 | 2.7 | no figure | model against schematic, loop (missed at tt) |
+| settling: cycles to stay within 40 ps | at most 60 | 10 | 38 | 7 | schematic, loop |
+| static_error: mean error over 20 locked cycles (ps) | at most 40 | 2.0 | 8.9 | 4.7 | schematic, loop |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 4.17 | 3.73 | 4.65 | schematic, loop (missed at tt) |
+| model_phase_step: time constants apart (%) | at most 20 | 3.1 | 10.7 | 15.9 | model against schematic, loop |
+| model_frequency_step: time constants apart (%) | at most 20 | 30.9 | 30.9 | 44.4 | model against schematic, loop (missed) |
 | lock_half_rate: loop locks at 320 MHz | 1 | 1 | 1 | 1 | schematic, loop_half |
-| static_error_half_rate (ps) | at most 40 | 32.0 | 6.8 | 5.8 | schematic, loop_half |
-| range_640: highest input frequency (MHz) | at least 640 | 997 | 878 | 1073 | schematic, line |
-| range_320: lowest input frequency (MHz) | at most 320 | 72.9 | 97.9 | 34.0 | schematic, line |
+| static_error_half_rate (ps) | at most 40 | 24.0 | 8.6 | 2.4 | schematic, loop_half |
+| range_640: highest input frequency (MHz) | at least 640 | 996 | 879 | 1069 | schematic, line |
+| range_320: lowest input frequency (MHz) | at most 320 | 72.8 | 97.8 | 33.6 | schematic, line |
 | band_overlap: smallest overlap of adjacent bands (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
-| bandwidth_640, every covering band (MHz) | 8 to 40 | 18.8 to 23.9 | 8.04 to 13.8 | 33.9 to 39.9 | model, model |
-| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.7 to 14.7 | 7.07 to 8.64 | 23.1 to 26.8 | model, model |
+| bandwidth_640, every covering band (MHz) | 8 to 40 | 18.8 to 23.7 | 8.18 to 13.8 | 33.6 to 39.5 | model, model |
+| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.9 to 14.8 | 7.14 to 8.7 | 23.1 to 26.7 | model, model |
 | cold_start at 640 and 320 MHz (µs) | at most 10 | 3.6 | 3.63 | 3.6 | model, model |
 | logic_bench: failed checks | 0 | 0 | | | model, logic |
 | logic_cases: cases run to the end | at least 6 | 8 | | | model, logic |
 | reset_known: unknown outputs after reset | 0 | 0 | | | RTL in Icarus, reset |
 
-The figures come from the clean-clone CI run on 7c2337c (CI wall time 3903 s on 8 cores), on the
-schematic; this revision keeps its circuits and benches. model_frequency_step misses at tt (27.8%), where the transistor error falls faster than the
-model's after the 1% step and then wanders back by a few ps, and at ff the transistor error after the step
-leaves no decaying step to fit. The bandwidth rows are met with 0.5% to spare at ss and 0.3% at ff, and
-they take the pump's charge per cycle as I·e/C, which the pump does not quite deliver (see Loop dynamics).
-At ff both loops are still moving when their static error is read: the 640 MHz error wanders between -13 and +8 ps with a period of about 20 cycles and its 20-cycle mean moves by -4.3 ps, and the 320 MHz mean by -3.9 ps, so the ff static errors (5.6 and 5.8 ps) are not settled figures (pending loop_drift, design review R34). The half-rate loop's static error at tt is 32.0 ps, within its row but over the 20 ps budget. The fine-code rows come from the line and interpolator bench in CI (section Fine codes). Jitter has figures
-only from runs outside CI, and coarse codes and the logic's flow have none yet. signoff/pending lists
-each of them with its reason.
+The figures come from the clean-clone CI run on 81a70e4, on the schematic. power misses at tt (4.17 mW)
+since the fine path gained its second mux pair, slope-stage interpolators and edge combiner (section Power
+by block). model_frequency_step misses at every corner, and the transistor loop now overshoots the 0.1 ns
+step by about 40% (+38 ps at tt, +42 ps at ss), so the settling at ss takes 38 cycles. The loops' 20-cycle
+means still move by up to 8.6 ps when the static error is read (pending loop_drift, design review R34).
+The bandwidth rows take the pump's charge per cycle as I·e/C, which the pump does not quite deliver (see
+Loop dynamics). The fine-code rows come from the line and interpolator bench (section Fine codes). Jitter
+has figures only from runs outside CI, and coarse codes and the logic's flow have none yet.
+signoff/pending lists each of them with its reason.
 
 ### Project rows
 
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
-| clock_gap: tap 8 and clk_logic run after a 100 ns pause | 1 | 1 | 1 | 1 | schematic, loop_gap |
+| clock_gap: tap 8 and clk_logic run after a 100 ns pause | 1 | no figure | no figure | no figure | schematic, loop_gap |
 | bias_pole: line delay's time constant after a vctrl step (ns) | at most 0.8 | 5.00 | 6.43 | 3.88 | schematic, bias_step (missed) |
 | pump_mismatch: worst up-down mismatch, 0.5 to 1.3 V, 20 and 40 µA, -40 and 85 °C (%) | at most 4 | 0.25 | 2.08 | 0.66 | schematic, pump (signoff sim) |
 | vlow_threshold, worst of -40 and 85 °C (V) | at least 0.5 | 0.549 | 0.548 | 0.551 | schematic, sampler |
@@ -141,14 +141,14 @@ each of them with its reason.
 | divider_reset_release: rst_n rising to the first clk_logic edge (ns) | at most 1000 | 24.1 | 24.4 | 24.2 | schematic, divider |
 | reset_release: rst_n rising to the logic leaving reset (ns) | at most 1000 | 75 | | | RTL in Icarus, reset |
 | out_of_band: inputs at 1.1 f_max and 0.9 f_min not ending in cal_failed | 0 | 0 | 0 | 0 | model, model |
-| glitch_free_half: runt clk_fine pulses over the 320 MHz walk | 0 | 0 | 0 | 0 | schematic, fine |
-| walk_unloaded, walk_unloaded_half: steps not loaded cleanly, 640 / 320 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, fine |
-| land_early, land_early_half: first gate edge after its window opens (ps) | at least 50 | 177 / 418 | 289 / 643 | 92.8 / 224 | schematic, fine |
-| land_late, land_late_half: last gate edge before its window closes (ps) | at least 50 | 176 / 307 | 43.1 / 55.7 | 265 / 495 | schematic, fine (missed at ss, 640 MHz) |
-| mix_settle, mix_settle_half: mixing node short of its rail (% of vdd) | at most 10 | 0 / 0 | 4.63 / 0.33 | 0.02 / 0.24 | schematic, fine |
-| duty_centre: duty of every code at 640 MHz (%) | 47.5 to 52.5 | 46.96 to 48.17 | 48.82 to 52.20 | 46.85 to 48.35 | schematic, fine (missed at tt and ff) |
-| fine_lock_hold, fine_lock_hold_half: the bench's lock point in later runs (ps) | at most 1 | 0.72 / 1.63 | 0.62 / 1.06 | 0.16 / 0.83 | schematic, fine (320 MHz missed at tt and ss) |
-| tap_spacing: adjacent tap spacings apart at the 640 MHz lock point, rising edge (ps) | at most 8 | 5.7 | 7.9 | 6.7 | schematic, line |
+| glitch_free_half: runt clk_fine pulses over the 320 MHz walk | 0 | 0 | 0 | no figure | schematic, fine |
+| walk_unloaded, walk_unloaded_half: steps not loaded cleanly, 640 / 320 MHz | 0 | 0 / 0 | 0 / 0 | no figure / no figure | schematic, fine |
+| land_early, land_early_half: first gate edge after its window opens (ps) | at least 50 | 199.8 / 416.0 | 379.4 / 627.1 | no figure / no figure | schematic, fine |
+| land_late, land_late_half: last gate edge before its window closes (ps) | at least 50 | 148.4 / 300.5 | -114.0 / 84.7 | no figure / no figure | schematic, fine (missed at ss, 640 MHz) |
+| mix_settle, mix_settle_half: mixing node short of its rail (% of vdd) | at most 10 | 0.14 / 0.01 | 0.80 / 0.02 | no figure / no figure | schematic, fine |
+| duty_centre: duty of every code at 640 MHz (%) | 47.5 to 52.5 | 49.58 to 50.47 | 49.47 to 50.35 | no figure to no figure | schematic, fine |
+| fine_lock_hold, fine_lock_hold_half: the bench's lock point in later runs (ps) | at most 1 | 1.31 / 0.37 | 2.31 / 0.49 | no figure / no figure | schematic, fine (640 MHz missed) |
+| tap_spacing: adjacent tap spacings apart at the 640 MHz lock point, rising edge (ps) | at most 8 | 3.8 | 3.3 | 4.2 | schematic, line |
 | ctrl_directed: failed directed checks of maadll_ctrl | 0 | 0 | | | RTL in Icarus, ctrl |
 
 ## Loop dynamics
@@ -220,45 +220,61 @@ frequency step.
 
 ## Fine codes
 
-The fine rows come from the line and interpolator bench, `maadll_bench fine`, in CI at tt, ss and ff and on
-ten mismatch samples at tt (note "Line and interpolator bench"). It holds vctrl at the line's own lock point
-(tap 8 − tap 0 = T, found within 0.5 ps by short runs of the same deck), in the band the calibration picks,
-on the line, muxes, interpolator and driver with the core's tap loads (the divider whole, the PFD's and
-the sampler's input gates) and the divider giving the select load. Every step of the walk, up and down and across the wrap in both modes, runs in two segments of
-sixteen steps a mode side by side, each started from reset at its own code. Each code's phase is taken back to the exact
-lock point with its own read window's loop error. Figures are from the clean-clone CI run on 7c2337c,
-schematic.
+The fine path has two halves. Muxes A and B pick code c's taps and muxes A8 and B8 pick the taps four
+later, on the same tap copies and the same select flops, so A8 and B8 carry code c + 8. Each mux drives a
+restoring stage, so its pass-gate node carries only the gates' junctions and one inverter. Each half has
+its own interpolator, whose inputs go through slope stages starved from vbn and vbp and loaded like a line
+node through the band bits, so the overlap that places an h = 1 code at the midpoint follows T/8 in every
+band, mode and corner. edge_combiner sets the fine clock on code c's rising edge and clears it on code
+c + 8's, so both edges of clk_fine come from edges that the loop holds, and the output driver is
+symmetric. The coarse retimer is clocked from the combiner's output.
+
+The fine rows come from the line and interpolator bench, `maadll_bench fine`, in CI at tt, ss and ff, on
+ten mismatch samples at tt, and in a short form (lock point and the up walk at 640 MHz) at ss, 1.71 V and
+-40 °C (note "Line and interpolator bench"). It holds vctrl where the whole PFD and the charge pump
+deliver no net charge a period, so the codes are read at the loop's own static error e, PFD and pump
+mismatch included, and each code is taken to tap 8 - tap 0 = T + e with its own read window's loop error.
+The band is the one the calibration picks. Every step of the walk, up and down and across the wrap in both
+modes, runs in segments side by side, each started from reset at its own code. The step ceiling is 31 ps in
+both modes. Figures are from the clean-clone CI run on 81a70e4, schematic.
 
 | figure, no mismatch | limit | tt | ss | ff |
 |---|---|---|---|---|
-| DNL at 640 MHz (LSB) | at most 0.5 | 0.094 | 0.160 | 0.139 |
-| INL at 640 MHz, endpoint (LSB) | at most 0.8 | 0.129 | 0.212 | 0.138 |
-| duty at 640 MHz over every code read (%) | 45 to 55 | 46.95 to 48.17 | 48.81 to 52.20 | 46.83 to 48.26 |
-| runt clk_fine pulses over the 640 MHz walk | 0 | 0 | 9 | 0 |
-| DNL / INL at 320 MHz (LSB) | | 0.095 / 0.121 | 0.068 / 0.110 | 0.106 / 0.106 |
-| duty at 320 MHz (%) | | 48.19 to 49.61 | 49.07 to 50.57 | 48.03 to 50.30 |
-| band at 640 / 320 MHz | | 0 / 6 | 0 / 4 | 0 / 7 |
+| DNL at 640 MHz (LSB) | at most 0.5 | 0.077 | 0.111 | no figure |
+| INL at 640 MHz, endpoint (LSB) | at most 0.8 | 0.051 | 0.069 | no figure |
+| duty at 640 MHz over every code read (%) | 45 to 55 | 49.58 to 50.47 | 49.47 to 50.35 | no figure |
+| runt clk_fine pulses over the 640 MHz walk | 0 | 0 | 0 | no figure |
+| loop static error at the bench's lock point, 640 / 320 MHz (ps) | | 4.5 / 2.3 | 10.2 / 7.2 | no figure / no figure |
+| DNL at e = +40 / -40 ps (LSB) | at most 0.5 | 0.169 / 0.191 | 0.195 / 0.261 | no figure / no figure |
+| h = 1 code from its neighbours' midpoint, 640 / 320 MHz (ps) | at most 10 | 4.2 / 5.3 | 8.7 / 7.2 | no figure / no figure |
+| mux pass-gate nodes short of the rail, 640 / 320 MHz (% of vdd) | at most 10 | 3.38 / 0.00 | 7.94 / 0.00 | no figure / no figure |
+| DNL / INL at 320 MHz (LSB) | | 0.049 / 0.113 | 0.072 / 0.062 | no figure / no figure |
+| duty at 320 MHz (%) | | 49.73 to 50.36 | 49.66 to 50.12 | no figure |
+| band at 640 / 320 MHz | | 0 / 6 | 0 / 4 | no figure / no figure |
+
+At ss, 1.71 V and -40 °C the short form gives DNL no figure LSB, a duty of no figure to no figure% and
+no figure runt pulses, where the fine path before this revision gave 0.61 LSB, 31.6 to 39.7% and 252.
 
 ![Code to delay at 640 and 320 MHz](plots/code_delay.png)
 
 doc/plots/code_delay.png is drawn by doc/plots/code_delay.sh from the three corner runs of that CI run.
 
-At ss each down step of mux B leaves one low pulse of 0.34 to 0.36 T at 640 MHz, 9 in all. At ss the mux
-outputs settle too slowly, so the first clk_fine edge after such a step comes about 106 ps before the new
-code's phase (note "Fine path: a short low pulse after a down step at ss"). The whole-core walk at ss
-shows the same 9 pulses. glitch_free and land_late stay pending at ss.
+Of the ten samples at tt, only samples 1, 2 and 6 found the loop's lock point in that run, and they gave
+DNL 0.129 to 0.249 LSB, INL 0.183 to 0.278 LSB and a duty of 48.55 to 53.95%. In the other seven the
+pump and PFD deliver no net charge only where the line is 56 ps to over 200 ps off T, and the bench's lock search
+stopped after its ten rounds, so dnl_mismatch and inl_mismatch have no figure there and are pending (note
+"Line and interpolator bench: the loop's lock point under mismatch"). Each tap's path to its interpolator
+moves a code by 4.3 to 6.2 ps per 1 sigma of threshold mismatch, against the 1.7 ps that the DNL budget
+gives it (note "Fine path: which devices set the code spread under mismatch").
 
-The ten samples at tt ran with a fixed seed each, and all ten gave figures: DNL 0.158 to 0.338 LSB, INL
-0.141 to 0.411 LSB, duty 42.48 to 57.08%. dnl_mismatch and inl_mismatch are met. Seven samples fall under
-45% and one goes over 55%, so duty_mismatch misses, and two samples miss DNL's 0.3 LSB stretch goal (0.334
-and 0.338 LSB). Sample 5 used to stop in ngspice on an overflow in the sampler reference's resistor model
-during the operating point search; the bench deck now holds only the sampler's input gates and starts
-that search with gmin stepping (note "Line and interpolator bench"). The deck's change gave every sample a
-new draw of its device values, so these samples are not the earlier ones.
+At ss and 640 MHz the select change of mux A's down steps lands after its window closes (land_late
+-114.0 ps), because the restoring stage leaves the loading path's ld1 low for only about 320 ps there
+and the enable settles late. No runt follows, but the row is pending (note "tap_mux: restoring stages and
+the falling-edge pair"). A short segment rerun at half the step ceiling moves the codes by 8.06, 8.21 and no figure ps at tt, ss and ff, most
+of it a common move of every edge, so the phases are converged to a few ps and not to 1 ps (pending
+step_convergence).
 
-The whole-core walk (make fine, run on this revision at tt and ss) agrees with the bench within 2.6 ps at tt
-and 3.9 ps at ss at every code, once both are taken to the exact lock point (note "Fine walk on the whole
-core"). It gives DNL 0.107 and 0.178 LSB, duty 47.01 to 48.01% and 48.81 to 52.47%, and 0 and 9 runt pulses.
+The whole-core walk (make fine) was not rerun on this revision.
 
 ## Jitter, outside CI
 
@@ -298,16 +314,18 @@ Mean supply power over 20 locked cycles of the loop bench at tt, each block on i
 
 | block | mW | block | mW |
 |---|---|---|---|
-| dll_line (cells, 27 tap buffers, dummies) | 1.518 | pfd | 0.599 |
-| line_bias | 0.179 | charge_pump | 0.207 |
-| ref_buffer | 0.081 | bias_init | 0.021 |
-| tap_mux | 0.128 | phase_sampler | 0.118 |
-| interpolator | 0.075 | johnson_divider | 0.202 |
-| output drivers (two, 50 fF each) | 0.166 | coarse_retimer | 0.122 |
-| total | 3.415 | | |
+| dll_line (cells, 27 tap buffers, dummies) | 1.602 | pfd | 0.601 |
+| line_bias | 0.179 | charge_pump | 0.208 |
+| ref_buffer | 0.130 | bias_init | 0.021 |
+| tap_mux (four muxes, restoring stages) | 0.350 | phase_sampler | 0.117 |
+| two interpolators and edge_combiner | 0.459 | johnson_divider | 0.202 |
+| output drivers (two, 50 fF each) | 0.173 | coarse_retimer | 0.124 |
+| total | 4.167 | | |
 
-These are from the clean-clone CI run of this revision, on the schematic. The interpolator's smaller mixing
-MIMs took 0.044 mW off its share.
+These are from the clean-clone CI run on 81a70e4, on the schematic. The second mux pair, the slope-stage
+interpolators and edge_combiner, which set the fall of clk_fine from a locked edge, took the total over
+the 4 mW row (pending power). The PFD's repair to its 0.3 mW share (design review R38) is the saving
+planned for it.
 
 maadll_ctrl's power will be added from its flow report once the flow exists.
 
@@ -374,8 +392,9 @@ The first dll_line slice and the whole line are drawn in gdstk and are DRC and L
 configurations, but no bench in CI simulates the drawn line yet. Extracted, a slice runs at 0.64 of
 schematic speed in band 0. A trial with 2.5 times the head and foot current reached 871.9 MHz at ss on the
 extracted line but drew 4.19 mW at tt, so it was not adopted (note "The drawn slice runs at 0.64 of schematic
-speed in band 0"). The logic has not been through its flow, so its power and slack are unknown. The noise bench runs outside CI only (section Jitter, outside CI). The fine bench's mismatch samples 5
-and 10 gave no figure in the CI run that the tables quote (section Fine codes). The coarse bench is not written, so coarse codes have no figure, and the retimer's window has not
-been checked since the interpolator repair moved the fine clock about 115 ps earlier at tt. The blocks have not been run at the crossings of the ranges (ss cold, ff hot at low supply,
-passives against transistors). No transistor run of an out-of-band input was made; those cases run on the
+speed in band 0"). The logic has not been through its flow, so its power and slack are unknown. The noise bench runs outside CI only (section Jitter, outside CI). Seven of the fine bench's ten mismatch samples gave no
+figure, because their lock search stopped (section Fine codes). The coarse bench is not written, so coarse codes have no figure, and the retimer's window has not
+been checked since edge_combiner took over its clock, about 90 ps later at tt than the interpolator's output. Only the line bench and the fine bench's short form run at ss, 1.71 V and -40 °C in CI, and the line
+bench ran once at ff, 1.71 V and 85 °C. The other blocks have not been run at the crossings, and the
+whole-core walk and the noise bench were not rerun on this fine path. No transistor run of an out-of-band input was made; those cases run on the
 model only. signoff/pending lists each of these.

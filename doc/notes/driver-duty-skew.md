@@ -31,3 +31,9 @@ All 16 codes at 640 MHz, schematic, private fine-path deck with the line's taps:
 | ff | 47.36 to 48.90% | 44.8 to 45.5% | 177.5 µW | build/h1/fin640_ff |
 
 At 320 MHz (codes 0 to 7) the duty is 48.49 to 49.45% at tt, 49.28 to 50.59% at ss and 48.01 to 49.89% at ff (build/h1/fin320_tt, _ss and _ff). ff misses the 47.5% floor by 0.14% at code 4. The spread from the lowest code at ff to the highest at ss is 5.1%, wider than the 5% window, so no uniform shift of the driver can meet both. Most of that comes from the taps: out_a differs by 2.6% between the line's two chains at ss and sits 3% lower at ff than at ss.
+
+## Later
+
+The skew is gone. clk_fine now falls on code c + 8's rising edge through edge_combiner, so the driver is
+symmetric and the duty no longer depends on the taps' own duty (note "Edge combiner and symmetric output
+driver").

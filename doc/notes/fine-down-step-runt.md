@@ -37,6 +37,7 @@ cells, so the changed lines also sit off lock (/tmp runs, schematic):
 
 ## Where it stands
 
-Not mended. glitch_free and land_late at ss stay pending with these figures. A repair has to settle the
-mux outputs within half a period at ss without a slower line or a slower loading edge, so it belongs with
-the line's top speed and its tap buffers (the loop-gain and lock-point work), and with the duty at ss.
+Mended for the runts by a restoring stage behind each mux, which takes the loading path and the
+interpolator off the pass-gate node (note "tap_mux: restoring stages and the falling-edge pair"). The line
+and interpolator bench at ss now gives 0 runt pulses in both modes. The late landing at ss got worse
+instead, because the restoring stage leaves ld1 low for a shorter time, and it stays pending.

@@ -4,8 +4,8 @@ Each mux now drives a node of its own (mux_a, mux_b, mux_a8, mux_b8) that carrie
 junctions, a 1 fF wire estimate and the first gate of a restoring stage. The stage restores the edge in two
 inverters, so out_a still rises with the selected tap. The first inverter (mid) feeds two second inverters
 side by side: one drives the port (out_a), which carries the interpolator input, and one drives ld_a, which
-carries the loading path's first stage (XMe1). The three other stages carry a copy of XMe1 on their ld
-node, so the four outputs see the same load.
+carries the loading path's first stage (XMe1). The three other stages have the same ld inverter on mid, so every mid
+sees the same gates, but their ld nodes are left unloaded.
 
 We split the loading branch from the output because the extra stages cost landing time at ss. With one
 chain (mux_a to mid to out_a to XMe1) the late landing margin at ss fell from 43.1 ps to -33 ps (first run
@@ -91,7 +91,9 @@ extra edges.
 The supply power of tap_mux at tt, from a private deck with the code held at 0 and no loads, went from
 57 µW to 381 µW, about 325 µW more (build/tapmux/priv/pw_old_tt and pw_new_tt, average over 2.7 periods).
 Most of it is the four restoring stages, whose first inverter sees the slow pass-gate edge and draws
-crowbar current, and the copies of XMe1. The tap buffers took 66 µW more in the same runs.
+crowbar current, and the copies of XMe1 that the three unused ld branches first carried. Those copies were
+taken out afterwards, and the loop bench at tt then read tap_mux at 0.35 mW against 0.43 mW with them. The
+tap buffers took 66 µW more in the same runs.
 
 ## Attempts
 
