@@ -257,7 +257,7 @@ no figure runt pulses, where the fine path before this revision gave 0.61 LSB, 3
 
 ![Code to delay at 640 and 320 MHz](plots/code_delay.png)
 
-doc/plots/code_delay.png is drawn by doc/plots/code_delay.sh from the three corner runs of that CI run.
+doc/plots/code_delay.png is drawn by doc/plots/code_delay.sh from the tt and ss runs of that CI run (its ff run had not finished when the plot was drawn).
 
 Of the ten samples at tt, only samples 1, 2 and 6 found the loop's lock point in that run, and they gave
 DNL 0.129 to 0.249 LSB, INL 0.183 to 0.278 LSB and a duty of 48.55 to 53.95%. In the other seven the
