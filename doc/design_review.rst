@@ -311,8 +311,8 @@ yet says so and names the bench; every such bench is on the pending list that CI
        clears it on code c+8's, through a symmetric output driver (notes "Edge combiner and symmetric output driver" and
        "tap_mux: restoring stages and the falling-edge pair").
      - the line and interpolator bench in CI (clean-clone run on 81a70e4, schematic): duty 49.58 to 50.47,
-       49.47 to 50.35 and no figure to no figure% at tt, ss and ff over every code read (rows duty, duty_centre),
-       no figure to no figure% at ss, 1.71 V and -40 °C (row duty_cold), and 48.55 to 53.95% over the samples that found the loop's lock point (duty_mismatch, pending;
+       49.47 to 50.35 and 49.95 to 50.73% at tt, ss and ff over every code read (rows duty, duty_centre),
+       48.70 to 50.81% at ss, 1.71 V and -40 °C (row duty_cold), and 48.55 to 53.95% over the samples that found the loop's lock point (duty_mismatch, pending;
        most samples found none, note "Line and interpolator bench: the loop's lock point under
        mismatch").
    * - R43
@@ -323,10 +323,10 @@ yet says so and names the bench; every such bench is on the pending list that CI
        path. Each interpolator input goes through a slope stage starved from vbn and vbp and loaded like a
        line node through the band bits, and the half-rate capacitor switch is gone (notes "Interpolator:
        a slope stage ahead of the mixing node" and "tap_mux: restoring stages and the falling-edge pair").
-     - the same run: 0 runt pulses at every corner in both modes and no figure at the cold crossing
+     - the same run: 0 runt pulses at every corner in both modes and 0 at the cold crossing
        (glitch_free, glitch_free_half, glitch_free_cold); the pass-gate nodes within 3.38, 7.94
-       and no figure% of vdd of the rails (mux_settle); h = 1 codes within 4.2, 8.7 and
-       no figure ps of their neighbours' midpoint (midpoint, with _half copies). land_late at ss is
+       and 1.05% of vdd of the rails (mux_settle); h = 1 codes within 4.2, 8.7 and
+       5.3 ps of their neighbours' midpoint (midpoint, with _half copies). land_late at ss is
        -114.0 ps against its 50 ps floor, pending.
    * - R44
      - The fine bench read the codes with the loop's static error taken out.
@@ -334,7 +334,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - The bench finds the vctrl where the real PFD and pump deliver no net charge a period, reads the codes
        there and takes them to tap 8 - tap 0 = T + e, and prints DNL and INL with every code taken to
        e = +40 and -40 ps (note "Line and interpolator bench").
-     - the same run: the loop's static error at the bench's lock point is 4.5, 10.2 and no figure
+     - the same run: the loop's static error at the bench's lock point is 4.5, 10.2 and 1.7
        ps at tt, ss and ff, and DNL at e = +40 and -40 ps stays within 0.261 LSB (rows
        dnl_static_plus40, dnl_static_minus40 and the inl copies). With mismatch, seven of the ten samples
        deliver no net charge only 56 ps to over 200 ps from T, so the loop's own static error is far over its budget
@@ -351,7 +351,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - minor
      - One absolute step ceiling of 31 ps in both modes, and each corner reruns codes 15, 0 and 1 at half of
        it.
-     - row step_convergence: 8.06, 8.21 and no figure ps at tt, ss and ff, so 31 ps does not converge to 1 ps (pending step_convergence).
+     - row step_convergence: 8.06, 8.21 and 16.50 ps at tt, ss and ff, so 31 ps does not converge to 1 ps (pending step_convergence).
    * - R47
      - DNL with mismatch has little margin, and nothing showed which devices set it.
      - serious

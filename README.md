@@ -55,14 +55,14 @@ a first gdstk drawing (layout/), DRC and LVS clean, but no bench simulates it ye
 | logic_bench, logic_cases | 0 failed, at least 6 cases | 0, 8 | | | model, logic |
 | reset_known | 0 unknown outputs | 0 | | | RTL in Icarus, reset |
 | tap_spacing, project row (ps) | at most 8 | 3.8 | 3.3 | 4.2 | schematic, line |
-| dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.077 | 0.111 | no figure | schematic, fine |
-| inl, endpoint (LSB) | at most 0.8 | 0.051 | 0.069 | no figure | schematic, fine |
-| duty at every fine code, 640 MHz (%) | 45 to 55 | 49.58 to 50.47 | 49.47 to 50.35 | no figure to no figure | schematic, fine |
-| glitch_free: runt clk_fine pulses over the walk, 640 MHz | 0 | 0 | 0 | no figure | schematic, fine |
+| dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.077 | 0.111 | 0.099 | schematic, fine |
+| inl, endpoint (LSB) | at most 0.8 | 0.051 | 0.069 | 0.100 | schematic, fine |
+| duty at every fine code, 640 MHz (%) | 45 to 55 | 49.58 to 50.47 | 49.47 to 50.35 | 49.95 to 50.73 | schematic, fine |
+| glitch_free: runt clk_fine pulses over the walk, 640 MHz | 0 | 0 | 0 | 0 | schematic, fine |
 | dnl_mismatch / inl_mismatch, samples at tt that found their lock point (LSB) | 0.5 / 0.8 | 0.129 to 0.249 / 0.183 to 0.278 (3 of 10; no figure for 7, pending) | | | schematic, fine |
 | duty_mismatch, samples at tt that found their lock point (%) | 45 to 55 | 48.55 to 53.95 (3 of 10, pending) | | | schematic, fine |
-| land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 199.8 / 148.4 | 379.4 / -114.0 | no figure / no figure | schematic, fine (late missed at ss) |
-| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 416.0 / 300.5 | 627.1 / 84.7 | no figure / no figure | schematic, fine |
+| land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 199.8 / 148.4 | 379.4 / -114.0 | 98.3 / 257.6 | schematic, fine (late missed at ss) |
+| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 416.0 / 300.5 | 627.1 / 84.7 | 234.4 / 481.5 | schematic, fine |
 The table's figures come from the clean-clone CI run on 81a70e4 (schematic). Where a cell reads "no
 figure", that run had not finished the bench when these pages were written.
 

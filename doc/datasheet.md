@@ -133,7 +133,7 @@ signoff/pending lists each of them with its reason.
 
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
-| clock_gap: tap 8 and clk_logic run after a 100 ns pause | 1 | no figure | no figure | no figure | schematic, loop_gap |
+| clock_gap: tap 8 and clk_logic run after a 100 ns pause | 1 | 1 | 1 | 1 | schematic, loop_gap |
 | bias_pole: line delay's time constant after a vctrl step (ns) | at most 0.8 | 5.00 | 6.43 | 3.88 | schematic, bias_step (missed) |
 | pump_mismatch: worst up-down mismatch, 0.5 to 1.3 V, 20 and 40 µA, -40 and 85 °C (%) | at most 4 | 0.25 | 2.08 | 0.66 | schematic, pump (signoff sim) |
 | vlow_threshold, worst of -40 and 85 °C (V) | at least 0.5 | 0.549 | 0.548 | 0.551 | schematic, sampler |
@@ -141,13 +141,13 @@ signoff/pending lists each of them with its reason.
 | divider_reset_release: rst_n rising to the first clk_logic edge (ns) | at most 1000 | 24.1 | 24.4 | 24.2 | schematic, divider |
 | reset_release: rst_n rising to the logic leaving reset (ns) | at most 1000 | 75 | | | RTL in Icarus, reset |
 | out_of_band: inputs at 1.1 f_max and 0.9 f_min not ending in cal_failed | 0 | 0 | 0 | 0 | model, model |
-| glitch_free_half: runt clk_fine pulses over the 320 MHz walk | 0 | 0 | 0 | no figure | schematic, fine |
-| walk_unloaded, walk_unloaded_half: steps not loaded cleanly, 640 / 320 MHz | 0 | 0 / 0 | 0 / 0 | no figure / no figure | schematic, fine |
-| land_early, land_early_half: first gate edge after its window opens (ps) | at least 50 | 199.8 / 416.0 | 379.4 / 627.1 | no figure / no figure | schematic, fine |
-| land_late, land_late_half: last gate edge before its window closes (ps) | at least 50 | 148.4 / 300.5 | -114.0 / 84.7 | no figure / no figure | schematic, fine (missed at ss, 640 MHz) |
-| mix_settle, mix_settle_half: mixing node short of its rail (% of vdd) | at most 10 | 0.14 / 0.01 | 0.80 / 0.02 | no figure / no figure | schematic, fine |
-| duty_centre: duty of every code at 640 MHz (%) | 47.5 to 52.5 | 49.58 to 50.47 | 49.47 to 50.35 | no figure to no figure | schematic, fine |
-| fine_lock_hold, fine_lock_hold_half: the bench's lock point in later runs (ps) | at most 1 | 1.31 / 0.37 | 2.31 / 0.49 | no figure / no figure | schematic, fine (640 MHz missed) |
+| glitch_free_half: runt clk_fine pulses over the 320 MHz walk | 0 | 0 | 0 | 0 | schematic, fine |
+| walk_unloaded, walk_unloaded_half: steps not loaded cleanly, 640 / 320 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, fine |
+| land_early, land_early_half: first gate edge after its window opens (ps) | at least 50 | 199.8 / 416.0 | 379.4 / 627.1 | 98.3 / 234.4 | schematic, fine |
+| land_late, land_late_half: last gate edge before its window closes (ps) | at least 50 | 148.4 / 300.5 | -114.0 / 84.7 | 257.6 / 481.5 | schematic, fine (missed at ss, 640 MHz) |
+| mix_settle, mix_settle_half: mixing node short of its rail (% of vdd) | at most 10 | 0.14 / 0.01 | 0.80 / 0.02 | 0.06 / 0.01 | schematic, fine |
+| duty_centre: duty of every code at 640 MHz (%) | 47.5 to 52.5 | 49.58 to 50.47 | 49.47 to 50.35 | 49.95 to 50.73 | schematic, fine |
+| fine_lock_hold, fine_lock_hold_half: the bench's lock point in later runs (ps) | at most 1 | 1.31 / 0.37 | 2.31 / 0.49 | 0.05 / 1.12 | schematic, fine (640 MHz missed) |
 | tap_spacing: adjacent tap spacings apart at the 640 MHz lock point, rising edge (ps) | at most 8 | 3.8 | 3.3 | 4.2 | schematic, line |
 | ctrl_directed: failed directed checks of maadll_ctrl | 0 | 0 | | | RTL in Icarus, ctrl |
 
@@ -240,24 +240,24 @@ both modes. Figures are from the clean-clone CI run on 81a70e4, schematic.
 
 | figure, no mismatch | limit | tt | ss | ff |
 |---|---|---|---|---|
-| DNL at 640 MHz (LSB) | at most 0.5 | 0.077 | 0.111 | no figure |
-| INL at 640 MHz, endpoint (LSB) | at most 0.8 | 0.051 | 0.069 | no figure |
-| duty at 640 MHz over every code read (%) | 45 to 55 | 49.58 to 50.47 | 49.47 to 50.35 | no figure |
-| runt clk_fine pulses over the 640 MHz walk | 0 | 0 | 0 | no figure |
-| loop static error at the bench's lock point, 640 / 320 MHz (ps) | | 4.5 / 2.3 | 10.2 / 7.2 | no figure / no figure |
-| DNL at e = +40 / -40 ps (LSB) | at most 0.5 | 0.169 / 0.191 | 0.195 / 0.261 | no figure / no figure |
-| h = 1 code from its neighbours' midpoint, 640 / 320 MHz (ps) | at most 10 | 4.2 / 5.3 | 8.7 / 7.2 | no figure / no figure |
-| mux pass-gate nodes short of the rail, 640 / 320 MHz (% of vdd) | at most 10 | 3.38 / 0.00 | 7.94 / 0.00 | no figure / no figure |
-| DNL / INL at 320 MHz (LSB) | | 0.049 / 0.113 | 0.072 / 0.062 | no figure / no figure |
-| duty at 320 MHz (%) | | 49.73 to 50.36 | 49.66 to 50.12 | no figure |
-| band at 640 / 320 MHz | | 0 / 6 | 0 / 4 | no figure / no figure |
+| DNL at 640 MHz (LSB) | at most 0.5 | 0.077 | 0.111 | 0.099 |
+| INL at 640 MHz, endpoint (LSB) | at most 0.8 | 0.051 | 0.069 | 0.100 |
+| duty at 640 MHz over every code read (%) | 45 to 55 | 49.58 to 50.47 | 49.47 to 50.35 | 49.95 to 50.73 |
+| runt clk_fine pulses over the 640 MHz walk | 0 | 0 | 0 | 0 |
+| loop static error at the bench's lock point, 640 / 320 MHz (ps) | | 4.5 / 2.3 | 10.2 / 7.2 | 1.7 / 0.3 |
+| DNL at e = +40 / -40 ps (LSB) | at most 0.5 | 0.169 / 0.191 | 0.195 / 0.261 | 0.215 / 0.187 |
+| h = 1 code from its neighbours' midpoint, 640 / 320 MHz (ps) | at most 10 | 4.2 / 5.3 | 8.7 / 7.2 | 5.3 / 6.8 |
+| mux pass-gate nodes short of the rail, 640 / 320 MHz (% of vdd) | at most 10 | 3.38 / 0.00 | 7.94 / 0.00 | 1.05 / 0.00 |
+| DNL / INL at 320 MHz (LSB) | | 0.049 / 0.113 | 0.072 / 0.062 | 0.077 / 0.148 |
+| duty at 320 MHz (%) | | 49.73 to 50.36 | 49.66 to 50.12 | 49.84 to 50.33 |
+| band at 640 / 320 MHz | | 0 / 6 | 0 / 4 | 0 / 7 |
 
-At ss, 1.71 V and -40 °C the short form gives DNL no figure LSB, a duty of no figure to no figure% and
-no figure runt pulses, where the fine path before this revision gave 0.61 LSB, 31.6 to 39.7% and 252.
+At ss, 1.71 V and -40 °C the short form gives DNL 0.090 LSB, a duty of 48.70 to 50.81% and
+0 runt pulses, where the fine path before this revision gave 0.61 LSB, 31.6 to 39.7% and 252.
 
 ![Code to delay at 640 and 320 MHz](plots/code_delay.png)
 
-doc/plots/code_delay.png is drawn by doc/plots/code_delay.sh from the tt and ss runs of that CI run (its ff run had not finished when the plot was drawn).
+doc/plots/code_delay.png is drawn by doc/plots/code_delay.sh from the three corner runs of that CI run.
 
 Of the ten samples at tt, only samples 1, 2 and 6 found the loop's lock point in that run, and they gave
 DNL 0.129 to 0.249 LSB, INL 0.183 to 0.278 LSB and a duty of 48.55 to 53.95%. In the other seven the
@@ -270,7 +270,7 @@ gives it (note "Fine path: which devices set the code spread under mismatch").
 At ss and 640 MHz the select change of mux A's down steps lands after its window closes (land_late
 -114.0 ps), because the restoring stage leaves the loading path's ld1 low for only about 320 ps there
 and the enable settles late. No runt follows, but the row is pending (note "tap_mux: restoring stages and
-the falling-edge pair"). A short segment rerun at half the step ceiling moves the codes by 8.06, 8.21 and no figure ps at tt, ss and ff, most
+the falling-edge pair"). A short segment rerun at half the step ceiling moves the codes by 8.06, 8.21 and 16.50 ps at tt, ss and ff, most
 of it a common move of every edge, so the phases are converged to a few ps and not to 1 ps (pending
 step_convergence).
 
