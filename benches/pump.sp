@@ -48,7 +48,9 @@ vref src_ref 0 pulse(0 {vdd} {t_ref} {edge} {edge} {period/2-edge} {period})
 vfb src_fb 0 pulse(0 {vdd} {t_ref+period} {edge} {edge} {period/2-edge} {period})
 Xck_ref src_ref ref vdd_pfd 0 bench_clock
 Xck_fb src_fb fb vdd_pfd 0 bench_clock
-Xpfd ref fb vdd_pfd up upb dn dnb vdd_pfd 0 pfd
+vfb_early src_fb_early 0 pulse(0 {vdd} {t_ref+period-period/8} {edge} {edge} {period/2-edge} {period})
+Xck_fb_early src_fb_early fb_early vdd_pfd 0 bench_clock
+Xpfd ref fb fb_early vdd_pfd up upb dn dnb vdd_pfd 0 pfd
 ib_500 vdd set_500 20u
 Xsink_500 set_500 ip_500 0 bench_sink
 vctrl_500 vc_500 0 0.5

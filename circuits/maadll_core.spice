@@ -11,7 +11,7 @@ xline ref_p ref_n vbn vbp band0 band1 band2 tap0a tap0b tap0c tap1a tap1b tap1c 
 xbias vctrl vbn vbp ipump vdd_bias vss line_bias
 
 * loop
-xpfd tap0c tap8c enable up upb dn dnb vdd_pfd vss pfd
+xpfd tap0c tap8c tap7c enable up upb dn dnb vdd_pfd vss pfd
 xpump up upb dn dnb ipump vctrl vdd_pump vss charge_pump
 xfilter vctrl half_rate vss loop_filter
 xinit init cal_hold vctrl vdd_init vss bias_init

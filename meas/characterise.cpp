@@ -268,8 +268,10 @@ constexpr int line_tries = 4;
 constexpr double period_640 = 1562.5e-12;
 constexpr double pfd_large = 30e-12;
 const std::vector<double> pfd_probes{3e-12, 6e-12, 12e-12, 24e-12};
-constexpr int pfd_first_cycle = 3;
-constexpr int pfd_last_cycle = 4;
+// The PFD's pulse widths still move by about 6 ps from cycle 3 to 4 at ss after the start, so the
+// reading waits three more cycles.
+constexpr int pfd_first_cycle = 6;
+constexpr int pfd_last_cycle = 7;
 
 }  // namespace
 

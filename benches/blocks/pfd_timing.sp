@@ -25,15 +25,22 @@ vfb fb_source 0 pwl(0 0
 + {t_ref+2*period-150p} 0 {t_ref+2*period-110p} {vdd} {t_ref+2.5*period-150p} {vdd} {t_ref+2.5*period-110p} 0
 + {t_ref+3*period+offset} 0 {t_ref+3*period+offset+40p} {vdd} {t_ref+3.5*period+offset} {vdd}
 + {t_ref+3.5*period+offset+40p} 0 {t_ref+4*period+offset} 0) r={t_ref+3*period+offset}
+* fb_early, the tap one cell ahead of fb, taken as fb an eighth of a period earlier
+vfb_early fb_early_source 0 pwl(0 0
++ {t_ref+period-150p-period/8} 0 {t_ref+period-110p-period/8} {vdd} {t_ref+1.5*period-150p-period/8} {vdd} {t_ref+1.5*period-110p-period/8} 0
++ {t_ref+2*period-150p-period/8} 0 {t_ref+2*period-110p-period/8} {vdd} {t_ref+2.5*period-150p-period/8} {vdd} {t_ref+2.5*period-110p-period/8} 0
++ {t_ref+3*period+offset-period/8} 0 {t_ref+3*period+offset+40p-period/8} {vdd} {t_ref+3.5*period+offset-period/8} {vdd}
++ {t_ref+3.5*period+offset+40p-period/8} 0 {t_ref+4*period+offset-period/8} 0) r={t_ref+3*period+offset-period/8}
 Xref_clock ref_source ref vdd 0 pfd_timing_clock
 Xfb_clock fb_source fb vdd 0 pfd_timing_clock
+Xfb_early_clock fb_early_source fb_early vdd 0 pfd_timing_clock
 
 * enable before the first edge, through 1 kOhm
 venable enable_source 0 pulse(0 {vdd} 50p 50p 50p 1 2)
 renable enable_source enable 1k
 
 * pfd driving the pump, which line_bias feeds at vctrl, as in the core
-Xpfd ref fb enable up upb dn dnb vdd 0 pfd
+Xpfd ref fb fb_early enable up upb dn dnb vdd 0 pfd
 Xbias vctrl vbn vbp ipump vdd 0 line_bias
 Xpump up upb dn dnb ipump vctrl vdd 0 charge_pump
 Cw_up up 0 3f $ estimated wire load, as in the core

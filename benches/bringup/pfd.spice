@@ -1,6 +1,6 @@
 * pfd, behavioural stand-in for bring-up
 * PFD from XSPICE flip-flops; start flop clocked by fb releases up
-.subckt pfd ref fb enable up upb dn dnb vdd vss
+.subckt pfd ref fb fb_early enable up upb dn dnb vdd vss
 Aadc [ref fb enable] [dref dfb den] adc
 .model adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 Aone one_d dac_hi
