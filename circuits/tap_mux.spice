@@ -3,13 +3,14 @@
 * and B8 the taps four later, for the falling edge. The one-hot enables of A and B sit in flops, with the
 * Gray decode ahead of them, and A8 and B8 reuse them.
 * The flops load on the falling edge of mux A's restored copy (ld_a), and their clock runs only on the one
-* or two edges that follow a load pulse. In half-rate mode a line cell's pull-up holds the clock back by
-* about T/8. Reset loads code 0.
+* or two edges that follow a load pulse. Mux A's flops and clock gate are faster than mux B's, since only
+* mux A's down steps load from the later of their two taps. In half-rate mode a line cell's pull-up holds
+* the clock back by about T/8. Reset loads code 0.
 .subckt tap_mux tap0a tap1a tap2a tap3a tap4a tap5a tap6a tap7a tap8a tap0b tap1b tap2b tap3b tap4b tap5b tap6b tap7b tap8b sela0 sela1 sela2 selb0 selb1 selb2 load half_rate reset_n vbn vbp band0 band1 band2 out_a out_b out_a8 out_b8 vdd vss
 * vbn is not used inside. Only the rise of sl1 is timed, so the half-rate hold has a line cell's head and no foot.
 
 * loading edge, ld_a falling
-XMe1_n ld1 ld_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ early ld1 fall, so en2 settles well before the next loading edge at ss
+XMe1_n ld1 ld_a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ early ld1 fall, so en2 settles well before the next loading edge at ss
 XMe1_p ld1 ld_a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast rise of ld1 into two clock gates and the latches
 XMe2_n ld1b ld1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch gates and the half-rate hold
 XMe2_p ld1b ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch gates and the half-rate hold
@@ -38,24 +39,30 @@ XMs2s s2s band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 
 * load samples half a period old
 * The flops need a load of at least 1.5 periods, while the divider's strobe is one period wide and the
-* retimer's load rules depend on that width. We sample load at each ld1 edge and use only samples that
-* are half a period old, one from the last ld1 fall and one from the ld1 rise before it. A strobe edge
+* retimer's load rules depend on that width. We sample load twice a period and use only samples that are
+* half a period old, one from the last fall of ld_a8 and one from the ld1 rise before it. A strobe edge
 * near the loading edge then can neither delay the clock nor cause a missed load.
-Xlat_s load ld1 ld1b stretch stretchb vdd vss tap_mux_latch
+* The first sample is taken on ld_a8, four taps after ld_a, because it falls about 400 ps before ld1 at ss.
+* Taken on ld1's fall, a strobe rising just before it left the enable only ld1's short low time to settle,
+* and the clock came about 100 ps late.
+Xld8 ld_a8 ld8b vdd vss tap_mux_inv
+Xlat_s load ld_a8 ld8b stretch stretchb vdd vss tap_mux_latch
 Xlat_r load ld1b ld1 rise_s rise_sb vdd vss tap_mux_latch
 Xlat_h rise_s ld1 ld1b held heldb vdd vss tap_mux_latch
 Xnor_n enb held stretch vdd vss tap_mux_nor2
 
 * clock gates, enable latched while ld1 is low, one gate for each mux
-Xlat_e enb ld1b ld1 gate_enb gate_en vdd vss tap_mux_latch
-Xen2 en2 gate_enb slowb rst vdd vss tap_mux_nor3
-XMga_n1 gclka ld1 ga1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two in series, fast fall of gclka into eight flops
-XMga_n2 ga1 en2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two in series, fast fall of gclka into eight flops
+* ld1 is low for only about 430 ps at ss, and en2 must rise within it. The latch is a strong one and
+* gate_enb drives the NOR's pfet next to the output, so the static inputs keep the stack charged.
+Xlat_e enb ld1b ld1 gate_enb gate_en vdd vss tap_mux_latch_fast
+Xen2 en2 rst slowb gate_enb vdd vss tap_mux_nor3
+XMga_n1 gclka ld1 ga1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ lvt, mux A's down steps land late at ss
+XMga_n2 ga1 en2 vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ lvt, two in series
 XMga_p1 gclka ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the rising clock has no deadline and ld1 is lighter
 XMga_p2 gclka en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the rising clock has no deadline
-XMgb_n1 gclkb ld1 gb1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as Mga_n1, for mux B
-XMgb_n2 gb1 en2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as Mga_n2, for mux B
-XMgb_p1 gclkb ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Mga_p1
+XMgb_n1 gclkb ld1 gb1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two in series, mux B's steps have half a period
+XMgb_n2 gb1 en2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two in series
+XMgb_p1 gclkb ld1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, as Mga_p1
 XMgb_p2 gclkb en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Mga_p2
 
 * Gray decode ahead of the flops, low on the chosen tap
@@ -87,14 +94,14 @@ Xdb8 nsb2 nsb1 nsb0 dsb8 vdd vss tap_mux_nand3
 * and mux A can clock the first load. The flops could power up with no gate of mux A on. Reset also
 * holds gclkb high, so the open slave does not fight the reset devices.
 Xrst reset_n rst vdd vss tap_mux_inv
-Xfa0 dsa0 gclka rst reset_n pa0 na0 vdd vss tap_mux_flop_on
-Xfa1 dsa1 gclka rst reset_n pa1 na1 vdd vss tap_mux_flop
-Xfa2 dsa2 gclka rst reset_n pa2 na2 vdd vss tap_mux_flop
-Xfa3 dsa3 gclka rst reset_n pa3 na3 vdd vss tap_mux_flop
-Xfa4 dsa4 gclka rst reset_n pa4 na4 vdd vss tap_mux_flop
-Xfa5 dsa5 gclka rst reset_n pa5 na5 vdd vss tap_mux_flop
-Xfa6 dsa6 gclka rst reset_n pa6 na6 vdd vss tap_mux_flop
-Xfa7 dsa7 gclka rst reset_n pa7 na7 vdd vss tap_mux_flop
+Xfa0 dsa0 gclka rst reset_n pa0 na0 vdd vss tap_mux_flop_on_fast
+Xfa1 dsa1 gclka rst reset_n pa1 na1 vdd vss tap_mux_flop_fast
+Xfa2 dsa2 gclka rst reset_n pa2 na2 vdd vss tap_mux_flop_fast
+Xfa3 dsa3 gclka rst reset_n pa3 na3 vdd vss tap_mux_flop_fast
+Xfa4 dsa4 gclka rst reset_n pa4 na4 vdd vss tap_mux_flop_fast
+Xfa5 dsa5 gclka rst reset_n pa5 na5 vdd vss tap_mux_flop_fast
+Xfa6 dsa6 gclka rst reset_n pa6 na6 vdd vss tap_mux_flop_fast
+Xfa7 dsa7 gclka rst reset_n pa7 na7 vdd vss tap_mux_flop_fast
 Xfb1 dsb1 gclkb rst reset_n pb1 nb1 vdd vss tap_mux_flop
 Xfb2 dsb2 gclkb rst reset_n pb2 nb2 vdd vss tap_mux_flop
 Xfb3 dsb3 gclkb rst reset_n pb3 nb3 vdd vss tap_mux_flop
@@ -263,6 +270,62 @@ XMr_n s1b rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMr_p s1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the keepers, reset only
 .ends tap_mux_flop_on
 
+* as tap_mux_flop, faster, for mux A
+.subckt tap_mux_flop_fast d ckb rst rstb q qb vdd vss
+XMck_n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the slow flop's, the slave nfets wait for ck
+XMck_p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the slow flop's, the slave nfets wait for ck
+XMm_n m1 ckb d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, d settles long before the load
+XMm_p m1 ck d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, d settles long before the load
+XMi1_n m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives one slave gate
+XMi1_p m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ drives one slave gate
+XMi2_n m3 m2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ keeper and the other slave gate
+XMi2_p m3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ keeper and the other slave gate
+XMmf_n m1 ck m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMmf_p m1 ckb m3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMs_n s1 ck m2 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt, sets clock to q
+XMs_p s1 ckb m2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as Ms_n, s1 rises no later than it falls
+XMsb_n s1b ck m3 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt, second slave, so qb does not wait for q
+XMsb_p s1b ckb m3 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as Msb_n
+XMi3_n q s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, the pass-gate pfets turn on as q falls
+XMi3_p q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two pfet gates and a keeper
+XMi4_n qb s1b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, the old tap's nfets turn off as qb falls
+XMi4_p qb s1b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two nfet gates and a keeper
+XMsf_n s1 ckb qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMsf_p s1 ck qb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMsbf_n s1b ckb q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMsbf_p s1b ck q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMr_n s1 rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the keepers, reset only
+XMr_p s1b rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the keepers, reset only
+.ends tap_mux_flop_fast
+
+* as tap_mux_flop_on, faster, for mux A
+.subckt tap_mux_flop_on_fast d ckb rst rstb q qb vdd vss
+XMck_n ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the slow flop's, the slave nfets wait for ck
+XMck_p ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the slow flop's, the slave nfets wait for ck
+XMm_n m1 ckb d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, d settles long before the load
+XMm_p m1 ck d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, d settles long before the load
+XMi1_n m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ drives one slave gate
+XMi1_p m2 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ drives one slave gate
+XMi2_n m3 m2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ keeper and the other slave gate
+XMi2_p m3 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ keeper and the other slave gate
+XMmf_n m1 ck m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMmf_p m1 ckb m3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMs_n s1 ck m2 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt, sets clock to q
+XMs_p s1 ckb m2 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as Ms_n, s1 rises no later than it falls
+XMsb_n s1b ck m3 vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt, second slave, so qb does not wait for q
+XMsb_p s1b ckb m3 vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as Msb_n
+XMi3_n q s1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, the pass-gate pfets turn on as q falls
+XMi3_p q s1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two pfet gates and a keeper
+XMi4_n qb s1b vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, the old tap's nfets turn off as qb falls
+XMi4_p qb s1b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two nfet gates and a keeper
+XMsf_n s1 ckb qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMsf_p s1 ck qb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMsbf_n s1b ckb q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMsbf_p s1b ck q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMr_n s1b rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the keepers, reset only
+XMr_p s1 rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ beats the keepers, reset only
+.ends tap_mux_flop_on_fast
+
 * static latch, open while g is high (gb low)
 .subckt tap_mux_latch d g gb q qb vdd vss
 XMt_n x g d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the clock
@@ -309,15 +372,26 @@ XMp_c y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 * restoring stage
 * The loading branch (ld) and the output (out) hang on mid side by side. mid and ld are skewed for an
 * early fall of ld, and out is skewed back the other way, so out keeps the tap's duty within a few percent.
-* The same skew keeps ld1 low for only about 320 ps at ss, and en2 must settle in that time, so the 640 MHz
-* load still lands late at ss.
+* The same skew keeps ld1 low for only about 430 ps at ss, and en2 must settle in that time.
 .subckt tap_mux_restore in out ld vdd vss
 XMi_n mid in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the only gate on the pass-gate node with Mi_p
 XMi_p mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ threshold high, mid rises early on the falling tap
-XMl_n ld mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast fall into the loading path's 7 um of gate
+XMl_n ld mid vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt, fast fall into the loading path's 8.5 um of gate
 XMl_p ld mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the rise has half a period
 XMo_n out mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak against Mo_p, undoes mid's skew
 XMo_p out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ interpolator input and wire
 Cw_mid mid vss 1f $ estimated wire load
 Cw_ld ld vss 1f $ estimated wire load
 .ends tap_mux_restore
+
+* as tap_mux_latch, skewed for a fast enable (d falling)
+.subckt tap_mux_latch_fast d g gb q qb vdd vss
+XMt_n x g d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the falling enable
+XMt_p x gb d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the clock
+XMi1_n qb x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, qb falls only on a disable
+XMi1_p qb x vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast rise of qb
+XMi2_n q qb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fast fall into the NOR's 3 um pfet
+XMi2_p q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the disable has half a period
+XMk_n x gb q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+XMk_p x g q vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeper
+.ends tap_mux_latch_fast
