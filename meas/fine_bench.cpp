@@ -52,11 +52,10 @@ constexpr double lock_ceiling = 10 * ps;
 
 constexpr double runt_fraction = 0.4;
 constexpr double lock_target = 0.5 * ps;
-constexpr int lock_rounds = 10;
+constexpr int lock_rounds = 12;
 constexpr double pump_gain_guess = 16e-6;  // C a period for each second of loop error, tt at 640 MHz
 constexpr double probe_min = 2 * ps;
-constexpr double probe_max = 40 * ps;
-constexpr double charge_range = 50 * ps;  // loop error within which the charge steers the lock search
+constexpr double probe_max = 200 * ps;
 constexpr double guess_step = 0.15;       // V, largest move of one lock round
 constexpr double mix_lead = 20 * ps;
 constexpr double static_swing = 40 * ps;
@@ -398,44 +397,65 @@ double pump_gain(const std::vector<Operating>& tried)
 }
 
 // The lock point is where the loop itself holds the line: the vctrl at which the pump's net charge a period
-// is zero, read in runs with the whole PFD enabled and vctrl held. Far from it (a loop error over 50 ps, or a
-// line whose edges die) the PFD's charge no longer tracks the error, and at ss and -40 C it stayed at 4.2 fC
-// a period while vctrl moved by 7 mV, so there the search steers on the loop error as the band runs do.
-// Within 50 ps the first point moves the way the charge pushes, by the error it is worth at a guessed pump
-// gain, and secant points on the charge follow until it is worth at most 0.5 ps of loop error. The loop error
-// at that point is the line's static error. The lock runs also give the time of the divider's loads.
+// is zero, read in runs with the whole PFD enabled and vctrl held. The search brackets that point on the
+// charge alone, wherever it lies, since a sample's PFD and pump may hold the line tens of ps off T. Only a
+// line more than T/4 off (a band run's vcal far from lock, or edges that die) is steered on its error, since
+// there the PFD's charge no longer tracks it: at ss and -40 C it stayed at 4.2 fC a period while vctrl moved
+// by 7 mV. A first point moves the way the charge pushes by the error it is worth at a guessed pump gain,
+// and secant points on the charge follow, kept inside the tightest bracket, until the charge is worth at most
+// 0.5 ps of loop error. The loop error there is the line's static error. A zero-charge point more than T/4
+// from T is reported as a failed lock. The lock runs also give the time of the divider's loads.
 void find_locks(Runner& runner, std::vector<Mode>& modes, std::vector<Operating>& points)
 {
     std::vector<std::vector<Operating>> tried(modes.size());
     std::vector<std::vector<double>> offsets(modes.size());
     std::vector<bool> done(modes.size(), false);
-    const auto near = [](const std::vector<Operating>& all) {
+    const auto near = [](const std::vector<Operating>& all, const Mode& mode) {
         std::vector<Operating> result;
         for (const auto& point : all)
-            if (std::fabs(point.error) <= charge_range) result.push_back(point);
+            if (std::fabs(point.error) <= mode.period / 4) result.push_back(point);
         return result;
+    };
+    const auto one_sign = [](const std::vector<Operating>& all) {
+        for (const auto& point : all)
+            if ((point.charge < 0) != (all.front().charge < 0)) return false;
+        return true;
     };
     for (int round = 0; round < lock_rounds; ++round) {
         std::vector<RunSpec> specs;
         std::vector<std::size_t> owner;
         for (std::size_t m = 0; m < modes.size(); ++m) {
             if (done[m]) continue;
+            const Mode& mode = modes[m];
             double v = points[m].vcal;
-            const auto close = near(tried[m]);
+            const auto close = near(tried[m], mode);
             if (tried[m].empty()) {
-                if (points[m].measured) v = slope_guess({points[m].vcal, points[m].error}, modes[m]);
-            } else if (std::fabs(tried[m].back().error) > charge_range || close.empty()) {
+                if (points[m].measured) v = slope_guess({points[m].vcal, points[m].error}, mode);
+            } else if (close.empty() || std::fabs(tried[m].back().error) > mode.period / 4) {
                 std::vector<std::pair<double, double>> errors;
                 for (const auto& point : tried[m]) errors.push_back({point.vctrl, point.error});
-                v = errors.size() == 1 ? slope_guess(errors.front(), modes[m]) : lock_guess(errors);
-            } else if (close.size() == 1) {
-                const auto& first = close.front();
-                const double probe = std::clamp(std::fabs(first.charge) / pump_gain_guess, probe_min, probe_max);
-                v = first.vctrl + std::copysign(probe, first.charge) / (2 * modes[m].period);
+                v = errors.size() == 1 ? slope_guess(errors.front(), mode) : lock_guess(errors);
             } else {
-                std::vector<std::pair<double, double>> charges;
-                for (const auto& point : close) charges.push_back({point.vctrl, point.charge});
-                v = lock_guess(charges);
+                if (close.size() == 1) {
+                    const auto& first = close.front();
+                    const double probe = std::clamp(std::fabs(first.charge) / pump_gain_guess, probe_min, probe_max);
+                    v = first.vctrl + std::copysign(probe, first.charge) / (2 * mode.period);
+                } else {
+                    std::vector<std::pair<double, double>> charges;
+                    for (const auto& point : close) charges.push_back({point.vctrl, point.charge});
+                    v = lock_guess(charges);
+                }
+                // the line's error there, from its slope of about two periods a volt
+                const auto& last = close.back();
+                const double expected = last.error - 2 * mode.period * (v - last.vctrl);
+                if (one_sign(close) && std::fabs(expected) > mode.period / 4) {
+                    char text[240];
+                    std::snprintf(text, sizeof text,
+                                  "fine bench: the pump's zero-charge point lies more than T/4 from T at %s MHz (%+.3f fC a "
+                                  "period at a line error of %+.1f ps, next guess %+.0f ps)",
+                                  mode.half ? "320" : "640", last.charge * 1e15, last.error / ps, expected / ps);
+                    throw MeasError(text);
+                }
             }
             if (!tried[m].empty()) v = std::clamp(v, tried[m].back().vctrl - guess_step, tried[m].back().vctrl + guess_step);
             specs.push_back(held_run(modes[m].name("lock" + std::to_string(round), ""), modes[m], points[m].band, v, false));
@@ -453,8 +473,8 @@ void find_locks(Runner& runner, std::vector<Mode>& modes, std::vector<Operating>
             point.error = line_error(tables[k], mode);
             point.charge = Trace(tables[k]).pump_charge(mode.edge(settle_periods), mode.edge(lock_read_end), mode.period);
             tried[m].push_back(point);
-            const auto close = near(tried[m]);
-            const bool steering = std::fabs(point.error) <= charge_range && close.size() > 1;
+            const auto close = near(tried[m], mode);
+            const bool steering = std::fabs(point.error) <= mode.period / 4 && close.size() > 1;
             if (steering) tried[m].back().residual = point.charge / pump_gain(close);
             const auto& last = tried[m].back();
             std::fprintf(stderr, "fine bench: %s lock round %d, vctrl %.5f V: line %+.2f ps from T, pump %+.3f fC a period (%+.2f ps)\n",

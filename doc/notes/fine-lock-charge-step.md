@@ -29,3 +29,23 @@ The lock runs step at 10 ps, where every settled period gives the same charge wi
 than 0.1 ps of error). The walk keeps 31 ps. Because the ceiling also shifts the loop error by a few ps,
 the walk's lock check reads its reference from a held run at 31 ps and the lock point's vctrl, run beside
 the walk.
+
+## The walk's ceiling and the truncation tolerance
+
+The walk's own figures still move with the ceiling (step_convergence). We reran the tt convergence segment
+of the clean-clone CI run on 81a70e4 (codes 15, 0 and 1, private copies in build/conv) with other settings,
+against a reference at a 15.5 ps ceiling with trtol=1. The table gives the clk_fine rising edges' move
+against that reference over the last 40 edges.
+
+| run | mean move (ps) | largest move (ps) | CPU (s) |
+|---|---|---|---|
+| trap, 31 ps, default trtol (the walk) | 8.13 | 12.57 | 198 |
+| trap, 15.5 ps, default trtol (the check run) | 0.85 | 1.49 | not read |
+| trap, 31 ps, trtol=1 | 0.53 | 1.46 | 333 |
+| gear, 31 ps, default trtol | 11.59 | 16.10 | 225 |
+| trap, 15.5 ps, trtol=1 (reference) | 0 | 0 | 320 |
+
+So the walk's edges converge once the truncation tolerance is tight, at 1.7 times the CPU, and not with the
+default tolerance at 31 ps. The bench keeps the default, since the shift is common to every code and DNL,
+INL and duty do not see it, and 1.7 times the walk would take CI past its time. fine_lock_hold and
+step_convergence stay pending with this figure.

@@ -24,3 +24,14 @@ dnl_mismatch, inl_mismatch and the loop's static error with mismatch are pending
 closed-loop run of sample 3 to confirm its static error, a sensitivity run on the PFD's input paths and the
 pump's up and down sources like the one in the note "Fine path: which devices set the code spread under
 mismatch", and a lock search that brackets the zero-charge point on the charge alone.
+
+## The search on the charge alone
+
+The search now steers on the charge wherever the line is within T/4 of T, and on the line's error only
+beyond that. It stops with a failed lock when every point within T/4 has a charge of one sign and the next
+guess lies beyond T/4. A private run of the bench at tt with four samples (build/s/lock4) found the
+zero-charge points in four or five rounds: the nominal corner at +4.8 ps (DNL 0.081 LSB), sample 1 at
++8.2 ps (0.249 LSB), sample 2 at -20.4 ps (0.126 LSB) and sample 3 at +130.3 ps. Sample 4 stopped after two
+rounds, with -1.37 fC a period at +248.6 ps and its next guess at +481 ps. So the search itself now ends,
+and the samples' static error is left as the pump's and PFD's own (note "Pump: the loop's static error
+under mismatch").
