@@ -38,10 +38,17 @@ Xline ref_p ref_n vbn vbp band0 band1 band2
 * pump with up and dn off, both currents steered into its dump
 Xpump 0 vddq 0 vddq ipump vctrl vddq 0 charge_pump
 
+* interpolators
+* Their slope stages are starved from vbn and vbp like line cells, so they load the bias as the core does.
+* They take the b copies of neighbouring taps in place of the muxes' restoring stages.
+Xinterp tap0b tap1b vbn vbp band0 band1 band2 fine vdd 0 interpolator
+Xinterp8 tap4b tap5b vbn vbp band0 band1 band2 fine8 vdd 0 interpolator
+Cfine fine 0 5f
+Cfine8 fine8 0 5f
+
 * cell current probe
-* Nothing but the line loads vbn and vbp in the core, so the probe is a one-eighth copy of a cell's head
-* and foot (as the line's own small stage), with its drains held at mid-supply. Its currents are scaled
-* by 8 below. The narrow devices carry about 30% more per width than the cell's at tt, so the current
+* The probe is a one-eighth copy of a cell's head and foot (as the line's own small stage), with its drains
+* held at mid-supply. Its currents are scaled by 8 below. The narrow devices carry about 30% more per width than the cell's at tt, so the current
 * figures serve for the time constant and the step, not as the cell's absolute current.
 XMhead mid vbp head_supply head_supply sky130_fd_pr__pfet_01v8 w=0.9 l=0.25 ad=0.261 as=0.261 pd=2.38 ps=2.38
 XMfoot mid vbn foot_supply foot_supply sky130_fd_pr__nfet_01v8 w=0.45 l=0.25 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
