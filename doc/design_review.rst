@@ -273,8 +273,12 @@ yet says so and names the bench; every such bench is on the pending list that CI
    * - R38
      - The PFD takes 0.60 mW at tt against its 0.3 mW share.
      - serious
-     - Clock the start flop from a line dummy, drop the long clock delays and the dummy flop.
-     - open (pending pfd_power). The loop bench prints the PFD's power at tt (0.60 mW).
+     - A start latch set from tap 7 replaces the start flop, the synchroniser's clock stops once the loop
+       has started, the clock delays are four small inverters, and the dummy flop, the reset delay
+       inverters and the output latch are gone (note "PFD power brought to its share"). The pfd bench has a
+       second start with the line 10 ps short.
+     - row pfd_power in the loop bench at tt. A private loop run at tt read 0.285 mW (0.601 before) and
+       3.85 mW for the core; the pfd bench met its start cases at tt, ss, ff and ss -40 °C.
    * - R39
      - The whole-core fine bench takes 58 minutes a corner and 33 a sample, so the fine rows can't run in
        CI.
@@ -326,8 +330,10 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - the same run: 0 runt pulses at every corner in both modes and 0 at the cold crossing
        (glitch_free, glitch_free_half, glitch_free_cold); the pass-gate nodes within 3.38, 7.94
        and 1.05% of vdd of the rails (mux_settle); h = 1 codes within 4.2, 8.7 and
-       5.3 ps of their neighbours' midpoint (midpoint, with _half copies). land_late at ss is
-       -114.0 ps against its 50 ps floor, pending.
+       5.3 ps of their neighbours' midpoint (midpoint, with _half copies). land_late at ss was
+       -114.0 ps against its 50 ps floor. Mux A's load sample now comes from its a8 branch, with a faster
+       enable latch and flops on mux A alone, and private fine runs gave 55.3 ps at ss and 185.1 ps at
+       tt (note "tap_mux: mux A's down steps landed late at ss"); ff was not run before CI.
    * - R44
      - The fine bench read the codes with the loop's static error taken out.
      - serious
@@ -338,7 +344,11 @@ yet says so and names the bench; every such bench is on the pending list that CI
        ps at tt, ss and ff, and DNL at e = +40 and -40 ps stays within 0.261 LSB (rows
        dnl_static_plus40, dnl_static_minus40 and the inl copies). With mismatch, seven of the ten samples
        deliver no net charge only 56 ps to over 200 ps from T, so the loop's own static error is far over its budget
-       there and those samples give no figure (pending static_error_mismatch, dnl_mismatch, inl_mismatch).
+       there. The lock search now brackets that point on the charge alone (private run at tt: samples 1 to 3
+       at +8.2, -20.4 and +130.3 ps), and sample 4, beyond T/4, is a failed lock. The cause is the pump's
+       dump offset from its source-to-replica mismatch, 69.5 ps at 1 sigma; a rebuilt pump cut it to
+       14.0 ps but missed pump_mismatch over the corners and is not adopted (note "Pump: the loop's static
+       error under mismatch"; pending static_error_mismatch, dnl_mismatch, inl_mismatch).
    * - R45
      - The line's off band plates float, and a deck's operating point leaves them anywhere.
      - minor
@@ -352,6 +362,8 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - One absolute step ceiling of 31 ps in both modes, and each corner reruns codes 15, 0 and 1 at half of
        it.
      - row step_convergence: 8.06, 8.21 and 16.50 ps at tt, ss and ff, so 31 ps does not converge to 1 ps (pending step_convergence).
+       With trtol=1 the walk's edges land 0.53 ps from a converged reference at 1.7 times the CPU
+       (private runs at tt, note "Line and interpolator bench: the pump's charge at a 31 ps step").
    * - R47
      - DNL with mismatch has little margin, and nothing showed which devices set it.
      - serious
@@ -359,7 +371,9 @@ yet says so and names the bench; every such bench is on the pending list that CI
        which devices set the code spread under mismatch"), and DNL and duty over the samples also as 3 sigma rows.
      - the note's runs at tt (the per-tap path moves a code by 4.3 to 6.2 ps per 1 sigma against 1.7 ps
        budgeted, pending tap_path_mismatch), and rows dnl_mismatch_3sigma and duty_mismatch_3sigma in CI
-       (both pending).
+       (both pending). One buffer a tap (2.94 ps) made each tap's delay follow the muxes that select it,
+       and two shared stages ahead of the copies (about 2.45 ps) cost about 0.2 mW, so neither is adopted
+       (note "Line tap buffers: one buffer a tap, and a shared tap stage").
    * - R48
      - At ss, 1.71 V and -40 °C the taps alternate (tap_spacing 29.9 ps), from a skew between ref_p and
        ref_n that ref_buffer's pass gate does not hold.

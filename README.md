@@ -39,13 +39,13 @@ a first gdstk drawing (layout/), DRC and LVS clean, but no bench simulates it ye
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
-| settling: cycles to stay within 40 ps | at most 60 | 10 | 38 | 7 | schematic, loop |
-| static_error (ps) | at most 40 | 2.0 | 8.9 | 4.7 | schematic, loop |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 4.17 | 3.73 | 4.65 | schematic, loop (missed at tt) |
-| model_phase_step (%) | at most 20 | 3.1 | 10.7 | 15.9 | model and schematic, loop |
-| model_frequency_step (%) | at most 20 | 30.9 | 30.9 | 44.4 | model and schematic, loop (missed) |
+| settling: cycles to stay within 40 ps | at most 60 | 11 | 16 | 17 | schematic, loop |
+| static_error (ps) | at most 40 | 5.3 | 7.8 | 3.4 | schematic, loop |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.88 | | 4.34 | schematic, loop |
+| model_phase_step (%) | at most 20 | 23.0 | 14.9 | 37.9 | model and schematic, loop (missed at tt and ff) |
+| model_frequency_step (%) | at most 20 | 32.9 | 37.7 | 81.1 | model and schematic, loop (missed) |
 | lock_half_rate | 1 | 1 | 1 | 1 | schematic, loop_half |
-| static_error_half_rate (ps) | at most 40 | 24.0 | 8.6 | 2.4 | schematic, loop_half |
+| static_error_half_rate (ps) | at most 40 | 3.7 | 24.2 | 0.7 | schematic, loop_half |
 | range_640 (MHz) | at least 640 | 996 | 879 | 1069 | schematic, line |
 | range_320 (MHz) | at most 320 | 72.8 | 97.8 | 33.6 | schematic, line |
 | band_overlap (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
@@ -55,28 +55,29 @@ a first gdstk drawing (layout/), DRC and LVS clean, but no bench simulates it ye
 | logic_bench, logic_cases | 0 failed, at least 6 cases | 0, 8 | | | model, logic |
 | reset_known | 0 unknown outputs | 0 | | | RTL in Icarus, reset |
 | tap_spacing, project row (ps) | at most 8 | 3.8 | 3.3 | 4.2 | schematic, line |
-| dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.077 | 0.111 | 0.099 | schematic, fine |
-| inl, endpoint (LSB) | at most 0.8 | 0.051 | 0.069 | 0.100 | schematic, fine |
-| duty at every fine code, 640 MHz (%) | 45 to 55 | 49.58 to 50.47 | 49.47 to 50.35 | 49.95 to 50.73 | schematic, fine |
+| dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.102 | 0.107 | 0.107 | schematic, fine |
+| inl, endpoint (LSB) | at most 0.8 | 0.070 | 0.118 | 0.107 | schematic, fine |
+| duty at every fine code, 640 MHz (%) | 45 to 55 | 49.52 to 50.48 | 49.55 to 50.39 | 49.83 to 50.72 | schematic, fine |
 | glitch_free: runt clk_fine pulses over the walk, 640 MHz | 0 | 0 | 0 | 0 | schematic, fine |
-| dnl_mismatch / inl_mismatch, samples at tt that found their lock point (LSB) | 0.5 / 0.8 | 0.129 to 0.249 / 0.183 to 0.278 (3 of 10; no figure for 7, pending) | | | schematic, fine |
-| duty_mismatch, samples at tt that found their lock point (%) | 45 to 55 | 48.55 to 53.95 (3 of 10, pending) | | | schematic, fine |
-| land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 199.8 / 148.4 | 379.4 / -114.0 | 98.3 / 257.6 | schematic, fine (late missed at ss) |
-| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 416.0 / 300.5 | 627.1 / 84.7 | 234.4 / 481.5 | schematic, fine |
-The table's figures come from the clean-clone CI run on 81a70e4 (schematic). Where a cell reads "no
-figure", that run had not finished the bench when these pages were written.
+| dnl_mismatch / inl_mismatch, samples at tt that found their lock point (LSB) | 0.5 / 0.8 | 0.222 to 0.523 / 0.151 to 0.523 (8 of 10; no figure for 2, pending) | | | schematic, fine |
+| duty_mismatch, samples at tt that found their lock point (%) | 45 to 55 | 47.44 to 56.54 (8 of 10, pending) | | | schematic, fine |
+| land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 172.3 / 184.1 | 295.4 / 56.3 | 79.0 / 278.9 | schematic, fine |
+| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 375.9 / 343.4 | 585.9 / 146.8 | 209.6 / 517.4 | schematic, fine |
+| pfd_power, project row (mW) | at most 0.3, at tt | 0.285 | | | schematic, loop |
+The table's figures come from the clean-clone CI run on 90453c9 (schematic), which gave SIGNOFF OPEN in
+5461 s on 8 cores. Its fine, line and power figures are those of the run on 24556aa, on the same circuits.
 
 This revision takes clk_fine's fall from code c + 8 through a second mux pair, interpolator and edge
 combiner, puts a restoring stage behind each mux and slope stages ahead of each interpolator's mixing
-node, and gives ref_buffer a starved output stage that follows the cells. The fine codes are now read at
-the loop's own lock point. The duty sits within 49.5 to 50.5% at tt and ss and the ss walk has no runt
-pulse, but the new stages take the power at tt to 4.17 mW against 4 mW, land_late at ss falls to -114 ps,
-and the transistor loop overshoots the phase step by about 40% (pending power, land_late and
-phase_step_overshoot). With mismatch, most samples' PFD and pump hold the line 56 ps to over 200 ps off T,
-so those samples give no DNL (pending dnl_mismatch, inl_mismatch and static_error_mismatch).
-model_frequency_step misses at every corner (30.9, 30.9 and 44.4%), and the loops' 20-cycle means still
-move by up to 8.6 ps when their static error is read (pending loop_drift). Jitter, coarse codes and the
-logic's flow have no CI figure. signoff/pending lists these and the project rows still missed, each with
+node, and gives ref_buffer a starved output stage that follows the cells. The fine codes are read at the
+loop's own lock point. The duty sits within 49.5 to 50.8% at every corner, no walk has a runt pulse, and
+every landing margin holds its 50 ps floor. The PFD now takes 0.285 mW, which brings the core to 3.88 mW at
+tt. With mismatch, two samples of ten hold the line more than T/4 off T and the others up to 119 ps, so DNL
+reaches 0.52 LSB and duty 56.5% there (pending dnl_mismatch, duty_mismatch and static_error_mismatch).
+With the new PFD the transistor loop overshoots the phase step more than the model does (model_phase_step
+23.0% at tt and 37.9% at ff), model_frequency_step misses at every corner, and the loops' 20-cycle means
+still move by up to 4.6 ps when their static error is read (pending loop_drift). Jitter, coarse codes and
+the logic's flow have no CI figure. signoff/pending lists these and the project rows still missed, each with
 its reason.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
