@@ -49,3 +49,24 @@ So the walk's edges converge once the truncation tolerance is tight, at 1.7 time
 default tolerance at 31 ps. The bench keeps the default, since the shift is common to every code and DNL,
 INL and duty do not see it, and 1.7 times the walk would take CI past its time. fine_lock_hold and
 step_convergence stay pending with this figure.
+
+## Where the walk's shift builds up
+
+We reran the tt convergence pair of a fine bench run on this revision (walk15_1_up_check at 31 ps and
+walk15_1_up_fine_step at 15.5 ps, both with the default trtol, private copies in build/conv2 with more
+nodes saved) and compared each node's edges. The shift builds up stage by stage and is not a reading error.
+
+| node | rising edges, 31 ps less 15.5 ps (ps) | 20 to 80% rise at 31 / 15.5 ps (ps) |
+|---|---|---|
+| tap0a | -0.9 to -2.7 | 116 / 114 |
+| tap8a | -2.5 to -4.5 | 121 / 119 |
+| out_a, out_b | -0.3 to -4.6 | |
+| fine_rise | -3.1 to -7.0 | |
+| fine | -5.1 to -10.0 | 48 / 41 |
+| clk_fine | -5.2 to -12.3 | 61 / 57 |
+
+The 31 ps run took 2413 time points for 57 ns and the 15.5 ps run 4209, so the fast edges of the output
+stages (40 to 60 ps) get two or three points each. Halving the point density of a run moves clk_fine's
+crossings by about 2 ps at 31 ps and by under 0.8 ps at 15.5 ps, so linear reading between points explains
+only a small part. The rest is the integration itself, which slows the fast edges at the coarse step. The
+move also varies by 3 to 7 ps from one edge to the next, so it is not quite common to every code.
