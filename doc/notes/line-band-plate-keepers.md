@@ -1,21 +1,28 @@
-# Line: keepers on the band plates (tried, not adopted)
+# Line: keepers on the band plates
 
 Every band capacitor in dll_line_cell has its bottom plate (s0p to s2p on op, s0n to s2n on on) on an nfet
-switch to vss. In the bands not chosen that switch is off and nothing else touches the plate, so its level
-is whatever the operating point search or the leakage leaves there (note "Line and interpolator bench: the
-band plates in the operating point"). We tried a minimum pfet keeper on each plate to the output it faces,
-gated by the same band bit as its switch. It gives every off plate a defined level, but it costs the line
-about 11% of its band 0 speed at the top of the window (f_max at ss from 878 to 784 MHz) and takes
-tap_spacing at ff to 8.79 ps against 8, so the line keeps its floating plates and the line and
-interpolator bench still holds them at 0 V. The keeper's time constant with the plate is tens of ps, not the
-many periods that a weak keeper should have, and no gated device we tried was both slow and light.
+switch to vss. In the bands not chosen that switch is off, and without a keeper nothing else touches the
+plate, so its level is whatever the operating point search or the leakage leaves there (note "Line and
+interpolator bench: the band plates in the operating point"). The line now gives each plate a
+pseudo-resistor to the output it faces (attempt 2 below). An off plate sits at its output's level in the
+operating point and then rides with it through the MIM, inside the rails, and no deck sets an `.ic` on the
+line's plates. The first attempt, a gated pfet keeper, is kept here because it shows why the keeper must be
+weak.
+
+## Attempt 1: gated pfet to the output
+
+We tried a minimum pfet keeper on each plate to the output it faces, gated by the same band bit as its
+switch. It gives every off plate a defined level, but it costs the line about 11% of its band 0 speed at
+the top of the window (f_max at ss from 878 to 784 MHz) and takes tap_spacing at ff to 8.79 ps against 8,
+so it was not adopted. The keeper's time constant with the plate is tens of ps, not the many periods that
+a weak keeper should have, and no gated device we tried was both slow and light.
 
 | device | drain | gate | source | body | size (um) | junctions |
 |---|---|---|---|---|---|---|
 | XMk0p, XMk1p, XMk2p | s0p, s1p, s2p | band0, band1, band2 | op | vdd | w=0.42 l=0.15 | ad=as=0.1218, pd=ps=1.42 |
 | XMk0n, XMk1n, XMk2n | s0n, s1n, s2n | band0, band1, band2 | on | vdd | w=0.42 l=0.15 | ad=as=0.1218, pd=ps=1.42 |
 
-## Operation
+### Operation
 
 With its band bit high, a keeper's gate is at vdd and neither of its terminals goes above vdd, so it is off.
 The switch holds the plate at vss and the capacitor loads the output as before.
@@ -35,7 +42,7 @@ with W*L. A pfet of 0.42/20 um should be about 1 MOhm, which is still only a few
 (about 70 fF) stalled the line. The minimum device costs least. Its channel and junction are load on the
 output, and that is what moves the line's speed below.
 
-## Attempts
+### Attempts
 
 All on the line bench's deck at tt, band 0 and band 7, vctrl = 0.9 V, with a clock of 3.125 ns (band 0) or
 6.25 ns (band 7), read on the rising edge from tap0a to tap8a once settled (build/plates/priv).
@@ -53,7 +60,7 @@ vdd, so with the output low the plate settles where the junction and switch leak
 at tt), and then it rides up above vdd once the line runs. So leakage is not a defined level, either in
 silicon or in the simulator, where gmin is of the same size.
 
-## Results
+### Results
 
 The line bench was run with the keepers at every corner and in the cold slow crossing, one deck at a time
 (`MAADLL_WORKERS=1 signoff sim signoff/maadll.toml line --corner tt --out build/plates/tt`, and likewise ss,
@@ -131,9 +138,108 @@ The line and interpolator bench was run once at tt with the keepers and without 
 The other fine rows are met at tt. duty_centre (47.0%) and fine_lock_hold_half (1.43 ps) miss, as they did
 in CI, and both are already pending.
 
+## Attempt 2: pseudo-resistor to the output
+
+Each plate now has two pfet_01v8_lvt devices (0.42/0.35 um, the shortest lvt pfet) in series to the
+output it faces, back to back, with both gates and both bodies on their shared middle node (k0p to k2p and
+k0n to k2n, each pair in an nwell of its own). Whatever the sign of the voltage across the pair, one device
+has zero gate drive, so the pair passes only that device's leakage. We tied it to the output rather than to
+a mid-rail level because the line bench reads its delays in the first few cycles after the operating
+point. A plate held at mid-rail in the operating point starts 0.9 V away from where its output leaves it, and
+the first edge then pushes it a diode drop outside the rails. On the output, the plate starts at the
+output's own level, and because the MIM carries almost no charge, the plate's mean follows the output's
+mean (mid-rail) with no settling. The line needs no new port.
+
+| device | one side | gate and body | other side | size (um) | junctions |
+|---|---|---|---|---|---|
+| XMr0p, XMr1p, XMr2p | s0p, s1p, s2p | k0p, k1p, k2p | k0p, k1p, k2p | w=0.42 l=0.35, lvt | ad=as=0.1218, pd=ps=1.42 |
+| XMq0p, XMq1p, XMq2p | op | k0p, k1p, k2p | k0p, k1p, k2p | w=0.42 l=0.35, lvt | ad=as=0.1218, pd=ps=1.42 |
+| XMr0n to XMr2n, XMq0n to XMq2n | as above on s0n to s2n and on | k0n, k1n, k2n | k0n, k1n, k2n | as above | as above |
+
+A first try with pfet_01v8 at 0.42/0.15 um and the bodies on vdd did not work (private runs build/priv/a1,
+a1_ff and a1_cold). With the reverse-biased junctions to vdd leaking into the plate and the body effect
+cutting the channel's leakage, the operating point left the plates of low outputs near 0.96 V, and the
+plates then rode up to 2.3 to 2.7 V, forward-biasing their junctions to the nwell.
+
+### Leakage and time constant
+
+One pair with its plate at 0 V and its output at vdd, as in a chosen band with a high output, passes the
+currents below (private runs build/priv/leak, leak_ff and leak_cold). The off switch reads 1.7 to 2.0 pA at
+every corner, which is the simulator's gmin across the supply and not the device.
+
+| corner | pair, vdd across | pair, 0.2 V across |
+|---|---|---|
+| tt | 3.3 nA | 0.60 nA |
+| ss | 2.6 nA | 0.61 nA |
+| ff | 1.8 nA | 0.26 nA |
+| ss -40 C | 1.8 pA | 0.18 pA |
+
+All 54 pairs together pass at most 0.18 uA, against 1.3 mW for the line. Near zero volts a pair at tt is
+about 10 MOhm, so its time constant with a plate of 2.6 to 10 fF is 30 to 100 ns, or 10 to 30 periods at
+640 MHz. At ss -40 C the pair's leakage is at the level of gmin, which then sets the operating point of a
+plate whose output is high (see below).
+
+### Plate levels
+
+Read on cell 4 of the line bench's deck, band 0 (all plates off), vctrl = 0.9 V, a 3.125 ns clock and a 30
+ns transient (private runs build/priv/a2 for tt and ss, a2_ff and a2_cold). op4 is low and on4 is high at
+the operating point. The means are over 20 to 30 ns, with the output's own mean beside them.
+
+| corner | op side plates, operating point | op side swing, mean (op4) | on side plates, operating point | on side swing, mean (on4) |
+|---|---|---|---|---|
+| tt | 0 V | -0.02 to 1.74 V, 0.81 to 0.85 V (0.90) | 1.80 V | 0.08 to 1.84 V, 0.91 to 0.95 V (0.86) |
+| ss | 0 V | -0.02 to 1.67 V, 0.78 to 0.81 V (0.86) | 1.71 V | 0.06 to 1.75 V, 0.87 to 0.90 V (0.83) |
+| ff | 0 V | -0.01 to 1.81 V, 0.82 to 0.87 V (0.93) | 1.89 V | 0.10 to 1.92 V, 0.97 to 1.02 V (0.92) |
+| ss -40 C | 0 V | -0.02 to 1.67 V, 0.72 to 0.75 V (0.79) | 0.86 V | -0.67 to 1.16 V, 0.26 to 0.30 V (0.84) |
+
+At tt, ss and ff every plate starts at its output's level and stays inside the rails from the first cycle
+on, and its mean stays within about 0.1 V of its output's mean in every window. No switch junction is
+forward biased by more than 20 mV. The pairs' middle nodes were not read. At ss -40 C the plates on the
+low side behave the same way. On the high side the pair's leakage is below gmin, so the operating point leaves those plates at vdd/2. The first fall
+then pushes them to -0.67 V, where the switch's junction clamps them, much as in the line without keepers.
+Their mean is still rising at 30 ns (0.26 to 0.30 V), and through a pair of about a teraohm it would take
+seconds to reach mid-rail. Neither device we tried is both weak at the warm corners and well above gmin
+at ss -40 C.
+
+### Line bench
+
+The line bench was run with the keepers and with no `.ic` on the plates (the line bench's own deck sets
+none), all on the schematic: `MAADLL_WORKERS=2 signoff sim signoff/maadll.toml line --corner tt --out
+build/plates2/tt`, and likewise ss and ff with `-j 1`. The ss run also ran the cold crossing (row
+tap_spacing_cold, folder build/plates2/ss, ss_temp_-40). The line without keepers was rerun at tt only
+(build/plates2/base_tt, a private configuration with the schematics of the commit before the keepers). At
+ss, ff and ss -40 C the figures without keepers are those of the note "Tap spacing and the lag the line wants
+from ref_buffer" (runs under build/refbuf2, one a corner). Its line deck had lighter tap loads than today's,
+and its tt figures are 0.5 ps off ours on the rising spacing.
+
+| figure | limit | tt before | tt keepers | ss before | ss keepers | ff before | ff keepers | ss -40 C before | ss -40 C keepers |
+|---|---|---|---|---|---|---|---|---|---|
+| f_max_mhz | at least 640 | 996.0 | 1000.4 | 879.2 | 883.7 | 1069.4 | 1073.2 | 814.3 | 814.6 |
+| f_min_mhz | at most 320 | 72.77 | 71.76 | 97.83 | 96.56 | 33.59 | 33.12 | 5.90 | 5.83 |
+| overlap_pct | at least 10 | 98.2 | 97.7 | 95.6 | 94.3 | 99.5 | 99.4 | 99.7 | 99.7 |
+| tap_spacing_diff_rise_ps | at most 8 | 3.79 | 3.88 | 3.29 | 3.64 | 4.21 | 4.44 | 5.25 | 5.14 |
+| tap_spacing_diff_fall_ps | | 5.50 | 4.35 | 5.25 | 5.95 | 11.37 | 10.33 | 7.01 | 7.21 |
+| lock640_b0_v (V) | | 0.930 | 0.926 | | 0.921 | | 0.964 | | 1.075 |
+
+Every line row is met at every corner. f_max, f_min and overlap are within 1.5% of the line without
+keepers, and the rising spacing within 0.35 ps. The two tt runs, on the same deck, show what the keepers do
+to the delays. Band 0 at the top of the window is
+0.4% faster (999.6 against 1004.0 ps) and band 7 1.0% slower (1928.7 against 1910.8 ps), where the pairs'
+junctions on the outputs are the only load they add. At the bottom of band 0 the line is 17% faster
+(6631.5 against 7968.3 ps), because the plates facing a high output no longer clamp below ground and load
+it there. Line power at the 640 MHz lock point is 1301.4 against 1305.3 uW.
+
+### Not done
+
+The interpolators' band plates have not been given keepers, and the line and interpolator bench, which
+loses its `.ic` on the line's plates with this change, has not been run with the keepers. Both wait on a
+run of that bench (about 30 min at tt).
+
 ## Where it stands
 
-The plates stay floating (pending row line_band_plates). A keeper that holds a plate's mean level with a
-time constant of many periods needs a resistance of megaohms with well under a femtofarad of its own, which
-a gated device of this kit does not give. The next trial is a mid-rail reference shared by the line, reached
-through a device kept in weak inversion, so that its channel charge stays small.
+The line's band plates have pseudo-resistor keepers, every line row is met at tt, ss, ff and ss -40 C
+without any `.ic` on them, and at tt, ss and ff every off plate has a defined level inside the rails from
+the operating point on. Two things are open. At ss -40 C the keepers leak less than the simulator's gmin,
+so the high side's plates start at vdd/2 and their switches' junctions clamp them below ground, as
+without keepers. The interpolators' band plates still float, and the line and interpolator bench still
+holds them at 0 V. That bench has not been run with the line's keepers.
