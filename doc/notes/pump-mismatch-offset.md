@@ -2,8 +2,9 @@
 
 The charge pump as drawn turns the mismatch between its main sources and the replica's into an offset of
 the dump from vctrl, and that offset reaches vctrl as charge sharing at every switch. This note gives the
-cause, a rebuilt pump that steers each source between two cascodes and servos the dump node, and why that
-pump is not adopted yet. The committed pump is still the drawn one.
+cause, a rebuilt pump that steers each source between two cascodes and servos the dump node, a second
+attempt that keeps the drawn switches and holds the dump closer to vctrl, and why neither is adopted yet.
+The committed pump is still the drawn one.
 
 ## What was seen
 
@@ -142,18 +143,112 @@ the private deck gives no net charge at tt, 27 C and 0.95 V. The cascode-source 
 kicks do not scale alike with temperature and current, so the balance set at tt does not hold there.
 Note that this bench drives three pumps from one PFD, and the new drivers load up and dn unequally.
 
+## Attempt 2
+
+Attempt 2 keeps the drawn switches and the dump, and goes after the two terms of the dump offset: the
+current that the main sources leave in the dump, and the buffer transconductance that turns it into a
+voltage. We first gave the dump buffer a second gain stage, and then tried longer up sources with a buffer
+at twice the current. Neither is adopted, so the committed pump is still the drawn one.
+
+### Testbench
+
+The deck was rebuilt under build/pumpfix as described above, with the PFD first, then the pump, line_bias
+and loop_filter. The seeds are signoff's own, from a private configuration with a ten-sample row at tt.
+Its draws are not those of the first deck, and on this deck the drawn pump gives +0.6 ps without mismatch
+and 102 ps at 1 sigma over the ten seeds (69.5 ps on the first deck). The deck also reads the PFD's up and
+dn widths at vdd/2 in the new pump's runs. The PFD is the first instance and both pumps have the same
+switch drivers, so those widths hold for the drawn pump's runs of the same seed as well. The PFD part of
+a sample is its up less dn width at zero error relative to the nominal -7.4 ps, with the sign reversed.
+
+### Two-stage dump buffer
+
+The folded cascode became a first stage with its inputs swapped. Its output drives an nfet sink on the
+dump against a pfet load copied from ipump (half of ipump by size, 0.83 of it in the bench, because of
+its drain voltage), and a 200 fF capacitor from the dump to the first stage's folding node compensates
+it. Without mismatch the dump's mean came within 0.3 mV of vctrl and the pump gain rose to 26.4 fC/ns.
+The pulses, however, push the dump by 10 to 54 mV a period, and the first stage slews its 4 uA into the
+capacitor, so the dump is still 4.7 mV off at the next pulse at zero error and 24 mV off at -40 ps. A
+10 mV step of vctrl with both sources on the dump (build/pumpfix/stab.sp) still rang 12 ns later, by
+7.9 mV at 20 uA and 86 mV at 40 uA, where the drawn pump, whose replica servo also answers the step, is
+within about 2 mV. Capacitors of 4 and 6 um a side rang too, most at 4 uA. A class AB output with a
+floating pair ran only the step test. With 4 um capacitors it lost the step, and with 10 um ones it
+settled about as well as the drawn pump but more slowly (half the step after 2.7 ns against 2.0 ns at
+20 uA). The class A form's first three seeds gave -33.4, -4.4 and -22.7 ps, against -121.1, -70.3 and
++0.8 ps drawn, and we took it no further.
+
+### Longer up sources and a stronger buffer
+
+The four pfet copies of ipump (XMref1, XMup1, XMcp1, XMrup1) went from l = 0.5 to 1 um, which lowers both
+their threshold spread and their gm/Id, and the dump buffer got twice its tail, folding and mirror
+currents (8 uA tails), which doubles its transconductance. The nfet sinks kept l = 0.5, because a longer
+XMnref1 would lower the nref pole that sets the replica servo's phase margin. Without mismatch the
+zero-charge offset is +0.1 ps and the gain 22.2 fC/ns, against 19.6 fC/ns drawn.
+
+| sample | PFD part (ps) | drawn, total (ps) | drawn, pump part (ps) | new, total (ps) | new, pump part (ps) |
+|---|---|---|---|---|---|
+| 1 | -14.1 | -121.1 | -107.0 | -60.0 | -45.9 |
+| 2 | +14.5 | -70.3 | -84.8 | -30.6 | -45.1 |
+| 3 | -17.1 | +0.8 | +17.9 | +8.6 | +25.8 |
+| 4 | +22.8 | +66.6 | +43.8 | +37.4 | +14.5 |
+| 5 | -32.8 | -76.9 | -44.1 | -59.6 | -26.9 |
+| 6 | -3.7 | -112.5 | -108.8 | -65.2 | -61.6 |
+| 7 | +54.8 | +188.5 | +133.7 | +105.9 | +51.1 |
+| 8 | +13.0 | +30.8 | +17.7 | +6.8 | -6.2 |
+| 9 | +37.5 | +61.9 | +24.3 | +41.6 | +4.0 |
+| 10 | -8.6 | -114.0 | -105.5 | -46.7 | -38.1 |
+| mean, sigma | +6.6, 26.9 | -14.6, 102.1 | -21.3, 81.7 | -6.2, 56.4 | -12.8, 36.5 |
+
+The pump's part fell by more than half, and the dump offset with it (sample 7 from -44.9 to -21.3 mV), which
+is about what the two changes should give. What is left is still nearly twice the whole budget. The PFD part spreads by
+27 ps at 1 sigma over these seeds, which alone is more than the budget for the PFD input paths and
+the pump together.
+
+### Results
+
+| variant | runs (build/pumpfix/) | zero-charge offset, nominal (ps) | 1 sigma, ten seeds, total / pump part (ps) | pump power at 20 / 40 uA, tt, 85 C (uW) |
+|---|---|---|---|---|
+| as drawn | zc_drawn_nom, zc_drawn_mm, drawn_tt | +0.6 | 102.1 / 81.7 | 178.6 / 289.2 |
+| two-stage buffer, class A | zc_v1_nom, zc_v1_mm, stab_v1c4_tt to stab_v1c10_tt, pump_v1 | -1.5 | three seeds only | 208.5 / 351.8 |
+| two-stage buffer, class AB | stab_v2_tt, stab_v2c7_tt, stab_v2c10_tt | not run | not run | not run |
+| up sources l = 1, buffer at twice the current | zc_v3_nom, zc_v3_mm, stab_v3_tt, stab_drawn_tt, pump_v3_ss, pump_v3_ttff | +0.1 | 56.4 / 36.5 | 198.6 / 308.3 |
+
+The pump bench on the last variant follows. The drawn pump's figures come from build/pumpfix/drawn_tt at
+tt and build/pumpfix/pump_drawn_ss at ss, -40 C, and from the clean-clone CI run on 81a70e4 elsewhere.
+That run had the earlier PFD, so its net charge is not comparable and is left out.
+
+| corner | pump_mismatch, drawn (%) | pump_mismatch, new (%) | net_ps at 0.5 / 0.9 / 1.3 V, drawn | net_ps, new | pump power at 20 / 40 uA, new (uW) |
+|---|---|---|---|---|---|
+| tt, 85 C | 0.25 | 0.31 | +18.2 / +16.9 / +8.3 | +21.4 / +19.9 / +10.3 | 198.6 / 308.3 |
+| tt, -40 C | 0.19 | 0.21 | +20.5 / +17.6 / -0.4 | +23.9 / +20.4 / +0.6 | 189.4 / 297.4 |
+| ss, 85 C | 2.08 | 2.21 | | +31.6 / +35.6 / +19.3 | 168.7 / 270.9 |
+| ss, -40 C (1.71 V) | 1.18 | 1.30 | +27.4 / +34.5 / +4.4 | +33.3 / +39.1 / +8.0 | 159.5 / 259.5 |
+| ff, 85 C | 0.66 | 0.27 | | +14.4 / +9.8 / +3.7 | 238.3 / 354.9 |
+| ff, -40 C | 0.04 | 0.04 | | +18.5 / +8.7 / -4.5 | 228.2 / 343.5 |
+
+Every corner is within the 4% of pump_mismatch, and the pump draws 13 to 26 uW more at 20 uA. The variant
+is not adopted. Its 56 ps at 1 sigma is not far below the 69.5 ps of the first deck, and it costs that
+power and raises the pump gain by 13%, which the loop benches would have to take first.
+
 ## Where it stands
 
-The rebuilt pump no longer turns its source mismatch into a dump offset, and the pump's part of the zero-charge
-offset fell from 69 to 7 ps at 1 sigma at tt, while the pump gain rose from 17.7 to 21.4 fC a period per
-ns at 22 uA (g from 0.80 to 0.97 of ipump times the error). The pump draws 137 uW at 20 uA and tt, 85 C,
-against 179 uW. It is not ready to replace the drawn pump, because it misses pump_mismatch at five of the six
-corners and its net charge at zero error grows at ff and at 85 C. Those must be brought back over temperature
-and current before the fine, loop and model benches are run on it. The PFD's up-dn width spread and the
-servo's phase margin on the dump, which has not been run again, are open as well. At 3 sigma the pump's
-part (-19 to +24 ps) is also at the edge of its share of the 20 ps budget.
+The committed pump is still the drawn one, and both attempts are recorded above. Attempt 1's rebuilt pump
+no longer turns its source mismatch into a dump offset, and its pump part fell from 69 to 7 ps at 1 sigma
+at tt, with a gain of 21.4 fC a period per ns at 22 uA and 137 uW at 20 uA. It misses pump_mismatch at
+five of the six corners, and its net charge at zero error grows at ff and at 85 C, because the cascode
+sag and the gate kicks that cancel at tt do not scale alike with temperature and current.
+
+Attempt 2 keeps pump_mismatch at every corner but only halves the pump part (37 ps at 1 sigma
+on the new deck, where the drawn pump gives 82 ps). Holding the dump within a millivolt or two
+of vctrl whatever the source mismatch needs either several times the buffer current or a second gain stage
+with a real compensation design, and the first tries at the latter rang. The PFD's own up-dn width spread,
+about 27 ps at 1 sigma on the new deck's seeds (10 ps on the first deck's), is now the larger term,
+so the budget can't be met by the pump alone. At 3 sigma the budget of 20 ps for the PFD input paths and the
+pump together is out of reach for every variant run so far.
 
 ## Not run
 
-The servo loop gain and step, the loop, loop_half, loop_gap, fine and model benches with the new pump, the
-private deck at ss, ff and the cold crossing, and any mismatch with mult on the m= instances were not run.
+The servo loop gain and step, the loop, loop_half, loop_gap, fine and model benches with either attempt's
+pump, the private deck at ss, ff and the cold crossing, and any mismatch with mult on the m= instances were
+not run. For attempt 2, the two-stage buffer ran three seeds and the pump bench at tt and 85 C only, its
+class AB form ran only the step test, and the last variant's replica servo was not checked for phase margin
+(its nref side is unchanged).
