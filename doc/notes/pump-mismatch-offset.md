@@ -159,12 +159,13 @@ and 102 ps at 1 sigma over the ten seeds (69.5 ps on the first deck). The deck a
 dn widths at vdd/2 in the new pump's runs. The PFD is the first instance and both pumps have the same
 switch drivers, so those widths hold for the drawn pump's runs of the same seed as well. The PFD part of
 a sample is its up less dn width at zero error relative to the nominal -7.4 ps, with the sign reversed.
+Every figure of attempt 2 is from the schematic.
 
 ### Two-stage dump buffer
 
 The folded cascode became a first stage with its inputs swapped. Its output drives an nfet sink on the
-dump against a pfet load copied from ipump (half of ipump by size, 0.83 of it in the bench, because of
-its drain voltage), and a 200 fF capacitor from the dump to the first stage's folding node compensates
+dump against a pfet load copied from ipump (half of ipump by size, about 0.8 of it by the bench's supply
+current, because of its drain voltage), and a 200 fF capacitor from the dump to the first stage's folding node compensates
 it. Without mismatch the dump's mean came within 0.3 mV of vctrl and the pump gain rose to 26.4 fC/ns.
 The pulses, however, push the dump by 10 to 54 mV a period, and the first stage slews its 4 uA into the
 capacitor, so the dump is still 4.7 mV off at the next pulse at zero error and 24 mV off at -40 ps. A
@@ -237,12 +238,12 @@ at tt, with a gain of 21.4 fC a period per ns at 22 uA and 137 uW at 20 uA. It m
 five of the six corners, and its net charge at zero error grows at ff and at 85 C, because the cascode
 sag and the gate kicks that cancel at tt do not scale alike with temperature and current.
 
-Attempt 2 keeps pump_mismatch at every corner but only halves the pump part (37 ps at 1 sigma
-on the new deck, where the drawn pump gives 82 ps). Holding the dump within a millivolt or two
+Attempt 2's last variant keeps pump_mismatch at every corner but only halves the pump part (37 ps at
+1 sigma on the new deck, where the drawn pump gives 82 ps). Holding the dump within a millivolt or two
 of vctrl whatever the source mismatch needs either several times the buffer current or a second gain stage
 with a real compensation design, and the first tries at the latter rang. The PFD's own up-dn width spread,
-about 27 ps at 1 sigma on the new deck's seeds (10 ps on the first deck's), is now the larger term,
-so the budget can't be met by the pump alone. At 3 sigma the budget of 20 ps for the PFD input paths and the
+about 27 ps at 1 sigma on the new deck's seeds (10 ps on the first deck's), is now as large as the pump's
+part, so the budget can't be met by the pump alone. At 3 sigma the budget of 20 ps for the PFD input paths and the
 pump together is out of reach for every variant run so far.
 
 ## Not run
