@@ -214,14 +214,14 @@ the pump together.
 | up sources l = 1, buffer at twice the current | zc_v3_nom, zc_v3_mm, stab_v3_tt, stab_drawn_tt, pump_v3_ss, pump_v3_ttff | +0.1 | 56.4 / 36.5 | 198.6 / 308.3 |
 
 The pump bench on the last variant follows. The drawn pump's figures come from build/pumpfix/drawn_tt at
-tt and build/pumpfix/pump_drawn_ss at ss, -40 C, and from the clean-clone CI run on 81a70e4 elsewhere.
-That run had the earlier PFD, so its net charge is not comparable and is left out.
+tt and build/pumpfix/pump_drawn_ss at ss, and from the clean-clone CI run on 81a70e4 at ff. That run had
+the earlier PFD, so its net charge is not comparable and is left out.
 
 | corner | pump_mismatch, drawn (%) | pump_mismatch, new (%) | net_ps at 0.5 / 0.9 / 1.3 V, drawn | net_ps, new | pump power at 20 / 40 uA, new (uW) |
 |---|---|---|---|---|---|
 | tt, 85 C | 0.25 | 0.31 | +18.2 / +16.9 / +8.3 | +21.4 / +19.9 / +10.3 | 198.6 / 308.3 |
 | tt, -40 C | 0.19 | 0.21 | +20.5 / +17.6 / -0.4 | +23.9 / +20.4 / +0.6 | 189.4 / 297.4 |
-| ss, 85 C | 2.08 | 2.21 | | +31.6 / +35.6 / +19.3 | 168.7 / 270.9 |
+| ss, 85 C | 2.08 | 2.21 | +26.0 / +30.7 / +15.7 | +31.6 / +35.6 / +19.3 | 168.7 / 270.9 |
 | ss, -40 C (1.71 V) | 1.18 | 1.30 | +27.4 / +34.5 / +4.4 | +33.3 / +39.1 / +8.0 | 159.5 / 259.5 |
 | ff, 85 C | 0.66 | 0.27 | | +14.4 / +9.8 / +3.7 | 238.3 / 354.9 |
 | ff, -40 C | 0.04 | 0.04 | | +18.5 / +8.7 / -4.5 | 228.2 / 343.5 |
