@@ -53,8 +53,8 @@ constexpr double lock_ceiling = 10 * ps;
 constexpr double runt_fraction = 0.4;
 constexpr double lock_target = 0.5 * ps;
 constexpr int lock_rounds = 12;
-constexpr double pump_gain_guess = 16e-6;  // C a period for each second of loop error, tt at 640 MHz
-constexpr double probe_min = 2 * ps;
+constexpr double pump_gain_guess = 19e-6;  // C a period for each second of loop error, tt in both modes
+constexpr double probe_min = lock_target;
 constexpr double probe_max = 200 * ps;
 constexpr double guess_step = 0.15;       // V, largest move of one lock round
 constexpr double mix_lead = 20 * ps;
@@ -196,17 +196,9 @@ const char* const scratch_start =
     "* no earlier operating point: gmin stepping from the start\n"
     ".options noopiter\n";
 
-// The runs with the whole PFD keep a start of their own. Their first run starts from the other runs' point
-// without the stand-in gates' nodes, which that deck does not have.
-std::string without_stand_ins(const std::string& nodeset)
-{
-    std::istringstream lines(nodeset);
-    std::ostringstream out;
-    std::string line;
-    while (std::getline(lines, line))
-        if (line.find("(pfd_") == std::string::npos) out << line << "\n";
-    return out.str();
-}
+// The runs with the whole PFD keep a start of their own, and the first of them goes to gmin stepping as well.
+// Started from the other runs' point without the PFD's own nodes, it failed the direct iteration anyway and
+// reached its operating point after about 60 s, against about 37 s from the start.
 
 struct Runner {
     const BenchEnv& env;
@@ -229,7 +221,6 @@ struct Runner {
             if (have_nodeset[form]) continue;
             op_start[form] = operating_point_nodeset(results[k].output);
             have_nodeset[form] = true;
-            if (form == 0 && !have_nodeset[1]) op_start[1] = without_stand_ins(op_start[0]);
         }
         std::vector<Table> tables;
         for (const auto& spec : specs) tables.push_back(read_table_file(env.dir + "/" + spec.name + "/fine_run.dat"));
@@ -311,6 +302,7 @@ struct Operating {
     double charge = 0;      // C a period, net charge of the pump at vctrl
     double residual = 0;    // s, charge over the pump's gain, how far the error is from zero charge
     bool measured = false;  // the band search ran the chosen band at vcal, and error is its reading
+    bool estimated = false; // error is extrapolated from the two bands above the chosen one
 };
 
 RunSpec held_run(const std::string& name, const Mode& mode, int band, double vhold, bool calibrate)
@@ -373,6 +365,15 @@ std::vector<Operating> find_bands(Runner& runner, const std::vector<Mode>& modes
         point.vcal = vcal[m].count(point.band) ? vcal[m][point.band] : vcal[m].begin()->second;
         point.measured = error[m].count(point.band) > 0;
         point.error = point.measured ? error[m][point.band] : 0;
+
+        // Band 0 at vcal is not run, so its error is taken on from bands 1 and 2 (at tt and 640 MHz +100 ps
+        // against +84 ps in the lock run). That only aims the first lock run.
+        const auto next = error[m].find(point.band + 1);
+        const auto after = error[m].find(point.band + 2);
+        if (!point.measured && next != error[m].end() && after != error[m].end() && std::fabs(next->second) < modes[m].period / 4) {
+            point.error = 2 * next->second - after->second;
+            point.estimated = true;
+        }
         result.push_back(point);
     }
     return result;
@@ -430,7 +431,7 @@ void find_locks(Runner& runner, std::vector<Mode>& modes, std::vector<Operating>
             double v = points[m].vcal;
             const auto close = near(tried[m], mode);
             if (tried[m].empty()) {
-                if (points[m].measured) v = slope_guess({points[m].vcal, points[m].error}, mode);
+                if (points[m].measured || points[m].estimated) v = slope_guess({points[m].vcal, points[m].error}, mode);
             } else if (close.empty() || std::fabs(tried[m].back().error) > mode.period / 4) {
                 std::vector<std::pair<double, double>> errors;
                 for (const auto& point : tried[m]) errors.push_back({point.vctrl, point.error});
