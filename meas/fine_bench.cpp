@@ -196,31 +196,31 @@ const char* const scratch_start =
     "* no earlier operating point: gmin stepping from the start\n"
     ".options noopiter\n";
 
-// The runs with the whole PFD keep a start of their own, and the first of them goes to gmin stepping as well.
-// Started from the other runs' point without the PFD's own nodes, it failed the direct iteration anyway and
-// reached its operating point after about 60 s, against about 37 s from the start.
+// The runs with the whole PFD keep a start of their own, and so does each mode, and the first run of each goes
+// to gmin stepping as well. Started from the other runs' point without the PFD's own nodes, the first whole-PFD
+// run failed the direct iteration anyway and reached its operating point after about 60 s, against about 37 s
+// from the start. At ff and -40 C the 640 MHz point failed it for every 320 MHz run, which then took 124 to
+// 136 s against 57 to 66 s at tt.
 
 struct Runner {
     const BenchEnv& env;
     bool sample = false;
     int runs = 0;
-    std::string op_start[2] = {scratch_start, scratch_start};
-    bool have_nodeset[2] = {false, false};
+    std::map<std::pair<bool, bool>, std::string> op_start;  // by whole PFD and half rate
 
     std::vector<Table> run(const std::vector<RunSpec>& specs)
     {
         std::vector<DeckJob> jobs;
         for (const auto& spec : specs) {
             jobs.push_back(deck_job(spec, env));
-            jobs.back().files["fine_op_start.inc"] = op_start[spec.whole_pfd];
+            const auto start = op_start.find({spec.whole_pfd, spec.mode->half});
+            jobs.back().files["fine_op_start.inc"] = start == op_start.end() ? scratch_start : start->second;
         }
         const auto results = run_decks(env, jobs, fine_workers(jobs.size(), sample));
         runs += static_cast<int>(jobs.size());
         for (std::size_t k = 0; k < specs.size(); ++k) {
-            const int form = specs[k].whole_pfd;
-            if (have_nodeset[form]) continue;
-            op_start[form] = operating_point_nodeset(results[k].output);
-            have_nodeset[form] = true;
+            const std::pair<bool, bool> form{specs[k].whole_pfd, specs[k].mode->half};
+            if (op_start.count(form) == 0) op_start[form] = operating_point_nodeset(results[k].output);
         }
         std::vector<Table> tables;
         for (const auto& spec : specs) tables.push_back(read_table_file(env.dir + "/" + spec.name + "/fine_run.dat"));
@@ -783,7 +783,7 @@ int fine_bench(const BenchEnv& env)
     std::vector<Mode> modes{{false, 1562.5 * ps}};
     if (!short_form) modes.push_back({true, 3125 * ps});
 
-    Runner runner{env, sample, 0};
+    Runner runner{env, sample, 0, {}};
     auto points = find_bands(runner, modes);
     find_locks(runner, modes, points);
     for (std::size_t m = 0; m < modes.size(); ++m) {

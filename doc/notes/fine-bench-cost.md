@@ -61,3 +61,84 @@ Two more costs came to light once each run was read with ngspice's `rusage all` 
 A mismatch sample draws its random device values in the deck's order, so cutting the deck gave every
 sample a different draw: sample 5's vcal moved from 0.8991 to 0.9057 V and its band 1 error at vcal from
 +58.9 to +39.4 ps.
+
+## Where a tt run's CPU goes, and the lock search
+
+We ran the bench at tt and 27 °C before and after the cuts below (build/cost/tt and build/cost/tt_after,
+schematic, two runs side by side). The bench's own CPU count (cpu_s) fell from 3024 s to 2859 s, its runs
+from 20 to 19 and its wall time from 1683 s to 1589 s. Each ngspice run takes one core, so the table
+gives each phase's time from its runs' file times, which add up to within 6 s of cpu_s.
+
+| phase | runs before | CPU before (s) | runs after | CPU after (s) |
+|---|---|---|---|---|
+| band search, 640 and 320 MHz | 6 | 327 | 6 | 336 |
+| lock search, 640 MHz | 3 | 295 | 3 | 291 |
+| lock search, 320 MHz | 3 | 493 | 2 | 301 |
+| walk segments, 640 MHz | 2 | 602 | 2 | 615 |
+| walk segments, 320 MHz | 2 | 1002 | 2 | 1043 |
+| held runs for the walk's static error | 2 | 101 | 2 | 105 |
+| step convergence (31 ps and 15.5 ps) | 2 | 208 | 2 | 171 |
+
+The walk takes over half of the CPU. Its time points are set by the 31 ps ceiling (a 640 MHz segment of
+232 ns has about 7,500), and a code takes one load period of eight cycles, so nothing there was cut. The
+same holds for the other runs: every run of the deck costs about 30 to 40 ms a time point.
+
+What was cut is in the lock search.
+
+- **The first run with the whole PFD.** It started from the other runs' operating point without the PFD's
+  own nodes. The direct iteration failed from there, and gmin stepping took the run to its first time point
+  after 62 to 66 s. From the start with noopiter, as a corner's first run does, it takes 36 to 38 s.
+- **Band 0's first point.** The band search never runs band 0, so the first lock run went to vcal itself,
+  84 ps from T at 640 MHz. Its error is now taken on from bands 1 and 2 (+100 ps), and the first point
+  lands 5 ps from T.
+- **The first probe.** The probe on the charge moved by at least 2 ps at a guessed pump gain of 16 µA. The
+  runs read 18 to 19 µA in both modes, and at 320 MHz the lock point lay 1.1 ps away, so the 2 ps probe
+  overshot and a third round followed. The guess is 19 µA now and the smallest probe 0.5 ps, the lock
+  target, so 320 MHz ends in two rounds.
+
+At 640 MHz the search still took three rounds, because the probe of 7.4 ps moved the line by only 6.3 ps
+and left 1.4 ps. The 320 MHz lock run costs about 140 s and the 640 MHz one 85 s, so the two together save
+about 190 s of a corner's lock search. A mismatch sample runs only 640 MHz and saves the 25 s of the first
+operating point and any round that band 0's extrapolation spares it.
+
+The lock point moved within its 0.5 ps target. Every other figure comes from runs at a vctrl 0.11 mV away,
+and the walk's time steps fall differently from run to run.
+
+| figure | before | after |
+|---|---|---|
+| lock_vctrl, 640 and 320 MHz (V) | 0.92941, 0.88825 | 0.92930, 0.88826 |
+| loop_static_error, 640 and 320 MHz (ps) | 2.312, 0.553 | 2.599, 0.495 |
+| lock_point_residual, 640 and 320 MHz (ps) | -0.091, -0.085 | +0.214, -0.140 |
+| walk_static_error, 640 and 320 MHz (ps) | 4.116, 1.314 | 4.323, 1.272 |
+| dnl, 640 and 320 MHz (LSB) | 0.102, 0.048 | 0.099, 0.049 |
+| inl, 640 and 320 MHz (LSB) | 0.070, 0.120 | 0.061, 0.119 |
+| duty_min and duty_max at 640 MHz (%) | 49.516, 50.479 | 49.647, 50.473 |
+| duty_min and duty_max at 320 MHz (%) | 49.686, 50.332 | 49.671, 50.334 |
+| land_margin_early and late, 640 MHz (ps) | 172.3, 184.1 | 172.4, 184.1 |
+| land_margin_early and late, 320 MHz (ps) | 375.9, 343.4 | 375.9, 343.4 |
+| midpoint_error, 640 and 320 MHz (ps) | 5.854, 3.646 | 5.503, 4.385 |
+| lock_run_error_max, 640 and 320 MHz (ps) | 2.053, 0.593 | 2.138, 0.506 |
+| repeat_shift_max, 640 and 320 MHz (ps) | 0.862, 1.357 | 2.098, 1.043 |
+| code_spread_max, 640 and 320 MHz (ps) | 5.868, 4.722 | 6.377, 4.125 |
+| step_convergence (ps) | 10.209 | 10.574 |
+
+The band, vcal, runt, unloaded and rail gap figures did not change. The code phases moved by at most
+1.3 ps at 640 MHz (code 8) and 0.6 ps at 320 MHz, and the code steps by at most 1.8 ps (code 7 at 640 MHz).
+That is more than the lock point moved, but within what the bench itself reports for the walk: a code read
+twice in one run differs by up to 2.1 ps (repeat_shift_max), and half the ceiling moves a code by 10 ps
+(step_convergence). duty_pct went from 49.516% to 50.473%, since the worst code's side flipped while both
+extremes moved by 0.13 percentage points or less.
+
+## The ff corner
+
+Part of ff's excess is the operating point. A private run at ff and -40 °C (build/cost/ff_probe, band search
+and the first lock round, stopped there) shows every 320 MHz band run falling back to gmin stepping from the
+640 MHz runs' point and taking 124 to 136 s, against 57 to 66 s at tt. Its 640 MHz runs converged from that
+point and took 50 to 65 s, and every run had about 10% more time points than at tt. So each mode now keeps
+an operating point of its own, for each PFD form. A second run (build/cost/ff_nodeset, band search only,
+stopped there) took 80 and 88 s for the 320 MHz band runs after the first, with no gmin stepping, and read
+band 7 at -189.0 ps against -188.5 ps. A whole ff corner has about nine such runs at 320 MHz. At tt every
+run already converged from the 640 MHz point, so nothing changes there.
+
+At ff the 320 MHz line is still 189 ps short in band 7 at vcal, so its lock search starts from further off
+than at tt and may take more rounds. The whole ff corner has not been run with these changes.
