@@ -131,14 +131,15 @@ extremes moved by 0.13 percentage points or less.
 
 ## The ff corner
 
-Part of ff's excess is the operating point. A private run at ff and -40 °C (build/cost/ff_probe, band search
-and the first lock round, stopped there) shows every 320 MHz band run falling back to gmin stepping from the
+Part of ff's excess is the operating point. A private run at ff and -40 °C (build/cost/ff_probe, band search,
+stopped during the first lock round) shows every 320 MHz band run falling back to gmin stepping from the
 640 MHz runs' point and taking 124 to 136 s, against 57 to 66 s at tt. Its 640 MHz runs converged from that
 point and took 50 to 65 s, and every run had about 10% more time points than at tt. So each mode now keeps
 an operating point of its own, for each PFD form. A second run (build/cost/ff_nodeset, band search only,
 stopped there) took 80 and 88 s for the 320 MHz band runs after the first, with no gmin stepping, and read
 band 7 at -189.0 ps against -188.5 ps. A whole ff corner has about nine such runs at 320 MHz. At tt every
-run already converged from the 640 MHz point, so nothing changes there.
+run already converged from the 640 MHz point. The tt figures above come from the code before this
+change, and tt has not been rerun with it.
 
 At ff the 320 MHz line is still 189 ps short in band 7 at vcal, so its lock search starts from further off
 than at tt and may take more rounds. The whole ff corner has not been run with these changes.
