@@ -347,8 +347,10 @@ yet says so and names the bench; every such bench is on the pending list that CI
        there. The lock search now brackets that point on the charge alone (private run at tt: samples 1 to 3
        at +8.2, -20.4 and +130.3 ps), and sample 4, beyond T/4, is a failed lock. The cause is the pump's
        dump offset from its source-to-replica mismatch, 69.5 ps at 1 sigma; a rebuilt pump cut it to
-       14.0 ps but missed pump_mismatch over the corners and is not adopted (note "Pump: the loop's static
-       error under mismatch"; pending static_error_mismatch, dnl_mismatch, inl_mismatch).
+       14.0 ps but missed pump_mismatch over the corners, and longer up sources with twice the buffer
+       current met pump_mismatch everywhere but only reached 56.4 ps; neither is adopted, and the PFD's own
+       up-dn width spread is about 27 ps at 1 sigma (note "Pump: the loop's static error under mismatch";
+       pending static_error_mismatch, dnl_mismatch, inl_mismatch).
    * - R45
      - The line's off band plates float, and a deck's operating point leaves them anywhere.
      - minor

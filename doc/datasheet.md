@@ -305,14 +305,16 @@ whole window.
 | pump bench | tt | ss | ff |
 |---|---|---|---|
 | worst up-down mismatch, 0.5 to 1.3 V, 20 and 40 µA, at -40 / 85 °C (%) | 0.19 / 0.25 | 1.18 / 2.08 | 0.04 / 0.66 |
-| net charge behind the PFD at zero error, 0.5 / 0.9 / 1.3 V, -40 °C (ps) | 6.3 / -7.0 / -14.8 | -0.7 / -16.9 / -19.3 | 8.8 / -1.3 / -10.5 |
-| net charge as above, 85 °C (ps) | 3.1 / -5.4 / -11.2 | -2.2 / -10.6 / -13.0 | 5.3 / -1.8 / -8.5 |
+| net charge behind the PFD at zero error, 0.5 / 0.9 / 1.3 V, -40 °C (ps) | 20.5 / 17.6 / -0.4 | 27.4 / 34.5 / 4.4 | not rerun |
+| net charge as above, 85 °C (ps) | 18.2 / 16.9 / 8.3 | 26.0 / 30.7 / 15.7 | not rerun |
 | pump power at 20 / 40 µA, 85 °C (µW) | 179 / 289 | 154 / 258 | 212 / 329 |
 
-These are from `signoff sim signoff/maadll.toml pump --corner tt,ss,ff` at -40 and 85 °C on this
-revision's pump and bench. The net charge at zero error still moves with vctrl and passes the pump's 14 ps
-share of the static-error budget near the top of the window and at ss near 0.9 V. It comes from the switch
-edges, not from the DC mismatch, and the loop's static error at ss (11.2 ps) includes it.
+The mismatch and power rows are from `signoff sim signoff/maadll.toml pump --corner tt,ss,ff` at -40 and
+85 °C on the pump as drawn. The net charge rows were rerun behind the PFD at its power share (private
+pump bench runs build/pumpfix/drawn_tt and build/pumpfix/pump_drawn_ss, schematic), and ff was not rerun.
+The net charge at zero error moves with vctrl and with temperature, and near 0.9 V it is now above the
+pump's 14 ps share of the static-error budget at tt and ss. Since the DC mismatch stays under 2.1%, it
+comes from the switching transients. The loop's own static error is read by the loop bench.
 
 ### Phase sampler and window comparators (R32)
 
