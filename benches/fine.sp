@@ -210,9 +210,23 @@ cw_phase15 phase15 0 3f
 + v(xinit.d8)={vdd*14/22} v(xinit.d9)={vdd*13/22} v(xinit.d10)={vdd*12/22} v(xinit.vcal)={vdd*11/22} v(xinit.d12)={vdd*10/22} v(xinit.d13)={vdd*9/22} v(xinit.d14)={vdd*8/22}
 + v(xinit.d15)={vdd*7/22} v(xinit.d16)={vdd*6/22} v(xinit.d17)={vdd*5/22} v(xinit.d18)={vdd*4/22} v(xinit.d19)={vdd*3/22} v(xinit.d20)={vdd*2/22} v(xinit.d21)={vdd*1/22}
 
-* The interpolators' band plates float on their off switches in the bands not chosen, so the operating
-* point alone does not fix them. They are held at 0 V, where the whole deck's search left them (note "Line
-* and interpolator bench: the band plates in the operating point"). The line's plates have keepers.
+* The bottom plates of the line's band capacitors float on their off switches in the bands not chosen,
+* so the operating point alone does not fix them: one search path left them at 0 V and another at 1.69 V,
+* where the capacitors barely load the line and every tap came up to 12 ps early. They are held at 0 V,
+* where the whole deck's search left them. That suits a plate whose cell output is low at the operating
+* point. A plate whose output is high is pushed about 0.7 V below ground at the first fall and is still
+* creeping up after 15 ns, where power-up would have left it near 1.6 V; the right start is open (note
+* "Line and interpolator bench: the band plates in the operating point").
+.ic v(xline.xcell0.s0p)=0 v(xline.xcell0.s0n)=0 v(xline.xcell0.s1p)=0 v(xline.xcell0.s1n)=0 v(xline.xcell0.s2p)=0 v(xline.xcell0.s2n)=0
++ v(xline.xcell1.s0p)=0 v(xline.xcell1.s0n)=0 v(xline.xcell1.s1p)=0 v(xline.xcell1.s1n)=0 v(xline.xcell1.s2p)=0 v(xline.xcell1.s2n)=0
++ v(xline.xcell2.s0p)=0 v(xline.xcell2.s0n)=0 v(xline.xcell2.s1p)=0 v(xline.xcell2.s1n)=0 v(xline.xcell2.s2p)=0 v(xline.xcell2.s2n)=0
++ v(xline.xcell3.s0p)=0 v(xline.xcell3.s0n)=0 v(xline.xcell3.s1p)=0 v(xline.xcell3.s1n)=0 v(xline.xcell3.s2p)=0 v(xline.xcell3.s2n)=0
++ v(xline.xcell4.s0p)=0 v(xline.xcell4.s0n)=0 v(xline.xcell4.s1p)=0 v(xline.xcell4.s1n)=0 v(xline.xcell4.s2p)=0 v(xline.xcell4.s2n)=0
++ v(xline.xcell5.s0p)=0 v(xline.xcell5.s0n)=0 v(xline.xcell5.s1p)=0 v(xline.xcell5.s1n)=0 v(xline.xcell5.s2p)=0 v(xline.xcell5.s2n)=0
++ v(xline.xcell6.s0p)=0 v(xline.xcell6.s0n)=0 v(xline.xcell6.s1p)=0 v(xline.xcell6.s1n)=0 v(xline.xcell6.s2p)=0 v(xline.xcell6.s2n)=0
++ v(xline.xcell7.s0p)=0 v(xline.xcell7.s0n)=0 v(xline.xcell7.s1p)=0 v(xline.xcell7.s1n)=0 v(xline.xcell7.s2p)=0 v(xline.xcell7.s2n)=0
++ v(xline.xcell8.s0p)=0 v(xline.xcell8.s0n)=0 v(xline.xcell8.s1p)=0 v(xline.xcell8.s1n)=0 v(xline.xcell8.s2p)=0 v(xline.xcell8.s2n)=0
+* The interpolators' band plates float the same way and are held at 0 V too.
 .ic v(xinterp.s0a)=0 v(xinterp.s1a)=0 v(xinterp.s2a)=0 v(xinterp.s0b)=0 v(xinterp.s1b)=0 v(xinterp.s2b)=0 v(xinterp.s0m)=0 v(xinterp.s1m)=0 v(xinterp.s2m)=0 v(xinterp8.s0a)=0 v(xinterp8.s1a)=0 v(xinterp8.s2a)=0 v(xinterp8.s0b)=0 v(xinterp8.s1b)=0 v(xinterp8.s2b)=0 v(xinterp8.s0m)=0 v(xinterp8.s1m)=0 v(xinterp8.s2m)=0
 
 * Where the operating point search starts, written by the bench (meas/fine_bench.cpp): gmin stepping

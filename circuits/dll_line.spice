@@ -33,17 +33,6 @@ XMs1p s1p band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMs2p s2p band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 16 ps
 Cw_op op vss 2f $ estimated wire load
 
-* plate keepers on op
-* Each off plate hangs on a pseudo-resistor to the output it faces, so it sits at the output's level in
-* the operating point and then rides with it through the MIM, inside the rails. Back to back with their
-* gates on the middle node, one device is always at zero gate drive and passes only its leakage.
-XMr0p s0p k0p k0p k0p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ body on the middle node, in its own well
-XMq0p op k0p k0p k0p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMr1p s1p k1p k1p k1p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq1p op k1p k1p k1p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMr2p s2p k2p k2p k2p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq2p op k2p k2p k2p sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * band capacitors on on
 XC0n on s0n sky130_fd_pr__cap_mim_m3_1 w=1 l=1 $ as XC0p
 XC1n on s1n sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15 $ as XC1p
@@ -52,14 +41,6 @@ XMs0n s0n band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMs1n s1n band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMs1p
 XMs2n s2n band2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XMs2p
 Cw_on on vss 2f $ estimated wire load
-
-* plate keepers on on
-XMr0n s0n k0n k0n k0n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMr0p
-XMq0n on k0n k0n k0n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMr1n s1n k1n k1n k1n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq1n on k1n k1n k1n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMr2n s2n k2n k2n k2n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMq2n on k2n k2n k2n sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends dll_line_cell
 

@@ -53,8 +53,8 @@ constexpr double lock_ceiling = 10 * ps;
 constexpr double runt_fraction = 0.4;
 constexpr double lock_target = 0.5 * ps;
 constexpr int lock_rounds = 12;
-constexpr double pump_gain_guess = 19e-6;  // C a period for each second of loop error, tt in both modes
-constexpr double probe_min = lock_target;
+constexpr double pump_gain_guess = 16e-6;  // C a period for each second of loop error, tt at 640 MHz
+constexpr double probe_min = 2 * ps;
 constexpr double probe_max = 200 * ps;
 constexpr double guess_step = 0.15;       // V, largest move of one lock round
 constexpr double mix_lead = 20 * ps;
@@ -196,31 +196,40 @@ const char* const scratch_start =
     "* no earlier operating point: gmin stepping from the start\n"
     ".options noopiter\n";
 
-// The runs with the whole PFD keep a start of their own, and so does each mode, and the first run of each goes
-// to gmin stepping as well. Started from the other runs' point without the PFD's own nodes, the first whole-PFD
-// run failed the direct iteration anyway and reached its operating point after about 60 s, against about 37 s
-// from the start. At ff and -40 C the 640 MHz point failed it for every 320 MHz run, which then took 124 to
-// 136 s against 57 to 66 s at tt.
+// The runs with the whole PFD keep a start of their own. Their first run starts from the other runs' point
+// without the stand-in gates' nodes, which that deck does not have.
+std::string without_stand_ins(const std::string& nodeset)
+{
+    std::istringstream lines(nodeset);
+    std::ostringstream out;
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.find("(pfd_") == std::string::npos) out << line << "\n";
+    return out.str();
+}
 
 struct Runner {
     const BenchEnv& env;
     bool sample = false;
     int runs = 0;
-    std::map<std::pair<bool, bool>, std::string> op_start;  // by whole PFD and half rate
+    std::string op_start[2] = {scratch_start, scratch_start};
+    bool have_nodeset[2] = {false, false};
 
     std::vector<Table> run(const std::vector<RunSpec>& specs)
     {
         std::vector<DeckJob> jobs;
         for (const auto& spec : specs) {
             jobs.push_back(deck_job(spec, env));
-            const auto start = op_start.find({spec.whole_pfd, spec.mode->half});
-            jobs.back().files["fine_op_start.inc"] = start == op_start.end() ? scratch_start : start->second;
+            jobs.back().files["fine_op_start.inc"] = op_start[spec.whole_pfd];
         }
         const auto results = run_decks(env, jobs, fine_workers(jobs.size(), sample));
         runs += static_cast<int>(jobs.size());
         for (std::size_t k = 0; k < specs.size(); ++k) {
-            const std::pair<bool, bool> form{specs[k].whole_pfd, specs[k].mode->half};
-            if (op_start.count(form) == 0) op_start[form] = operating_point_nodeset(results[k].output);
+            const int form = specs[k].whole_pfd;
+            if (have_nodeset[form]) continue;
+            op_start[form] = operating_point_nodeset(results[k].output);
+            have_nodeset[form] = true;
+            if (form == 0 && !have_nodeset[1]) op_start[1] = without_stand_ins(op_start[0]);
         }
         std::vector<Table> tables;
         for (const auto& spec : specs) tables.push_back(read_table_file(env.dir + "/" + spec.name + "/fine_run.dat"));
@@ -302,7 +311,6 @@ struct Operating {
     double charge = 0;      // C a period, net charge of the pump at vctrl
     double residual = 0;    // s, charge over the pump's gain, how far the error is from zero charge
     bool measured = false;  // the band search ran the chosen band at vcal, and error is its reading
-    bool estimated = false; // error is extrapolated from the two bands above the chosen one
 };
 
 RunSpec held_run(const std::string& name, const Mode& mode, int band, double vhold, bool calibrate)
@@ -365,15 +373,6 @@ std::vector<Operating> find_bands(Runner& runner, const std::vector<Mode>& modes
         point.vcal = vcal[m].count(point.band) ? vcal[m][point.band] : vcal[m].begin()->second;
         point.measured = error[m].count(point.band) > 0;
         point.error = point.measured ? error[m][point.band] : 0;
-
-        // Band 0 at vcal is not run, so its error is taken on from bands 1 and 2 (at tt and 640 MHz +100 ps
-        // against +84 ps in the lock run). That only aims the first lock run.
-        const auto next = error[m].find(point.band + 1);
-        const auto after = error[m].find(point.band + 2);
-        if (!point.measured && next != error[m].end() && after != error[m].end() && std::fabs(next->second) < modes[m].period / 4) {
-            point.error = 2 * next->second - after->second;
-            point.estimated = true;
-        }
         result.push_back(point);
     }
     return result;
@@ -431,7 +430,7 @@ void find_locks(Runner& runner, std::vector<Mode>& modes, std::vector<Operating>
             double v = points[m].vcal;
             const auto close = near(tried[m], mode);
             if (tried[m].empty()) {
-                if (points[m].measured || points[m].estimated) v = slope_guess({points[m].vcal, points[m].error}, mode);
+                if (points[m].measured) v = slope_guess({points[m].vcal, points[m].error}, mode);
             } else if (close.empty() || std::fabs(tried[m].back().error) > mode.period / 4) {
                 std::vector<std::pair<double, double>> errors;
                 for (const auto& point : tried[m]) errors.push_back({point.vctrl, point.error});
@@ -783,7 +782,7 @@ int fine_bench(const BenchEnv& env)
     std::vector<Mode> modes{{false, 1562.5 * ps}};
     if (!short_form) modes.push_back({true, 3125 * ps});
 
-    Runner runner{env, sample, 0, {}};
+    Runner runner{env, sample, 0};
     auto points = find_bands(runner, modes);
     find_locks(runner, modes, points);
     for (std::size_t m = 0; m < modes.size(); ++m) {
