@@ -354,13 +354,11 @@ yet says so and names the bench; every such bench is on the pending list that CI
    * - R45
      - The line's off band plates float, and a deck's operating point leaves them anywhere.
      - minor
-     - Each plate hangs on a pseudo-resistor (two lvt pfets back to back) to the output it faces, so it
-       starts at its output's level and rides with it inside the rails. A gated minimum keeper was tried
-       first and not adopted, since it cost about 11% of band 0's speed (note "Line: keepers on the band
+     - A gated minimum pfet keeper cost about 11% of band 0's speed. A pseudo-resistor (two lvt pfets back
+       to back) to the output each plate faces held every line row at tt, ss, ff and ss -40 °C, but the
+       CI run with it lost the 320 MHz lock at ff, so neither is adopted (note "Line: keepers on the band
        plates").
-     - Line bench at tt, ss, ff and ss -40 °C without any .ic on the line's plates; the fine bench no longer
-       holds them. Open at ss -40 °C, where the keepers leak less than gmin, and for the interpolators'
-       plates (pending line_band_plates).
+     - open (pending line_band_plates); the line and interpolator bench still holds the plates at 0 V.
    * - R46
      - The 320 MHz code phases were not converged in the simulator's step.
      - minor

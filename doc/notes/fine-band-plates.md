@@ -44,9 +44,6 @@ of them still drifting during the read windows. What that does to the code phase
 measured; a start with each plate at its output's operating voltage times the capacitive ratio is the next
 thing to try.
 
-The line's plates have since been given keepers to their outputs, and the deck no longer sets an `.ic` on
-them (note "Line: keepers on the band plates"). The interpolators' 18 plates are still held at 0 V.
-
 ## Open
 
 The same floating plates are in every deck that holds the line: the line bench, the loop benches, the

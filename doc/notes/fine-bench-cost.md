@@ -143,3 +143,11 @@ change, and tt has not been rerun with it.
 
 At ff the 320 MHz line is still 189 ps short in band 7 at vcal, so its lock search starts from further off
 than at tt and may take more rounds. The whole ff corner has not been run with these changes.
+
+## Taken out again
+
+The cuts above went into the clean-clone CI run on aa01dfd together with the band plate keepers (note
+"Line: keepers on the band plates"). That run missed midpoint_half at ff (10.401 ps against 10) and lost
+the 320 MHz loop's lock at ff, and the two changes were not separated, so both were taken out again and the
+bench runs the lock search described in the note "Line and interpolator bench". In that run the bench took
+3379 s of CPU at tt and 3419 s at ss.

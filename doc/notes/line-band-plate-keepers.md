@@ -3,11 +3,10 @@
 Every band capacitor in dll_line_cell has its bottom plate (s0p to s2p on op, s0n to s2n on on) on an nfet
 switch to vss. In the bands not chosen that switch is off, and without a keeper nothing else touches the
 plate, so its level is whatever the operating point search or the leakage leaves there (note "Line and
-interpolator bench: the band plates in the operating point"). The line now gives each plate a
-pseudo-resistor to the output it faces (attempt 2 below). An off plate sits at its output's level in the
-operating point and then rides with it through the MIM, inside the rails, and no deck sets an `.ic` on the
-line's plates. The first attempt, a gated pfet keeper, is kept here because it shows why the keeper must be
-weak.
+interpolator bench: the band plates in the operating point"). Two keepers have been tried. The second, a
+pseudo-resistor from each plate to the output it faces, held every line row, but it was taken out again
+after a CI run with it lost the 320 MHz lock at ff (see "Where it stands"), so the line's plates still
+float and the fine bench holds them at 0 V.
 
 ## Attempt 1: gated pfet to the output
 
@@ -140,7 +139,7 @@ in CI, and both are already pending.
 
 ## Attempt 2: pseudo-resistor to the output
 
-Each plate now has two pfet_01v8_lvt devices (0.42/0.35 um, the shortest lvt pfet) in series to the
+Each plate had two pfet_01v8_lvt devices (0.42/0.35 um, the shortest lvt pfet) in series to the
 output it faces, back to back, with both gates and both bodies on their shared middle node (k0p to k2p and
 k0n to k2n, each pair in an nwell of its own). Whatever the sign of the voltage across the pair, one device
 has zero gate drive, so the pair passes only that device's leakage. We tied it to the output rather than to
@@ -237,9 +236,17 @@ run of that bench (about 30 min at tt).
 
 ## Where it stands
 
-The line's band plates have pseudo-resistor keepers, every line row is met at tt, ss, ff and ss -40 C
-without any `.ic` on them, and at tt, ss and ff every off plate has a defined level inside the rails from
-the operating point on. Two things are open. At ss -40 C the keepers leak less than the simulator's gmin,
-so the high side's plates start at vdd/2 and their switches' junctions clamp them below ground, as
-without keepers. The interpolators' band plates still float, and the line and interpolator bench still
-holds them at 0 V. That bench has not been run with the line's keepers.
+The keepers of attempt 2 went into the clean-clone CI run on aa01dfd, with the line and interpolator
+bench's .ic on the line's plates taken out. Every line row held there (range_640 883.7 MHz at ss,
+tap_spacing 3.6 to 4.4 ps, tap_spacing_cold 5.14 ps), and at tt the loop's static error fell from 5.3 to
+1.8 ps and model_phase_step from 23.0 to 9.3%. At ff, however, the 320 MHz loop lost its lock. It held within
+10 ps from cycle 30 to 54, then vctrl fell by 50 mV within one cycle at cycle 55, the error reached +447 ps,
+and the loop came back only by cycle 72, so lock_half_rate read 0. The same run missed midpoint_half at ff
+(10.401 ps against 10). It also carried the fine bench's lock-search cuts (note "Line and interpolator
+bench: where a run's time went"), and the two were not separated, so both were taken out again. The line's
+plates float, and the fine bench holds them at 0 V as before.
+
+What is left to run is the 320 MHz loop at ff with the keepers alone, to see whether the jump on vctrl
+comes from the plates or from a race elsewhere (the PFD's start latch is the other candidate), and the
+interpolators' plates. At ss -40 C the keepers leak less than the simulator's gmin, so the high side's
+plates would start at vdd/2 there.
