@@ -66,6 +66,10 @@ a first gdstk drawing (layout/), DRC and LVS clean, but no bench simulates it ye
 | pfd_power, project row (mW) | at most 0.3, at tt | 0.285 | | | schematic, loop |
 The table's figures come from the clean-clone CI run on 90453c9 (schematic), which gave SIGNOFF OPEN in
 5461 s on 8 cores. Its fine, line and power figures are those of the run on 24556aa, on the same circuits.
+Those two commits were made in an earlier working tree whose history was not kept; the circuits and benches
+here were recovered from it. A later clean-clone CI run on aa01dfd, with band plate keepers in the line and
+cuts in the fine bench's lock search, lost the 320 MHz lock at ff, so both were taken out again (note
+"Line: keepers on the band plates").
 
 This revision takes clk_fine's fall from code c + 8 through a second mux pair, interpolator and edge
 combiner, puts a restoring stage behind each mux and slope stages ahead of each interpolator's mixing
