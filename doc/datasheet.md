@@ -8,7 +8,7 @@ Every figure in this datasheet comes either from the transistor schematic in ngs
 or from the C++ loop model, whose parameters are measured on the same schematic at the same corner in the
 same run. Each table says which. Unless a table says otherwise, the figures are from one run of
 `signoff run signoff/maadll.toml` by .ci/run on a clean clone (90453c9 or 24556aa, on the same circuits, for the power, loop, fine-code and landing rows, 81a70e4 elsewhere, as each table says), and the bench is
-named beside each. The pump, sampler, divider and bias_step figures of the project rows are from earlier runs and were not reread here. The corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R
+named beside each. The pump, sampler, divider and bias_step figures of the project rows are from earlier runs and were not reread here. The commits 90453c9 and 24556aa come from an earlier working tree whose history was not kept, and this revision's circuits and benches were recovered from it. The corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R
 and C) and ff (1.89 V, -40 °C, low R and C). The delay line has a first drawing, but no bench simulates it yet, so nothing here is extracted.
 
 ## Ports
