@@ -1,0 +1,20 @@
+# PFD: a long dn pulse in lock at ff and 320 MHz
+
+The clean-clone CI run on aa01dfd carried pseudo-resistor keepers on the line's band plates (note "Line:
+keepers on the band plates"). In that run the 320 MHz loop bench at ff locked within 10 ps by cycle 30 and
+held there until cycle 54. Then vctrl fell from 0.924 to 0.866 V between 203.5 and 206 ns, the error
+reached +447 ps, and the loop was back within 10 ps only at cycle 72, so lock_half_rate read 0.
+
+The pump's supply current shows a single dn pulse about 2.5 ns long, most of a 3.125 ns period. Nothing
+in the line called for it. tap 0 and tap 8 rose together at 202.377 ns and again at 205.518 ns, tap 7
+(the PFD's early feedback) at 201.980 ns, and clk_logic rose at 202.040 ns. The pulse starts about 1.2 ns
+after the rising edges, close to the taps' falling edges, so the PFD seems to have taken a wrong event
+there rather than a phase error. We read this from the run's core_run.dat (supply currents, taps, vctrl
+and clk_logic). The PFD's inner nodes were not saved, so the cause is not traced. The start latch and the
+gated synchroniser clock added when the PFD was brought to its power share (note "PFD power brought to its
+share") are the first suspects, because the same PFD locked at ff without the keepers in the run on
+90453c9.
+
+The keepers only move the line's edges by a few ps. A PFD that slips on such a change may also slip in
+silicon, so the keepers were taken out and this stays open (pending pfd_half_rate_slip) until the PFD's
+nodes are read through the same cycle.
