@@ -18,3 +18,14 @@ share") are the first suspects, because the same PFD locked at ff without the ke
 The keepers only move the line's edges by a few ps. A PFD that slips on such a change may also slip in
 silicon, so the keepers were taken out and this stays open (pending pfd_half_rate_slip) until the PFD's
 nodes are read through the same cycle.
+
+## Rerun with the PFD's nodes saved
+
+We reran the CI run's own deck (its header, cells and clock files, with the keepers) with the PFD's inner
+nodes added to the saved vectors (private run build/slip). It did not repeat the CI run's trajectory. It
+held vctrl near 0.912 V from 150 ns on, where the CI run held 0.923 V, and gave no dn pulse longer than
+382 ps after the start (the longest three came at 37 to 43 ns, while the loop was still pulling in). So
+the slip depends on something we have not pinned down between the two runs, and it could not be caught
+with the PFD's nodes saved. The same bench on the line without keepers (private run build/revert,
+`signoff sim signoff/maadll.toml loop_half --corner ff`) locked with a static error of 0.685 ps and a
+20-cycle mean that moved by 0.63 ps.
