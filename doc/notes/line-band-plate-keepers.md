@@ -243,9 +243,9 @@ tap_spacing 3.6 to 4.4 ps, tap_spacing_cold 5.14 ps), and at tt the loop's stati
 10 ps from cycle 30 to 54, then vctrl fell by 50 mV within one cycle at cycle 55, the error reached +447 ps,
 and the loop came back only by cycle 72, so lock_half_rate read 0. The same run missed midpoint_half at ff
 (10.401 ps against 10). It also carried the fine bench's lock-search cuts (note "Line and interpolator
-bench: where a run's time went"). Those do not touch the 320 MHz loop bench, so the lock loss came with
-the keepers, through a long dn pulse of the PFD with no phase error behind it (note "PFD: a long dn pulse
-in lock at ff and 320 MHz"). midpoint_half was not separated between the two, so both were taken out again. The line's
+bench: where a run's time went"). Those do not touch the 320 MHz loop bench. The lock was lost through a long dn pulse of the PFD with no
+phase error behind it, which a rerun of the same deck did not repeat, while the line without keepers
+locks there (note "PFD: a long dn pulse in lock at ff and 320 MHz"). midpoint_half was not separated between the two, so both were taken out again. The line's
 plates float, and the fine bench holds them at 0 V as before.
 
 What is left to run is the 320 MHz loop at ff with the keepers alone, to see whether the jump on vctrl
