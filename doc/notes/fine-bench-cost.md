@@ -62,9 +62,9 @@ A mismatch sample draws its random device values in the deck's order, so cutting
 sample a different draw: sample 5's vcal moved from 0.8991 to 0.9057 V and its band 1 error at vcal from
 +58.9 to +39.4 ps.
 
-## Where a tt run's CPU goes, and the lock search
+## Where a tt run's CPU goes, and a trial of lock-search cuts
 
-We ran the bench at tt and 27 °C before and after the cuts below (build/cost/tt and build/cost/tt_after,
+We ran the bench at tt and 27 °C before and after the cuts below, which were later taken out (see the last section) (build/cost/tt and build/cost/tt_after,
 schematic, two runs side by side). The bench's own CPU count (cpu_s) fell from 3024 s to 2859 s, its runs
 from 20 to 19 and its wall time from 1683 s to 1589 s. Each ngspice run takes one core, so the table
 gives each phase's time from its runs' file times, which add up to within 6 s of cpu_s.
@@ -83,18 +83,18 @@ The walk takes over half of the CPU. Its time points are set by the 31 ps ceilin
 232 ns has about 7,500), and a code takes one load period of eight cycles, so nothing there was cut. The
 same holds for the other runs: every run of the deck costs about 30 to 40 ms a time point.
 
-What was cut is in the lock search.
+The trial cut three things in the lock search.
 
 - **The first run with the whole PFD.** It started from the other runs' operating point without the PFD's
   own nodes. The direct iteration failed from there, and gmin stepping took the run to its first time point
   after 62 to 66 s. From the start with noopiter, as a corner's first run does, it takes 36 to 38 s.
 - **Band 0's first point.** The band search never runs band 0, so the first lock run went to vcal itself,
-  84 ps from T at 640 MHz. Its error is now taken on from bands 1 and 2 (+100 ps), and the first point
-  lands 5 ps from T.
+  84 ps from T at 640 MHz. The trial took its error on from bands 1 and 2 (+100 ps), and the first point
+  landed 5 ps from T.
 - **The first probe.** The probe on the charge moved by at least 2 ps at a guessed pump gain of 16 µA. The
   runs read 18 to 19 µA in both modes, and at 320 MHz the lock point lay 1.1 ps away, so the 2 ps probe
-  overshot and a third round followed. The guess is 19 µA now and the smallest probe 0.5 ps, the lock
-  target, so 320 MHz ends in two rounds.
+  overshot and a third round followed. The trial guessed 19 µA with a smallest probe of 0.5 ps, the lock
+  target, so 320 MHz ended in two rounds.
 
 At 640 MHz the search still took three rounds, because the probe of 7.4 ps moved the line by only 6.3 ps
 and left 1.4 ps. The 320 MHz lock run costs about 140 s and the 640 MHz one 85 s, so the two together save
@@ -134,7 +134,7 @@ extremes moved by 0.13 percentage points or less.
 Part of ff's excess is the operating point. A private run at ff and -40 °C (build/cost/ff_probe, band search,
 stopped during the first lock round) shows every 320 MHz band run falling back to gmin stepping from the
 640 MHz runs' point and taking 124 to 136 s, against 57 to 66 s at tt. Its 640 MHz runs converged from that
-point and took 50 to 65 s, and every run had about 10% more time points than at tt. So each mode now keeps
+point and took 50 to 65 s, and every run had about 10% more time points than at tt. So the trial gave each mode
 an operating point of its own, for each PFD form. A second run (build/cost/ff_nodeset, band search only,
 stopped there) took 80 and 88 s for the 320 MHz band runs after the first, with no gmin stepping, and read
 band 7 at -189.0 ps against -188.5 ps. A whole ff corner has about nine such runs at 320 MHz. At tt every

@@ -63,8 +63,7 @@ static error e away from tap 8 - tap 0 = T, set by the PFD's input paths and the
 runs the whole-PFD deck at a held vctrl and reads, over edges 11 to 15, the mean loop error and the charge
 through vpump_sense a period. Its first point goes from the chosen band's run at vcal along the line's
 expected slope of two periods per volt to an error of zero (or runs vcal when band 0 was chosen without a
-run). While the line is more than T/4 off,
-the search steers on the error, as the band runs do, because out there the PFD's charge no longer tracks it
+run). While the line is more than T/4 off, the search steers on the error, as the band runs do, because out there the PFD's charge no longer tracks it
 (at ss and -40 °C it stayed near 4.2 fC a period while vctrl moved by 7 mV). Within T/4 the next point moves
 the way the charge pushes, by the error the charge is worth at a guessed pump gain of 16 µA (charge a period
 for each second of error, as read at tt), between 2 and 200 ps. Secant points on the charge follow until
