@@ -238,8 +238,9 @@ run of that bench (about 30 min at tt).
 
 The keepers of attempt 2 went into the clean-clone CI run on aa01dfd, with the line and interpolator
 bench's .ic on the line's plates taken out. Every line row held there (range_640 883.7 MHz at ss,
-tap_spacing 3.6 to 4.4 ps, tap_spacing_cold 5.14 ps), and at tt the loop's static error fell from 5.3 to
-1.8 ps and model_phase_step from 23.0 to 9.3%. At ff, however, the 320 MHz loop lost its lock. It held within
+tap_spacing 3.6 to 4.4 ps, tap_spacing_cold 5.14 ps), and at tt the loop's static error read 1.8 ps against 5.3 ps
+and model_phase_step 9.3% against 23.0%. That static error is read on a loop still settling, since its
+20-cycle mean still moved by 2.4 ps. At ff, however, the 320 MHz loop lost its lock. It held within
 10 ps from cycle 30 to 54, then vctrl fell by 50 mV within one cycle at cycle 55, the error reached +447 ps,
 and the loop came back only by cycle 72, so lock_half_rate read 0. The same run missed midpoint_half at ff
 (10.401 ps against 10). It also carried the fine bench's lock-search cuts (note "Line and interpolator
