@@ -20,12 +20,12 @@ $(BIN)/loop_meas: meas/loop_meas.cpp $(MEAS_SOURCES) $(MEAS_HEADERS)
 	$(CXX) $(CXXFLAGS) -Imeas -o $@ meas/loop_meas.cpp $(MEAS_SOURCES)
 
 # maadll_ctrl through Verilator, built next to BIN so that private builds keep their own copy. Only the
-# controller adapter and the two benches that use it need the Verilated objects, and the test binary leaves
-# those three files out.
+# controller adapter and the three benches that use it need the Verilated objects, and the test binary leaves
+# those four files out.
 VERILATOR ?= verilator
 CTRL_DIR := $(BIN)/../ctrl_obj
 CTRL_LIBS := $(CTRL_DIR)/libVmaadll_ctrl.a $(CTRL_DIR)/libverilated.a
-VERILATED_SOURCES := model/ctrl_rtl.cpp model/model_bench.cpp model/logic_bench.cpp
+VERILATED_SOURCES := model/ctrl_rtl.cpp model/model_bench.cpp model/logic_bench.cpp meas/trial_bench.cpp
 
 $(CTRL_DIR)/libVmaadll_ctrl.a: $(RTL)
 	@mkdir -p $(BIN)
@@ -103,6 +103,22 @@ loop-half: deps all
 loop-gap: deps all
 	signoff sim $(CONFIG) loop_gap --corner tt -D bin=$(BIN)
 
+# Band search on the whole core with every stretch run in full, a recorded run outside CI. Each corner's
+# figures and per-run lines go to build/trial_full/CORNER.txt, and a corner that printed no calibrated
+# figure fails the target.
+TRIAL_CORNERS ?= tt
+TRIAL_FULL_DIR := $(BUILD)/trial_full
+
+.PHONY: trial-full
+trial-full: all
+	-signoff sim benches/core/trial_full.toml trial_full --corner $(TRIAL_CORNERS) --samples 0 -j 1 -D bin=$(BIN) \
+	  --out $(TRIAL_FULL_DIR)
+	@status=0; for corner in $$(echo $(TRIAL_CORNERS) | tr ',' ' '); do \
+	  log=$(TRIAL_FULL_DIR)/spec/trial_full/$$corner/command.log; \
+	  grep -E '^(trial bench:|run[0-9]+:|[a-z_]+ = )' $$log > $(TRIAL_FULL_DIR)/$$corner.txt 2>/dev/null; \
+	  grep -Eq '^calibrated = [01]$$' $(TRIAL_FULL_DIR)/$$corner.txt || { echo "FAIL: no trial_full figures at $$corner"; status=1; }; \
+	done; exit $$status
+
 # Whole-core fine walk at tt and ss and the jitter estimate, recorded runs outside CI; the notes "Fine walk
 # on the whole core" and "Random jitter estimate at the slow corner" hold their last figures. The whole-core
 # walk cross-checks the code phases of the line and interpolator bench, which gives the fine rows in CI.
@@ -121,6 +137,13 @@ noise: deps all
 # PFD at the slow corner, offsets 0 and +-0.1 ns
 pfd-ss:
 	signoff sim $(CONFIG) pfd --corner ss
+
+# Net charge a cycle behind the PFD at zero phase error, and bias_init's presets, at every corner and both ends
+# of the temperature range: a recorded run outside CI, since no row reads these figures (note "Pump bench:
+# its transients left CI" holds the last figures)
+.PHONY: pump-transient
+pump-transient:
+	signoff sim $(CONFIG) pump_transient --corner tt,ss,ff --at temp=-40,85 --out $(BUILD)/pump_transient
 
 signoff: all
 	signoff run $(CONFIG)

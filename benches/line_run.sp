@@ -1,7 +1,11 @@
 * line bench run, one transient or the bias sweep, ref_buffer with line_bias and dll_line
-* vc, per, b0 to b2 and tstop come from the bench, and sweep=1 asks for the bias sweep instead
+* vc, per, b0 to b2 and tstop come from the bench, and sweep=1 asks for the bias sweep instead. edge_stop=1 ends
+* the run once tap 0's first rising edge has reached tap 8, for runs that trace that edge with the clock held high
+* to their end, whose stop time only bounds the slowest line.
 .csparam sweep={sweep}
 .csparam tstop={tstop}
+.csparam edge_stop={edge_stop}
+.csparam stop_level={0.8*vdd}
 
 * supplies, one per block
 vdd vdd 0 {vdd}
@@ -80,6 +84,9 @@ if sweep > 0
   echo "ib_1v1_ua = $&ib11"
   echo "ib_1v3_ua = $&ib13"
 else
+  if edge_stop > 0
+    stop when v(tap8a) > $&stop_level
+  end
   tran 10p $&tstop
   wrdata line_run.dat v(tap0a) v(tap1a) v(tap2a) v(tap3a) v(tap4a) v(tap5a) v(tap6a) v(tap7a) v(tap8a) v(ref_p) v(ref_n) i(vdd) i(vddr) i(vddb) i(vddq)
 end

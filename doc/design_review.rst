@@ -8,7 +8,8 @@ and the specification, done by reading only. R23 to R27 came from reading the fi
 netlists and waveforms, and R28 to R32 from a reading of the plan of the calibration work against the
 landed blocks. R33 to R41 came from reading the calibrated loop, the fine path and the first drawn slice,
 with a few runs at conditions CI does not use, and R42 to R48 from reading the fine path in CI with runs at
-ss, 1.71 V and -40 °C and on a further draw of mismatch seeds. All are handled as the table says. Each row gives the
+ss, 1.71 V and -40 °C and on a further draw of mismatch seeds, and R49 from a transistor run of the
+whole core through the band search at 640 MHz. All are handled as the table says. Each row gives the
 failing case, its severity, the fix, and the run or test that covers it. A row whose bench is not built
 yet says so and names the bench; every such bench is on the pending list that CI prints.
 
@@ -183,7 +184,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - The loop benches take band and preset from the line fit of their own script, one transistor run a
        corner carries the phase step, the lock and the frequency step, and .ci/run prints its wall time.
-     - loop, loop_half and loop_gap are command benches with no search runs (204, 284 and 266 ns of transient). .ci/run prints its wall time on every run. The line bench now reads the 0.5 V edge only and the pump bench skips its powered AC operating point, and the decks of the loop and finepath benches use KLU, which halves their CPU time. The last clean-clone CI took 4407 s on 8 cores. That run holds no fine, coarse or noise bench and no flow yet, and the first fine bench took about an hour a run, so ci_time stays pending.
+     - loop, loop_half and loop_gap are command benches with no search runs (204, 284 and 266 ns of transient). .ci/run prints its wall time on every run. The line bench now reads the 0.5 V edge only and the pump bench skips its powered AC operating point, and the decks of the loop and finepath benches use KLU, which halves their CPU time. The clean-clone CI run on f6b69d2 took 5685 s on 8 cores, its long pole the line and interpolator bench at ff (4129 s), with no coarse or noise bench and no flow yet, so ci_time stays pending.
    * - R27
      - The pump's up-down mismatch reaches −21.5% at ss, 40 µA and 1.3 V because the up cascode runs
        out of headroom.
@@ -389,3 +390,9 @@ yet says so and names the bench; every such bench is on the pending list that CI
        5.13 ps at ss, 1.71 V and -40 °C (row tap_spacing_cold); a private run at ff, 1.71 V and 85
        °C gave 5.4 ps. The skew row that the finding asked for is not added, because the line needs tens of
        ps of lag there (pending ref_skew_row).
+   * - R49
+     - At 640 MHz the first trial (band 4 at vcal) loses its pulses after tap 6, which stops clk_logic and
+       calibration.
+     - serious
+     - Search upward from band 0, skipped when tap 6 is high at the window top.
+     - directed checks, logic and trial benches.

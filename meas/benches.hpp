@@ -16,9 +16,11 @@ int fine_bench(const BenchEnv& env);                   // line and interpolator 
 int fine_core_bench(const BenchEnv& env);              // whole transistor core walked through the fine codes
 int logic_bench(const BenchEnv& env);                  // maadll_ctrl closed around the model
 int line_bench(const BenchEnv& env);                   // line delay over bands and vctrl, lock points, tap spacing
+int trial_bench(const BenchEnv& env);                  // band search on the whole transistor core, one run a stretch
 
 // The model's figures from a block file that an earlier model bench wrote, with no simulation: for design
 // studies only, since a bench's figures must come from its own characterisation.
 int model_report(const std::string& params_file);
+int logic_report(const std::string& params_file);
 
 }  // namespace maadll

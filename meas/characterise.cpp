@@ -5,13 +5,17 @@
 #include <algorithm>
 #include <array>
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <functional>
+#include <future>
+#include <limits>
 #include <map>
 #include <sstream>
 #include <string>
 #include <vector>
 
+#include "loop_model.hpp"
 #include "waveform.hpp"
 
 namespace maadll::characterise_detail {
@@ -55,8 +59,58 @@ std::vector<double> vctrl_grid()
     return {0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4};
 }
 
-// line_delay.sp prints delay_bB_pK for band B at grid point K
-void read_line(const SpiceResult& run, const std::vector<double>& grid, BlockParams& params)
+// Line length in periods past which a band's pulses miss tap, from the loss runs: the line length of each run
+// (periods) and the last tap that passed its pulses. The length is the middle of the longest line that reached
+// the tap and the shortest that did not. Runs near the limit can disagree by a few percent, and then the
+// middle of their overlap is taken. A band that reached the tap in every run gets its longest run, and one
+// that reached it in none its shortest, the most the runs can say.
+double fit_loss_length(const std::vector<double>& lengths, const std::vector<int>& reach, int tap)
+{
+    if (lengths.size() != reach.size() || tap < 1 || tap > 8) throw MeasError("pulse loss: bad tables");
+    double passed = 0;
+    double lost = std::numeric_limits<double>::infinity();
+    for (std::size_t run = 0; run < lengths.size(); ++run) {
+        if (reach[run] < 0 || reach[run] > 8) throw MeasError("pulse loss: a reach outside taps 0 to 8");
+        if (!(lengths[run] > 0)) throw MeasError("pulse loss: a line length not positive");
+        if (reach[run] >= tap)
+            passed = std::max(passed, lengths[run]);
+        else
+            lost = std::min(lost, lengths[run]);
+    }
+    if (lengths.empty()) throw MeasError("pulse loss: no runs");
+    if (!std::isfinite(lost)) return passed;
+    if (passed > 1.05 * lost)
+        throw MeasError("tap " + std::to_string(tap) + " passed pulses through " + text(passed) +
+                        " periods of line and lost them through " + text(lost));
+    return passed > 0 ? (passed + lost) / 2 : lost;
+}
+
+// vctrl below which a band passes the tap's pulses again, from the runs below lost_at, the highest grid point
+// that lost tap 6's pulses. below holds their vctrl in falling order and reach the last tap each passed. The
+// runs tell only pass or fail, so the edge is taken halfway between the first run that passes the tap and the
+// run above it, which failed. With no run passing, the loss goes down to 0 V and 0 is returned.
+double fit_loss_floor(double lost_at, const std::vector<double>& below, const std::vector<int>& reach, int tap)
+{
+    if (below.size() != reach.size() || tap < 1 || tap > 8) throw MeasError("pulse loss: bad floor tables");
+    double above = lost_at;
+    for (std::size_t run = 0; run < below.size(); ++run) {
+        if (reach[run] < 0 || reach[run] > 8) throw MeasError("pulse loss: a reach outside taps 0 to 8");
+        if (!(below[run] < above) || below[run] < 0) throw MeasError("pulse loss: floor runs not falling toward 0 V");
+        if (reach[run] >= tap) return (below[run] + above) / 2;
+        above = below[run];
+    }
+    return 0;
+}
+
+// line_delay.sp prints delay_bB_pK for band B at grid point K. Its loss runs at loss_period print reach_bB_pK
+// at grid points, and reach_bB_sN with the line length loss_bB_sN (periods) at the halvings between them.
+// lost_bB is the first grid point that lost tap 6. Below it the floor runs go up from 0 V: floor_bB_zero, then
+// floor_bB_pK from point 0 up, and stop after the first run that lost tap 6, so every run but the last kept it
+// and the last lost it unless it is the point just below the loss. The points not run are taken to lose it,
+// which the fit reads as the run above the highest passing one being the next run up. Without loss runs (loss
+// false) no lost, reach or floor figure may be printed, and the loss tables stay zero with pulse_loss false.
+void read_line(const SpiceResult& run, const std::vector<double>& grid, double loss_period, bool loss,
+               BlockParams& params)
 {
     for (int band = 0; band < band_count; ++band) {
         auto& delays = params.line_delay[band];
@@ -71,6 +125,87 @@ void read_line(const SpiceResult& run, const std::vector<double>& grid, BlockPar
             if (!(params.line_delay[band][point] > params.line_delay[band - 1][point]))
                 fail(run, "band " + std::to_string(band) + " is not slower than band " + std::to_string(band - 1) +
                               " at " + text(grid[point]) + " V");
+
+    params.pulse_loss = loss;
+    if (!loss) {
+        for (const auto& [name, value] : run.figures)
+            if (name.rfind("reach_", 0) == 0 || name.rfind("floor_", 0) == 0 || name.rfind("loss_", 0) == 0 ||
+                name.rfind("lost_", 0) == 0)
+                fail(run, name + " printed although the loss runs were left out");
+        params.loss_tap8.fill(0);
+        params.loss_tap6.fill(0);
+        params.loss_floor8.fill(0);
+        params.loss_floor6.fill(0);
+        return;
+    }
+    for (int band = 0; band < band_count; ++band) {
+        std::vector<double> lengths;
+        std::vector<int> reach;
+        const auto add = [&](const std::string& reach_name, double length) {
+            const double value = finite(run, reach_name);
+            if (value != std::floor(value) || value < 0 || value > 8) fail(run, reach_name + " is not a tap");
+            lengths.push_back(length);
+            reach.push_back(static_cast<int>(value));
+        };
+        const std::string prefix = "_b" + std::to_string(band);
+        for (std::size_t point = 0; point < grid.size(); ++point) {
+            const std::string name = "reach" + prefix + "_p" + std::to_string(point);
+            if (run.figures.count(name) != 0) add(name, params.line_delay[band][point] / loss_period);
+        }
+        for (int step = 1; run.figures.count("reach" + prefix + "_s" + std::to_string(step)) != 0; ++step)
+            add("reach" + prefix + "_s" + std::to_string(step), finite(run, "loss" + prefix + "_s" + std::to_string(step)));
+
+        // floor runs, from 0 V up through the grid points below the loss
+        int lost_at = -1;
+        if (run.figures.count("lost" + prefix) != 0) {
+            const double value = finite(run, "lost" + prefix);
+            if (value != std::floor(value) || value < 0 || value >= static_cast<double>(grid.size()))
+                fail(run, "lost" + prefix + " is not a grid point");
+            lost_at = static_cast<int>(value);
+        }
+        std::vector<double> rising;
+        std::vector<int> rising_reach;
+        const std::string zero = "floor" + prefix + "_zero";
+        if (run.figures.count(zero) != 0) {
+            rising.push_back(0);
+            rising_reach.push_back(static_cast<int>(finite(run, zero)));
+            for (int point = 0; point < lost_at; ++point) {
+                const std::string name = "floor" + prefix + "_p" + std::to_string(point);
+                if (run.figures.count(name) == 0) break;
+                rising.push_back(grid[point]);
+                rising_reach.push_back(static_cast<int>(finite(run, name)));
+            }
+        }
+        for (std::size_t point = rising.empty() ? 0 : rising.size() - 1; point < grid.size(); ++point)
+            if (run.figures.count("floor" + prefix + "_p" + std::to_string(point)) != 0)
+                fail(run, "floor" + prefix + "_p" + std::to_string(point) + " does not follow the floor walk");
+        if (lost_at >= 0) {
+            const std::string lost = "reach" + prefix + "_p" + std::to_string(lost_at);
+            if (run.figures.count(lost) == 0 || finite(run, lost) >= 6)
+                fail(run, "band " + std::to_string(band) + ": lost" + prefix + " names a point that kept tap 6");
+            if (rising.empty()) fail(run, "band " + std::to_string(band) + ": no floor run below the loss");
+            for (std::size_t k = 0; k + 1 < rising.size(); ++k)
+                if (rising_reach[k] < 6) fail(run, "band " + std::to_string(band) + ": the floor walk went on past a run that lost tap 6");
+            if (rising_reach.back() >= 6 && static_cast<int>(rising.size()) - 1 != lost_at)
+                fail(run, "band " + std::to_string(band) + ": the floor walk stopped on a run that kept tap 6");
+        } else if (!rising.empty()) {
+            fail(run, "band " + std::to_string(band) + ": floor runs with no loss above them");
+        }
+        // the fit takes them in falling order, below the loss
+        const std::vector<double> below(rising.rbegin(), rising.rend());
+        const std::vector<int> below_reach(rising_reach.rbegin(), rising_reach.rend());
+
+        try {
+            params.loss_tap8[band] = fit_loss_length(lengths, reach, 8);
+            params.loss_tap6[band] = fit_loss_length(lengths, reach, 6);
+            if (lost_at >= 0) {
+                params.loss_floor8[band] = fit_loss_floor(grid[lost_at], below, below_reach, 8);
+                params.loss_floor6[band] = fit_loss_floor(grid[lost_at], below, below_reach, 6);
+            }
+        } catch (const MeasError& error) {
+            fail(run, "band " + std::to_string(band) + ": " + error.what());
+        }
+    }
 }
 
 // pump_current.sp prints the sweep as vctrl_pK, bias_pK, up_pK and down_pK, and the grid points are
@@ -97,6 +232,23 @@ void read_pump(const SpiceResult& run, const std::vector<double>& grid, BlockPar
             params.pump_down.push_back(positive(run, "down" + suffix));
         }
     }
+}
+
+// pump_hold.sp holds dn from inside the window and prints the charge drawn from the filter (negative) and the
+// area under vctrl from below_at, where vctrl left the window, to the end. Their ratio is the conductance that
+// drains the filter as the held pump and the other loads on vctrl do. plate_low is the lowest the switched
+// plates' lower node went, where their off switches clamp it.
+void read_hold(const SpiceResult& run, BlockParams& params)
+{
+    // below_at stays at -1 when vctrl never left the window
+    positive(run, "below_at");
+    const double charge = finite(run, "charge");
+    const double area = positive(run, "area");
+    if (!(charge < 0)) fail(run, "no charge drawn from the filter below the window");
+    params.hold_conductance = -charge / area;
+    const double plate_low = finite(run, "plate_low");
+    if (!(plate_low < -0.1)) fail(run, "the switched plates did not clamp");
+    params.plate_clamp = -plate_low;
 }
 
 void read_filter(const SpiceResult& run, BlockParams& params)
@@ -266,6 +418,17 @@ namespace {
 constexpr double line_top_guess = 1e-9;
 constexpr int line_tries = 4;
 constexpr double period_640 = 1562.5e-12;
+// Pulse loss is looked for only where the line is longer than loss_from periods at 640 MHz. Each run is
+// loss_cycles periods long and the taps' rises are counted over its last loss_count periods. loss_steps
+// halvings of the 0.1 V grid step find tap 6's limit to about 1% of a period.
+constexpr double loss_from = 1.1;
+constexpr int loss_cycles = 16;
+constexpr int loss_count = 6;
+constexpr int loss_steps = 3;
+constexpr double no_loss_from = 1000;
+// The held dn starts near the 640 MHz lock point and lasts as long as the clock gap of the logic bench.
+constexpr double hold_start = 0.9;
+constexpr double hold_stop = 100e-9;
 constexpr double pfd_large = 30e-12;
 const std::vector<double> pfd_probes{3e-12, 6e-12, 12e-12, 24e-12};
 // The PFD's pulse widths still move by about 6 ps from cycle 3 to 4 at ss after the start, so the
@@ -284,43 +447,71 @@ BlockParams characterise(const BenchEnv& env, const Parts& parts)
     const auto grid = vctrl_grid();
 
     if (parts.line || parts.pump) params.vctrl = grid;
+    std::future<std::vector<SpiceResult>> line_runs;
 
     if (parts.line) {
+        // One deck a band, all eight side by side (a line deck peaks at about 0.5 GB). Without the loss runs
+        // loss_from lies past any line, so the loss walk finds no point to start from.
         std::map<std::string, std::string> settings{{"top_guess", text(line_top_guess)},
-                                                    {"tries_allowed", text(line_tries)}};
+                                                    {"tries_allowed", text(line_tries)},
+                                                    {"loss_period", text(period_640)},
+                                                    {"loss_from", text(parts.loss ? loss_from : no_loss_from)},
+                                                    {"loss_cycles", text(loss_cycles)},
+                                                    {"loss_count", text(loss_count)},
+                                                    {"loss_steps", text(loss_steps)}};
         for (std::size_t point = 0; point < grid.size(); ++point)
             settings["vctrl_" + std::to_string(point)] = text(grid[point]);
-        read_line(run_deck(env, "line_delay", "benches/blocks/line_delay.sp", settings, false), grid, params);
+        std::vector<DeckJob> jobs;
+        for (int band = 0; band < band_count; ++band) {
+            DeckJob job;
+            job.name = "line_delay_b" + std::to_string(band);
+            job.body_file = "benches/blocks/line_delay.sp";
+            job.params = settings;
+            job.params["line_band"] = std::to_string(band);
+            job.shared = true;
+            jobs.push_back(job);
+        }
+        const char* workers = std::getenv("MAADLL_WORKERS");
+        const int count = workers != nullptr && *workers != '\0' ? deck_workers(jobs.size()) : band_count;
+
+        // The line decks take the longest, so the other blocks' decks run beside them.
+        line_runs = std::async(std::launch::async, [&env, jobs, count] { return run_decks(env, jobs, count); });
     }
 
     if (parts.line || parts.pump) {
-        const auto run = run_deck(env, "pump_current", "benches/blocks/pump_current.sp",
-                                  {{"sweep_from", text(grid.front())},
-                                   {"sweep_to", text(grid.back())},
-                                   {"sweep_step", "0.1"}},
-                                  false);
+        const auto run = run_shared_deck(env, "pump_current", "benches/blocks/pump_current.sp",
+                                         {{"sweep_from", text(grid.front())},
+                                          {"sweep_to", text(grid.back())},
+                                          {"sweep_step", "0.1"}},
+                                         false);
         read_pump(run, grid, params, parts.line, parts.pump);
     }
 
+    if (parts.pump)
+        read_hold(run_shared_deck(env, "pump_hold", "benches/blocks/pump_hold.sp",
+                                  {{"start", text(hold_start)}, {"stop", text(hold_stop)}, {"below", text(window_low)}},
+                                  false),
+                  params);
+
     if (parts.bias_step)
-        params.bias_tau = read_bias_step(run_deck(env, "bias_step", "benches/bias_step.sp", {}, false));
+        params.bias_tau = read_bias_step(run_shared_deck(env, "bias_step", "benches/bias_step.sp", {}, false));
 
     if (parts.filter)
-        read_filter(run_deck(env, "filter", "benches/blocks/filter.sp", {{"bias", "0.9"}, {"frequency", "1e6"}}, false),
+        read_filter(run_shared_deck(env, "filter", "benches/blocks/filter.sp", {{"bias", "0.9"}, {"frequency", "1e6"}}, false),
                     params);
 
     if (parts.pfd) {
         // the search's own failures span several runs, so they name the first and the last
         int count = 0;
         const auto run = [&](double offset) {
-            const auto result = run_deck(env, "pfd_timing_" + std::to_string(count++), "benches/blocks/pfd_timing.sp",
-                                         {{"t_ref", "200p"},
-                                          {"period", text(period_640)},
-                                          {"offset", text(offset)},
-                                          {"first_cycle", text(pfd_first_cycle)},
-                                          {"last_cycle", text(pfd_last_cycle)},
-                                          {"max_step", "8p"}},
-                                         false);
+            const auto result = run_shared_deck(env, "pfd_timing_" + std::to_string(count++), "benches/blocks/pfd_timing.sp",
+                                                {{"t_ref", "200p"},
+                                                 {"period", text(period_640)},
+                                                 {"offset", text(offset)},
+                                                 {"first_cycle", text(pfd_first_cycle)},
+                                                 {"last_cycle", text(pfd_last_cycle)},
+                                                 {"max_step", "8p"}},
+                                                false);
             return read_pfd_run(result, pfd_first_cycle, pfd_last_cycle);
         };
         try {
@@ -334,24 +525,35 @@ BlockParams characterise(const BenchEnv& env, const Parts& parts)
     }
 
     if (parts.sampler) {
-        read_window(run_deck(env, "sampler_window", "benches/blocks/sampler_window.sp",
-                             {{"base", "400p"},
-                              {"period", text(period_640)},
-                              {"resolution", "5p"},
-                              {"max_step", "10p"},
-                              {"late_low", "0"},
-                              {"late_high", "320p"},
-                              {"early_low", "-320p"},
-                              {"early_high", "0"}},
-                             false),
+        read_window(run_shared_deck(env, "sampler_window", "benches/blocks/sampler_window.sp",
+                                    {{"base", "400p"},
+                                     {"period", text(period_640)},
+                                     {"resolution", "5p"},
+                                     {"max_step", "10p"},
+                                     {"late_low", "0"},
+                                     {"late_high", "320p"},
+                                     {"early_low", "-320p"},
+                                     {"early_high", "0"}},
+                                    false),
                     params);
-        read_thresholds(run_deck(env, "sampler_threshold", "benches/blocks/sampler_threshold.sp",
-                                 {{"sweep_from", "0.2"}, {"sweep_to", "1.6"}, {"coarse_step", "0.1"}}, false),
+        read_thresholds(run_shared_deck(env, "sampler_threshold", "benches/blocks/sampler_threshold.sp",
+                                        {{"sweep_from", "0.2"}, {"sweep_to", "1.6"}, {"coarse_step", "0.1"}}, false),
                         params);
     }
 
     if (parts.init)
-        read_init(run_deck(env, "init_preset", "benches/blocks/init_preset.sp", {{"stop", "600n"}}, false), params);
+        read_init(run_shared_deck(env, "init_preset", "benches/blocks/init_preset.sp", {{"stop", "600n"}}, false), params);
+
+    if (parts.line) {
+        // the eight runs' figures as one run's; each band prints only its own names besides line_runs
+        const auto runs = line_runs.get();
+        SpiceResult merged;
+        merged.deck = runs.front().deck + " to line_delay_b" + std::to_string(band_count - 1) + ".sp";
+        for (const auto& run : runs)
+            for (const auto& [name, value] : run.figures)
+                if (name != "line_runs") merged.figures[name] = value;
+        read_line(merged, grid, period_640, parts.loss, params);
+    }
 
     const bool absolute = !env.dir.empty() && env.dir.front() == '/';
     const std::string path = (absolute ? env.dir : env.root + "/" + env.dir) + "/blocks.txt";

@@ -9,6 +9,7 @@ namespace maadll {
 // Which blocks to measure; a part left out keeps its fields at zero (or empty).
 struct Parts {
     bool line = true;     // line_delay, bias_current, vctrl grid
+    bool loss = true;     // with line: the pulse-loss runs at 640 MHz (most of the line decks' time)
     bool pump = true;     // pump_up, pump_down
     bool bias_step = true;
     bool filter = true;
@@ -17,10 +18,12 @@ struct Parts {
     bool init = true;
 };
 
-// The band search and a bench's start point need the line table and vcal only.
+// The band search and a bench's start point need the line table and vcal only: no pulse-loss runs, since the
+// line is started within a tenth of a period of its lock.
 inline Parts line_and_presets()
 {
     Parts parts;
+    parts.loss = false;
     parts.pump = false;
     parts.bias_step = false;
     parts.filter = false;

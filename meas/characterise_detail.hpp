@@ -11,8 +11,12 @@
 namespace maadll::characterise_detail {
 
 std::vector<double> vctrl_grid();
-void read_line(const SpiceResult& run, const std::vector<double>& grid, BlockParams& params);
+void read_line(const SpiceResult& run, const std::vector<double>& grid, double loss_period, bool loss,
+               BlockParams& params);
+double fit_loss_length(const std::vector<double>& lengths, const std::vector<int>& reach, int tap);
+double fit_loss_floor(double lost_at, const std::vector<double>& below, const std::vector<int>& reach, int tap);
 void read_pump(const SpiceResult& run, const std::vector<double>& grid, BlockParams& params, bool bias, bool pump);
+void read_hold(const SpiceResult& run, BlockParams& params);
 void read_filter(const SpiceResult& run, BlockParams& params);
 double step_tau(double start, double final, double check, double area, double window);
 void read_init(const SpiceResult& run, BlockParams& params);

@@ -249,16 +249,40 @@ std::pair<std::string, std::string> gate_nets(bool mux_b, int tap)
     return {"p" + suffix, "n" + suffix};
 }
 
-int binary_band(const std::map<int, bool>& short_at, int bands)
+int upward_band(const std::map<int, bool>& long_at, int bands)
 {
-    if (bands < 2 || (bands & (bands - 1)) != 0) throw MeasError("band search: band count is not a power of two");
-    int band = 0;
-    for (int bit = bands / 2; bit > 0; bit /= 2) {
-        const auto found = short_at.find(band | bit);
-        if (found == short_at.end()) throw MeasError("band search: band " + std::to_string(band | bit) + " was not run");
-        if (found->second) band |= bit;
+    if (bands < 1) throw MeasError("band search: no bands");
+    for (int band = 0; band < bands; ++band) {
+        const auto found = long_at.find(band);
+        if (found == long_at.end()) throw MeasError("band search: band " + std::to_string(band) + " was not run");
+        if (found->second) return std::max(band - 1, 0);
     }
-    return band;
+    return bands - 1;
+}
+
+int downward_band(const std::map<int, bool>& long_at, int bands)
+{
+    if (bands < 1) throw MeasError("band search: no bands");
+    for (int band = bands - 1; band >= 0; --band) {
+        const auto found = long_at.find(band);
+        if (found == long_at.end()) throw MeasError("band search: band " + std::to_string(band) + " was not run");
+        if (!found->second) return band;
+    }
+    return 0;
+}
+
+int last_live_tap(const std::vector<std::vector<double>>& taps, double from, double to, double period)
+{
+    if (!(period > 0) || !(to > from)) throw MeasError("live taps: bad window or period");
+    const long needed = std::max(1L, std::lround((to - from) / period) - 1);
+    int last = -1;
+    for (const auto& edges : taps) {
+        if (!ascending(edges)) throw MeasError("live taps: edges out of order");
+        const auto count = std::lower_bound(edges.begin(), edges.end(), to) - std::lower_bound(edges.begin(), edges.end(), from);
+        if (count < needed) break;
+        ++last;
+    }
+    return last;
 }
 
 Landing step_landing(const std::vector<std::vector<double>>& gate_edges, const std::vector<double>& earlier_falls,

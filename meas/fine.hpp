@@ -89,9 +89,20 @@ double locked_phase(double phase, int code, double error, double period);
 // tap_mux gate nets of one tap (pa3 and na3, or pb8 and nb8)
 std::pair<std::string, std::string> gate_nets(bool mux_b, int tap);
 
-// Binary band search from the top bit, keeping a bit while the line is short: short_at holds whether each
-// band tried is short. Throws when the search needs a band that is not in it.
-int binary_band(const std::map<int, bool>& short_at, int bands);
+// Band search stepping up from band 0, which keeps the band below the first one whose line is long: band 0
+// when band 0 is long, the top band when none is. long_at holds whether each band tried is long, and bands
+// past the first long one are ignored. Throws when the search needs a band that is not in it.
+int upward_band(const std::map<int, bool>& long_at, int bands);
+
+// The same band from a search that runs down from the top band: the first short band, every band above it
+// long, or band 0 when every band is long. On a line that is slower in every heavier band it is the band that
+// upward_band keeps.
+int downward_band(const std::map<int, bool>& long_at, int bands);
+
+// Highest tap k for which taps 0 to k all carry the line's pulses over [from, to): each rises there at least
+// once for every whole period of the window but one, since one edge may fall just outside it. taps[k] holds
+// tap k's rising edges. Gives -1 when tap 0 does not carry them.
+int last_live_tap(const std::vector<std::vector<double>>& taps, double from, double to, double period);
 
 // Where the gates of a step switched, against the earlier candidate tap's last fall before the first gate
 // edge: early is the first gate edge less (that fall + period/8), late is (that fall + period/2) less the

@@ -22,6 +22,7 @@ namespace {
 
 constexpr double ps = 1e-12;
 constexpr int band_count = 8;
+constexpr int bands_per_round = 2;
 
 // Run timing in reference periods, counted from the first clk_in edge. Every run starts from reset, released
 // before that edge, so the muxes show code 0 and the divider, counting by 8, loads with every eighth tap 6
@@ -258,12 +259,13 @@ struct Trace {
         result.erase(result.begin(), std::lower_bound(result.begin(), result.end(), after));
         return result;
     }
-    std::vector<Cycle> cycles(double period) const
+    std::vector<std::vector<double>> taps() const
     {
-        std::vector<std::vector<double>> taps;
-        for (int k = 0; k <= 8; ++k) taps.push_back(edges("v(tap" + std::to_string(k) + "c)", Edge::rising));
-        return traced_cycles(taps, period);
+        std::vector<std::vector<double>> result;
+        for (int k = 0; k <= 8; ++k) result.push_back(edges("v(tap" + std::to_string(k) + "c)", Edge::rising));
+        return result;
     }
+    std::vector<Cycle> cycles(double period) const { return traced_cycles(taps(), period); }
     // net charge the pump gives vctrl per period, over the whole periods from `from` to `to`
     double pump_charge(double from, double to, double period) const
     {
@@ -287,30 +289,41 @@ struct Trace {
     }
 };
 
-// Mean loop error of a held-vctrl run over its lock read. A line so slow that its edges die before tap 8
-// (band 6 at vcal at tt does) is long by any measure, and reads as one period long.
-double line_error(const Table& table, const Mode& mode)
+std::string mode_label(const Mode& mode)
 {
+    return mode.half ? "320 MHz" : "640 MHz";
+}
+
+// Mean loop error of a held-vctrl run over its lock read. A line whose pulses die inside it has no length we
+// could read, and in the product it would stop clk_logic once they die before tap 6, so the run fails.
+double line_error(const Table& table, const RunSpec& run)
+{
+    const Mode& mode = *run.mode;
     const Trace trace(table);
-    try {
-        return lock_reading(trace.cycles(mode.period), mode.edge(settle_periods), mode.edge(lock_read_end)).mean;
-    } catch (const MeasError&) {
-        const auto last = trace.edges("v(tap8c)", Edge::rising);
-        if (!last.empty() && last.back() > mode.edge(lock_read_end)) throw;
-        return mode.period;
+    const double from = mode.edge(settle_periods);
+    const double to = mode.edge(lock_read_end);
+    const auto taps = trace.taps();
+    const int live = last_live_tap(taps, from, to, mode.period);
+    if (live < static_cast<int>(taps.size()) - 1) {
+        const std::string where = run.calibrate ? "at vcal" : "at vctrl " + number(run.vhold) + " V";
+        const std::string last = live < 0 ? "not even tap 0 carries them" : "tap " + std::to_string(live) + " is the last to carry them";
+        throw MeasError("fine bench: " + mode_label(mode) + " band " + std::to_string(run.band) + " " + where + " (run " +
+                        run.name + "): the line's pulses die inside it, and " + last + " over edges " +
+                        std::to_string(settle_periods) + " to " + std::to_string(lock_read_end));
     }
+    return lock_reading(trace.cycles(mode.period), from, to).mean;
 }
 
 // ---- band and lock point
 
 struct Operating {
     int band = 0;
+    bool from_init = false; // band 0 kept by INIT's vote at the window top; vcal is then the window top
     double vcal = 0;
     double vctrl = 0;
     double error = 0;       // loop error at vctrl, the static error once the lock search is done
     double charge = 0;      // C a period, net charge of the pump at vctrl
     double residual = 0;    // s, charge over the pump's gain, how far the error is from zero charge
-    bool measured = false;  // the band search ran the chosen band at vcal, and error is its reading
 };
 
 RunSpec held_run(const std::string& name, const Mode& mode, int band, double vhold, bool calibrate)
@@ -338,41 +351,127 @@ std::vector<double> load_offsets(const Table& table, const Mode& mode)
     return offsets;
 }
 
-// The calibration's band rule (heaviest band still short at vcal) as the binary search from the top bit,
-// one band a round, for every mode at once
+// maadll_ctrl's INIT vote, on a held run of band 0 at the window top: the sampler takes taps 1 to 8 on tap 0's
+// rising edge, and a read counts long when a tap is high below a low one (the pulse has wrapped) or tap 6 is
+// high. True when most of the reads over the lock read window count long.
+bool init_votes_long(const Table& table, const RunSpec& run)
+{
+    const Mode& mode = *run.mode;
+    const Trace trace(table);
+    const auto& time = table.column("time");
+    const auto level_at = [&](int tap, double at) {
+        const auto& v = table.column("v(tap" + std::to_string(tap) + "c)");
+        const auto upper = std::upper_bound(time.begin(), time.end(), at);
+        if (upper == time.begin() || upper == time.end()) throw MeasError("fine bench: a read outside run " + run.name);
+        const std::size_t k = upper - time.begin();
+        return v[k - 1] + (at - time[k - 1]) / (time[k] - time[k - 1]) * (v[k] - v[k - 1]) > trace.half_supply;
+    };
+    int reads = 0;
+    int long_reads = 0;
+    for (double edge : trace.edges("v(tap0c)", Edge::rising)) {
+        if (edge < mode.edge(settle_periods) || edge > mode.edge(lock_read_end)) continue;
+        bool high[9] = {};
+        for (int tap = 1; tap <= 8; ++tap) high[tap] = level_at(tap, edge);
+        bool wrapped = false;
+        for (int tap = 1; tap < 8; ++tap) wrapped = wrapped || (high[tap] && !high[tap + 1]);
+        ++reads;
+        if (wrapped || high[6]) ++long_reads;
+    }
+    if (reads == 0) throw MeasError("fine bench: no tap 0 edge in the read window of run " + run.name);
+    return 2 * long_reads > reads;
+}
+
+// The calibration's band rule as maadll_ctrl runs it: step up from band 0 with vctrl at vcal and keep the band
+// below the first one whose line is long. The 640 MHz search runs one band a round: its band is 0 or 1 at every
+// corner, so a second band a round was seldom read and cost a whole run each time.
+//
+// At 320 MHz the search runs down from band 7 instead and stops at the first short band, which is the band
+// the upward search keeps, since every heavier band is slower. The 320 MHz band lies in the upper half (4 at
+// ss, 6 at tt), so the downward search takes two to four runs where the upward one takes six to eight, and its
+// first runs are the longest lines of any trial, the only ones that could lose their pulses at that period.
+// It runs two bands a round, except in a mismatch sample, which runs one deck at a time anyway. A mode whose
+// first band of a round reads short has also run the next band, which the product never tries. That run is
+// not read.
+//
+// Before the search maadll_ctrl's INIT votes at the window top in band 0, and a line that reads long there or
+// has tap 6 high keeps band 0 unsearched. The bench runs that vote only when band 0 at vcal loses its pulses
+// (the cold slow crossing), since otherwise band 0 reads long at vcal whenever INIT would keep it, and the
+// search gives band 0 as well. A band 0 kept by INIT takes the window top as the lock search's first point.
+// If INIT would not keep it, the product's first trial would stop clk_logic, and the bench fails.
 std::vector<Operating> find_bands(Runner& runner, const std::vector<Mode>& modes)
 {
-    std::vector<std::map<int, bool>> short_at(modes.size());
+    std::vector<std::map<int, bool>> long_at(modes.size());
     std::vector<std::map<int, double>> vcal(modes.size());
     std::vector<std::map<int, double>> error(modes.size());
-    std::vector<int> band(modes.size(), 0);
-    for (int bit = band_count / 2; bit > 0; bit /= 2) {
+    std::vector<bool> searching(modes.size(), true);
+    std::vector<bool> from_init(modes.size(), false);
+    const auto band_of = [](const Mode& mode, int step) { return mode.half ? band_count - 1 - step : step; };
+    const auto per_round = [&](const Mode& mode) { return runner.sample || !mode.half ? 1 : bands_per_round; };
+    std::vector<int> next(modes.size(), 0);
+    for (;;) {
         std::vector<RunSpec> specs;
-        for (std::size_t m = 0; m < modes.size(); ++m)
-            specs.push_back(held_run(modes[m].name("band" + std::to_string(band[m] | bit), ""), modes[m], band[m] | bit, 0, true));
-        const auto tables = runner.run(specs);
+        std::vector<std::size_t> owner;
         for (std::size_t m = 0; m < modes.size(); ++m) {
+            if (!searching[m]) continue;
+            const int first = next[m];
+            next[m] = std::min(first + per_round(modes[m]), band_count);
+            for (int step = first; step < next[m]; ++step) {
+                const int band = band_of(modes[m], step);
+                specs.push_back(held_run(modes[m].name("band" + std::to_string(band), ""), modes[m], band, 0, true));
+                owner.push_back(m);
+            }
+            if (next[m] == first) searching[m] = false;
+        }
+        if (specs.empty()) break;
+        const auto tables = runner.run(specs);
+
+        for (std::size_t k = 0; k < specs.size(); ++k) {
+            const std::size_t m = owner[k];
             const Mode& mode = modes[m];
-            const int tried = band[m] | bit;
-            const double reading = line_error(tables[m], mode);
-            short_at[m][tried] = reading < 0;
-            error[m][tried] = reading;
-            vcal[m][tried] = Trace(tables[m]).mean("v(vctrl)", mode.edge(settle_periods), mode.edge(lock_read_end));
-            std::fprintf(stderr, "fine bench: %s band %d at vcal %.4f V: line %+.1f ps from T\n", mode.half ? "320 MHz" : "640 MHz",
-                         tried, vcal[m][tried], reading / ps);
-            if (short_at[m][tried]) band[m] = tried;
+            const int band = specs[k].band;
+            if (!searching[m]) {
+                std::fprintf(stderr, "fine bench: %s band %d not read, since band %d reads %s\n", mode_label(mode).c_str(),
+                             band, mode.half ? band + 1 : band - 1, mode.half ? "short" : "long");
+                continue;
+            }
+            double reading = 0;
+            try {
+                reading = line_error(tables[k], specs[k]);
+            } catch (const MeasError& lost) {
+                if (mode.half || band != 0) throw;
+                const RunSpec top = held_run(mode.name("band0_top", ""), mode, 0, runner.env.vdd * 15 / 22, false);
+                const auto top_table = runner.run({top});
+                if (!init_votes_long(top_table[0], top))
+                    throw MeasError(std::string(lost.what()) + "; INIT would not keep band 0 at the window top, so "
+                                    "the product's first trial would stop clk_logic");
+                const double top_error = line_error(top_table[0], top);
+                std::fprintf(stderr, "fine bench: %s band 0 loses its pulses at vcal, and INIT keeps band 0 at the "
+                                     "window top (%.4f V, line %+.1f ps from T)\n",
+                             mode_label(mode).c_str(), top.vhold, top_error / ps);
+                long_at[m][0] = true;
+                error[m][0] = top_error;
+                vcal[m][0] = top.vhold;
+                from_init[m] = true;
+                searching[m] = false;
+                continue;
+            }
+            long_at[m][band] = reading >= 0;
+            error[m][band] = reading;
+            vcal[m][band] = Trace(tables[k]).mean("v(vctrl)", mode.edge(settle_periods), mode.edge(lock_read_end));
+            std::fprintf(stderr, "fine bench: %s band %d at vcal %.4f V: line %+.1f ps from T\n", mode_label(mode).c_str(),
+                         band, vcal[m][band], reading / ps);
+            if (long_at[m][band] != mode.half) searching[m] = false;
         }
     }
 
     std::vector<Operating> result;
     for (std::size_t m = 0; m < modes.size(); ++m) {
         Operating point;
-        point.band = binary_band(short_at[m], band_count);
-        if (point.band != band[m]) throw MeasError("fine bench: the band search and binary_band disagree");
-        // Band 0 is the only one the search can choose without running it; its vcal is that of the others.
-        point.vcal = vcal[m].count(point.band) ? vcal[m][point.band] : vcal[m].begin()->second;
-        point.measured = error[m].count(point.band) > 0;
-        point.error = point.measured ? error[m][point.band] : 0;
+        point.band = modes[m].half ? downward_band(long_at[m], band_count) : upward_band(long_at[m], band_count);
+        point.vcal = vcal[m].at(point.band);
+        point.from_init = from_init[m];
+        point.error = error[m].at(point.band);
+        std::fprintf(stderr, "fine bench: %s band %d chosen\n", mode_label(modes[m]).c_str(), point.band);
         result.push_back(point);
     }
     return result;
@@ -399,7 +498,7 @@ double pump_gain(const std::vector<Operating>& tried)
 // The lock point is where the loop itself holds the line: the vctrl at which the pump's net charge a period
 // is zero, read in runs with the whole PFD enabled and vctrl held. The search brackets that point on the
 // charge alone, wherever it lies, since a sample's PFD and pump may hold the line tens of ps off T. Only a
-// line more than T/4 off (a band run's vcal far from lock, or edges that die) is steered on its error, since
+// line more than T/4 off (a band run's vcal far from lock) is steered on its error, since
 // there the PFD's charge no longer tracks it: at ss and -40 C it stayed at 4.2 fC a period while vctrl moved
 // by 7 mV. A first point moves the way the charge pushes by the error it is worth at a guessed pump gain,
 // and secant points on the charge follow, kept inside the tightest bracket, until the charge is worth at most
@@ -430,7 +529,7 @@ void find_locks(Runner& runner, std::vector<Mode>& modes, std::vector<Operating>
             double v = points[m].vcal;
             const auto close = near(tried[m], mode);
             if (tried[m].empty()) {
-                if (points[m].measured) v = slope_guess({points[m].vcal, points[m].error}, mode);
+                v = slope_guess({points[m].vcal, points[m].error}, mode);
             } else if (close.empty() || std::fabs(tried[m].back().error) > mode.period / 4) {
                 std::vector<std::pair<double, double>> errors;
                 for (const auto& point : tried[m]) errors.push_back({point.vctrl, point.error});
@@ -470,7 +569,7 @@ void find_locks(Runner& runner, std::vector<Mode>& modes, std::vector<Operating>
             const Mode& mode = modes[m];
             Operating point = points[m];
             point.vctrl = specs[k].vhold;
-            point.error = line_error(tables[k], mode);
+            point.error = line_error(tables[k], specs[k]);
             point.charge = Trace(tables[k]).pump_charge(mode.edge(settle_periods), mode.edge(lock_read_end), mode.period);
             tried[m].push_back(point);
             const auto close = near(tried[m], mode);
@@ -787,7 +886,8 @@ int fine_bench(const BenchEnv& env)
     find_locks(runner, modes, points);
     for (std::size_t m = 0; m < modes.size(); ++m) {
         std::printf("%s = %d\n", modes[m].name("band", "").c_str(), points[m].band);
-        std::printf("%s = %.4f\n", modes[m].name("vcal", "").c_str(), points[m].vcal);
+        std::printf("%s = %d\n", modes[m].name("band_from_init", "").c_str(), points[m].from_init ? 1 : 0);
+        std::printf("%s = %.4f\n", modes[m].name(points[m].from_init ? "window_top" : "vcal", "").c_str(), points[m].vcal);
         std::printf("%s = %.5f\n", modes[m].name("lock_vctrl", "").c_str(), points[m].vctrl);
         std::printf("%s = %.3f\n", modes[m].name("loop_static_error", "ps").c_str(), points[m].error / ps);
         std::printf("%s = %.3f\n", modes[m].name("lock_point_residual", "ps").c_str(), points[m].residual / ps);
@@ -821,7 +921,7 @@ int fine_bench(const BenchEnv& env)
     std::vector<double> walk_error;
     for (const auto& mode : modes) {
         const std::size_t m = &mode - modes.data();
-        walk_error.push_back(line_error(tables[walk_runs + m], mode));
+        walk_error.push_back(line_error(tables[walk_runs + m], specs[walk_runs + m]));
         std::printf("%s = %.3f\n", mode.name("walk_static_error", "ps").c_str(), walk_error[m] / ps);
     }
 

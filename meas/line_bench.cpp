@@ -69,11 +69,15 @@ GridTiming long_timing()
     return {480 * ns, clock_start + 240 * ns, 1};
 }
 
-DeckJob line_job(const std::string& name, int band, double vctrl, double period, double stop, bool sweep)
+// A run that traces the first edge, with the clock high to its end, stops once that edge is through tap 8
+// (edge_stop), since its stop time only bounds the slowest line: the 60 ns of a 0.5 V run hold about 8 ns of
+// line at tt.
+DeckJob line_job(const std::string& name, int band, double vctrl, const GridTiming& timing, bool sweep)
 {
     return {name, "benches/line_run.sp",
-            {{"vc", number(vctrl)}, {"per", number(period)}, {"b0", number(band & 1)}, {"b1", number((band >> 1) & 1)},
-             {"b2", number(band >> 2)}, {"tstop", number(stop)}, {"sweep", sweep ? "1" : "0"}},
+            {{"vc", number(vctrl)}, {"per", number(timing.period)}, {"b0", number(band & 1)},
+             {"b1", number((band >> 1) & 1)}, {"b2", number(band >> 2)}, {"tstop", number(timing.stop)},
+             {"sweep", sweep ? "1" : "0"}, {"edge_stop", !sweep && timing.edge == 1 ? "1" : "0"}},
             false, {}};
 }
 
@@ -206,9 +210,9 @@ int line_bench(const BenchEnv& env)
     for (std::size_t point = 0; point < vctrl_grid.size(); ++point) {
         const auto timing = grid_timing(vctrl_grid[point]);
         for (int band = 0; band < bands; ++band)
-            jobs.push_back(line_job(grid_name(band, point), band, vctrl_grid[point], timing.period, timing.stop, false));
+            jobs.push_back(line_job(grid_name(band, point), band, vctrl_grid[point], timing, false));
     }
-    jobs.push_back(line_job("bias_sweep", 0, vcal, 3.125 * ns, 1 * ns, true));
+    jobs.push_back(line_job("bias_sweep", 0, vcal, {3.125 * ns, 1 * ns, 2}, true));
     const auto results = run_decks(env, jobs, deck_workers(jobs.size()));
 
     const auto& sweep = results.back();
@@ -230,7 +234,7 @@ int line_bench(const BenchEnv& env)
                 if (point > 0) throw;
                 slow_bands.push_back(band);
                 const auto slow = long_timing();
-                jobs.push_back(line_job(name + "_long", band, vctrl_grid[point], slow.period, slow.stop, false));
+                jobs.push_back(line_job(name + "_long", band, vctrl_grid[point], slow, false));
             }
             if (point > 0) fall[band][point] = run_delay(env, name, Edge::falling, timing.edge);
         }
@@ -281,8 +285,8 @@ int line_bench(const BenchEnv& env)
         modes.push_back(mode);
         for (const auto& [suffix, offset] : {std::pair{"low", -lock_offset}, {"mid", 0.0}, {"high", lock_offset}})
             jobs.push_back(line_job("lock" + std::to_string(mode->mhz) + "_" + suffix, mode->band,
-                                    mode->locks[mode->band] + offset, mode->period, clock_start + 10 * mode->period,
-                                    false));
+                                    mode->locks[mode->band] + offset,
+                                    {mode->period, clock_start + 10 * mode->period, lock_edge}, false));
     }
     run_decks(env, jobs, deck_workers(jobs.size()));
     for (const Mode* mode : modes) {

@@ -340,8 +340,11 @@ int loop_bench(const BenchEnv& env, bool half_rate)
         throw MeasError("loop bench: MAADLL_LOOP_START must be short, or long at full rate");
     const bool lagging = start == "long";
 
-    // start point from the line fit; only the full-rate short start needs the whole model
-    const BlockParams params = characterise(env, half_rate || lagging ? line_and_presets() : Parts{});
+    // start point from the line fit; only the full-rate short start needs the whole model, and it too without
+    // the pulse-loss runs, since its steps keep the line within a tenth of a period of lock (checked below)
+    Parts whole;
+    whole.loss = false;
+    const BlockParams params = characterise(env, half_rate || lagging ? line_and_presets() : whole);
     const double period = half_rate ? half_rate_period : full_rate_period;
     const int band = calibrated_band(params, period);
     if (lagging) return loop_lag(env, params, band);
@@ -403,6 +406,12 @@ int loop_bench(const BenchEnv& env, bool half_rate)
         throw MeasError("loop bench: the model returned " + std::to_string(model.size()) + " cycles, not " +
                         std::to_string(errors.size()));
     std::printf("model_start_error_ps = %.3f\n", model.front() / ps);
+    // The model runs without pulse loss, which the characterisation looks for only in lines longer than 1.1
+    // periods; a model line that gets that long would need it.
+    const double model_longest = *std::max_element(model.begin(), model.end());
+    std::printf("model_longest_error_ps = %.3f\n", model_longest / ps);
+    if (model_longest > 0.1 * period)
+        throw MeasError("loop bench: the model's line ran longer than 1.1 periods, where its pulse loss was not measured");
 
     // A fit that finds no decaying step leaves its figures out, so that its row fails as unmeasured while the
     // lock rows keep theirs.

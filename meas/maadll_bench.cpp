@@ -1,5 +1,5 @@
-// Command benches: maadll_bench model | loop | loop_half | loop_gap | noise | fine | fine_core | logic | line
-// Design study: maadll_bench model --params BLOCK_FILE reruns the model on a block file already written
+// Command benches: maadll_bench model | loop | loop_half | loop_gap | noise | fine | fine_core | logic | line | trial
+// Design study: maadll_bench model|logic --params BLOCK_FILE reruns the bench on a block file already written
 #include <cstdio>
 #include <exception>
 #include <string>
@@ -9,15 +9,16 @@
 
 int main(int argc, char** argv)
 {
-    const bool study = argc == 4 && std::string(argv[1]) == "model" && std::string(argv[2]) == "--params";
+    const bool study = argc == 4 && (std::string(argv[1]) == "model" || std::string(argv[1]) == "logic") &&
+                       std::string(argv[2]) == "--params";
     if (argc != 2 && !study) {
-        std::fprintf(stderr, "usage: maadll_bench model|loop|loop_half|loop_gap|noise|fine|fine_core|logic|line\n"
-                             "       maadll_bench model --params BLOCK_FILE\n");
+        std::fprintf(stderr, "usage: maadll_bench model|loop|loop_half|loop_gap|noise|fine|fine_core|logic|line|trial\n"
+                             "       maadll_bench model|logic --params BLOCK_FILE\n");
         return 2;
     }
     const std::string mode = argv[1];
     try {
-        if (study) return maadll::model_report(argv[3]);
+        if (study) return mode == "model" ? maadll::model_report(argv[3]) : maadll::logic_report(argv[3]);
         const auto env = maadll::BenchEnv::from_environment();
         if (mode == "model") return maadll::model_bench(env);
         if (mode == "loop") return maadll::loop_bench(env, false);
@@ -28,6 +29,7 @@ int main(int argc, char** argv)
         if (mode == "fine_core") return maadll::fine_core_bench(env);
         if (mode == "logic") return maadll::logic_bench(env);
         if (mode == "line") return maadll::line_bench(env);
+        if (mode == "trial") return maadll::trial_bench(env);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "maadll_bench %s: %s\n", mode.c_str(), error.what());
         return 1;

@@ -1,5 +1,7 @@
 #include "spice.hpp"
 
+#include <fcntl.h>
+#include <sys/file.h>
 #include <sys/resource.h>
 #include <sys/stat.h>
 #include <sys/wait.h>
@@ -11,6 +13,8 @@
 
 #include <algorithm>
 #include <cerrno>
+#include <cinttypes>
+#include <cstdio>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -79,31 +83,37 @@ BenchEnv BenchEnv::from_environment()
     return env;
 }
 
-SpiceResult run_deck(const BenchEnv& env, const std::string& name, const std::string& body_file,
-                     const std::map<std::string, std::string>& params, bool with_core)
+namespace {
+
+std::string run_folder(const BenchEnv& env)
+{
+    return env.dir.front() == '/' ? env.dir : env.root + "/" + env.dir;
+}
+
+std::string write_deck(const BenchEnv& env, const std::string& name, const std::string& body_file,
+                       const std::map<std::string, std::string>& params, bool with_core)
+{
+    const std::string path = run_folder(env) + "/" + name + ".sp";
+    std::ofstream deck(path);
+    if (!deck) throw MeasError("bench: can't write " + path);
+    deck << "* " << name << " at " << env.corner << "\n";
+    deck << ".include " << env.header << "\n";
+    deck << ".include " << env.netlist << "\n";
+    if (with_core) deck << ".include " << env.root << "/circuits/maadll_core.spice\n";
+    for (const auto& [key, value] : params) deck << ".param " << key << "=" << value << "\n";
+    deck << slurp(env.root + "/" + body_file);
+    if (!deck) throw MeasError("bench: can't write " + path);
+    return path;
+}
+
+// Figures and failures of one ngspice log; exited is false when ngspice itself failed
+SpiceResult read_run(const std::string& deck, const std::string& log, const std::string& text, bool exited)
 {
     SpiceResult result;
-    const std::string dir = env.dir.front() == '/' ? env.dir : env.root + "/" + env.dir;
-    result.deck = dir + "/" + name + ".sp";
-    {
-        std::ofstream deck(result.deck);
-        if (!deck) throw MeasError("bench: can't write " + result.deck);
-        deck << "* " << name << " at " << env.corner << "\n";
-        deck << ".include " << env.header << "\n";
-        deck << ".include " << env.netlist << "\n";
-        if (with_core) deck << ".include " << env.root << "/circuits/maadll_core.spice\n";
-        for (const auto& [key, value] : params) deck << ".param " << key << "=" << value << "\n";
-        deck << slurp(env.root + "/" + body_file);
-    }
-
-    const std::string log = dir + "/" + name + ".log";
-    const std::string command = "cd '" + dir + "' && ngspice -b '" + result.deck + "' > '" + log + "' 2>&1";
-    const int status = std::system(command.c_str());
-    const std::string text = slurp(log);
-
+    result.deck = deck;
     static const std::regex figure_line(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$)");
     std::istringstream lines(text);
-    bool failed = status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0;
+    bool failed = !exited;
     for (std::string line; std::getline(lines, line);) {
         result.output.push_back(line);
         if (failure_line(line)) failed = true;
@@ -115,6 +125,121 @@ SpiceResult run_deck(const BenchEnv& env, const std::string& name, const std::st
         }
     }
     if (failed) throw MeasError("bench: ngspice failed on " + result.deck + ", see " + log);
+    return result;
+}
+
+void write_file(const std::string& path, const std::string& text)
+{
+    std::ofstream out(path);
+    out << text;
+    if (!out) throw MeasError("bench: can't write " + path);
+}
+
+// Comment lines left out, since signoff titles each bench's netlist with the bench's name
+std::string without_comments(const std::string& text)
+{
+    std::istringstream lines(text);
+    std::ostringstream kept;
+    for (std::string line; std::getline(lines, line);)
+        if (line.empty() || line.front() != '*') kept << line << "\n";
+    return kept.str();
+}
+
+std::uint64_t fnv1a(const std::string& text)
+{
+    std::uint64_t hash = 14695981039346656037ull;
+    for (unsigned char c : text) {
+        hash ^= c;
+        hash *= 1099511628211ull;
+    }
+    return hash;
+}
+
+// Holds an exclusive flock on a file for its lifetime
+class FileLock {
+public:
+    explicit FileLock(const std::string& path) : fd_(open(path.c_str(), O_RDWR | O_CREAT, 0644))
+    {
+        if (fd_ < 0) throw MeasError("bench: can't open the lock " + path);
+        while (flock(fd_, LOCK_EX) != 0)
+            if (errno != EINTR) {
+                close(fd_);
+                throw MeasError("bench: can't lock " + path);
+            }
+    }
+    ~FileLock()
+    {
+        flock(fd_, LOCK_UN);
+        close(fd_);
+    }
+    FileLock(const FileLock&) = delete;
+    FileLock& operator=(const FileLock&) = delete;
+
+private:
+    int fd_;
+};
+
+void make_folder(const std::string& path)
+{
+    if (mkdir(path.c_str(), 0755) != 0 && errno != EEXIST) throw MeasError("bench: can't make the folder " + path);
+}
+
+}  // namespace
+
+SpiceResult run_deck(const BenchEnv& env, const std::string& name, const std::string& body_file,
+                     const std::map<std::string, std::string>& params, bool with_core)
+{
+    const std::string dir = run_folder(env);
+    const std::string deck = write_deck(env, name, body_file, params, with_core);
+    const std::string log = dir + "/" + name + ".log";
+    const std::string command = "cd '" + dir + "' && ngspice -b '" + deck + "' > '" + log + "' 2>&1";
+    const int status = std::system(command.c_str());
+    return read_run(deck, log, slurp(log), status != -1 && WIFEXITED(status) && WEXITSTATUS(status) == 0);
+}
+
+SharedEntry shared_deck_entry(const BenchEnv& env, const std::string& body_file,
+                              const std::map<std::string, std::string>& params, bool with_core)
+{
+    // what the run depends on, by content, so that a fault's copy of the project and every bench folder agree
+    std::ostringstream key;
+    key << "header\n" << without_comments(slurp(env.header)) << "netlist\n" << without_comments(slurp(env.netlist));
+    if (with_core) key << "core\n" << without_comments(slurp(env.root + "/circuits/maadll_core.spice"));
+    for (const auto& [param, value] : params) key << "param " << param << "=" << value << "\n";
+    key << "body\n" << slurp(env.root + "/" + body_file);
+    char hex[17];
+    std::snprintf(hex, sizeof hex, "%016" PRIx64, fnv1a(key.str()));
+    return {env.root + "/build/deck_cache/" + hex, key.str()};
+}
+
+SpiceResult run_shared_deck(const BenchEnv& env, const std::string& name, const std::string& body_file,
+                            const std::map<std::string, std::string>& params, bool with_core)
+{
+    const auto [entry, key_text] = shared_deck_entry(env, body_file, params, with_core);
+    make_folder(env.root + "/build");
+    make_folder(env.root + "/build/deck_cache");
+    const FileLock lock(entry + ".lock");
+
+    const std::string dir = run_folder(env);
+    const std::string log = dir + "/" + name + ".log";
+    std::ifstream kept_key(entry + "/key.txt");
+    std::ifstream done(entry + "/done");
+    if (kept_key && done) {
+        std::ostringstream kept;
+        kept << kept_key.rdbuf();
+        if (kept.str() == key_text) {
+            const std::string deck = write_deck(env, name, body_file, params, with_core);
+            const std::string text = slurp(entry + "/run.log");
+            write_file(log, text);
+            return read_run(deck, log, text, true);
+        }
+    }
+
+    const SpiceResult result = run_deck(env, name, body_file, params, with_core);
+    make_folder(entry);
+    std::remove((entry + "/done").c_str());
+    write_file(entry + "/key.txt", key_text);
+    write_file(entry + "/run.log", slurp(log));
+    write_file(entry + "/done", name + "\n");
     return result;
 }
 
@@ -149,7 +274,7 @@ std::string operating_point_nodeset(const std::vector<std::string>& output)
 std::vector<SpiceResult> run_decks(const BenchEnv& env, const std::vector<DeckJob>& jobs, int workers)
 {
     if (workers < 1) throw MeasError("bench: run_decks needs at least one worker");
-    const std::string top = env.dir.front() == '/' ? env.dir : env.root + "/" + env.dir;
+    const std::string top = run_folder(env);
     std::vector<SpiceResult> results(jobs.size());
     std::vector<std::string> errors(jobs.size());
     std::atomic<std::size_t> next{0};
@@ -160,14 +285,15 @@ std::vector<SpiceResult> run_decks(const BenchEnv& env, const std::vector<DeckJo
             try {
                 BenchEnv own = env;
                 own.dir = top + "/" + job.name;
-                if (mkdir(own.dir.c_str(), 0755) != 0 && errno != EEXIST)
-                    throw MeasError("bench: can't make the folder " + own.dir);
+                make_folder(own.dir);
                 for (const auto& [file, text] : job.files) {
                     std::ofstream out(own.dir + "/" + file);
                     out << text;
                     if (!out) throw MeasError("bench: can't write " + own.dir + "/" + file);
                 }
-                results[n] = run_deck(own, job.name, job.body_file, job.params, job.with_core);
+                if (job.shared && !job.files.empty()) throw MeasError("bench: a shared deck can't take files");
+                results[n] = job.shared ? run_shared_deck(own, job.name, job.body_file, job.params, job.with_core)
+                                        : run_deck(own, job.name, job.body_file, job.params, job.with_core);
             } catch (const std::exception& error) {
                 errors[n] = error.what();
             }

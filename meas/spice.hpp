@@ -34,6 +34,21 @@ struct SpiceResult {
 SpiceResult run_deck(const BenchEnv& env, const std::string& name, const std::string& body_file,
                      const std::map<std::string, std::string>& params, bool with_core);
 
+// As run_deck, for the characterisation decks that several benches run at the same corner: a run whose
+// header, netlist, core, parameters and body equal those of an earlier run in ROOT/build/deck_cache takes its
+// log from there instead of running ngspice again, and a bench that asks for a run another bench has started
+// waits for it. The deck and its log still land in DIR. A failed run is not kept.
+SpiceResult run_shared_deck(const BenchEnv& env, const std::string& name, const std::string& body_file,
+                            const std::map<std::string, std::string>& params, bool with_core);
+
+// The folder under ROOT/build/deck_cache that holds such a run, and the text it is keyed by
+struct SharedEntry {
+    std::string folder;
+    std::string key;
+};
+SharedEntry shared_deck_entry(const BenchEnv& env, const std::string& body_file,
+                              const std::map<std::string, std::string>& params, bool with_core);
+
 // One run of a set of decks run side by side. Each job gets the folder DIR/NAME of its own, so files that
 // its deck writes or includes by a bare name stay apart from the other jobs'.
 struct DeckJob {
@@ -42,6 +57,7 @@ struct DeckJob {
     std::map<std::string, std::string> params;
     bool with_core = false;
     std::map<std::string, std::string> files;   // written into the job's folder before the run
+    bool shared = false;                        // through run_shared_deck (no files allowed)
 };
 
 // Runs the jobs on at most `workers` ngspice processes at once (one thread each), in the order given, and

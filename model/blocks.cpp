@@ -1,5 +1,6 @@
 #include "blocks.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <iomanip>
 #include <istream>
@@ -77,8 +78,15 @@ void write_params(std::ostream& out, const BlockParams& params)
     put(out, "pump_up", params.pump_up);
     put(out, "pump_down", params.pump_down);
     put(out, "bias_tau", params.bias_tau);
+    put(out, "hold_conductance", params.hold_conductance);
+    put(out, "pulse_loss", params.pulse_loss ? 1.0 : 0.0);
+    put(out, "loss_tap8", std::vector<double>(params.loss_tap8.begin(), params.loss_tap8.end()));
+    put(out, "loss_tap6", std::vector<double>(params.loss_tap6.begin(), params.loss_tap6.end()));
+    put(out, "loss_floor8", std::vector<double>(params.loss_floor8.begin(), params.loss_floor8.end()));
+    put(out, "loss_floor6", std::vector<double>(params.loss_floor6.begin(), params.loss_floor6.end()));
     put(out, "filter_full", params.filter_full);
     put(out, "filter_half", params.filter_half);
+    put(out, "plate_clamp", params.plate_clamp);
     put(out, "pfd_reset", params.pfd_reset);
     put(out, "pfd_dead_zone", params.pfd_dead_zone);
     put(out, "window_early", params.window_early);
@@ -120,8 +128,21 @@ BlockParams read_params(std::istream& in)
     params.pump_up = table(lines, "pump_up", size);
     params.pump_down = table(lines, "pump_down", size);
     params.bias_tau = scalar(lines, "bias_tau");
+    params.hold_conductance = scalar(lines, "hold_conductance");
+    const double pulse_loss = scalar(lines, "pulse_loss");
+    if (pulse_loss != 0 && pulse_loss != 1) throw MeasError("block parameters: pulse_loss is not 0 or 1");
+    params.pulse_loss = pulse_loss == 1;
+    const auto tap8 = table(lines, "loss_tap8", band_count);
+    std::copy(tap8.begin(), tap8.end(), params.loss_tap8.begin());
+    const auto tap6 = table(lines, "loss_tap6", band_count);
+    std::copy(tap6.begin(), tap6.end(), params.loss_tap6.begin());
+    const auto floor8 = table(lines, "loss_floor8", band_count);
+    std::copy(floor8.begin(), floor8.end(), params.loss_floor8.begin());
+    const auto floor6 = table(lines, "loss_floor6", band_count);
+    std::copy(floor6.begin(), floor6.end(), params.loss_floor6.begin());
     params.filter_full = scalar(lines, "filter_full");
     params.filter_half = scalar(lines, "filter_half");
+    params.plate_clamp = scalar(lines, "plate_clamp");
     params.pfd_reset = scalar(lines, "pfd_reset");
     params.pfd_dead_zone = scalar(lines, "pfd_dead_zone");
     params.window_early = scalar(lines, "window_early");

@@ -24,9 +24,29 @@ struct BlockParams {
     std::vector<double> pump_down;                           // A, down current out of vctrl, pump fed by line_bias
     double bias_tau = 0;                                     // s, vctrl step to cell current (line_bias pole)
 
+    // With dn held from inside the window, the pump drains the filter below the window at least as this
+    // conductance would, far above its static table, because line_bias, the pump's reference and its servo lag.
+    double hold_conductance = 0;  // S
+
+    // Pulse loss, per band: a line longer than loss_tap8 periods of clk_in loses its pulses before tap 8, and
+    // one longer than loss_tap6 before tap 6. The taps past the loss stay high. pulse_loss is false where the
+    // loss runs were left out; the four tables are then zero and the model passes every pulse.
+    bool pulse_loss = true;
+    std::array<double, band_count> loss_tap8{};  // periods
+    std::array<double, band_count> loss_tap6{};  // periods
+
+    // Below loss_floor8 (loss_floor6) line_bias's floor current brings tap 8's (tap 6's) pulses back, however
+    // long the line is. 0 V means the pulses stay lost down to 0 V.
+    std::array<double, band_count> loss_floor8{};  // V
+    std::array<double, band_count> loss_floor6{};  // V
+
     // Loop filter, with half_rate low and high
     double filter_full = 0;  // F
     double filter_half = 0;  // F
+
+    // With half_rate low the switched plates float, and they join the filter once vctrl falls plate_clamp
+    // below where they were last at rest, when their off switches conduct backwards.
+    double plate_clamp = 0;  // V
 
     // PFD: up and dn overlap at zero error, and the smallest error that still moves net charge
     double pfd_reset = 0;      // s

@@ -21,11 +21,26 @@ const ControlOutputs& ClosedLoop::cycle()
         gap_ = 0;
     }
 
+    // tap 6 pulses among this cycle's flights that are past the middle of the line
+    int known = 0;
+    int passed = 0;
+    for (long index = last - divide_ + 1; index <= last; ++index) {
+        const int reach = model_.flight_reach(index);
+        if (reach < 0) continue;
+        ++known;
+        if (reach >= 6) ++passed;
+    }
+
     ControlInputs inputs = host;
     inputs.half_rate = half_rate_;
-    const long strobe = last - divide_ / 2;
-    if (strobe >= 0) inputs.sampler = model_.sample(strobe);
-    outputs_ = controller_.cycle(inputs);
+    if (known > 0 && 2 * passed >= known) {
+        const long strobe = last - divide_ / 2;
+        if (strobe >= 0) inputs.sampler = model_.sample(strobe);
+        outputs_ = controller_.cycle(inputs);
+    } else {
+        outputs_ = controller_.hold(inputs, outputs_);
+        ++stopped_;
+    }
 
     model_.set_band(outputs_.band);
     model_.set_enable(outputs_.enable);

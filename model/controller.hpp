@@ -36,6 +36,14 @@ public:
 
     // Inputs are applied with clk_logic low, then one rising edge; the outputs are read after it.
     virtual ControlOutputs cycle(const ControlInputs& inputs) = 0;
+
+    // Inputs are applied with clk_logic held low and no edge follows, as while the line has lost its pulses.
+    // Only asynchronous paths (rst_n, the register read) can move the outputs, so by default they hold.
+    virtual ControlOutputs hold(const ControlInputs& inputs, const ControlOutputs& outputs)
+    {
+        (void)inputs;
+        return outputs;
+    }
 };
 
 // The Verilated rtl/maadll_ctrl.sv (model/ctrl_rtl.cpp, linked into maadll_bench only)
@@ -59,10 +67,11 @@ constexpr unsigned phase = 2;
 constexpr unsigned status = 3;
 }  // namespace reg
 
-// The loop model closed around a controller. clk_logic is the reference divided by 16 (8 at half rate); the
-// sampler is read on the reference edge half a clk_logic period before each rising clk_logic edge, which is
-// where its strobe lets it update, and the controller's band, enable, init and cal_hold reach the model on
-// that edge.
+// The loop model closed around a controller. clk_logic is tap 6 divided by 16 (8 at half rate); the sampler
+// is read on the reference edge half a clk_logic period before each rising clk_logic edge, which is where its
+// strobe lets it update, and the controller's band, enable, init and cal_hold reach the model on that edge.
+// A cycle whose line lost most of its pulses before tap 6 has no rising edge: the reference, vctrl and time
+// go on, and the controller only sees rst_n.
 class ClosedLoop {
 public:
     ClosedLoop(const BlockParams& params, Controller& controller, bool half_rate, double period,
@@ -88,6 +97,7 @@ public:
     int divide() const { return divide_; }
     double period() const { return period_; }
     long cycles() const { return cycles_; }
+    long stopped_cycles() const { return stopped_; }
     double time() const { return model_.time(); }
 
 private:
@@ -99,6 +109,7 @@ private:
     double period_;
     double gap_ = 0;
     long cycles_ = 0;
+    long stopped_ = 0;
 };
 
 // Runs with the host polling status until lock or cal_failed, or for max_cycles.

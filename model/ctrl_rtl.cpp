@@ -12,6 +12,16 @@ class RtlController : public Controller {
 public:
     RtlController() : context_(new VerilatedContext), top_(new Vmaadll_ctrl(context_.get()))
     {
+        // Verilator starts every flop at zero and runs an asynchronous reset on its edge only. We release rst_n
+        // for two clk_logic edges, so that the reset synchroniser's output goes high, and pull it low again:
+        // its fall resets the logic before any cycle of ours, as power-up with rst_n low does.
+        top_->rst_n = 1;
+        for (int edge = 0; edge < 2; ++edge) {
+            top_->clk_logic = 0;
+            top_->eval();
+            top_->clk_logic = 1;
+            top_->eval();
+        }
         top_->clk_logic = 0;
         top_->rst_n = 0;
         top_->eval();
@@ -20,6 +30,22 @@ public:
     ~RtlController() override { top_->final(); }
 
     ControlOutputs cycle(const ControlInputs& in) override
+    {
+        apply(in);
+        top_->clk_logic = 1;
+        top_->eval();
+        return outputs();
+    }
+
+    // The register read is combinational, so the host still reads on a stopped cycle, but writes are lost.
+    ControlOutputs hold(const ControlInputs& in, const ControlOutputs&) override
+    {
+        apply(in);
+        return outputs();
+    }
+
+private:
+    void apply(const ControlInputs& in)
     {
         top_->clk_logic = 0;
         top_->rst_n = in.rst_n;
@@ -33,9 +59,10 @@ public:
         top_->vlow = in.sampler.vlow;
         top_->vhigh = in.sampler.vhigh;
         top_->eval();
-        top_->clk_logic = 1;
-        top_->eval();
+    }
 
+    ControlOutputs outputs() const
+    {
         ControlOutputs out;
         out.reg_rdata = top_->reg_rdata;
         out.band = top_->band;
@@ -50,7 +77,6 @@ public:
         return out;
     }
 
-private:
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vmaadll_ctrl> top_;
 };

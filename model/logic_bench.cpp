@@ -1,6 +1,7 @@
 #include <cmath>
 #include <cstdio>
 #include <exception>
+#include <fstream>
 #include <functional>
 #include <memory>
 #include <set>
@@ -43,9 +44,15 @@ class Watch : public Controller {
 public:
     explicit Watch(Controller& inner) : inner_(inner) {}
 
-    ControlOutputs cycle(const ControlInputs& inputs) override
+    ControlOutputs cycle(const ControlInputs& inputs) override { return watched(inner_.cycle(inputs)); }
+
+    ControlOutputs hold(const ControlInputs& inputs, const ControlOutputs& outputs) override
     {
-        const ControlOutputs out = inner_.cycle(inputs);
+        return watched(inner_.hold(inputs, outputs));
+    }
+
+    ControlOutputs watched(const ControlOutputs& out)
+    {
         if (!out.enable && !out.cal_hold && !out.init) ++floating;
         if (out.init && (out.enable || out.cal_hold)) ++fighting;
         if (out.enable && out.cal_hold) ++fighting;
@@ -138,7 +145,8 @@ void cold_start(Cases& cases)
         const std::string mode = mode_name(half_rate);
         Rig rig(cases.params(), half_rate, period);
         const StartResult start = run_to_lock(rig.loop, lock_cycles);
-        cases.check(start.locked, mode + ": no lock within 10 us of reset");
+        cases.check(start.locked, mode + ": no lock within 10 us of reset (clk_logic stopped for " +
+                                      std::to_string(rig.loop.stopped_cycles()) + " cycles)");
         cases.check(start.lock_time <= lock_limit, mode + ": lock took " + std::to_string(start.lock_time * 1e6) + " us");
         cases.check(start.status & status::calibrated, mode + ": calibrated not set at lock");
         cases.check(!(start.status & status::cal_failed), mode + ": cal_failed set");
@@ -162,7 +170,8 @@ void out_of_band(Cases& cases, bool hold_check)
         const std::string input = std::to_string(frequency / 1e6) + " MHz";
         Rig rig(cases.params(), half_rate, 1 / frequency);
         const StartResult start = run_to_lock(rig.loop, fail_cycles);
-        cases.check(start.failed, input + ": did not end in cal_failed");
+        cases.check(start.failed, input + ": did not end in cal_failed (clk_logic stopped for " +
+                                      std::to_string(rig.loop.stopped_cycles()) + " cycles)");
         cases.check(!start.locked, input + ": reported lock");
         for (long k = 0; k < (hold_check ? hold_cycles : 2); ++k) {
             const unsigned status = rig.loop.read(reg::status);
@@ -222,7 +231,17 @@ void false_lock(Cases& cases)
 
     const double period = period_of(half_rate);
     std::printf("false_lock_band = %d\n", band);
-    Rig rig(params, half_rate, period);
+
+    // Where the measured line loses its pulses before two periods, no false lock can form on it, so we check
+    // the detector on a copy of the line that keeps them up to three periods.
+    BlockParams line = params;
+    const bool lifted = pulse_reach(line, band, 2 * period, period, choice.two_periods) < 8;
+    if (lifted) {
+        line.loss_tap8.fill(3);
+        line.loss_tap6.fill(3);
+    }
+    std::printf("false_lock_loss_lifted = %d\n", lifted ? 1 : 0);
+    Rig rig(line, half_rate, period);
     ClosedLoop& loop = rig.loop;
     if (choice.forced) {
         loop.cycle();
@@ -496,11 +515,8 @@ void recalibrate(Cases& cases)
     cases.check_presets(rig);
 }
 
-}  // namespace
-
-int logic_bench(const BenchEnv& env)
+int run_cases(const BlockParams& params)
 {
-    const BlockParams params = characterise(env);
     Cases cases(params);
     cases.run("cold_start", [&] { cold_start(cases); });
     cases.run("out_of_band", [&] { out_of_band(cases, false); });
@@ -516,6 +532,20 @@ int logic_bench(const BenchEnv& env)
     std::printf("failures = %d\n", cases.failures);
     std::printf("cases = %d\n", cases.cases);
     return 0;
+}
+
+}  // namespace
+
+int logic_bench(const BenchEnv& env)
+{
+    return run_cases(characterise(env));
+}
+
+int logic_report(const std::string& params_file)
+{
+    std::ifstream in(params_file);
+    if (!in) throw MeasError("logic bench: can't read " + params_file);
+    return run_cases(read_params(in));
 }
 
 }  // namespace maadll

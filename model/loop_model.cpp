@@ -37,11 +37,19 @@ void check_params(const BlockParams& params)
         for (double delay : params.line_delay[band])
             if (!(delay > 0) || !std::isfinite(delay)) throw MeasError("loop model: line delay not positive");
     }
+    for (int band = 0; band < band_count && params.pulse_loss; ++band)
+        if (!(params.loss_tap8[band] > 0) || !(params.loss_tap6[band] >= params.loss_tap8[band]))
+            throw MeasError("loop model: pulse-loss lengths not positive or tap 6's below tap 8's");
+    for (int band = 0; band < band_count && params.pulse_loss; ++band)
+        if (!(params.loss_floor8[band] >= 0) || !(params.loss_floor6[band] >= 0))
+            throw MeasError("loop model: negative pulse-loss floor");
     if (params.pump_up.size() != size || params.pump_down.size() != size)
         throw MeasError("loop model: pump table of the wrong length");
     if (!(params.vdd > 0)) throw MeasError("loop model: vdd not positive");
     if (!(params.filter_full > 0) || !(params.filter_half > 0)) throw MeasError("loop model: filter not positive");
     if (!(params.bias_tau >= 0)) throw MeasError("loop model: negative bias_tau");
+    if (!(params.hold_conductance >= 0)) throw MeasError("loop model: negative hold_conductance");
+    if (!(params.plate_clamp > 0)) throw MeasError("loop model: plate_clamp not positive");
     if (!(params.tau_init > 0) || !(params.tau_cal > 0)) throw MeasError("loop model: preset time constant not positive");
     if (!(params.pfd_reset >= 0) || !(params.pfd_dead_zone >= 0) || !(params.aperture >= 0))
         throw MeasError("loop model: negative PFD or sampler time");
@@ -186,19 +194,33 @@ double highest_frequency(const BlockParams& params)
     return highest;
 }
 
+// At the window top the sampler reads tap 6 high once band 0 passes 2T/3, and the search is skipped.
 int calibrated_band(const BlockParams& params, double period)
 {
-    // Binary search from the top bit: keep a bit while the line is still short at vcal.
-    int band = 0;
-    for (int bit = band_count / 2; bit > 0; bit /= 2)
-        if (line_delay(params, band | bit, params.vcal) < period) band |= bit;
-    return band;
+    if (!(line_delay(params, 0, params.vtop) < 2.0 * period / 3.0)) return 0;
+    for (int band = 0; band < band_count; ++band)
+        if (!(line_delay(params, band, params.vcal) < period)) return std::max(band - 1, 0);
+    return band_count - 1;
+}
+
+// Only taps 6 and 8 are measured. A line past tap 8's limit is taken to lose tap 7 as well, and one past tap
+// 6's limit to keep taps 1 to 5, which nothing reads while clk_logic is stopped. The loss window of tap k is
+//   D >= loss_tapk * T  and  vctrl >= loss_floork,
+// and below the floor line_bias's floor current carries the pulses through a line of any length. Without loss
+// tables every pulse reaches tap 8.
+int pulse_reach(const BlockParams& params, int band, double delay, double period, double vctrl)
+{
+    check_band(band);
+    if (!params.pulse_loss) return 8;
+    if (delay < params.loss_tap8[band] * period || vctrl < params.loss_floor8[band]) return 8;
+    if (delay < params.loss_tap6[band] * period || vctrl < params.loss_floor6[band]) return 6;
+    return 5;
 }
 
 // The event model
 
 LoopModel::LoopModel(const BlockParams& params, bool half_rate, std::uint32_t seed)
-    : params_(params), random_(seed)
+    : params_(params), half_rate_(half_rate), random_(seed)
 {
     check_params(params);
     capacitance_ = filter_capacitance(params, half_rate);
@@ -232,10 +254,12 @@ void LoopModel::set_cal_hold(bool on)
     cal_hold_ = on;
 }
 
+// The switched plates are taken to rest at 0 V under a preset, as they do after a long time at one vctrl.
 void LoopModel::preset_vctrl(double volts)
 {
     vctrl_ = volts;
     vline_ = volts;
+    plate_ = 0;
 }
 
 void LoopModel::schedule(double time, Kind kind, long flight)
@@ -252,7 +276,7 @@ long LoopModel::reference_edge(double period, double gap)
 
     const long index = static_cast<long>(reference_.size());
     reference_.push_back(Reference{time, period / 2, vctrl_});
-    flights_.push_back(Flight{unknown, unknown});
+    flights_.push_back(Flight{unknown, unknown, -1});
     on_reference(index);
     return index;
 }
@@ -284,8 +308,10 @@ void LoopModel::run_until(double time)
     }
 }
 
-// vctrl follows dv/dt = I/C + (vtop - v)/tau_init + (vcal - v)/tau_cal, each term while its switch is on,
-// and v_line follows vctrl through the bias pole.
+// vctrl follows dv/dt = I(v_line)/C + (vtop - v)/tau_init + (vcal - v)/tau_cal, each term while its switch is
+// on, and v_line follows vctrl through the bias pole. The pump mirrors line_bias's ipump, so its current is
+// read at v_line, behind the same pole as the cells. At full rate C is filter_half while the pump pulls vctrl
+// down with the switched plates clamped, and filter_full otherwise.
 void LoopModel::integrate(double until)
 {
     while (now_ < until) {
@@ -294,9 +320,10 @@ void LoopModel::integrate(double until)
         const double end = step == until - now_ ? until : now_ + step;
 
         double current = 0;
-        if (up_) current += interpolate(params_.vctrl, params_.pump_up, vctrl_);
-        if (down_) current -= interpolate(params_.vctrl, params_.pump_down, vctrl_);
-        double drive = current / capacitance_;
+        if (up_) current += interpolate(params_.vctrl, params_.pump_up, vline_);
+        if (down_) current -= down_current();
+        const bool plates = !half_rate_ && plate_ <= -params_.plate_clamp && current < 0;
+        double drive = current / (plates ? params_.filter_half : capacitance_);
         double rate = 0;
         if (init_) {
             drive += params_.vtop / params_.tau_init;
@@ -317,8 +344,20 @@ void LoopModel::integrate(double until)
             vline_ = follow_relaxation(vline_, start, target, 1 / rate, step, params_.bias_tau);
         }
         vctrl_ = std::clamp(vctrl_, 0.0, params_.vdd);
+        if (!half_rate_) plate_ = std::max(plate_ + vctrl_ - start, -params_.plate_clamp);
         now_ = end;
     }
+}
+
+// Inside the window the servo holds the sink to its table. Below it, with dn held, the sink drains vctrl as
+// hold_conductance would, because line_bias, the pump's reference and the servo's replica lag vctrl there. The
+// model keeps the hold while vctrl stays below the window, but on transistors it ends once the replica has come
+// down to vctrl, and the static table holds again after a long rest there.
+double LoopModel::down_current() const
+{
+    const double table = interpolate(params_.vctrl, params_.pump_down, vline_);
+    if (vctrl_ >= window_low) return table;
+    return std::max(table, params_.hold_conductance * vctrl_);
 }
 
 void LoopModel::on_reference(long index)
@@ -340,7 +379,10 @@ void LoopModel::on_middle(long flight)
     const double launch = reference_[flight].time;
     const double arrival = std::max(now_, launch + line_delay(params_, band_, vline_));
     flights_[flight].delay = arrival - launch;
-    schedule(arrival, Kind::feedback, flight);
+
+    // A pulse that dies in the line leaves tap 8 high, and the PFD sees no feedback edge.
+    flights_[flight].reach = pulse_reach(params_, band_, arrival - launch, 2 * reference_[flight].high, vline_);
+    if (flights_[flight].reach == 8) schedule(arrival, Kind::feedback, flight);
 }
 
 void LoopModel::on_feedback(long flight)
@@ -368,9 +410,9 @@ void LoopModel::on_reset()
     const double lead = down_rise_ - up_rise_;
     if (std::fabs(lead) < params_.pfd_dead_zone) {
         if (lead > 0)
-            vctrl_ -= interpolate(params_.vctrl, params_.pump_up, vctrl_) * lead / capacitance_;
+            vctrl_ -= interpolate(params_.vctrl, params_.pump_up, vline_) * lead / capacitance_;
         else
-            vctrl_ -= interpolate(params_.vctrl, params_.pump_down, vctrl_) * lead / capacitance_;
+            vctrl_ -= down_current() * lead / capacitance_;
         if (params_.bias_tau <= 0) vline_ = vctrl_;
     }
     up_ = false;
@@ -411,6 +453,10 @@ SamplerOutputs LoopModel::sample(long index)
             }
         }
         if (found < 0) continue;
+        if (flights_[found].reach < tap) {
+            out.pattern |= static_cast<std::uint8_t>(1u << (tap - 1));
+            continue;
+        }
         const double rise = reference_[found].time + tap * flights_[found].delay / 8;
         const double fall = rise + reference_[found].high;
         double next = std::numeric_limits<double>::infinity();
@@ -426,7 +472,7 @@ SamplerOutputs LoopModel::sample(long index)
     double nearest = std::numeric_limits<double>::infinity();
     const long last = std::min<long>(index + 8, static_cast<long>(flights_.size()) - 1);
     for (long j = last; j >= 0 && j > index - sampler_reach; --j) {
-        if (std::isnan(flights_[j].delay)) continue;
+        if (std::isnan(flights_[j].delay) || flights_[j].reach < 8) continue;
         const double error = reference_[j].time + flights_[j].delay - strobe;
         if (std::fabs(error) < std::fabs(nearest)) nearest = error;
     }

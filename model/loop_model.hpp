@@ -24,8 +24,14 @@ struct LoopStimulus {
 // Per-cycle error (tap 8 minus tap 0 plus one period, s), cycle 0 the first after enable.
 std::vector<double> run_model_steps(const BlockParams& params, const LoopStimulus& stimulus);
 
-// Band that the calibration's search picks at this period (highest band still short at vcal, or the end band).
+// Band that the calibration's search picks at this period. The search steps up from band 0 at vcal and keeps
+// the band below the first long one (band 0 if band 0 is long, band 7 if none is), and a line already long at
+// the window top in band 0 stays in band 0 unsearched.
 int calibrated_band(const BlockParams& params, double period);
+
+// Last tap that a clk_in pulse of this period reaches through a line of this delay in this band, biased
+// at vctrl (8 when the whole line passes it)
+int pulse_reach(const BlockParams& params, int band, double delay, double period, double vctrl);
 
 // vctrl at which the line delay of the band equals delay, from the fitted line; throws MeasError outside the grid.
 double vctrl_for_delay(const BlockParams& params, int band, double delay);
@@ -115,6 +121,9 @@ public:
     // Delay of the line for the edge launched at reference edge index (NaN until it is known)
     double flight_delay(long index) const { return flights_[index].delay; }
 
+    // Last tap that edge's pulse reaches (-1 until it is known)
+    int flight_reach(long index) const { return flights_[index].reach; }
+
 private:
     enum class Kind { middle, feedback, reset };
     struct Event {
@@ -136,6 +145,7 @@ private:
     struct Flight {
         double delay;     // s, NaN until the middle of the flight
         double feedback;  // s, tap 8 edge time, NaN until known
+        int reach;        // last tap the pulse reaches, -1 until the middle of the flight
     };
 
     void schedule(double time, Kind kind, long flight = -1);
@@ -145,14 +155,17 @@ private:
     void on_middle(long flight);
     void on_feedback(long flight);
     void on_reset();
+    double down_current() const;
     bool random_bit();
 
     const BlockParams& params_;
+    bool half_rate_;
     double capacitance_;
 
     double now_ = 0;
     double vctrl_ = 0;
     double vline_ = 0;
+    double plate_ = 0;  // V, lower node of the switched plates at full rate
     int band_ = 0;
     bool enable_ = false;
     bool init_ = false;

@@ -34,13 +34,15 @@ void print(const std::string& name, double value)
     std::printf("%s = %.6g\n", name.c_str(), value);
 }
 
-StartResult cold_start(const BlockParams& params, bool half_rate, double period)
+StartResult cold_start(const BlockParams& params, bool half_rate, double period, long* stopped = nullptr)
 {
     auto controller = make_rtl_controller();
     ClosedLoop loop(params, *controller, half_rate, period);
     loop.model().preset_vctrl(0);
     loop.reset();
-    return run_to_lock(loop, run_limit_cycles);
+    const StartResult result = run_to_lock(loop, run_limit_cycles);
+    if (stopped != nullptr) *stopped = loop.stopped_cycles();
+    return result;
 }
 
 int report(const BlockParams& params)
@@ -85,10 +87,13 @@ int report(const BlockParams& params)
 
     // Cold start through maadll_ctrl
     for (const Mode& mode : modes) {
-        const StartResult start = cold_start(params, mode.half_rate, mode.period);
+        long stopped = 0;
+        const StartResult start = cold_start(params, mode.half_rate, mode.period, &stopped);
         if (!start.locked) {
-            std::fprintf(stderr, "model bench: no lock at %s MHz within %ld clk_logic cycles of reset (%s)\n",
-                         mode.name, run_limit_cycles, start.failed ? "cal_failed" : "still trying");
+            std::fprintf(stderr,
+                         "model bench: no lock at %s MHz within %ld clk_logic cycles of reset (%s, clk_logic stopped "
+                         "for %ld)\n",
+                         mode.name, run_limit_cycles, start.failed ? "cal_failed" : "still trying", stopped);
             status = 1;
             continue;
         }
@@ -103,10 +108,11 @@ int report(const BlockParams& params)
     print("out_of_band_low_mhz", low_input / 1e6);
     int misses = 0;
     for (const Mode& mode : {Mode{"high", 1 / high_input, false}, Mode{"low", 1 / low_input, true}}) {
-        const StartResult start = cold_start(params, mode.half_rate, mode.period);
+        long stopped = 0;
+        const StartResult start = cold_start(params, mode.half_rate, mode.period, &stopped);
         if (!start.failed) {
-            std::fprintf(stderr, "model bench: the %s out-of-band input ended %s, not in cal_failed\n", mode.name,
-                         start.locked ? "locked" : "still trying");
+            std::fprintf(stderr, "model bench: the %s out-of-band input ended %s, not in cal_failed (clk_logic stopped for %ld)\n",
+                         mode.name, start.locked ? "locked" : "still trying", stopped);
             ++misses;
         }
     }

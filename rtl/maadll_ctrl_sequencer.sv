@@ -1,9 +1,12 @@
 `timescale 1ns/1ps
 
-// Start-up and supervision of the DLL core. After reset we preset vctrl to the window top, find the band by a
-// binary search with vctrl held at vcal, preset again and turn the pump on, so every start is from the
-// shortest delay. In lock we watch the sampler for loss of lock and for a line spanning two periods, and
-// restart from the shortest delay on either. If no lock comes within the time-out the pump stays off.
+// Start-up and supervision of the DLL core. After reset we preset vctrl to the window top, then step the band
+// up from band 0 with vctrl held at vcal until the line reads long, preset again and turn the pump on, so every
+// start is from the shortest delay. The search never tries a band more than one step past the one it keeps,
+// because a line much longer than a period loses its pulses before tap 6 and stops our own clock. A line
+// already near a period at the window top in band 0 skips the search. In lock we watch the sampler for loss of lock
+// and for a line spanning two periods, and restart from the shortest delay on either. If no lock comes
+// within the time-out the pump stays off.
 module maadll_ctrl_sequencer (
   input  logic       clk,
   input  logic       reset_n,
@@ -46,34 +49,26 @@ module maadll_ctrl_sequencer (
   localparam logic [7:0] TIMEOUT       = 8'd160;
   localparam logic [4:0] VOTE_MAJORITY = 5'd9;
   localparam logic [3:0] WINDOW_LIMIT  = 4'd4;
-  localparam logic [2:0] FIRST_TRIAL   = 3'd4;
+  localparam logic [4:0] INIT_VOTE     = 5'd3;
 
   state_t     state, state_next;
   logic [4:0] step, step_next;
   logic [4:0] votes, votes_next, votes_total;
-  logic [2:0] low, low_next;
-  logic [2:0] high, high_next;
   logic [2:0] band_next;
   logic [4:0] lock_count, lock_count_next;
   logic [7:0] timer, timer_next;
   logic [6:0] outside_history, outside_next, outside_shifted;
   logic [6:0] false_history, false_next, false_shifted;
   logic [3:0] outside_count, false_count;
-  logic [2:0] search_low, search_high, search_trial;
   logic       locked_next, calibrated_next, failed_next;
   logic       pump_next, hold_next;
 
-  logic line_long, two_periods, in_window, long_majority;
+  logic line_long, two_periods, in_window, vote, long_majority;
   logic lock_lost_now, false_lock_now, timed_out;
 
   function automatic logic [3:0] ones(input logic [7:0] bits);
     ones = 4'd0;
     for (int i = 0; i < 8; i++) ones = ones + {3'd0, bits[i]};
-  endfunction
-
-  // Rounds up
-  function automatic logic [2:0] midpoint(input logic [2:0] lower, input logic [2:0] upper);
-    midpoint = (lower >> 1) + (upper >> 1) + {2'd0, lower[0] | upper[0]};
   endfunction
 
   // Sampler decisions
@@ -89,20 +84,17 @@ module maadll_ctrl_sequencer (
   assign outside_count   = ones({outside_history, !in_window});
   assign false_count     = ones({false_history, two_periods});
 
-  // Search step
-  // A tie of 8 long votes out of 16 counts as short.
-  assign votes_total   = votes + {4'd0, line_long};
+  // Band votes
+  // A tie of 8 long votes out of 16 counts as short. At the window top a line already past about 0.6 of a
+  // period (tap 6 high) counts as long too, because at vcal it may be past the pulse loss.
+  assign vote          = line_long || (state == INIT && pattern[5]);
+  assign votes_total   = votes + {4'd0, vote};
   assign long_majority = votes_total >= VOTE_MAJORITY;
-  assign search_low    = long_majority ? low : band;
-  assign search_high   = long_majority ? band - 3'd1 : high;
-  assign search_trial  = midpoint(search_low, search_high);
 
   always_comb begin
     state_next      = state;
     step_next       = step;
     votes_next      = votes;
-    low_next        = low;
-    high_next       = high;
     band_next       = band;
     lock_count_next = 5'd0;
     timer_next      = timer;
@@ -116,41 +108,42 @@ module maadll_ctrl_sequencer (
     timed_out       = 1'b0;
 
     case (state)
+      // The last 16 cycles of the preset vote on the pattern at the window top in band 0. A line that is
+      // long there, or nearly so, is far longer at vcal, where its pulses would die, and can only end in
+      // band 0, so it goes there unsearched.
       INIT: begin
         step_next = step + 5'd1;
+        if (step > INIT_VOTE) votes_next = votes_total;
         if (step == INIT_LAST) begin
-          step_next = 5'd0;
-          if (band_override) begin
-            band_next       = override_band;
+          step_next  = 5'd0;
+          votes_next = 5'd0;
+          band_next  = 3'd0;
+          if (band_override || long_majority) begin
+            if (band_override) band_next = override_band;
             calibrated_next = 1'b1;
             timer_next      = 8'd0;
             state_next      = PRESET;
           end else begin
-            low_next   = 3'd0;
-            high_next  = 3'd7;
-            band_next  = FIRST_TRIAL;
-            votes_next = 5'd0;
             state_next = SEARCH;
           end
         end
       end
 
-      // 8 cycles to settle on the trial band, then 16 votes on the pattern
+      // 8 cycles to settle on the trial band, then 16 votes on the pattern. The first long band ends the
+      // search one band lighter, and band 7 ends it short.
       SEARCH: begin
         step_next = step + 5'd1;
         if (step > SETTLE_LAST) votes_next = votes_total;
         if (step == SAMPLE_LAST) begin
           step_next  = 5'd0;
           votes_next = 5'd0;
-          low_next   = search_low;
-          high_next  = search_high;
-          if (search_low == search_high) begin
-            band_next       = search_low;
+          if (long_majority || band == 3'd7) begin
+            if (long_majority && band != 3'd0) band_next = band - 3'd1;
             calibrated_next = 1'b1;
             timer_next      = 8'd0;
             state_next      = PRESET;
           end else begin
-            band_next = search_trial;
+            band_next = band + 3'd1;
           end
         end
       end
@@ -239,8 +232,6 @@ module maadll_ctrl_sequencer (
       state           <= INIT;
       step            <= 5'd0;
       votes           <= 5'd0;
-      low             <= 3'd0;
-      high            <= 3'd7;
       band            <= 3'd0;
       lock_count      <= 5'd0;
       timer           <= 8'd0;
@@ -256,8 +247,6 @@ module maadll_ctrl_sequencer (
       state           <= state_next;
       step            <= step_next;
       votes           <= votes_next;
-      low             <= low_next;
-      high            <= high_next;
       band            <= band_next;
       lock_count      <= lock_count_next;
       timer           <= timer_next;

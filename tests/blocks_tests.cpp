@@ -25,8 +25,10 @@ BlockParams sample()
     params.pump_up = {4.1e-6, 20.2e-6, 36.5e-6};
     params.pump_down = {3.9e-6, 19.8e-6, 35.1e-6};
     params.bias_tau = 0.7e-9;
+    params.hold_conductance = 36e-6;
     params.filter_full = 0.31e-12;
     params.filter_half = 0.62e-12;
+    params.plate_clamp = 0.49;
     params.pfd_reset = 220e-12;
     params.pfd_dead_zone = 0;
     params.window_early = 90e-12;
@@ -38,6 +40,10 @@ BlockParams sample()
     params.vcal = 0.9;
     params.tau_init = 40e-9;
     params.tau_cal = 45e-9;
+    params.loss_tap8 = {1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8};
+    params.loss_tap6 = {2.1, 2.2, 2.3, 2.4, 2.5, 2.6, 2.7, 2.8};
+    params.loss_floor8 = {0.3, 0.3, 0.1, 0, 0, 0, 0, 0.45};
+    params.loss_floor6 = {0.35, 0.3, 0.3, 0.1, 0, 0, 0, 0.45};
     return params;
 }
 
@@ -73,12 +79,26 @@ void round_trip(const std::string&)
     near(read.window_late - read.window_early, 20e-12, 1e-18, "blocks: late and early kept apart");
     near(read.filter_half / read.filter_full, 2, 1e-9, "blocks: both filters survive");
     near(read.bias_tau, 0.7e-9, 1e-20, "blocks: bias pole survives");
+    near(read.hold_conductance, 36e-6, 1e-18, "blocks: held dn conductance survives");
+    near(read.plate_clamp, 0.49, 1e-12, "blocks: plate clamp survives");
+    near(read.loss_tap8[7], 1.8, 1e-12, "blocks: last band's tap 8 loss survives");
+    near(read.loss_tap6[0], 2.1, 1e-12, "blocks: first band's tap 6 loss survives");
+    near(read.loss_floor8[7], 0.45, 1e-12, "blocks: last band's tap 8 floor survives");
+    near(read.loss_floor6[3], 0.1, 1e-12, "blocks: tap 6 floors kept apart from tap 8's");
+    check(read.pulse_loss, "blocks: measured pulse loss survives");
+    BlockParams unmeasured = written;
+    unmeasured.pulse_loss = false;
+    check(!parse(text_of(unmeasured)).pulse_loss, "blocks: unmeasured pulse loss survives");
 }
 
 void refused(const std::string&)
 {
     const std::string good = text_of(sample());
     throws([&] { parse(replaced(good, "bias_tau", "bias_pole")); }, "blocks: missing key refused");
+    throws([&] { parse(replaced(good, "loss_floor6", "loss_floor")); }, "blocks: missing loss floor refused");
+    throws([&] { parse(replaced(good, "hold_conductance", "hold")); }, "blocks: missing held dn conductance refused");
+    throws([&] { parse(replaced(good, "plate_clamp", "plate")); }, "blocks: missing plate clamp refused");
+    throws([&] { parse(replaced(good, "pulse_loss 1", "pulse_loss 0.5")); }, "blocks: pulse_loss neither 0 nor 1 refused");
     throws([&] { parse(replaced(good, "vlow 0.52", "vlow low")); }, "blocks: non-numeric value refused");
     throws([&] { parse(replaced(good, "vtop 1.23", "vtop 1.23 1.25")); }, "blocks: two values for a figure refused");
     throws([&] { parse(replaced(good, "pump_up 4.1e-06", "pump_up")); }, "blocks: short table refused");

@@ -63,35 +63,153 @@ std::map<std::string, double> line_figures(const std::vector<double>& points)
         for (std::size_t k = 0; k < points.size(); ++k)
             figures["delay_b" + std::to_string(band) + "_p" + std::to_string(k)] =
                 (1 + 0.1 * band) * (3 * ns - 1.5 * ns * points[k]);
+
+    // loss runs at 1.5 ns: the short end passes, the middle loses tap 8 and the long end tap 4, and one
+    // halving between the middle and the long end loses tap 6 too
+    const int reach[] = {3, 7, 8};
+    for (int band = 0; band < band_count; ++band) {
+        for (std::size_t k = 0; k < points.size() && k < 3; ++k)
+            figures["reach_b" + std::to_string(band) + "_p" + std::to_string(k)] = reach[k];
+        figures["loss_b" + std::to_string(band) + "_s1"] = 1.25 * (1 + 0.1 * band);
+        figures["reach_b" + std::to_string(band) + "_s1"] = 5;
+    }
+
+    // below the loss at 0.5 V, band 3 keeps losing its pulses to 0 V, band 5 passes tap 6 only at 0 V and
+    // every other band passes the whole line there
+    for (int band = 0; band < band_count; ++band) figures["lost_b" + std::to_string(band)] = 0;
+    for (int band = 0; band < band_count; ++band) figures["floor_b" + std::to_string(band) + "_zero"] = 8;
+    figures["floor_b3_zero"] = 2;
+    figures["floor_b5_zero"] = 6;
     figures["line_runs"] = 96;
     return figures;
 }
+
+constexpr double loss_period = 1.5 * ns;
 
 void line(const std::string&)
 {
     const std::vector<double> points{0.5, 0.9, 1.3};
     auto figures = line_figures(points);
     BlockParams params;
-    read_line(output(figures), points, params);
+    read_line(output(figures), points, loss_period, true, params);
     near(params.line_delay[0][1], 1.65 * ns, 1e-15, "line: band 0 at 0.9 V");
     near(params.line_delay[7][2], 1.7 * 1.05 * ns, 1e-15, "line: band 7 at 1.3 V");
     near(params.line_delay[3][0], 1.3 * 2.25 * ns, 1e-15, "line: band 3 at 0.5 V");
 
+    // band 2 is 1.2 times band 0: 0.84, 1.32 and 1.8 periods
+    near(params.loss_tap8[2], (0.84 + 1.32) / 2, 1e-9, "line: tap 8 lost between the short and middle runs");
+    near(params.loss_tap6[2], (1.32 + 1.5) / 2, 1e-9, "line: tap 6 lost between the middle run and the halving");
+
+    // the loss runs reach tap 3 at 0.5 V, the lowest grid point, so the floor runs start at 0 V
+    near(params.loss_floor8[0], 0.25, 1e-12, "line: tap 8 back halfway between 0.5 V and 0 V");
+    near(params.loss_floor6[0], 0.25, 1e-12, "line: tap 6 back halfway between 0.5 V and 0 V");
+    near(params.loss_floor8[3], 0, 1e-12, "line: no pulses at 0 V, loss down to 0 V");
+    near(params.loss_floor8[5], 0, 1e-12, "line: tap 8 lost at 0 V");
+    near(params.loss_floor6[5], 0.25, 1e-12, "line: tap 6 back at 0 V");
+
+    auto high_floor = figures;
+    high_floor["floor_b1_p1"] = 8;
+    throws([&] { read_line(output(high_floor), points, loss_period, true, params); }, "line: a floor run above the loss fails");
+
+    auto kept = figures;
+    kept["reach_b2_p0"] = 6;
+    throws([&] { read_line(output(kept), points, loss_period, true, params); }, "line: floor runs below a kept tap 6 fail");
+
+    // band 1 lost at 0.9 V: the floor walk from 0 V passes tap 6 at 0.5 V, the point just below the loss, and
+    // ends there
+    auto higher = figures;
+    higher["reach_b1_p1"] = 4;
+    higher["lost_b1"] = 1;
+    higher["floor_b1_p0"] = 6;
+    read_line(output(higher), points, loss_period, true, params);
+    near(params.loss_floor8[1], 0.25, 1e-12, "line: tap 8 back between 0.5 V and 0 V");
+    near(params.loss_floor6[1], 0.7, 1e-12, "line: tap 6 back between 0.9 V and 0.5 V");
+
+    auto stopped_early = higher;
+    stopped_early.erase("floor_b1_p0");
+    throws([&] { read_line(output(stopped_early), points, loss_period, true, params); },
+           "line: a floor walk that stops on a run keeping tap 6 below the loss fails");
+
+    auto went_on = higher;
+    went_on["floor_b1_zero"] = 3;
+    throws([&] { read_line(output(went_on), points, loss_period, true, params); },
+           "line: a floor walk that goes on past a run losing tap 6 fails");
+
+    auto no_lost = figures;
+    no_lost.erase("lost_b4");
+    throws([&] { read_line(output(no_lost), points, loss_period, true, params); }, "line: floor runs with no loss named fail");
+
+    auto off_grid = figures;
+    off_grid["lost_b4"] = 3;
+    throws([&] { read_line(output(off_grid), points, loss_period, true, params); }, "line: a loss past the grid fails");
+
     auto missing = figures;
     missing.erase("delay_b4_p1");
-    throws([&] { read_line(output(missing), points, params); }, "line: a missing delay fails");
+    throws([&] { read_line(output(missing), points, loss_period, true, params); }, "line: a missing delay fails");
 
     auto swapped = figures;
     std::swap(swapped["delay_b2_p1"], swapped["delay_b3_p1"]);
-    throws([&] { read_line(output(swapped), points, params); }, "line: a band faster than the band below fails");
+    throws([&] { read_line(output(swapped), points, loss_period, true, params); }, "line: a band faster than the band below fails");
 
     auto negative = figures;
     negative["delay_b0_p2"] = -1e-9;
-    throws([&] { read_line(output(negative), points, params); }, "line: a negative delay fails");
+    throws([&] { read_line(output(negative), points, loss_period, true, params); }, "line: a negative delay fails");
 
     auto garbled = figures;
     garbled["delay_b5_p0"] = std::nan("");
-    throws([&] { read_line(output(garbled), points, params); }, "line: a delay that is not a number fails");
+    throws([&] { read_line(output(garbled), points, loss_period, true, params); }, "line: a delay that is not a number fails");
+
+    auto no_loss_runs = figures;
+    for (int k = 0; k < 3; ++k) no_loss_runs.erase("reach_b6_p" + std::to_string(k));
+    no_loss_runs.erase("reach_b6_s1");
+    throws([&] { read_line(output(no_loss_runs), points, loss_period, true, params); }, "line: a band without loss runs fails");
+
+    auto past_tap8 = figures;
+    past_tap8["reach_b1_p2"] = 9;
+    throws([&] { read_line(output(past_tap8), points, loss_period, true, params); }, "line: a reach past tap 8 fails");
+
+    auto fraction = figures;
+    fraction["reach_b1_p1"] = 6.5;
+    throws([&] { read_line(output(fraction), points, loss_period, true, params); }, "line: a reach between taps fails");
+
+    // without the loss runs: delays alone, loss tables zero and marked unmeasured, and a stray loss figure fails
+    std::map<std::string, double> delays_only;
+    for (const auto& [name, value] : figures)
+        if (name.rfind("delay_", 0) == 0 || name == "line_runs") delays_only[name] = value;
+    BlockParams plain;
+    read_line(output(delays_only), points, loss_period, false, plain);
+    check(!plain.pulse_loss, "line: no loss runs, pulse_loss false");
+    near(plain.line_delay[7][2], 1.7 * 1.05 * ns, 1e-15, "line: delays read without the loss runs");
+    near(plain.loss_tap8[2], 0, 0, "line: no loss runs, tap 8 table zero");
+    throws([&] { read_line(output(figures), points, loss_period, false, plain); },
+           "line: loss figures printed when the loss runs were left out fail");
+}
+
+void pulse_loss(const std::string&)
+{
+    const std::vector<double> lengths{3, 2, 1.6, 1.2, 1.5};
+    near(fit_loss_length(lengths, {2, 5, 7, 8, 8}, 8), 1.55, 1e-9, "loss: tap 8 between 1.5 and 1.6 periods");
+    near(fit_loss_length(lengths, {2, 5, 7, 8, 8}, 6), 1.8, 1e-9, "loss: tap 6 between 1.6 and 2 periods");
+    near(fit_loss_length(lengths, {8, 8, 8, 8, 8}, 8), 3, 1e-9, "loss: never lost gives the longest run");
+    near(fit_loss_length({1.6, 2}, {2, 1}, 6), 1.6, 1e-9, "loss: always lost gives the shortest run");
+    near(fit_loss_length({1.6, 1.62}, {5, 8}, 8), 1.61, 1e-9, "loss: runs a little out of order give their middle");
+    throws([&] { fit_loss_length({1.2, 2}, {5, 8}, 8); }, "loss: a long line passing where a short one lost fails");
+    throws([&] { fit_loss_length({}, {}, 8); }, "loss: no runs fails");
+    throws([&] { fit_loss_length(lengths, {8, 8, 8}, 8); }, "loss: tables of unequal length fail");
+    throws([&] { fit_loss_length({1.2}, {9}, 8); }, "loss: a reach past tap 8 fails");
+
+    const std::vector<double> below{0.5, 0.4, 0.2, 0};
+    near(fit_loss_floor(0.6, below, {3, 4, 8, 8}, 8), 0.3, 1e-12, "floor: tap 8 back between 0.4 and 0.2 V");
+    near(fit_loss_floor(0.6, below, {3, 6, 7, 8}, 6), 0.45, 1e-12, "floor: tap 6 back between 0.5 and 0.4 V");
+    near(fit_loss_floor(0.6, below, {3, 6, 7, 8}, 8), 0.1, 1e-12, "floor: tap 8 back only at 0 V");
+    near(fit_loss_floor(0.6, below, {8, 2, 2, 2}, 6), 0.55, 1e-12, "floor: the first run below the loss passes");
+    near(fit_loss_floor(0.6, below, {8, 2, 8, 2}, 6), 0.55, 1e-12, "floor: the highest point passing counts");
+    near(fit_loss_floor(0.6, below, {2, 3, 4, 5}, 6), 0, 1e-12, "floor: none passing loses down to 0 V");
+    near(fit_loss_floor(0.2, {}, {}, 6), 0, 1e-12, "floor: no runs below loses down to 0 V");
+    throws([&] { fit_loss_floor(0.6, {0.5, 0.6}, {2, 8}, 6); }, "floor: runs not falling fail");
+    throws([&] { fit_loss_floor(0.6, {0.7}, {8}, 6); }, "floor: a run above the loss fails");
+    throws([&] { fit_loss_floor(0.6, below, {2, 3}, 6); }, "floor: tables of unequal length fail");
+    throws([&] { fit_loss_floor(0.6, {0.5}, {9}, 6); }, "floor: a reach past tap 8 fails");
 }
 
 // pump and bias
@@ -140,6 +258,32 @@ void pump(const std::string&)
     throws([&] { read_pump(output(missing), points, params, true, true); }, "pump: a missing current fails");
 
     throws([&] { read_pump(output({}), points, params, true, true); }, "pump: no sweep at all fails");
+}
+
+void hold(const std::string&)
+{
+    const std::map<std::string, double> figures{
+        {"below_at", 9.6 * ns}, {"charge", -0.365e-12}, {"area", 9.3 * ns}, {"plate_low", -0.49}, {"held_end", 0.006}};
+    BlockParams params;
+    read_hold(output(figures), params);
+    near(params.hold_conductance, 0.365e-12 / (9.3 * ns), 1e-12, "hold: charge over area");
+    near(params.plate_clamp, 0.49, 1e-12, "hold: plate clamp from the plates' lowest point");
+
+    auto stayed = figures;
+    stayed["below_at"] = -1;
+    throws([&] { read_hold(output(stayed), params); }, "hold: vctrl that never left the window fails");
+
+    auto charged = figures;
+    charged["charge"] = 0.1e-12;
+    throws([&] { read_hold(output(charged), params); }, "hold: charge into the filter fails");
+
+    auto floating = figures;
+    floating["plate_low"] = -0.02;
+    throws([&] { read_hold(output(floating), params); }, "hold: plates that never clamped fail");
+
+    auto missing = figures;
+    missing.erase("area");
+    throws([&] { read_hold(output(missing), params); }, "hold: a missing area fails");
 }
 
 // filter, bias step
@@ -385,7 +529,9 @@ void missing_body(const std::string& scratch)
 
 test::Case grid_case("characterise grid", grid);
 test::Case line_case("characterise line", line);
+test::Case pulse_loss_case("characterise pulse loss", pulse_loss);
 test::Case pump_case("characterise pump", pump);
+test::Case hold_case("characterise hold", hold);
 test::Case filter_case("characterise filter", filter);
 test::Case init_case("characterise init", init);
 test::Case pfd_run_case("characterise pfd run", pfd_run);

@@ -246,19 +246,63 @@ void test_steps(const std::string&)
 
 void test_band(const std::string&)
 {
-    // a line short from band 5 down: the heaviest short band is 5
-    std::map<int, bool> short_at;
-    for (int band = 0; band < 8; ++band) short_at[band] = band <= 5;
-    check(binary_band(short_at, 8) == 5, "band: heaviest short band");
-    for (auto& [band, is_short] : short_at) is_short = band <= 2;
-    check(binary_band(short_at, 8) == 2, "band: band 2");
-    for (auto& [band, is_short] : short_at) is_short = false;
-    check(binary_band(short_at, 8) == 0, "band: nothing short gives band 0");
-    for (auto& [band, is_short] : short_at) is_short = true;
-    check(binary_band(short_at, 8) == 7, "band: everything short gives band 7");
-    check(binary_band({{4, true}, {6, false}, {5, false}}, 8) == 4, "band: only the bands the search visits");
-    throws([] { binary_band({{4, true}, {6, false}}, 8); }, "band: a band the search needs is missing");
-    throws([] { binary_band({{4, true}}, 6); }, "band: six bands fail");
+    // a line long from band 6 up: the band below the first long one is 5
+    std::map<int, bool> long_at;
+    for (int band = 0; band < 8; ++band) long_at[band] = band >= 6;
+    check(upward_band(long_at, 8) == 5, "band: the band below the first long one");
+    for (auto& [band, is_long] : long_at) is_long = band >= 3;
+    check(upward_band(long_at, 8) == 2, "band: band 2");
+    for (auto& [band, is_long] : long_at) is_long = true;
+    check(upward_band(long_at, 8) == 0, "band: band 0 long gives band 0");
+    for (auto& [band, is_long] : long_at) is_long = false;
+    check(upward_band(long_at, 8) == 7, "band: nothing long gives band 7");
+
+    // only the bands the search visits, and nothing past the first long one counts
+    check(upward_band({{0, false}, {1, false}, {2, true}}, 8) == 1, "band: only the visited bands");
+    check(upward_band({{0, true}}, 8) == 0, "band: band 0 alone when it is long");
+    check(upward_band({{0, false}, {1, true}, {2, false}, {3, false}}, 8) == 0, "band: bands past the first long one ignored");
+    check(upward_band({{0, false}, {1, true}, {3, true}}, 8) == 0, "band: a band missing past the first long one is not needed");
+    throws([] { upward_band({{0, false}, {1, false}, {3, true}}, 8); }, "band: a band the search needs is missing");
+    throws([] { upward_band({{1, true}}, 8); }, "band: band 0 missing");
+
+    check(downward_band({{7, true}, {6, false}}, 8) == 6, "band: downward, the first short band from the top");
+    check(downward_band({{7, false}}, 8) == 7, "band: downward, band 7 short gives band 7");
+    std::map<int, bool> every_band_long;
+    for (int band = 0; band < 8; ++band) every_band_long[band] = true;
+    check(downward_band(every_band_long, 8) == 0, "band: downward, every band long gives band 0");
+    check(downward_band({{7, true}, {6, true}, {5, false}, {4, true}}, 8) == 5, "band: downward, bands below the first short one ignored");
+    throws([] { downward_band({{7, true}, {5, false}}, 8); }, "band: downward, a band the search needs is missing");
+    throws([] { upward_band({{0, false}, {1, false}}, 8); }, "band: the search stopped short of band 7");
+    throws([] { upward_band({}, 0); }, "band: no bands fail");
+}
+
+void test_live_taps(const std::string&)
+{
+    // nine taps 100 ps apart, read over four periods from 10 ns
+    std::vector<std::vector<double>> taps;
+    for (int k = 0; k <= 8; ++k) taps.push_back(edges(1e-9 + k * 100 * ps, 16));
+    const double from = 10e-9;
+    const double to = from + 4 * period;
+    check(last_live_tap(taps, from, to, period) == 8, "live taps: every tap rises");
+
+    // pulses that die after tap 6 leave taps 7 and 8 high from 5 ns on
+    auto dying = taps;
+    for (int k = 7; k <= 8; ++k)
+        dying[k].erase(std::lower_bound(dying[k].begin(), dying[k].end(), 5e-9), dying[k].end());
+    check(last_live_tap(dying, from, to, period) == 6, "live taps: edges die after tap 6");
+    dying[0].clear();
+    check(last_live_tap(dying, from, to, period) == -1, "live taps: tap 0 without edges");
+
+    // one edge of a tap may fall outside the window at its end, two may not
+    auto late = taps;
+    late[8].erase(std::lower_bound(late[8].begin(), late[8].end(), to - period), late[8].end());
+    check(last_live_tap(late, from, to, period) == 8, "live taps: three edges of four");
+    late[8].erase(std::lower_bound(late[8].begin(), late[8].end(), to - 2 * period), late[8].end());
+    check(last_live_tap(late, from, to, period) == 7, "live taps: two edges of four");
+
+    throws([&] { last_live_tap(taps, to, from, period); }, "live taps: empty window fails");
+    throws([&] { last_live_tap(taps, from, to, 0); }, "live taps: zero period fails");
+    throws([] { last_live_tap({{2e-9, 1e-9}}, 0, 4e-9, period); }, "live taps: edges out of order fail");
 }
 
 void test_landing(const std::string&)
@@ -488,6 +532,7 @@ const test::Case duty_case("fine_duty", test_duty);
 const test::Case settle_case("fine_settle", test_settle);
 const test::Case steps_case("fine_steps", test_steps);
 const test::Case band_case("fine_band", test_band);
+const test::Case live_taps_case("fine_live_taps", test_live_taps);
 const test::Case landing_case("fine_landing", test_landing);
 const test::Case rail_case("fine_rail_gap", test_rail_gap);
 const test::Case mux_rail_case("fine_mux_rail_gap", test_mux_rail_gap);

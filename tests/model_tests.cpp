@@ -1,4 +1,5 @@
 // Loop model on synthetic block parameters with known answers
+#include <array>
 #include <cmath>
 #include <sstream>
 #include <string>
@@ -18,6 +19,7 @@ using test::near;
 using test::throws;
 
 constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
 constexpr double period = 1562.5 * ps;
 
 // Line speed 1/D = offset + gain * vctrl in band 0, each band 25% slower than the one below
@@ -49,6 +51,7 @@ BlockParams synthetic(double pump = 20e-6)
     params.bias_tau = 0;
     params.filter_full = 0.31e-12;
     params.filter_half = 0.62e-12;
+    params.plate_clamp = 0.5;
     params.pfd_reset = 200 * ps;
     params.pfd_dead_zone = 0;
     params.window_early = 90 * ps;
@@ -60,6 +63,8 @@ BlockParams synthetic(double pump = 20e-6)
     params.vcal = 0.90;
     params.tau_init = 50e-9;
     params.tau_cal = 50e-9;
+    params.loss_tap8.fill(3);
+    params.loss_tap6.fill(3.5);
     return params;
 }
 
@@ -182,6 +187,55 @@ test::Case bias_pole("model_bias_pole_overshoot", [](const std::string&) {
     double none = 0;
     for (double error : run_model_steps(params, stimulus)) none = std::max(none, error);
     check(none <= 0, "no overshoot without the pole");
+});
+
+// Held dn below the window
+
+// Locks band 0 and stops clk_in, so dn stays on from the last feedback edge. Returns vctrl at two times
+// into the gap.
+std::array<double, 2> held_down(const BlockParams& params, double first, double second)
+{
+    LoopModel model(params, false);
+    model.preset_vctrl(lock_vctrl(0, period));
+    for (int k = 0; k < 4; ++k) model.reference_edge(period);
+    model.set_enable(true);
+    for (int k = 0; k < 200; ++k) model.reference_edge(period);
+    const double start = model.time();
+    model.run_to(start + first);
+    const double early = model.vctrl();
+    model.run_to(start + second);
+    check(model.pump_down() && !model.pump_up(), "held: dn stays on through the gap");
+    return {early, model.vctrl()};
+}
+
+test::Case held_down_case("model_held_down", [](const std::string&) {
+    BlockParams params = synthetic(20e-6);
+    for (std::size_t k = 0; k < params.vctrl.size(); ++k)
+        if (params.vctrl[k] < 0.475) params.pump_down[k] = params.pump_up[k] = 1e-9;
+    params.hold_conductance = 40e-6;
+
+    // The plates join 0.5 V below the lock point, and vctrl then decays on the half-rate capacitance.
+    const auto joined = held_down(params, 25 * ns, 35 * ns);
+    check(joined[0] < 0.45, "held: vctrl below the table's knee after 25 ns");
+    near(joined[1] / joined[0], std::exp(-40e-6 * 10 * ns / 0.62e-12), 1e-3, "held: decay on both filters");
+
+    params.plate_clamp = 0.95;
+    const auto floating = held_down(params, 25 * ns, 35 * ns);
+    near(floating[1] / floating[0], std::exp(-40e-6 * 10 * ns / 0.31e-12), 1e-3, "held: decay with the plates afloat");
+
+    params.hold_conductance = 0;
+    const auto table = held_down(params, 25 * ns, 35 * ns);
+    check(table[1] > 0.44, "held: without the hold the table stops vctrl at its knee");
+
+    // Inside the window the hold leaves the loop alone.
+    LoopStimulus stimulus;
+    stimulus.start_vctrl = lock_vctrl(0, period - 100 * ps);
+    stimulus.cycles_before_step = 30;
+    const auto without = run_model_steps(params, stimulus);
+    params.hold_conductance = 1e-3;
+    const auto with = run_model_steps(params, stimulus);
+    for (std::size_t n = 0; n < without.size(); ++n)
+        near(with[n], without[n], 1e-18, "held: no change inside the window in cycle " + std::to_string(n));
 });
 
 test::Case start_rule("model_start_rule", [](const std::string&) {
@@ -323,6 +377,124 @@ test::Case calibration("model_calibrated_band", [](const std::string&) {
     check(calibrated_band(params, 3.3e-9) == 3, "3.3 ns: band 3 (3.19 ns) short, band 4 long");
     check(calibrated_band(params, 3.1e-9) == 2, "3.1 ns: band 2");
     check(calibrated_band(params, 1e-6) == 7, "a slow input: every band short, so band 7");
+    check(calibrated_band(params, 1e-9) == 0, "1 ns: band 0 (1.07 ns) long at the window top, so band 0 unsearched");
+    check(calibrated_band(params, 1.5e-9) == 0, "1.5 ns: tap 6 high at the window top, so band 0 unsearched");
+    params.line_delay[1] = params.line_delay[0];
+    check(calibrated_band(params, 1.55e-9) == 0, "1.55 ns: band 1 as short as band 0, but the search is skipped");
+    check(calibrated_band(params, 1.7e-9) == 1, "1.7 ns: searched, band 1 short at vcal");
+    params = synthetic();
+    params.line_delay[5] = params.line_delay[2];
+    check(calibrated_band(params, 3.3e-9) == 3, "the search stops at the first long band and looks no higher");
+});
+
+test::Case reach("model_pulse_reach", [](const std::string&) {
+    BlockParams params = synthetic();
+    params.loss_tap8.fill(1.2);
+    params.loss_tap6.fill(1.3);
+    params.loss_tap6[4] = 1.5;
+    check(pulse_reach(params, 0, 1.1 * period, period, 0.9) == 8, "1.1 periods pass the whole line");
+    check(pulse_reach(params, 0, 1.25 * period, period, 0.9) == 6, "1.25 periods lose tap 8 only");
+    check(pulse_reach(params, 0, 1.35 * period, period, 0.9) == 5, "1.35 periods lose tap 6");
+    check(pulse_reach(params, 4, 1.35 * period, period, 0.9) == 6, "the limits are the band's own");
+    check(pulse_reach(params, 0, 1.25 * period, 2 * period, 0.9) == 8, "the limits scale with the period");
+    check(pulse_reach(params, 0, 3 * period, period, 0) == 5, "with no floor the loss goes down to 0 V");
+    BlockParams unmeasured = params;
+    unmeasured.pulse_loss = false;
+    check(pulse_reach(unmeasured, 0, 3 * period, period, 0.9) == 8, "without loss tables every pulse reaches tap 8");
+
+    // Band 0 at 0.9 V is 1.63 ns, 1.04 periods at 640 MHz: with tap 8's limit below that the PFD sees no
+    // feedback and taps 7 and 8 read high.
+    params.loss_tap8.fill(1.0);
+    LoopModel model(params, false);
+    model.preset_vctrl(0.9);
+    model.set_enable(true);
+    for (int k = 0; k < 40; ++k) model.reference_edge(period);
+    check(model.errors().empty(), "no feedback edge from a line that loses tap 8");
+    check(model.flight_reach(20) == 6, "reach of a flight past tap 8's limit");
+    check(!model.pump_down() && model.first_flight() < 0, "no feedback edge arms the PFD");
+    const SamplerOutputs read = model.sample(30);
+    check((read.pattern & 0xC0) == 0xC0, "taps 7 and 8 read high");
+    check(!read.early && !read.late, "no tap 8 edge, no early or late");
+});
+
+test::Case floor("model_pulse_loss_floor", [](const std::string&) {
+    BlockParams params = synthetic();
+    params.loss_tap8.fill(1.2);
+    params.loss_tap6.fill(1.3);
+    params.loss_floor8.fill(0.3);
+    params.loss_floor6.fill(0.35);
+    params.loss_floor6[2] = 0;
+    params.loss_floor8[2] = 0;
+    check(pulse_reach(params, 0, 3 * period, period, 0.5) == 5, "a long line above the floors loses tap 6");
+    check(pulse_reach(params, 0, 3 * period, period, 0.33) == 6, "between the floors tap 6 comes back");
+    check(pulse_reach(params, 0, 3 * period, period, 0.1) == 8, "below both floors the whole line passes");
+    check(pulse_reach(params, 0, 1.25 * period, period, 0.33) == 6, "tap 8's limit holds above its floor");
+    check(pulse_reach(params, 0, 1.1 * period, period, 0.5) == 8, "a short line passes above the floors");
+    check(pulse_reach(params, 2, 3 * period, period, 0.1) == 5, "the floors are the band's own");
+
+    // Band 0 is over five periods long at 0.4 V and over eight at 0.25 V, where line_bias's floor passes its
+    // pulses. The pump stays off, so vctrl holds.
+    LoopModel below(params, false);
+    below.preset_vctrl(0.25);
+    for (int k = 0; k < 40; ++k) below.reference_edge(period);
+    check(below.flight_delay(20) > 8 * period, "the line is long below the floor");
+    check(below.flight_reach(20) == 8, "below the floor a long flight reaches tap 8");
+    bool tap8_low = false;
+    for (long index = 24; index < 32; ++index) tap8_low = tap8_low || (below.sample(index).pattern & 0x80) == 0;
+    check(tap8_low, "tap 8 reads low below the floor");
+
+    LoopModel above(params, false);
+    above.preset_vctrl(0.4);
+    for (int k = 0; k < 40; ++k) above.reference_edge(period);
+    check(above.flight_reach(20) == 5, "above the floor the same line loses tap 6");
+});
+
+// Stand-in for maadll_ctrl whose outputs follow rst_n while clk_logic is stopped, as the RTL's asynchronous
+// reset does
+struct Counting : Controller {
+    ControlOutputs cycle(const ControlInputs&) override
+    {
+        ++clocked;
+        return drive;
+    }
+    ControlOutputs hold(const ControlInputs&, const ControlOutputs&) override
+    {
+        ++held;
+        return drive;
+    }
+    ControlOutputs drive;
+    long clocked = 0;
+    long held = 0;
+};
+
+test::Case stopped("model_clk_logic_stops", [](const std::string&) {
+    BlockParams params = synthetic();
+    params.loss_tap8.fill(1.2);
+    params.loss_tap6.fill(1.3);
+    Counting logic;
+    logic.drive.init = true;
+    ClosedLoop loop(params, logic, false, period);
+
+    // At 0.4 V band 0 is 8.4 ns, over five periods: no tap 6 pulses, so no clk_logic edges.
+    loop.model().preset_vctrl(0.4);
+    loop.cycle();
+    check(logic.clocked == 0 && logic.held == 1 && loop.stopped_cycles() == 1, "a dead line does not clock the logic");
+    check(loop.model().edges() == 16, "the reference runs on");
+    near(loop.time(), 15 * period, 1e-15, "time runs on");
+    check(loop.outputs().init, "init held from the stopped logic");
+
+    // init pulls vctrl up until band 0 is shorter than 1.3 periods, then the logic runs.
+    long cycles = 0;
+    while (logic.clocked == 0 && cycles < 100) {
+        loop.cycle();
+        ++cycles;
+    }
+    check(logic.clocked > 0, "the logic starts once the line is short enough");
+    check(line_delay(params, 0, loop.model().vctrl()) < 1.3 * period, "started with tap 6 in reach");
+    check(loop.model().vctrl() > 0.6, "vctrl rose while the logic was stopped");
+    const long held = logic.held;
+    for (int k = 0; k < 10; ++k) loop.cycle();
+    check(logic.held == held, "no stopped cycles on a short line");
 });
 
 test::Case bandwidth("model_bandwidth", [](const std::string&) {
@@ -424,6 +596,12 @@ test::Case bad_params("model_bad_params", [](const std::string&) {
     BlockParams negative = synthetic();
     negative.line_delay[2][4] = -1e-9;
     throws([&] { LoopModel model(negative, false); }, "a negative line delay fails");
+    BlockParams no_clamp = synthetic();
+    no_clamp.plate_clamp = 0;
+    throws([&] { LoopModel model(no_clamp, false); }, "a plate clamp of 0 V fails");
+    BlockParams leaky = synthetic();
+    leaky.hold_conductance = -1e-6;
+    throws([&] { LoopModel model(leaky, false); }, "a negative held dn conductance fails");
     BlockParams no_filter = synthetic();
     no_filter.filter_half = 0;
     throws([&] { LoopModel model(no_filter, true); }, "a missing filter fails");

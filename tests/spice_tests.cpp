@@ -1,5 +1,8 @@
 // Deck runner on plain decks without the kit: parameters in, figures out, failures refused
+#include <cstdio>
 #include <cstdlib>
+#include <iterator>
+#include <map>
 #include <fstream>
 #include <string>
 #include <vector>
@@ -74,6 +77,38 @@ void parallel_runner(const std::string& folder)
     unsetenv("MAADLL_WORKERS");
 }
 
+// A shared run is taken from the cache on its second call, a changed parameter runs again, and a failed run
+// is not kept
+void shared_runner(const std::string& folder)
+{
+    BenchEnv env = scratch_env(folder);
+    std::ofstream(env.header) << "* shared deck test\n";
+    const std::map<std::string, std::string> params{{"ratio", "0.25"}};
+    const auto entry = shared_deck_entry(env, "tests/cases/divider_body.sp", params, false);
+    std::remove((entry.folder + "/done").c_str());
+
+    const auto first = run_shared_deck(env, "divider", "tests/cases/divider_body.sp", params, false);
+    near(figure(first, "v_mid"), 0.45, 1e-6, "run_shared_deck: first run's figure");
+    std::ifstream key(entry.folder + "/key.txt");
+    std::string kept((std::istreambuf_iterator<char>(key)), std::istreambuf_iterator<char>());
+    check(kept == entry.key, "run_shared_deck: the run is kept under its key");
+
+    // a kept log that says otherwise shows that the second call read it
+    std::ofstream(entry.folder + "/run.log", std::ios::app) << "scale = 9\n";
+    const auto second = run_shared_deck(env, "divider_again", "tests/cases/divider_body.sp", params, false);
+    near(figure(second, "scale"), 9, 1e-12, "run_shared_deck: the second call reads the kept log");
+    std::ifstream copied(env.dir + "/divider_again.log");
+    check(static_cast<bool>(copied), "run_shared_deck: the kept log lands in the run folder");
+    const auto other = run_shared_deck(env, "divider", "tests/cases/divider_body.sp", {{"ratio", "0.75"}}, false);
+    near(figure(other, "scale"), 0.75, 1e-12, "run_shared_deck: another parameter runs again");
+    std::remove((entry.folder + "/done").c_str());
+
+    const auto broken = shared_deck_entry(env, "tests/cases/broken_body.sp", {}, false);
+    throws([&] { run_shared_deck(env, "broken", "tests/cases/broken_body.sp", {}, false); },
+           "run_shared_deck: a deck with an error is refused");
+    check(!std::ifstream(broken.folder + "/done"), "run_shared_deck: a failed run is not kept");
+}
+
 // The operating point of a transient run read back as a nodeset; a run without one is refused
 void nodeset_from_run(const std::string& folder)
 {
@@ -92,5 +127,6 @@ void nodeset_from_run(const std::string& folder)
 const test::Case runner_case("spice_runner", runner);
 const test::Case parallel_case("spice_parallel_runner", parallel_runner);
 const test::Case nodeset_case("spice_nodeset", nodeset_from_run);
+const test::Case shared_case("spice_shared_runner", shared_runner);
 
 }  // namespace

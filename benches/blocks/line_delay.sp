@@ -1,4 +1,5 @@
-* line delay body for characterise(): ref_buffer, line_bias and dll_line, band by band over the vctrl grid
+* line delay and pulse loss body for characterise(): ref_buffer, line_bias and dll_line in one band (line_band)
+* over the vctrl grid; characterise() runs the eight bands side by side, one deck each
 
 * supply, control and band select
 vdd vdd 0 {vdd}
@@ -104,6 +105,8 @@ Cw_tap8c tap8c 0 6f $ estimated wire load
 .csparam vctrl_5={vctrl_5} vctrl_6={vctrl_6} vctrl_7={vctrl_7} vctrl_8={vctrl_8} vctrl_9={vctrl_9}
 .csparam vctrl_10={vctrl_10} vctrl_11={vctrl_11}
 .csparam top_guess={top_guess} tries_allowed={tries_allowed}
+.csparam loss_period={loss_period} loss_from={loss_from} loss_cycles={loss_cycles} loss_count={loss_count}
+.csparam loss_steps={loss_steps} line_band={line_band}
 
 .control
 option noinit
@@ -143,112 +146,251 @@ let first = 0
 let bit0 = 0
 let bit1 = 0
 let bit2 = 0
+let reach = vector(8*points)*0 - 1
+let dying = 0
+let phase = 0
+let taps_alive = 0
+let counted = 0
+let rises = 0
+let clock_rises = 0
+let t_from = 0
+let lost_at = -1
+let halving = 0
+let band_runs = 0
+let v_run = 0
+let v_lo = 0
+let v_hi = 0
+let length = 0
+let share = 0
+let d_lo = 0
+let d_hi = 0
 
 * Each run traces the second rising edge of a clock whose period is twice the expected delay. The
 * first edge after the operating point is up to 12% off the delay of a line clocked at its own delay,
 * because the switch nodes of the off band capacitors and the bias nodes start at rest. The second
 * edge is within 0.6% of it, and a longer wait buys little.
-while band lt 8
-  let bit0 = band - 2*floor(band/2)
-  let bit1 = floor(band/2) - 2*floor(band/4)
-  let bit2 = floor(band/4)
-  alter vband0 dc = bit0*supply
-  alter vband1 dc = bit1*supply
-  alter vband2 dc = bit2*supply
-  let point = points - 1
-  while point ge 0
-    alter vctl dc = grid[point]
+let band = line_band
+let bit0 = band - 2*floor(band/2)
+let bit1 = floor(band/2) - 2*floor(band/4)
+let bit2 = floor(band/4)
+alter vband0 dc = bit0*supply
+alter vband1 dc = bit1*supply
+alter vband2 dc = bit2*supply
+let point = points - 1
+while point ge 0
+  alter vctl dc = grid[point]
 
-    * expected delay, extrapolated from the two bands below at this point, or in band 0 from the two
-    * points above
-    let recent = -1
-    let earlier = -1
-    if band gt 0
-      let recent = found[(band - 1)*points + point]
-      if band gt 1
-        let earlier = found[(band - 2)*points + point]
+  * expected delay, extrapolated from the two points above
+  let recent = -1
+  let earlier = -1
+  if point lt points - 1
+    let recent = found[band*points + point + 1]
+    if point lt points - 2
+      let earlier = found[band*points + point + 2]
+    end
+  end
+  let guess = top_guess
+  if recent gt 0
+    let guess = recent
+    if earlier gt 0
+      let guess = recent*recent/earlier
+    end
+  end
+
+  let tries = 0
+  let settled = 0
+  while settled = 0
+    if tries ge tries_allowed
+      break
+    end
+    let period = 2*guess
+    let width = guess - 40e-12
+    let run_stop = 400e-12 + period + 1.5*guess
+    let run_step = guess/40
+    alter @vclk[pulse] = [ 0 $&supply 200p 40p 40p $&width $&period ]
+    tran 5p $&run_stop 0 $&run_step
+    let runs = runs + 1
+    let tries = tries + 1
+    let half = v(vdd)[0]/2
+
+    * trace both rising edges of tap 0 cell by cell to tap 8
+    let first = -1
+    let traced = -1
+    foreach edge 1 2
+      let t_start = -1
+      meas tran t_start when v(tap0c)=$&half rise=$edge
+      let t_at = t_start
+      foreach tap 1 2 3 4 5 6 7 8
+        if t_at gt 0
+          let t_next = -1
+          meas tran t_next when v(tap{$tap}c)=$&half rise=1 td=$&t_at
+          if t_next le t_at
+            let t_next = -1
+          end
+          let t_at = t_next
+        end
+      end
+      if t_at gt 0
+        if $edge = 1
+          let first = t_at - t_start
+        else
+          let traced = t_at - t_start
+        end
+      end
+    end
+
+    * keep a delay whose clock was within 1.5 to 2.7 times it, else run again on a better guess
+    if traced gt 0
+      if (traced gt 0.74*guess) and (traced lt 1.33*guess)
+        let found[band*points + point] = traced
+        let settled = 1
+      else
+        let guess = traced
       end
     else
-      if point lt points - 1
-        let recent = found[point + 1]
-        if point lt points - 2
-          let earlier = found[point + 2]
-        end
+      if first gt 0
+        let guess = first
+      else
+        let guess = 3*guess
       end
     end
-    let guess = top_guess
-    if recent gt 0
-      let guess = recent
-      if earlier gt 0
-        let guess = recent*recent/earlier
-      end
-    end
+  end
+  let point = point - 1
+end
 
-    let tries = 0
-    let settled = 0
-    while settled = 0
-      if tries ge tries_allowed
+* Pulse loss: a 50% clock at loss_period, from the top of the grid down through the points where the line
+* is longer than loss_from periods. A tap passes when it rises on all but one of tap 0's rises over the
+* last loss_count periods, and the reach is the last tap before the first one that fails. A run whose tap 0
+* misses more than one of those periods reaches no tap. Low in the window ref_buffer can starve at 640 MHz
+* and leave tap 0 silent, which would otherwise pass every tap. The walk stops
+* at the first point whose pulses miss tap 6 (printed as lost_bB), and loss_steps halvings of vctrl toward
+* the point above it follow, each line length taken from 1/D interpolated linearly in vctrl as the loop
+* model does. Then the floor runs: line_bias's floor current brings the pulses back at the bottom although
+* the line is long there, so they go up from 0 V through the grid points below the loss and stop after the
+* first run that misses tap 6. The points above it, down from the loss, are taken to miss it too.
+set split = "_s"
+set mark = "_p"
+set zero = "_zero"
+let period = loss_period
+let width = period/2 - 40e-12
+let run_stop = 200e-12 + loss_cycles*period
+let run_step = period/100
+let t_from = run_stop - loss_count*period
+alter @vclk[pulse] = [ 0 $&supply 200p 40p 40p $&width $&period ]
+let dying = 0
+let lost_at = -1
+let halving = 0
+let point = points - 1
+let band_runs = 0
+while band_runs lt 2*points + loss_steps + 1
+  if dying = 1
+    if (lost_at ge points - 1) or (halving ge loss_steps)
+      let dying = 2
+      let point = -1
+    end
+  end
+  if dying = 0
+    while point ge 0
+      if found[band*points + point] gt loss_from*period
         break
       end
-      let period = 2*guess
-      let width = guess - 40e-12
-      let run_stop = 400e-12 + period + 1.5*guess
-      let run_step = guess/40
-      alter @vclk[pulse] = [ 0 $&supply 200p 40p 40p $&width $&period ]
-      tran 5p $&run_stop 0 $&run_step
-      let runs = runs + 1
-      let tries = tries + 1
-      let half = v(vdd)[0]/2
+      let point = point - 1
+    end
+    if point lt 0
+      break
+    end
+    let v_run = grid[point]
+    let length = found[band*points + point]/period
+  end
+  if dying = 1
+    let halving = halving + 1
+    let v_run = (v_lo + v_hi)/2
+    let share = (v_run - grid[lost_at])/(grid[lost_at + 1] - grid[lost_at])
+    let d_lo = found[band*points + lost_at]
+    let d_hi = found[band*points + lost_at + 1]
+    let length = 1/(1/d_lo + share*(1/d_hi - 1/d_lo))/period
+  end
+  if dying = 2
+    if point lt 0
+      let v_run = 0
+    else
+      let v_run = grid[point]
+    end
+  end
 
-      * trace both rising edges of tap 0 cell by cell to tap 8
-      let first = -1
-      let traced = -1
-      foreach edge 1 2
-        let t_start = -1
-        meas tran t_start when v(tap0c)=$&half rise=$edge
-        let t_at = t_start
-        foreach tap 1 2 3 4 5 6 7 8
-          if t_at gt 0
-            let t_next = -1
-            meas tran t_next when v(tap{$tap}c)=$&half rise=1 td=$&t_at
-            if t_next le t_at
-              let t_next = -1
-            end
-            let t_at = t_next
-          end
-        end
-        if t_at gt 0
-          if $edge = 1
-            let first = t_at - t_start
-          else
-            let traced = t_at - t_start
-          end
-        end
+  alter vctl dc = v_run
+  tran 5p $&run_stop 0 $&run_step
+  let runs = runs + 1
+  let band_runs = band_runs + 1
+  let half = v(vdd)[0]/2
+  let taps_alive = 0
+  let clock_rises = 0
+  foreach tap 0 1 2 3 4 5 6 7 8
+    let rises = 0
+    let counted = 1
+    while counted le loss_count + 2
+      let t_rise = -1
+      meas tran t_rise when v(tap{$tap}c)=$&half rise=$&counted td=$&t_from
+      if t_rise gt t_from
+        let rises = counted
       end
+      let counted = counted + 1
+    end
+    if $tap = 0
+      let clock_rises = rises
+      if rises lt loss_count - 1
+        let taps_alive = -1
+      end
+    else
+      if (taps_alive = $tap - 1) and (rises ge clock_rises - 1)
+        let taps_alive = $tap
+      end
+    end
+  end
 
-      * keep a delay whose clock was within 1.5 to 2.7 times it, else run again on a better guess
-      if traced gt 0
-        if (traced gt 0.74*guess) and (traced lt 1.33*guess)
-          let found[band*points + point] = traced
-          let settled = 1
-        else
-          let guess = traced
-        end
-      else
-        if first gt 0
-          let guess = first
-        else
-          let guess = 3*guess
-        end
+  if taps_alive lt 0
+    let taps_alive = 0
+  end
+  let phase = dying
+  if phase = 0
+    let reach[band*points + point] = taps_alive
+    if taps_alive lt 6
+      let dying = 1
+      let lost_at = point
+      echo "lost_b$&band = $&point"
+      let v_lo = grid[point]
+      if point lt points - 1
+        let v_hi = grid[point + 1]
       end
     end
     let point = point - 1
   end
-  let band = band + 1
+  if phase = 1
+    echo "loss_b$&band$split$&halving = $&length"
+    echo "reach_b$&band$split$&halving = $&taps_alive"
+    if taps_alive ge 6
+      let v_hi = v_run
+    else
+      let v_lo = v_run
+    end
+  end
+  if phase = 2
+    if point ge 0
+      echo "floor_b$&band$mark$&point = $&taps_alive"
+    else
+      echo "floor_b$&band$zero = $&taps_alive"
+    end
+    if taps_alive lt 6
+      break
+    end
+    let point = point + 1
+    if point ge lost_at
+      break
+    end
+  end
 end
 
 * results, band by band, point k at vctrl_k
-set mark = "_p"
 let index = 0
 while index lt 8*points
   let band = floor(index/points)
@@ -256,6 +398,10 @@ while index lt 8*points
   let value = found[index]
   if value gt 0
     echo "delay_b$&band$mark$&point = $&value"
+  end
+  let value = reach[index]
+  if value ge 0
+    echo "reach_b$&band$mark$&point = $&value"
   end
   let index = index + 1
 end

@@ -24,7 +24,11 @@ module reset_smoke_tb;
 
   maadll_ctrl dut (.*);
 
-  always #12.5 clk_logic = ~clk_logic;
+  // The divider runs from tap 6, so clk_logic stops while the line is too long to pass its pulses (about
+  // 1.3 periods at 640 MHz on transistors). A search that tries such a line hangs here until the watchdog.
+  localparam real PULSE_LOSS = 1.3;
+  real length = 0.5;
+  always #12.5 if (!(length > PULSE_LOSS)) clk_logic = ~clk_logic;
 
   int failures = 0;
 
@@ -38,7 +42,6 @@ module reset_smoke_tb;
   // must end at band 2. The window top gives 0.7 of that, and the pump closes 30% of the error a cycle.
   localparam real WINDOW = 0.064;
   real cal_length [8];
-  real length = 0.5;
   int  mode = 0;
   localparam int NORMAL = 0, TWO_PERIODS = 1, FORCE_EARLY = 2, OUT_OF_BAND = 3;
 
@@ -186,14 +189,13 @@ module reset_smoke_tb;
     wait (cal_hold);
     start = $time;
     cycles(1);
-    if (band !== 3'd4) fail("first trial is not band 4");
-    cycles(24);
-    if (band !== 3'd2) fail("second trial is not band 2");
-    cycles(24);
-    if (band !== 3'd3) fail("third trial is not band 3");
+    for (int b = 0; b < 4; b++) begin
+      if (band !== 3'(b)) fail($sformatf("trial %0d is band %0d", b + 1, band));
+      if (b < 3) cycles(24);
+    end
     wait (!cal_hold);
     stop = $time;
-    if (stop - start != 72 * 25) fail($sformatf("search took %0d ns", stop - start));
+    if (stop - start != 96 * 25) fail($sformatf("search took %0d ns", stop - start));
     cycles(1);
     if (band !== 3'd2) fail($sformatf("search ended at band %0d", band));
     expect_read(3, 8'h02, 8'h02, "calibrated after the search");
@@ -256,18 +258,20 @@ module reset_smoke_tb;
     expect_read(1, 8'h07, 8'h05, "band in use");
 
     // End bands
-    for (int b = 0; b < 8; b++) cal_length[b] = 1.3;
-    write(0, 8'h03);
-    wait (cal_hold);
-    wait (!cal_hold);
-    cycles(1);
-    if (band !== 3'd0) fail("every band long does not end at band 0");
     for (int b = 0; b < 8; b++) cal_length[b] = 0.8;
     write(0, 8'h03);
     wait (cal_hold);
     wait (!cal_hold);
     cycles(1);
     if (band !== 3'd7) fail("every band short does not end at band 7");
+
+    // Band 0 long at vcal is 0.74 periods at the window top, and goes to band 0 unsearched
+    for (int b = 0; b < 8; b++) cal_length[b] = 1.05;
+    write(0, 8'h03);
+    cycles(2);
+    wait (dut.calibrated || cal_hold);
+    if (cal_hold || band !== 3'd0) fail("every band long is searched or does not end at band 0");
+    for (int b = 0; b < 8; b++) cal_length[b] = 0.55 + 0.2 * b;
 
     // Half-rate walk across the wrap and the carries
     restart_in(1'b1);

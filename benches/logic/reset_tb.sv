@@ -40,7 +40,7 @@ module reset_tb_run #(
   logic [7:0] reg_wdata = MARK;
   logic       reg_write = 1'b1;
   logic [7:0] reg_rdata;
-  logic [7:0] pattern = 8'hF0;
+  logic [7:0] pattern = 8'hC0;  // a line about 0.6 periods long, short enough at the window top to be searched
   logic       early = 1'b0;
   logic       late = 1'b0;
   logic       vlow = 1'b0;

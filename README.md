@@ -13,7 +13,9 @@ gives the code half a period later. An edge combiner raises the fine clock on th
 second, so both edges come from taps that the loop holds. A Johnson counter of TSPC flip-flops, clocked
 from tap 6, divides by 16 and a retimer clocked by the fine clock adds the fine step to its phase.
 maadll_ctrl, in SystemVerilog, runs on the divider's 40 MHz clock: it searches the band, enables the pump,
-watches lock, loss of lock and false lock, walks the phase codes and holds the host registers.
+watches lock, loss of lock and false lock, walks the phase codes and holds the host registers. The band
+search steps up from band 0, because a line much longer than a period loses its pulses before tap 6 and
+would stop the logic's own clock (note "Band search: the first trial stopped clk_logic at 640 MHz").
 
 ```
  clk_in ─► ref_buffer ─► dll_line (replica + 8 cells, band loads, 3 tap buffers a tap) ─► tap0..tap8
@@ -33,54 +35,59 @@ watches lock, loss of lock and false lock, walks the phase codes and holds the h
 The figures below come from the transistor schematic in ngspice with the kit's models, or from the C++ loop
 model, which is fitted to the same schematic's blocks at the same corner in the same run. They are from a
 run of `signoff run signoff/maadll.toml` by .ci/run on a clean clone, on this revision's circuits, logic and
-benches. The datasheet (doc/datasheet.md) gives them with the block figures behind them. The delay line has
-a first gdstk drawing (layout/), DRC and LVS clean, but no bench simulates it yet, so nothing is extracted.
+benches. The datasheet (doc/datasheet.md) gives them with the block figures behind them. Every figure is
+from the schematic line. The delay line has a first gdstk drawing (layout/), DRC and LVS clean, and with
+the extracted line in the loop 640 MHz fails at every corner. At tt and ff the loop settles above the vhigh
+threshold, so lock is never counted, at ss the line can't reach one period, and at tt the power is over
+4 mW. The extracted line's range figures (layout/ README) are read at vctrl 1.3 V, above the lock window's
+top.
 
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
 | settling: cycles to stay within 40 ps | at most 60 | 11 | 16 | 17 | schematic, loop |
 | static_error (ps) | at most 40 | 5.3 | 7.8 | 3.4 | schematic, loop |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.88 | | 4.34 | schematic, loop |
-| model_phase_step (%) | at most 20 | 23.0 | 14.9 | 37.9 | model and schematic, loop (missed at tt and ff) |
-| model_frequency_step (%) | at most 20 | 32.9 | 37.7 | 81.1 | model and schematic, loop (missed) |
-| lock_half_rate | 1 | 1 | 1 | 1 | schematic, loop_half |
-| static_error_half_rate (ps) | at most 40 | 3.7 | 24.2 | 0.7 | schematic, loop_half |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.88 | 3.47 | 4.34 | schematic, loop |
+| model_phase_step (%) | at most 20 | 20.0 | 12.0 | 34.7 | model and schematic, loop (missed at ff) |
+| model_frequency_step (%) | at most 20 | 32.7 | 38.2 | 81.1 | model and schematic, loop (missed) |
+| lock_half_rate | 1 | 1 | 1 | 0 | schematic, loop_half (missed at ff) |
+| static_error_half_rate (ps) | at most 40 | 3.7 | 22.9 | 17.6 | schematic, loop_half (ff not locked) |
 | range_640 (MHz) | at least 640 | 996 | 879 | 1069 | schematic, line |
 | range_320 (MHz) | at most 320 | 72.8 | 97.8 | 33.6 | schematic, line |
 | band_overlap (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
-| bandwidth_640, every covering band (MHz) | 8 to 40 | 18.8 to 23.7 | 8.18 to 13.8 | 33.6 to 39.5 | model, model |
-| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.9 to 14.8 | 7.14 to 8.7 | 23.1 to 26.7 | model, model |
-| cold_start at 640 and 320 MHz (µs) | at most 10 | 3.6 | 3.63 | 3.6 | model, model |
+| bandwidth_640, every covering band (MHz) | 8 to 40 | 19.0 to 23.4 | 8.61 to 13.8 | 33.9 to 38.4 | model, model |
+| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.9 to 14.8 | 7.22 to 8.74 | 23.1 to 26.4 | model, model |
+| cold_start at 640 and 320 MHz (µs) | at most 10 | 1.8 / 6.6 | 1.78 / 5.4 | 2.4 / 6.6 | model, model |
 | logic_bench, logic_cases | 0 failed, at least 6 cases | 0, 8 | | | model, logic |
 | reset_known | 0 unknown outputs | 0 | | | RTL in Icarus, reset |
 | tap_spacing, project row (ps) | at most 8 | 3.8 | 3.3 | 4.2 | schematic, line |
-| dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.102 | 0.107 | 0.107 | schematic, fine |
-| inl, endpoint (LSB) | at most 0.8 | 0.070 | 0.118 | 0.107 | schematic, fine |
-| duty at every fine code, 640 MHz (%) | 45 to 55 | 49.52 to 50.48 | 49.55 to 50.39 | 49.83 to 50.72 | schematic, fine |
+| dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.110 | 0.111 | 0.087 | schematic, fine |
+| inl, endpoint (LSB) | at most 0.8 | 0.073 | 0.118 | 0.081 | schematic, fine |
+| duty at every fine code, 640 MHz (%) | 45 to 55 | 49.50 to 50.48 | 49.55 to 50.38 | 49.79 to 50.64 | schematic, fine |
 | glitch_free: runt clk_fine pulses over the walk, 640 MHz | 0 | 0 | 0 | 0 | schematic, fine |
-| dnl_mismatch / inl_mismatch, samples at tt that found their lock point (LSB) | 0.5 / 0.8 | 0.222 to 0.523 / 0.151 to 0.523 (8 of 10; no figure for 2, pending) | | | schematic, fine |
-| duty_mismatch, samples at tt that found their lock point (%) | 45 to 55 | 47.44 to 56.54 (8 of 10, pending) | | | schematic, fine |
-| land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 172.3 / 184.1 | 295.4 / 56.3 | 79.0 / 278.9 | schematic, fine |
-| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 375.9 / 343.4 | 585.9 / 146.8 | 209.6 / 517.4 | schematic, fine |
+| dnl_mismatch / inl_mismatch, samples at tt that found their lock point (LSB) | 0.5 / 0.8 | 0.219 to 0.523 / 0.148 to 0.523 (9 of 10: sample 4 found no lock point; pending) | | | schematic, fine |
+| duty_mismatch, samples at tt that found their lock point (%) | 45 to 55 | 47.44 to 56.54 (the same 9 of 10, pending) | | | schematic, fine |
+| land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 172.2 / 184.1 | 295.0 / 57.1 | 75.6 / 276.4 | schematic, fine |
+| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 375.9 / 343.4 | 585.9 / 146.9 | 209.7 / 518.9 | schematic, fine |
 | pfd_power, project row (mW) | at most 0.3, at tt | 0.285 | | | schematic, loop |
-The table's figures come from the clean-clone CI run on 90453c9 (schematic), which gave SIGNOFF OPEN in
-5461 s on 8 cores. Its fine, line and power figures are those of the run on 24556aa, on the same circuits.
-Those two commits were made in an earlier working tree whose history was not kept; the circuits and benches
-here were recovered from it. A later clean-clone CI run on aa01dfd, with band plate keepers in the line and
-cuts in the fine bench's lock search, lost the 320 MHz lock at ff, so both were taken out again (note
-"Line: keepers on the band plates").
+The table's figures come from the benches of one clean-clone CI run, on f6b69d2, read from its bench
+folders. It ended in SIGNOFF OPEN after 5685 s on 8 cores, every item that failed being on the pending list.
 
 This revision takes clk_fine's fall from code c + 8 through a second mux pair, interpolator and edge
 combiner, puts a restoring stage behind each mux and slope stages ahead of each interpolator's mixing
 node, and gives ref_buffer a starved output stage that follows the cells. The fine codes are read at the
 loop's own lock point. The duty sits within 49.5 to 50.8% at every corner, no walk has a runt pulse, and
 every landing margin holds its 50 ps floor. The PFD now takes 0.285 mW, which brings the core to 3.88 mW at
-tt. With mismatch, two samples of ten hold the line more than T/4 off T and the others up to 119 ps, so DNL
+tt. With mismatch, one sample of ten holds the line more than T/4 off T and the others up to 119 ps, so DNL
 reaches 0.52 LSB and duty 56.5% there (pending dnl_mismatch, duty_mismatch and static_error_mismatch).
+The 320 MHz loop at ff does not lock, because the PFD's flops fire a second time while their clock is
+still high (pending lock_half_rate and pfd_half_rate_slip). At ss, 1.71 V and -40 °C, where band 0 at vcal
+loses its pulses, the line and interpolator bench takes band 0 from INIT's vote at the window top as
+maadll_ctrl does, and gave dnl 0.122 LSB, duty 49.04 to 50.59% and no runt pulse (signoff sim at that
+crossing on this revision's bench; the CI run on f6b69d2 predates that bench change).
 With the new PFD the transistor loop overshoots the phase step more than the model does (model_phase_step
-23.0% at tt and 37.9% at ff), model_frequency_step misses at every corner, and the loops' 20-cycle means
-still move by up to 4.6 ps when their static error is read (pending loop_drift). Jitter, coarse codes and
+34.7% at ff), model_frequency_step misses at every corner, and the loops' 20-cycle means still move by up to
+5.1 ps when their static error is read where they lock (pending loop_drift). Jitter, coarse codes and
 the logic's flow have no CI figure. signoff/pending lists these and the project rows still missed, each with
 its reason.
 
@@ -107,6 +114,8 @@ prints.
 | `make fine-bench` | the line and interpolator bench at tt alone, while working (CI runs it at every corner and on the ten samples) |
 | `make fine` | the whole-core fine walk at tt and ss, a recorded run outside CI that cross-checks the line and interpolator bench (about 35 minutes for both corners side by side) |
 | `make noise` | the random jitter estimate at ss, a recorded run outside CI |
+| `make pump-transient` | the PFD's net charge a cycle at zero phase error behind three pumps and bias_init's presets, at every corner and both ends of the temperature range, a recorded run outside CI (no row reads them) |
+| `make trial-full` | the band search on the whole core at 640 MHz with every cycle of every stretch run, a recorded run outside CI (CI runs the short form, trial) |
 | `make gds`, `make gds-png` | draws the dll_line slice and line into build/gds with gdstk, and the slice's picture in doc/img |
 
 The check and loop targets first install any missing Debian package (make, g++, gnuplot, verilator,

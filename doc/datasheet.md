@@ -6,10 +6,10 @@ maadll shifts the phase of the chip PLL's 640 MHz clock in 16 fine steps of T/16
 
 Every figure in this datasheet comes either from the transistor schematic in ngspice with the kit's models
 or from the C++ loop model, whose parameters are measured on the same schematic at the same corner in the
-same run. Each table says which. Unless a table says otherwise, the figures are from one run of
-`signoff run signoff/maadll.toml` by .ci/run on a clean clone (90453c9 or 24556aa, on the same circuits, for the power, loop, fine-code and landing rows, 81a70e4 elsewhere, as each table says), and the bench is
-named beside each. The pump, sampler, divider and bias_step figures of the project rows are from earlier runs and were not reread here. The commits 90453c9 and 24556aa come from an earlier working tree whose history was not kept, and this revision's circuits and benches were recovered from it. The corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R
-and C) and ff (1.89 V, -40 °C, low R and C). The delay line has a first drawing, but no bench simulates it yet, so nothing here is extracted.
+same run. Each table says which. The Results table is from the benches of the clean-clone CI run on
+f6b69d2, and the other tables name their runs (90453c9 or 24556aa, on the same circuits, for the fine-code
+and landing rows, 81a70e4 elsewhere), with the bench named beside each. The pump, sampler, divider and bias_step figures of the project rows are from earlier runs and were not reread here. The commits 90453c9 and 24556aa come from an earlier working tree whose history was not kept, and this revision's circuits and benches were recovered from it. The corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R
+and C) and ff (1.89 V, -40 °C, low R and C). Nothing here is extracted. The delay line has a first drawing, and with the extracted line in the loop 640 MHz fails at every corner (section What was not run).
 
 ## Ports
 
@@ -52,17 +52,29 @@ counts clk_logic cycles (25 ns in both modes):
 
 | step | cycles | init | cal_hold | pump | what happens |
 |---|---|---|---|---|---|
-| init | 20 | 1 | 0 | off | bias_init sets vctrl to the window top, the shortest delay |
-| band search | 3 × (8 + 16) | 0 | 1 | off | vctrl at vcal, binary search over the 3 band bits |
+| init | 20 | 1 | 0 | off | bias_init sets vctrl to the window top, the shortest delay, and the last 16 cycles read the band 0 line there |
+| band search | 1 to 8 × (8 + 16) | 0 | 1 | off | vctrl at vcal, bands tried upward from band 0 |
 | preset | 16 | 1 | 0 | off | vctrl back to the window top |
 | acquire | up to the time-out | 0 | 0 | on | the line lengthens toward one period |
 | locked | | 0 | 0 | on | after 32 cycles in a row inside the lock window |
 
-Each band trial waits 8 cycles and reads 16 samples of the tap pattern. The line is long when taps 1 to 8
-hold a 1 followed by a 0, which stays true up to four periods because every cell is shorter than T/2. The
-search ends in the highest band that is still short at vcal, and when every band is long it tries band 0
-all the same. For example, a line that is long from band 3 up gives the trials 4, 2 and 3 and ends in
-band 2.
+Each band trial waits 8 cycles and reads 16 samples of the tap pattern, and the line is long when taps 1
+to 8 hold a 1 followed by a 0 in at least 9 of them. The search tries band 0 first and steps up, and ends in
+the band below the first one that is long at vcal (band 0 when band 0 is long, band 7 when none is). For
+example, a line that is long from band 3 up gives the trials 0, 1, 2 and 3 and ends in band 2. At 640 MHz
+band 0 at vcal is about one period long at every corner, so the search ends in band 0 after one trial, or
+is skipped (below).
+
+The search never tries a band far past the one it keeps, because the line loses its pulses once it is much
+longer than a period, and clk_logic comes from tap 6. At 640 MHz and vcal the schematic line's pulses die
+after tap 6 in band 4 at tt (about 1.3 periods) and at tap 8 in band 2 at ff (about 1.2 periods), while
+bands 0 and 1 (0.97 to 1.14 periods) pass every tap at tt, ss and ff (private line decks, schematic,
+build/pulse_loss, with clk_in high for 52.6% of the period; with a 50% clock the limits lie about 0.2
+periods further out). A trial in a band that long would stop the logic for good. The same holds for band 0 itself
+when the input is near the top of the range, so the last 16 cycles of init read the pattern at the window
+top in band 0. A line that is long there, or has tap 6 high (past about 0.6 of a period), on at least 9 of
+the 16 samples skips the search and goes on in band 0. It locks there, or the time-out ends it in
+cal_failed for an input above every band.
 
 The PFD ignores reference edges until the first feedback edge after enable has passed, so every start is
 short and the line lengthens toward one period. A sample counts toward lock when tap 8 is inside the lock
@@ -102,31 +114,31 @@ a false lock out of lock sets lock_lost as well.
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
-| settling: cycles to stay within 40 ps | at most 60 | 10 | 38 | 7 | schematic, loop |
-| static_error: mean error over 20 locked cycles (ps) | at most 40 | 2.0 | 8.9 | 4.7 | schematic, loop |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.88 | | 4.34 | schematic, loop (24556aa) |
-| model_phase_step: time constants apart (%) | at most 20 | 23.0 | 14.9 | 37.9 | model against schematic, loop (24556aa, ss from 90453c9; missed at tt and ff) |
-| model_frequency_step: time constants apart (%) | at most 20 | 30.9 | 30.9 | 44.4 | model against schematic, loop (missed) |
-| lock_half_rate: loop locks at 320 MHz | 1 | 1 | 1 | 1 | schematic, loop_half |
-| static_error_half_rate (ps) | at most 40 | 24.0 | 8.6 | 2.4 | schematic, loop_half |
+| settling: cycles to stay within 40 ps | at most 60 | 11 | 16 | 17 | schematic, loop |
+| static_error: mean error over 20 locked cycles (ps) | at most 40 | 5.3 | 7.8 | 3.4 | schematic, loop |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.88 | 3.47 | 4.34 | schematic, loop |
+| model_phase_step: time constants apart (%) | at most 20 | 20.0 | 12.0 | 34.7 | model against schematic, loop (missed at ff) |
+| model_frequency_step: time constants apart (%) | at most 20 | 32.7 | 38.2 | 81.1 | model against schematic, loop (missed) |
+| lock_half_rate: loop locks at 320 MHz | 1 | 1 | 1 | 0 | schematic, loop_half (missed at ff) |
+| static_error_half_rate (ps) | at most 40 | 3.7 | 22.9 | 17.6 | schematic, loop_half (ff not locked) |
 | range_640: highest input frequency (MHz) | at least 640 | 996 | 879 | 1069 | schematic, line |
 | range_320: lowest input frequency (MHz) | at most 320 | 72.8 | 97.8 | 33.6 | schematic, line |
 | band_overlap: smallest overlap of adjacent bands (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
-| bandwidth_640, every covering band (MHz) | 8 to 40 | 18.8 to 23.7 | 8.18 to 13.8 | 33.6 to 39.5 | model, model |
-| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.9 to 14.8 | 7.14 to 8.7 | 23.1 to 26.7 | model, model |
-| cold_start at 640 and 320 MHz (µs) | at most 10 | 3.6 | 3.63 | 3.6 | model, model |
+| bandwidth_640, every covering band (MHz) | 8 to 40 | 19.0 to 23.4 | 8.61 to 13.8 | 33.9 to 38.4 | model, model |
+| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.9 to 14.8 | 7.22 to 8.74 | 23.1 to 26.4 | model, model |
+| cold_start at 640 and 320 MHz (µs) | at most 10 | 1.8 / 6.6 | 1.78 / 5.4 | 2.4 / 6.6 | model, model |
 | logic_bench: failed checks | 0 | 0 | | | model, logic |
 | logic_cases: cases run to the end | at least 6 | 8 | | | model, logic |
 | reset_known: unknown outputs after reset | 0 | 0 | | | RTL in Icarus, reset |
 
-The figures come from the clean-clone CI run on 81a70e4, on the schematic, except the rows marked with
-24556aa, whose run also had the PFD at its power share. The ss loop figures are from the clean-clone CI
-run on 90453c9, after the loop bench's PFD characterisation was mended (note "PFD power brought to its
-share"). With the new PFD, power is
-met at tt (3.88 mW), but the transistor loop overshoots the 0.1 ns step by 26.8 ps at tt and 49.6 ps at
-ff, about three times the model's, so model_phase_step misses at tt and ff, and model_frequency_step
-misses at every corner. The loops' 20-cycle means still move by up to 4.6 ps when the static error is read
-(pending loop_drift, design review R34).
+The figures come from the benches of the clean-clone CI run on f6b69d2, on the schematic, read from its
+bench folders, as are the README's. That run ended in SIGNOFF OPEN after 5685 s on 8 cores. The 320 MHz loop at ff does not lock,
+because the PFD's flops fire a second time while their clock is still high (pending lock_half_rate and
+pfd_half_rate_slip). Power is met at tt (3.88 mW), but the
+transistor loop overshoots the 0.1 ns step by 26.8 ps at tt against the model's 9.8 ps, so
+model_phase_step reaches 20.0% at tt and misses at ff, and model_frequency_step misses at every corner.
+The loops' 20-cycle means still move by up to 5.1 ps when the static error is read where they lock (pending loop_drift,
+design review R34).
 The bandwidth rows take the pump's charge per cycle as I·e/C, which the pump does not quite deliver (see
 Loop dynamics). The fine-code rows come from the line and interpolator bench (section Fine codes). Jitter
 has figures only from runs outside CI, and coarse codes and the logic's flow have none yet.
@@ -356,8 +368,11 @@ not rerun here. The retimer bench assumes 250 ps from tap 0 to the fine clock.
 ## What was not run
 
 The first dll_line slice and the whole line are drawn in gdstk and are DRC and LVS clean on private
-configurations, but no bench in CI simulates the drawn line yet. Extracted, a slice runs at 0.64 of
-schematic speed in band 0. A trial with 2.5 times the head and foot current reached 871.9 MHz at ss on the
+configurations, and no bench in CI simulates the drawn line. With the extracted line in the loop, 640 MHz
+fails at every corner. At tt and ff the loop settles above the vhigh threshold (about 1.21 V), so lock is
+never counted, at ss the line can't reach one period, and at tt the power is over 4 mW. The extracted
+line's range figures (638.6, 568.9 and 671.6 MHz at tt, ss and ff) are read at vctrl 1.3 V, above the lock
+window's top. Extracted, a slice runs at 0.64 of schematic speed in band 0. A trial with 2.5 times the head and foot current reached 871.9 MHz at ss on the
 extracted line but drew 4.19 mW at tt, so it was not adopted (note "The drawn slice runs at 0.64 of schematic
 speed in band 0"). The logic has not been through its flow, so its power and slack are unknown. The noise bench runs outside CI only (section Jitter, outside CI). Seven of the fine bench's ten mismatch samples gave no
 figure, because their lock search stopped (section Fine codes). The coarse bench is not written, so coarse codes have no figure, and the retimer's window has not

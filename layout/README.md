@@ -85,4 +85,5 @@ build/layout/slice_tt3, build/layout/slice_ss3 and build/layout/slice_ff3). Band
 node has the least device capacitance to hide the wiring behind. doc/notes/layout-slice-extraction.md
 explains where the wiring is and what it means for the 640 MHz range. The whole line, extracted, gives
 f_max_mhz = 638.6 at tt, 568.9 at ss and 671.6 at ff in the line bench (build/layout/line_tt2,
-line_ss2 and line_ff2), against at least 640 MHz.
+line_ss2 and line_ff2), against at least 640 MHz. Those are read at vctrl 1.3 V, above the lock window's
+top, and in the loop the extracted line fails 640 MHz at every corner.

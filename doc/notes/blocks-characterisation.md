@@ -8,8 +8,9 @@ The C++ owns the search settings and the fits, and passes the settings to each b
 
 | deck | blocks and load | figures | runs |
 |---|---|---|---|
-| line_delay.sp | ref_buffer, line_bias and dll_line, every tap copy loaded as in the core | line_delay for 8 bands at 12 vctrl points | about 97 transients |
+| line_delay.sp | ref_buffer, line_bias and dll_line, every tap copy loaded as in the core, one deck a band | line_delay for 8 bands at 12 vctrl points, and the pulse-loss limits and floors where a bench asks for them | 14 to 15 transients a band, or 24 to 31 with the loss runs (tt) |
 | pump_current.sp | three line_bias and charge_pump pairs: up held on, dn held on, both on the dump | bias_current, pump_up, pump_down | one DC sweep |
+| pump_hold.sp | line_bias, charge_pump and loop_filter, dn held from 0.9 V at 640 MHz | hold_conductance, plate_clamp | one transient of 100 ns |
 | benches/bias_step.sp | the bias step bench as it stands | bias_tau (its tau_ns) | one |
 | filter.sp | loop_filter with half_rate low and high, biased at 0.9 V | filter_full, filter_half | one AC point at 1 MHz |
 | pfd_timing.sp | pfd driving charge_pump, which line_bias feeds at 0.9 V, clocks through tap buffers | pfd_reset, pfd_dead_zone | one transient per offset, five or more |

@@ -7,3 +7,5 @@ Only the rising edge of the 0.5 V runs is used. The falling-edge delay at 0.5 V 
 The 10 ps step stays in every run, and the 0.7 V to 1.3 V runs and the lock runs are unchanged.
 
 With signoff sim the 61 figures at tt and the 59 at ss print exactly as before. At tt the run went from 487 s to 308 s of CPU, and at ss and ff the new runs took 296 s and 305 s.
+
+Later the line bench cost 1183 s of CPU at tt in the clean-clone CI run on 02fc822, and the 0.5 V runs and their long reruns still ran to the end of their 60 ns (240 ns), although at tt the traced edge reaches tap 8 after about 8 ns. Those runs now stop at ngspice's stop condition once tap 8 passes 80% of the supply (edge_stop in benches/line_run.sp). Every one of the bench's figures at tt printed as in that CI run, from 565 s of CPU (signoff sim line at tt, build/t_line).

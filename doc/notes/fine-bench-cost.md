@@ -151,3 +151,31 @@ The cuts above went into the clean-clone CI run on aa01dfd together with the ban
 the 320 MHz loop's lock at ff, and the two changes were not separated, so both were taken out again and the
 bench runs the lock search described in the note "Line and interpolator bench". In that run the bench took
 3379 s of CPU at tt and 3419 s at ss.
+
+## Where a whole-core time point goes
+
+We ran the held run of the tt corner from the clean-clone CI run on 02fc822 again with `rusage all`, alone
+on the machine (a scratch copy of its folder). Its 24.7 ns at a 31 ps ceiling took 1053 accepted time
+points and 5248 Newton iterations, five a point, in 44.4 s of analysis, of which 35.2 s was device load.
+Reading and expanding the netlist took 7.6 s. The deck holds 1,461 transistors: tap_mux 659, dll_line 296,
+johnson_divider 225, charge_pump 63, the two interpolators 62, and the rest under 40 each. So a run's time
+is the kit's BSIM4 evaluation of every device at every iteration, and the muxes carry almost half of it.
+
+Tolerance options did not cut the iterations: abstol 1e-10 or 1e-9, vntol 1e-5, chgtol 1e-13 and
+bypass each left them within 7% of 5248. On the lock round lock1 (10 ps ceiling, 2672 points, 97 s) we
+tried other steps against its charge of -0.0101 fC a period and line error of 2.27 ps:
+
+| ceiling and option | points | analysis (s) | charge (fC a period) | line error (ps) |
+|---|---|---|---|---|
+| 10 ps, trap (as the bench runs it) | 2672 | 97 | -0.0101 | 2.27 |
+| 31 ps, trap | 1049 | 45 | +0.0632 | 4.60 |
+| 31 ps, gear | 1224 | 64 | +0.1059 | 7.09 |
+| 20 ps, gear | 1529 | 68 | +0.1221 | 5.47 |
+| 20 ps, trap | 1445 | 69 | +0.0601 | 2.97 |
+| 31 ps, trap, trtol 1 | 2006 | 94 | -0.0076 | 2.69 |
+| 31 ps, trap, trtol 2 | 1470 | 70 | -0.0167 | 3.35 |
+| 31 ps with breakpoints every 10 ps over the read | 4748 | 116 | -0.0145 | 2.00 |
+
+The charge and line error were read by a scratch script over edges 11 to 15, as the bench reads them. No
+cheaper setting gave the 10 ps run's charge: gear drifts, and breakpoints make ngspice cut its step after
+each one. The 10 ps ceiling of the lock runs stays.

@@ -52,18 +52,27 @@ fine_selects() and the walk's order: one 100 ps edge at each select change.
 
 ## Band and lock point
 
-The band is the one the calibration picks at the corner: the heaviest band whose line is still short with
-vctrl at vcal, found by the binary search from the top bit, one band a round (bands 4, then 2 or 6, then
-the odd one). vcal comes from the deck's own bias_init, with cal_hold low (note "Line and interpolator
-bench: bias_init's divider in the operating point").
+The band is the one the calibration picks at the corner. As in maadll_ctrl, the search steps up from band 0
+with vctrl at vcal and keeps the band below the first one whose line reads long, so band 0 when band 0 is
+already long and band 7 when none is. A line reads long when its mean loop error over edges 11 to 15 is
+zero or more. To save rounds, each round runs two bands a mode (2r and 2r + 1) with both modes side by
+side, and a mode stops at its first long band. When that band is the first of its round, the second has run
+as well, but it is not read because the product never tries it. maadll_ctrl also skips the search when band
+0 is long with vctrl at the window top. The bench does not run that point. Such a line is longer still at
+vcal and gets band 0 here too, unless its pulses die there, which fails the bench as below. vcal comes from
+the deck's own bias_init, with cal_hold low (note "Line and interpolator bench: bias_init's divider in the
+operating point").
+
+A held run whose pulses die inside the line has no length to read, so the bench fails on it and names the
+mode, the band and the last tap with edges. A tap counts as having edges when it rises at least three times
+over edges 11 to 15. This covers the lock runs and the walk's held run as well as the band runs.
 
 The lock point is where the loop itself would hold the line: the vctrl at which the pump's net charge over a
 period is zero, with the whole PFD enabled. In the product the loop settles there, and the line then sits a
 static error e away from tap 8 - tap 0 = T, set by the PFD's input paths and the pump's mismatch. The search
 runs the whole-PFD deck at a held vctrl and reads, over edges 11 to 15, the mean loop error and the charge
 through vpump_sense a period. Its first point goes from the chosen band's run at vcal along the line's
-expected slope of two periods per volt to an error of zero (or runs vcal when band 0 was chosen without a
-run). While the line is more than T/4 off, the search steers on the error, as the band runs do, because out there the PFD's charge no longer tracks it
+expected slope of two periods per volt to an error of zero. While the line is more than T/4 off, the search steers on the error, as the band runs do, because out there the PFD's charge no longer tracks it
 (at ss and -40 °C it stayed near 4.2 fC a period while vctrl moved by 7 mV). Within T/4 the next point moves
 the way the charge pushes, by the error the charge is worth at a guessed pump gain of 16 µA (charge a period
 for each second of error, as read at tt), between 2 and 200 ps. Secant points on the charge follow until

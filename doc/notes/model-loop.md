@@ -20,15 +20,19 @@ bias path is fast.
 v_line follows vctrl through the measured bias pole (bias_tau). The model integrates between events with
 exact first-order solutions: a ramp while a pump switch is on, an exponential while init or cal_hold pulls
 vctrl toward vtop or vcal (tau_init, tau_cal), and a hold otherwise. The pump current is taken from the up
-and down tables at the vctrl of the moment and held over steps of at most 10 ps, so a long DN pulse during
-a clock gap lets vctrl fall at I_down(v)/C as it should. vctrl is clamped to the rails.
+and down tables at v_line and held over steps of at most 10 ps. The pump mirrors line_bias's ipump, so its
+current lags vctrl through the same pole as the cells, and a long DN pulse during a clock gap lets vctrl
+fall at I_down(v_line)/C. vctrl is clamped to the rails.
 
 The PFD follows the start rule. After enable, reference edges do nothing until the first feedback edge
 has arrived, and that edge starts DN. From then on each feedback edge pairs with the next reference edge,
 and both pulses end pfd_reset after the later one. A pair closer than pfd_dead_zone moves no net charge, so
 the leading pulse's extra charge is taken back when the reset ends. With enable low the pump is off.
 
-The filter is filter_full, or filter_half when half_rate is set.
+The filter is filter_full, or filter_half when half_rate is set. At 640 MHz a vctrl that falls far below
+its last preset pulls the switched plates' lower node down until their off switches conduct (plate_clamp),
+and from there a falling vctrl sees filter_half too (note "Loop model: a long line loses its pulses and
+stops clk_logic").
 
 The sampler is read on a chosen reference edge. Each tap's bit is clk_in as it left tap 0 k·D/8 earlier,
 and a tap edge closer than `aperture` to the sampling edge gives a bit from a fixed-seed generator. In lock

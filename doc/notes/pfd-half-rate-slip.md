@@ -29,3 +29,22 @@ the slip depends on something we have not pinned down between the two runs, and 
 with the PFD's nodes saved. The same bench on the line without keepers (private run build/revert,
 `signoff sim signoff/maadll.toml loop_half --corner ff`) locked with a static error of 0.685 ps and a
 20-cycle mean that moved by 0.63 ps.
+
+## Second pulses while the clock is high
+
+The rerun above did not use signoff's ngspice start-up file (`ngbehavior=hsa`, one thread), so its
+trajectory left the CI run's at enable. With the start-up file the rerun follows its own run exactly. After
+the line characterisation was split by band (note "CI ran past its two hours on the line characterisation")
+the loop_half bench at ff started 1.2 mV lower (0.9320 V against 0.9332 V) and did not lock: its error
+wandered by about ±10 ps from cycle 20 and reached +56 ps at cycle 65 (build/t_loop_half). We reran that
+deck with the PFD's nodes saved, under the same start-up file, and it gave the same 8722 time points and the
+same vctrl (0.9119 V at 230 ns).
+
+The PFD's flops fire twice in some cycles. At 165.04 ns ref_clk and fb_clk rise, up and dn rise at 165.20
+and 165.21 ns and the reset ends at 165.46 ns. Then up and dn rise again at 165.74 and 165.76 ns, while both
+clocks are still high (they fall at 166.61 ns). Most such pairs cancel, but at 228.42 ns the second dn pulse
+comes 177 ps before its up, and vctrl falls by about 7 mV. The flops' first-stage node is discharged by the
+reset and then floats low for the rest of the clock-high phase, and once it creeps up the evaluate stack,
+whose clock is still high, fires again. At 320 MHz that phase is 1.56 ns, twice as long as at 640 MHz. A
+keeper on that node, or a first stage that holds it while the clock is high, has not been tried yet, so
+lock_half_rate at ff is open.
