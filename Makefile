@@ -131,6 +131,13 @@ fine: deps all
 fine-bench: deps all
 	signoff sim signoff/maadll.toml fine --corner tt --samples 0 -D bin=$(BIN)
 
+# Line and interpolator bench at 320 MHz on the specification's corners, a recorded run outside CI: signoff
+# judges its rows (SIGNOFF PARTIAL, since only the spec group runs), and the table and every figure are kept in
+# build/signoff/fine_half/spec. The note "Line and interpolator bench at 320 MHz" holds the last run's figures.
+.PHONY: fine-half
+fine-half: deps all
+	signoff run benches/core/fine_half.toml --only spec -D bin=$(BIN)
+
 noise: deps all
 	signoff sim benches/core/noise.toml noise --corner ss -D bin=$(BIN)
 

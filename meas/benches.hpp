@@ -12,7 +12,7 @@ int model_bench(const BenchEnv& env);                  // block fits, bandwidth 
 int loop_bench(const BenchEnv& env, bool half_rate);   // whole transistor core against the model
 int loop_gap_bench(const BenchEnv& env);               // whole transistor core through a pause of clk_in
 int noise_bench(const BenchEnv& env);                  // random jitter estimate at every fine code
-int fine_bench(const BenchEnv& env);                   // line and interpolator at their own lock point, codes and steps
+int fine_bench(const BenchEnv& env, bool half);        // line and interpolator at their own lock point, codes and steps
 int fine_core_bench(const BenchEnv& env);              // whole transistor core walked through the fine codes
 int logic_bench(const BenchEnv& env);                  // maadll_ctrl closed around the model
 int line_bench(const BenchEnv& env);                   // line delay over bands and vctrl, lock points, tap spacing

@@ -864,12 +864,13 @@ std::string segment_name(const Mode& mode, const std::vector<int>& codes, const 
 
 }  // namespace
 
-int fine_bench(const BenchEnv& env)
+int fine_bench(const BenchEnv& env, bool half)
 {
     const auto wall_start = std::chrono::steady_clock::now();
     const double cpu_start = child_cpu_seconds();
     const bool sample = mismatch_sample();
-    const bool cold = !sample && cold_crossing(env);
+    if (half && sample) throw MeasError("fine bench: the 320 MHz walk has no mismatch form");
+    const bool cold = !half && !sample && cold_crossing(env);
     const bool short_form = sample || cold;
     if (sample)
         std::fprintf(stderr, "fine bench: mismatch sample, so only the band, the lock point and the up walk at 640 MHz "
@@ -878,8 +879,7 @@ int fine_bench(const BenchEnv& env)
         std::fprintf(stderr, "fine bench: short form at ss and -40 C: only the band, the lock point and the up walk at "
                              "640 MHz are run, and dnl_lsb, inl_lsb, duty_pct and runt_pulses come from that walk\n");
 
-    std::vector<Mode> modes{{false, 1562.5 * ps}};
-    if (!short_form) modes.push_back({true, 3125 * ps});
+    std::vector<Mode> modes{half ? Mode{true, 3125 * ps} : Mode{false, 1562.5 * ps}};
 
     Runner runner{env, sample, 0};
     auto points = find_bands(runner, modes);
@@ -909,7 +909,8 @@ int fine_bench(const BenchEnv& env)
         specs.push_back(held_run(mode.name("hold", ""), mode, points[m].band, points[m].vctrl, false));
     }
     const std::size_t check_runs = specs.size();
-    if (!short_form) {
+    const bool convergence = !short_form && !half;
+    if (convergence) {
         specs.push_back(segment_run(segment_name(modes[0], convergence_codes, "_check"), modes[0], points[0], convergence_codes));
         specs.push_back(segment_run(segment_name(modes[0], convergence_codes, "_fine_step"), modes[0], points[0],
                                     convergence_codes, step_ceiling / 2));
@@ -939,7 +940,7 @@ int fine_bench(const BenchEnv& env)
             std::printf("%s = %zu\n", mode.name("runt", "pulses").c_str(), runts);
         }
     }
-    if (!short_form) {
+    if (convergence) {
         const auto full = read_segment(tables[check_runs], specs[check_runs], walk_error[0]);
         const auto half = read_segment(tables[check_runs + 1], specs[check_runs + 1], walk_error[0]);
         std::printf("step_convergence_ps = %.3f\n", step_convergence(modes[0], full, half) / ps);

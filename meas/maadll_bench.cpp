@@ -1,4 +1,4 @@
-// Command benches: maadll_bench model | loop | loop_half | loop_gap | noise | fine | fine_core | logic | line | trial
+// Command benches: maadll_bench model | loop | loop_half | loop_gap | noise | fine | fine_half | fine_core | logic | line | trial
 // Design study: maadll_bench model|logic --params BLOCK_FILE reruns the bench on a block file already written
 #include <cstdio>
 #include <exception>
@@ -12,7 +12,7 @@ int main(int argc, char** argv)
     const bool study = argc == 4 && (std::string(argv[1]) == "model" || std::string(argv[1]) == "logic") &&
                        std::string(argv[2]) == "--params";
     if (argc != 2 && !study) {
-        std::fprintf(stderr, "usage: maadll_bench model|loop|loop_half|loop_gap|noise|fine|fine_core|logic|line|trial\n"
+        std::fprintf(stderr, "usage: maadll_bench model|loop|loop_half|loop_gap|noise|fine|fine_half|fine_core|logic|line|trial\n"
                              "       maadll_bench model|logic --params BLOCK_FILE\n");
         return 2;
     }
@@ -25,7 +25,8 @@ int main(int argc, char** argv)
         if (mode == "loop_half") return maadll::loop_bench(env, true);
         if (mode == "loop_gap") return maadll::loop_gap_bench(env);
         if (mode == "noise") return maadll::noise_bench(env);
-        if (mode == "fine") return maadll::fine_bench(env);
+        if (mode == "fine") return maadll::fine_bench(env, false);
+        if (mode == "fine_half") return maadll::fine_bench(env, true);
         if (mode == "fine_core") return maadll::fine_core_bench(env);
         if (mode == "logic") return maadll::logic_bench(env);
         if (mode == "line") return maadll::line_bench(env);
