@@ -133,10 +133,16 @@ fine-bench: deps all
 
 # Line and interpolator bench at 320 MHz on the specification's corners, a recorded run outside CI: signoff
 # judges its rows (SIGNOFF PARTIAL, since only the spec group runs), and the table and every figure are kept in
-# build/signoff/fine_half/spec. The note "Line and interpolator bench at 320 MHz" holds the last run's figures.
+# build/signoff/fine_half/spec. The note "CI: what runs outside it" holds the last run's figures.
 .PHONY: fine-half
 fine-half: deps all
 	signoff run benches/core/fine_half.toml --only spec -D bin=$(BIN)
+
+# The cold slow crossing for the line and the fine path, and the band search and the clock gap at ss and ff, a
+# recorded run outside CI judged by signoff (note "CI: what runs outside it" holds the last figures)
+.PHONY: sweeps
+sweeps: deps all
+	signoff run benches/core/sweeps.toml --only spec -D bin=$(BIN)
 
 noise: deps all
 	signoff sim benches/core/noise.toml noise --corner ss -D bin=$(BIN)

@@ -111,7 +111,8 @@ prints.
 | `make loop-half`, `make loop-gap` | the 320 MHz loop and the clock-gap run at tt |
 | `make loop-lag` | the line started 0.1 ns long at tt, a recorded run outside CI (doc/plots/lag_transient.png) |
 | `make reset-bench` | the Icarus reset run of maadll_ctrl |
-| `make fine-bench` | the line and interpolator bench at tt alone, while working (CI runs it at every corner and on the ten samples) |
+| `make fine-bench` | the line and interpolator bench at 640 MHz at tt alone, while working (CI runs it at every corner and on the ten samples) |
+| `make fine-half` | the line and interpolator bench at 320 MHz at every corner, a recorded run outside CI, whose rows signoff judges there (benches/core/fine_half.toml) |
 | `make fine` | the whole-core fine walk at tt and ss, a recorded run outside CI that cross-checks the line and interpolator bench (about 35 minutes for both corners side by side) |
 | `make noise` | the random jitter estimate at ss, a recorded run outside CI |
 | `make pump-transient` | the PFD's net charge a cycle at zero phase error behind three pumps and bias_init's presets, at every corner and both ends of the temperature range, a recorded run outside CI (no row reads them) |
