@@ -318,24 +318,20 @@ double rail_gap(const std::vector<double>& time, const std::vector<double>& node
         throw MeasError("rail gap: bad trace or window");
     if (!ascending(time) || !finite_all(node) || !ascending(rising) || !ascending(falling))
         throw MeasError("rail gap: trace or edges out of order");
-    const auto value_at = [&](double t) {
+    const auto level = [&](double t) {
         if (t < time.front() || t > time.back()) throw MeasError("rail gap: an edge lies outside the trace");
-        auto upper = std::lower_bound(time.begin(), time.end(), t);
-        if (upper == time.begin()) return node.front();
-        const std::size_t k = static_cast<std::size_t>(upper - time.begin());
-        const double span = time[k] - time[k - 1];
-        return span > 0 ? node[k - 1] + (node[k] - node[k - 1]) * (t - time[k - 1]) / span : node[k];
+        return value_at(time, node, t);
     };
     double worst = 0;
     int read = 0;
     for (double t : rising)
         if (t >= from && t < to) {
-            worst = std::max(worst, (vdd - value_at(t - lead)) / vdd);
+            worst = std::max(worst, (vdd - level(t - lead)) / vdd);
             ++read;
         }
     for (double t : falling)
         if (t >= from && t < to) {
-            worst = std::max(worst, value_at(t - lead) / vdd);
+            worst = std::max(worst, level(t - lead) / vdd);
             ++read;
         }
     if (read == 0) throw MeasError("rail gap: no input edge in the window");
@@ -418,17 +414,9 @@ double window_charge(const std::vector<double>& time, const std::vector<double>&
     if (time.size() != current.size() || time.size() < 2 || !(to > from)) throw MeasError("window charge: bad trace or window");
     if (!ascending(time) || !finite_all(current)) throw MeasError("window charge: trace out of order or not finite");
     if (from < time.front() || to > time.back()) throw MeasError("window charge: the window leaves the trace");
-    const auto value_at = [&](double t) {
-        const auto upper = std::upper_bound(time.begin(), time.end(), t);
-        if (upper == time.end()) return current.back();
-        const std::size_t k = static_cast<std::size_t>(upper - time.begin());
-        const double span = time[k] - time[k - 1];
-        return span > 0 ? current[k - 1] + (current[k] - current[k - 1]) * (t - time[k - 1]) / span : current[k];
-    };
-
     double charge = 0;
     double last_time = from;
-    double last_value = value_at(from);
+    double last_value = value_at(time, current, from);
     for (std::size_t k = 0; k < time.size(); ++k) {
         if (time[k] <= from) continue;
         if (time[k] >= to) break;
@@ -436,7 +424,7 @@ double window_charge(const std::vector<double>& time, const std::vector<double>&
         last_time = time[k];
         last_value = current[k];
     }
-    charge += (to - last_time) * (value_at(to) + last_value) / 2;
+    charge += (to - last_time) * (value_at(time, current, to) + last_value) / 2;
     return charge;
 }
 

@@ -360,11 +360,8 @@ bool init_votes_long(const Table& table, const RunSpec& run)
     const Trace trace(table);
     const auto& time = table.column("time");
     const auto level_at = [&](int tap, double at) {
-        const auto& v = table.column("v(tap" + std::to_string(tap) + "c)");
-        const auto upper = std::upper_bound(time.begin(), time.end(), at);
-        if (upper == time.begin() || upper == time.end()) throw MeasError("fine bench: a read outside run " + run.name);
-        const std::size_t k = upper - time.begin();
-        return v[k - 1] + (at - time[k - 1]) / (time[k] - time[k - 1]) * (v[k] - v[k - 1]) > trace.half_supply;
+        if (at < time.front() || at >= time.back()) throw MeasError("fine bench: a read outside run " + run.name);
+        return value_at(time, table.column("v(tap" + std::to_string(tap) + "c)"), at) > trace.half_supply;
     };
     int reads = 0;
     int long_reads = 0;

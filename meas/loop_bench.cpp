@@ -157,16 +157,6 @@ std::size_t first_enabled(const std::vector<Cycle>& cycles, double enable, std::
     return start;
 }
 
-double value_at(const std::vector<double>& time, const std::vector<double>& v, double at)
-{
-    auto upper = std::upper_bound(time.begin(), time.end(), at);
-    if (upper == time.begin()) return v.front();
-    if (upper == time.end()) return v.back();
-    const std::size_t k = upper - time.begin();
-    const double f = (at - time[k - 1]) / (time[k] - time[k - 1]);
-    return v[k - 1] + f * (v[k] - v[k - 1]);
-}
-
 // Lock figures over cycles [start, end): settling from start, static error and power over the last 20.
 struct LockFigures {
     bool settled = false;

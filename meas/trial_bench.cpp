@@ -80,16 +80,6 @@ std::string pattern_text(const SamplerOutputs& read)
     return text;
 }
 
-double value_at(const std::vector<double>& time, const std::vector<double>& v, double at)
-{
-    auto upper = std::upper_bound(time.begin(), time.end(), at);
-    if (upper == time.begin()) return v.front();
-    if (upper == time.end()) return v.back();
-    const std::size_t k = upper - time.begin();
-    const double f = (at - time[k - 1]) / (time[k] - time[k - 1]);
-    return v[k - 1] + f * (v[k] - v[k - 1]);
-}
-
 struct RunResult {
     std::vector<double> logic_edges;
     std::vector<SamplerOutputs> reads;

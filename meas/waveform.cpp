@@ -1,5 +1,6 @@
 #include "waveform.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
@@ -70,6 +71,16 @@ Table read_table_file(const std::string& path)
     std::ifstream in(path);
     if (!in) throw MeasError("cannot open " + path);
     return read_table(in);
+}
+
+double value_at(const std::vector<double>& time, const std::vector<double>& v, double at)
+{
+    if (time.empty() || time.size() != v.size()) throw MeasError("value_at: empty or mismatched trace");
+    const auto upper = std::upper_bound(time.begin(), time.end(), at);
+    if (upper == time.begin()) return v.front();
+    if (upper == time.end()) return v.back();
+    const std::size_t k = static_cast<std::size_t>(upper - time.begin());
+    return v[k - 1] + (v[k] - v[k - 1]) * (at - time[k - 1]) / (time[k] - time[k - 1]);
 }
 
 }  // namespace maadll

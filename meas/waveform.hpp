@@ -25,4 +25,7 @@ struct Table {
 Table read_table(std::istream& in);
 Table read_table_file(const std::string& path);
 
+// v at time `at`, linear between the simulator's points and held at the first and last
+double value_at(const std::vector<double>& time, const std::vector<double>& v, double at);
+
 }  // namespace maadll

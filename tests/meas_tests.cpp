@@ -253,6 +253,17 @@ void test_tables()
     std::istringstream one_row("time v(a)\n0 0\n");
     throws([&] { read_table(one_row); }, "table: a single row fails");
     throws([] { read_table_file("/nonexistent/loop.dat"); }, "table: missing file fails");
+
+    // value between points, at a point and held past either end
+    const std::vector<double> time = {0, 1e-12, 3e-12};
+    const std::vector<double> v = {0.0, 1.0, 0.2};
+    near(value_at(time, v, 0.5e-12), 0.5, 1e-12, "value_at: rising segment");
+    near(value_at(time, v, 2e-12), 0.6, 1e-12, "value_at: falling segment");
+    near(value_at(time, v, 1e-12), 1.0, 1e-12, "value_at: on a point");
+    near(value_at(time, v, -1e-12), 0.0, 1e-12, "value_at: held before the first point");
+    near(value_at(time, v, 9e-12), 0.2, 1e-12, "value_at: held after the last point");
+    throws([&] { value_at(time, {1.0, 2.0}, 0); }, "value_at: short column fails");
+    throws([] { value_at({}, {}, 0); }, "value_at: empty trace fails");
 }
 
 // The loop bench's post-processor, end to end, on tables written here
