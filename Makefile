@@ -161,10 +161,12 @@ pump-transient:
 signoff: all
 	signoff run $(CONFIG)
 
-# Everything CI runs: unit tests, then signoff on every configuration, then the open items
+# Everything CI runs: unit tests, then signoff on every configuration, then the open items. signoff already
+# fills every core with benches and samples, so each bench runs its own decks one at a time (note "CI: what
+# runs outside it").
 check: deps test
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  signoff run $$config || status=1; \
+	  MAADLL_WORKERS=1 signoff run $$config || status=1; \
 	  echo "Bench wall times of $$config:"; \
 	  bash scripts/bench_times.sh $(BUILD)/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
