@@ -162,8 +162,8 @@ signoff: all
 	signoff run $(CONFIG)
 
 # Everything CI runs: unit tests, then signoff on every configuration, then the open items. signoff already
-# fills every core with benches and samples, so each bench runs its own decks one at a time (note "CI: what
-# runs outside it").
+# fills every core with benches and samples, so the line and fine benches run their decks one at a time (note
+# "CI: what runs outside it").
 check: deps test
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  MAADLL_WORKERS=1 signoff run $$config || status=1; \

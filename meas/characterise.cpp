@@ -471,10 +471,9 @@ BlockParams characterise(const BenchEnv& env, const Parts& parts)
             job.shared = true;
             jobs.push_back(job);
         }
-        const char* workers = std::getenv("MAADLL_WORKERS");
-        const int count = workers != nullptr && *workers != '\0' ? deck_workers(jobs.size()) : band_count;
-
-        // The line decks take the longest, so the other blocks' decks run beside them.
+        // The line decks take the longest, so the other blocks' decks run beside them. They stay eight side
+        // by side whatever MAADLL_WORKERS says, since the model bench and its fault reruns wait on them.
+        const int count = band_count;
         line_runs = std::async(std::launch::async, [&env, jobs, count] { return run_decks(env, jobs, count); });
     }
 

@@ -1,7 +1,7 @@
 #!/bin/sh
 # Code-to-delay plot of both modes from the line and interpolator bench: usage doc/plots/code_delay.sh PNG RUN_FOLDER...
-# Generator of doc/plots/code_delay.png. Each folder holds the command.log of one corner's run of bench fine; its name
-# (tt, ss, ff) labels the curves.
+# Generator of doc/plots/code_delay.png. Each folder holds the command.log of one corner's run of bench fine (640 MHz)
+# or fine_half (320 MHz); its name (tt, ss, ff) labels the curves, and the folders of one name are read together.
 set -eu
 png=$1
 shift
@@ -13,10 +13,15 @@ plot640=""
 plot320=""
 error640=""
 error320=""
+corners=""
 for run in "$@"; do
-    log=$run/command.log
-    [ -s "$log" ] || { echo "code_delay: no $log" >&2; exit 1; }
+    [ -s "$run/command.log" ] || { echo "code_delay: no $run/command.log" >&2; exit 1; }
     corner=$(basename "$run")
+    cat "$run/command.log" >> "$data/$corner.log"
+    case " $corners " in *" $corner "*) ;; *) corners="$corners $corner" ;; esac
+done
+for corner in $corners; do
+    log=$data/$corner.log
     for mode in 640 320; do
         suffix=_ps
         [ "$mode" = 320 ] && suffix=_half_ps

@@ -113,6 +113,7 @@ prints.
 | `make reset-bench` | the Icarus reset run of maadll_ctrl |
 | `make fine-bench` | the line and interpolator bench at 640 MHz at tt alone, while working (CI runs it at every corner and on the ten samples) |
 | `make fine-half` | the line and interpolator bench at 320 MHz at every corner, a recorded run outside CI, whose rows signoff judges there (benches/core/fine_half.toml) |
+| `make sweeps` | the cold slow crossing of the line and fine benches, and the band search and clock gap at ss and ff, a recorded run outside CI judged by signoff (benches/core/sweeps.toml) |
 | `make fine` | the whole-core fine walk at tt and ss, a recorded run outside CI that cross-checks the line and interpolator bench (about 35 minutes for both corners side by side) |
 | `make noise` | the random jitter estimate at ss, a recorded run outside CI |
 | `make pump-transient` | the PFD's net charge a cycle at zero phase error behind three pumps and bias_init's presets, at every corner and both ends of the temperature range, a recorded run outside CI (no row reads them) |

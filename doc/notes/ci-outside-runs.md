@@ -1,0 +1,48 @@
+# CI: what runs outside it
+
+The landing CI of the revision before this one was stopped at 7200 s while signoff's spec stage was still
+running. We then ran `.ci/run` on a clean clone of 52b8d93, which already had the 320 MHz walk out of CI,
+and read every process's own CPU count every 5 s. Every core stayed busy, with 10 to 37 ngspice processes
+at a time, and the run was stopped after 58 minutes with these bench runs finished (CPU in seconds, one
+corner each):
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| line and interpolator, 640 MHz (fine) | 1805 | 1846 | 3358 |
+| its mismatch samples at tt | 389 to 1294 a sample | | |
+| loop | 1004 | 1127 | 1965 |
+| loop_half | 898 | 529 | 1387 |
+| line | 746 | 721 | 874 |
+| model | 2367 | | |
+
+At that rate the whole run would have taken about 95 minutes. The aim is 30 minutes, and the rows of the
+specification alone (the line, loop, loop_half, fine and model benches at three corners, the ten samples,
+and the fault reruns) take more than that on 8 cores, because each whole-core time point costs about five
+Newton iterations over 1,461 to 2,142 transistors (note "Line and interpolator bench: where a run's time
+went").
+
+## What moved out
+
+Each of these is a make target that runs `signoff run --only spec` on a configuration of its own, so that
+signoff judges the same rows with the same limits. Those configurations stand outside signoff/, where CI
+does not look, and write their corners out again.
+
+| runs | make target | configuration |
+|---|---|---|
+| the line and interpolator bench at 320 MHz at tt, ss and ff, with its rows (landing, settling, lock hold, glitch, midpoint, and DNL, INL and duty at 320 MHz) | `make fine-half` | benches/core/fine_half.toml |
+| the cold slow crossing (ss, 1.71 V, -40 °C) of the line bench and of the fine bench's short form | `make sweeps` | benches/core/sweeps.toml |
+| the band search on the whole core (trial) and the clock gap (loop_gap) at ss and ff | `make sweeps` | benches/core/sweeps.toml |
+
+The 320 MHz walk covers the same codes at twice the period, at the same 31 ps step, so it costs about
+twice the 640 MHz walk (1002 s against 602 s of CPU at tt in the run of the note "Line and interpolator
+bench: where a run's time went"). The specification puts the crossings outside CI in any case. CI keeps the
+band search and the clock gap at tt, where they guard the search and the restart on every landing.
+
+## Decks one at a time
+
+The benches ran their own decks side by side on top of signoff's eight slots: eight line decks in each
+characterisation, four in the line bench, two in each fine corner. The load average then reached 26 to 40
+on 8 cores, and the same run cost more CPU the higher the load. A grid run of the line bench at 0.9 V
+took 14.6 s at tt in the run on 52b8d93, 17.0 s in a run on 1d19250 with more decks side by side, and
+10.4 s in the run on acf994c with one deck a bench. So `make check` now sets MAADLL_WORKERS=1, and each
+bench runs its decks one at a time under signoff.
