@@ -184,7 +184,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - The loop benches take band and preset from the line fit of their own script, one transistor run a
        corner carries the phase step, the lock and the frequency step, and .ci/run prints its wall time.
-     - loop, loop_half and loop_gap are command benches with no search runs (204, 284 and 266 ns of transient). .ci/run prints its wall time on every run. The line bench now reads the 0.5 V edge only and the pump bench skips its powered AC operating point, and the decks of the loop and finepath benches use KLU, which halves their CPU time. The clean-clone CI run on f6b69d2 took 5685 s on 8 cores, its long pole the line and interpolator bench at ff (4129 s), with no coarse or noise bench and no flow yet, so ci_time stays pending.
+     - loop, loop_half and loop_gap are command benches with no search runs (204, 284 and 266 ns of transient). .ci/run prints its wall time on every run. The line bench now reads the 0.5 V edge only and the pump bench skips its powered AC operating point, and the decks of the loop and finepath benches use KLU, which halves their CPU time. The clean-clone CI run on f6b69d2 took 5685 s on 8 cores, its long pole the line and interpolator bench at ff (4129 s). The 320 MHz walk, the cold crossing and the band search and clock gap at ss and ff now run in make fine-half and make sweeps, and ci_time stays pending (note "CI: what runs outside it").
    * - R27
      - The pump's up-down mismatch reaches −21.5% at ss, 40 µA and 1.3 V because the up cascode runs
        out of headroom.
@@ -286,8 +286,8 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - A line and interpolator bench: the fine path at its own lock point, in short runs side by side, and
        the whole-core walk kept as a recorded make target (fine_core).
-     - built and in CI: `maadll_bench fine` finds the band and the lock point, walks every step of both
-       modes in two segments of sixteen steps a mode side by side from reset, and runs the ten samples on one worker each. Of
+     - built and in CI at 640 MHz (320 MHz in make fine-half): `maadll_bench fine` finds the band and the lock point, walks every step
+       in two segments of sixteen steps side by side from reset, and runs the ten samples on one worker each. Of
        the PFD and the sampler only their input gates are in its deck, the band plates are held at 0 V
        through the operating point, and each run after a corner's first starts its operating point from
        that run's. It costs 1964 to 2778 s of CPU a corner and 535 to 644 s a sample in the clean-clone CI

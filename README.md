@@ -34,8 +34,7 @@ would stop the logic's own clock (note "Band search: the first trial stopped clk
 
 The figures below come from the transistor schematic in ngspice with the kit's models, or from the C++ loop
 model, which is fitted to the same schematic's blocks at the same corner in the same run. They are from a
-run of `signoff run signoff/maadll.toml` by .ci/run on a clean clone, on this revision's circuits, logic and
-benches. The datasheet (doc/datasheet.md) gives them with the block figures behind them. Every figure is
+run of `signoff run signoff/maadll.toml` by .ci/run on a clean clone, on this revision's circuits and logic. The datasheet (doc/datasheet.md) gives them with the block figures behind them. Every figure is
 from the schematic line. The delay line has a first gdstk drawing (layout/), DRC and LVS clean, and with
 the extracted line in the loop 640 MHz fails at every corner. At tt and ff the loop settles above the vhigh
 threshold, so lock is never counted, at ss the line can't reach one period, and at tt the power is over
@@ -68,10 +67,12 @@ top.
 | dnl_mismatch / inl_mismatch, samples at tt that found their lock point (LSB) | 0.5 / 0.8 | 0.219 to 0.523 / 0.148 to 0.523 (9 of 10: sample 4 found no lock point; pending) | | | schematic, fine |
 | duty_mismatch, samples at tt that found their lock point (%) | 45 to 55 | 47.44 to 56.54 (the same 9 of 10, pending) | | | schematic, fine |
 | land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 172.2 / 184.1 | 295.0 / 57.1 | 75.6 / 276.4 | schematic, fine |
-| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 375.9 / 343.4 | 585.9 / 146.9 | 209.7 / 518.9 | schematic, fine |
+| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 375.9 / 343.4 | 585.9 / 146.9 | 209.7 / 518.9 | schematic, fine (now make fine-half) |
 | pfd_power, project row (mW) | at most 0.3, at tt | 0.285 | | | schematic, loop |
 The table's figures come from the benches of one clean-clone CI run, on f6b69d2, read from its bench
 folders. It ended in SIGNOFF OPEN after 5685 s on 8 cores, every item that failed being on the pending list.
+That run still held the 320 MHz walk, the cold slow crossing and the band search and clock gap at ss and ff,
+which now run outside CI in `make fine-half` and `make sweeps` (note "CI: what runs outside it").
 
 This revision takes clk_fine's fall from code c + 8 through a second mux pair, interpolator and edge
 combiner, puts a restoring stage behind each mux and slope stages ahead of each interpolator's mixing
@@ -83,8 +84,8 @@ reaches 0.52 LSB and duty 56.5% there (pending dnl_mismatch, duty_mismatch and s
 The 320 MHz loop at ff does not lock, because the PFD's flops fire a second time while their clock is
 still high (pending lock_half_rate and pfd_half_rate_slip). At ss, 1.71 V and -40 °C, where band 0 at vcal
 loses its pulses, the line and interpolator bench takes band 0 from INIT's vote at the window top as
-maadll_ctrl does, and gave dnl 0.122 LSB, duty 49.04 to 50.59% and no runt pulse (signoff sim at that
-crossing on this revision's bench; the CI run on f6b69d2 predates that bench change).
+maadll_ctrl does, and gave dnl 0.122 LSB, duty 49.04 to 50.59% and no runt pulse, with tap_spacing 5.13 ps
+(make sweeps on ddbedbd).
 With the new PFD the transistor loop overshoots the phase step more than the model does (model_phase_step
 34.7% at ff), model_frequency_step misses at every corner, and the loops' 20-cycle means still move by up to
 5.1 ps when their static error is read where they lock (pending loop_drift). Jitter, coarse codes and

@@ -244,9 +244,10 @@ band, mode and corner. edge_combiner sets the fine clock on code c's rising edge
 c + 8's, so both edges of clk_fine come from edges that the loop holds, and the output driver is
 symmetric. The coarse retimer is clocked from the combiner's output.
 
-The fine rows come from the line and interpolator bench, `maadll_bench fine`, in CI at tt, ss and ff, on
-ten mismatch samples at tt, and in a short form (lock point and the up walk at 640 MHz) at ss, 1.71 V and
--40 °C (note "Line and interpolator bench"). It holds vctrl where the whole PFD and the charge pump
+The fine rows come from the line and interpolator bench, `maadll_bench fine`, in CI at 640 MHz at tt, ss
+and ff and on ten mismatch samples at tt (note "Line and interpolator bench"). The same bench at 320 MHz
+(`maadll_bench fine_half`, make fine-half) and its short form at ss, 1.71 V and -40 °C (lock point and the
+up walk at 640 MHz, make sweeps) run outside CI (note "CI: what runs outside it"). It holds vctrl where the whole PFD and the charge pump
 deliver no net charge a period, so the codes are read at the loop's own static error e, PFD and pump
 mismatch included, and each code is taken to tap 8 - tap 0 = T + e with its own read window's loop error.
 The band is the one the calibration picks. Every step of the walk, up and down and across the wrap in both
@@ -374,9 +375,11 @@ never counted, at ss the line can't reach one period, and at tt the power is ove
 line's range figures (638.6, 568.9 and 671.6 MHz at tt, ss and ff) are read at vctrl 1.3 V, above the lock
 window's top. Extracted, a slice runs at 0.64 of schematic speed in band 0. A trial with 2.5 times the head and foot current reached 871.9 MHz at ss on the
 extracted line but drew 4.19 mW at tt, so it was not adopted (note "The drawn slice runs at 0.64 of schematic
-speed in band 0"). The logic has not been through its flow, so its power and slack are unknown. The noise bench runs outside CI only (section Jitter, outside CI). Seven of the fine bench's ten mismatch samples gave no
-figure, because their lock search stopped (section Fine codes). The coarse bench is not written, so coarse codes have no figure, and the retimer's window has not
-been checked since edge_combiner took over its clock, about 90 ps later at tt than the interpolator's output. Only the line bench and the fine bench's short form run at ss, 1.71 V and -40 °C in CI, and the line
-bench ran once at ff, 1.71 V and 85 °C. The other blocks have not been run at the crossings, and the
+speed in band 0"). The logic has not been through its flow, so its power and slack are unknown. The noise bench runs outside CI only (section Jitter, outside CI). In the clean-clone CI run on f6b69d2 one of the fine
+bench's ten mismatch samples gave no figure, because its pump and PFD hold the line more than T/4 from T
+(section Fine codes). The coarse bench is not written, so coarse codes have no figure, and the retimer's window has not
+been checked since edge_combiner took over its clock, about 90 ps later at tt than the interpolator's output. The line bench and the fine bench's short form run at ss, 1.71 V and -40 °C in make sweeps, outside CI,
+and the line bench ran once at ff, 1.71 V and 85 °C. The 320 MHz fine rows and the band search and clock
+gap at ss and ff also run outside CI (make fine-half and make sweeps). The other blocks have not been run at the crossings, and the
 whole-core walk and the noise bench were not rerun on this fine path. No transistor run of an out-of-band input was made; those cases run on the
 model only. signoff/pending lists each of these.

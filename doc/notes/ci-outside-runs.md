@@ -44,5 +44,25 @@ The benches ran their own decks side by side on top of signoff's eight slots: ei
 characterisation, four in the line bench, two in each fine corner. The load average then reached 26 to 40
 on 8 cores, and the same run cost more CPU the higher the load. A grid run of the line bench at 0.9 V
 took 14.6 s at tt in the run on 52b8d93, 17.0 s in a run on 1d19250 with more decks side by side, and
-10.4 s in the run on acf994c with one deck a bench. So `make check` now sets MAADLL_WORKERS=1, and each
-bench runs its decks one at a time under signoff.
+10.4 s in a run on acf994c with one deck a bench (each of these runs stopped before its end). So
+`make check` sets MAADLL_WORKERS=1, and the line and fine benches run their decks one at a time under
+signoff. The characterisation keeps its eight band decks side by side. The run on acf994c had it at one
+deck too, and there the model bench's line decks, and with them the fault reruns of the model bench, would
+have run one after another for about half an hour each.
+
+## Last runs outside CI
+
+`make sweeps` on ddbedbd met every row it could measure: tap_spacing_cold 5.13 ps, dnl_cold 0.122 LSB,
+duty_cold 49.04 to 50.59%, no runt pulse at the cold crossing, and clock_gap 1 at ss and ff. Its band
+search runs at ss and ff were killed by the machine's memory limit while two other signoff runs shared it,
+so the search rows gave no value there and the run ended in SIGNOFF FAIL. `make fine-half` on the same
+revision lost its tt and ss runs the same way, so it too ended in SIGNOFF FAIL with its rows unmeasured.
+Each target fills the machine's memory by itself, so it should run alone. Its ff run finished, alone in
+band 7, and gave DNL 0.073 LSB, INL 0.141 LSB, duty 49.83 to 50.27%, no runt pulse, a midpoint error of
+8.6 ps, landing margins of 209.6 and 514.9 ps, and a lock hold of 1.67 ps against the 1 ps of
+fine_lock_hold_half, which stays missed at ff (4388 s of CPU).
+
+The band search was run again alone at ss and ff with `signoff sim benches/core/sweeps.toml trial`, which
+reads the rows but is not a sign-off. search_stall, search_clk_logic and search_calibrated were met at
+both corners: at ss INIT kept band 0 (250 s of CPU), and at ff one trial ended in band 0 with calibrated set
+(1671 s of CPU), with no stall and no missing clk_logic edge at either.
