@@ -50,6 +50,14 @@ signoff. The characterisation keeps its eight band decks side by side. The run o
 deck too, and there the model bench's line decks, and with them the fault reruns of the model bench, would
 have run one after another for about half an hour each.
 
+## CI time now
+
+The clean-clone CI run on 1425355 ended in SIGNOFF OPEN after 5170 s on 8 cores: 4427 s of spec stage,
+every failure on the pending list, and 622 s of fault reruns. Its longest bench runs were the line and
+interpolator bench at ff (3303 s), loop (1289 s), loop_half (1280 s) and the band search at tt (1175 s),
+which signoff starts last, after the specification's rows. A `signoff sim` of the band search at ss and ff
+shared the machine with it for its first 32 minutes.
+
 ## Last runs outside CI
 
 `make sweeps` on ddbedbd met every row it could measure: tap_spacing_cold 5.13 ps, dnl_cold 0.122 LSB,
