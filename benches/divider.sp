@@ -24,7 +24,8 @@ Rhr hr_src half_rate 1k
 Vpick pick_src 0 pwl(0 0 {release+40*per} 0 {release+40*per+40p} {vdd})
 Rpick pick_src load_pick 1k
 
-Xdut tap6 half_rate reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
+* locked high: the divider counts tap 6, and its clk_in input is held low
+Xdut tap6 0 vdd half_rate reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
 + phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 strobe load clk_logic vdd 0 johnson_divider
 
 * next stages: one retimer gate per phase, sampler inverter, retimer and tap mux on load, logic clock root

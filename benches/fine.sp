@@ -105,7 +105,10 @@ xcombiner fine_rise fine_fall fine supply 0 edge_combiner
 xdrvfine fine clk_fine supply 0 output_driver
 
 * divider and the coarse retimer's inputs
-xdiv tap6c div_half reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9
+* The walk runs stand for lock, where the divider counts tap 6, so locked is held high. The search runs read
+* only the taps.
+rlocked high_levels locked 1k
+xdiv tap6c clk_in locked div_half reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9
 + phase10 phase11 phase12 phase13 phase14 phase15 strobe load clk_logic supply 0 johnson_divider
 * The retimer's own nodes do not reach the fine path, so only its input gates are here, as in
 * coarse_retimer: the first gate of its clock chain (with the second as its load) on fine, its load gate

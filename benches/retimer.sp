@@ -51,7 +51,8 @@ Rc2 c2_src csel2 1k
 Rc3 c3_src csel3 1k
 Rcp cp_src copy_sel 1k
 
-Xdiv tap6 half_rate reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
+* locked high: the divider counts tap 6, and its clk_in input is held low
+Xdiv tap6 0 vdd half_rate reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
 + phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 strobe load clk_logic vdd 0 johnson_divider
 Xret phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15
 + csel0 csel1 csel2 csel3 copy_sel load clk_fine coarse vdd_ret 0 coarse_retimer

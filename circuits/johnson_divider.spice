@@ -33,6 +33,20 @@ XMp4 p2 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 p
 XMp5 p2 b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two in series, hole mobility
 .ends jd_majb
 
+* inverted and-or: y = not ((a1 and b1) or (a2 and b2))
+* With the slow edge of a tap buffer, pull-down stacks of 1.26 give the clock the delay the single 0.42 inverter
+* gave (tap 6 to ck 189 ps against 190 ps, private whole-core runs at tt and 640 MHz); stacks of 0.84 gave 228 ps.
+.subckt jd_aoi22 a1 b1 a2 b2 y vdd vss
+XMn1 y a1 n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two in series, 1.5 times the old clock inverter for a slow tap edge
+XMn2 n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two in series, 1.5 times the old clock inverter for a slow tap edge
+XMn3 y a2 n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two in series, 1.5 times the old clock inverter for a slow tap edge
+XMn4 n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ two in series, 1.5 times the old clock inverter for a slow tap edge
+XMp1 p1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, doubled
+XMp2 p1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, doubled
+XMp3 y a2 p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, doubled
+XMp4 y b2 p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, doubled
+.ends jd_aoi22
+
 * TSPC flip-flop, rising edge, qb = not d, rn low forces qb high
 .subckt jd_tspc d clk rn qb vdd vss
 * input stage, open while clk is low
@@ -53,10 +67,20 @@ XMn6 e rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 XMpr qb rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ reset only, speed irrelevant
 .ends jd_tspc
 
-.subckt johnson_divider tap6 half_rate reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 strobe load clk_logic vdd vss
+.subckt johnson_divider tap6 clk_in locked half_rate reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 strobe load clk_logic vdd vss
+
+* clock source
+* In lock the divider counts tap 6, 3T/4 after tap 0, which times the retimer phases, the select load and the
+* strobe against the fine path. Out of lock (init, band search, acquisition, failure, disabled) it counts
+* clk_in itself, so neither a line too long to pass its pulses nor a reference buffer starved low in the window
+* can stop clk_logic and the logic that would report it. locked changes a fixed delay after a clk_logic edge,
+* so the switch comes at a set point in the old source's cycle, but clk_in and tap 6 may be any time apart,
+* so it can shorten one phase of ck once; the self-correction of stages 4 and 8 clears any state that this
+* upsets within one 40 MHz cycle.
+Xlk locked unlocked vdd vss jd_inv wn=0.42 wp=0.84 $ static select
+Xck1 tap6 locked clk_in unlocked ckb vdd vss jd_aoi22
 
 * clock tree
-Xck1 tap6 ckb vdd vss jd_inv wn=0.42 wp=0.84 $ one small gate on the tap buffer
 Xck2 ckb ck vdd vss jd_inv wn=2 wp=4 $ nine flops and wire, about 45 fF, edge under 100 ps
 Cw_ck ck vss 8f $ estimated wire load
 

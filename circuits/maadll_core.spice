@@ -1,5 +1,5 @@
 * maadll core: DLL, tap muxes, interpolator, divider and retimer
-.subckt maadll_core clk_in clk_fine clk_coarse clk_logic band0 band1 band2 enable init cal_hold sela0 sela1 sela2 selb0 selb1
+.subckt maadll_core clk_in clk_fine clk_coarse clk_logic band0 band1 band2 enable init cal_hold locked sela0 sela1 sela2 selb0 selb1
 + selb2 copy_sel csel0 csel1 csel2 csel3 load_pick half_rate reset_n pattern0 pattern1 pattern2 pattern3
 + pattern4 pattern5 pattern6 pattern7 early late vlow vhigh vdd_ref vdd_line vdd_bias vdd_pfd vdd_pump vdd_init
 + vdd_sampler vdd_mux vdd_interp vdd_divider vdd_retimer vdd_driver vss
@@ -28,7 +28,7 @@ xcombiner fine_rise fine_fall fine vdd_interp vss edge_combiner
 xdrvfine fine clk_fine vdd_driver vss output_driver
 
 * coarse path
-xdiv tap6c half_rate reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9
+xdiv tap6c clk_in locked half_rate reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9
 + phase10 phase11 phase12 phase13 phase14 phase15 strobe load clk_logic vdd_divider vss johnson_divider
 xretimer phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 phase11 phase12 phase13 phase14
 + phase15 csel0 csel1 csel2 csel3 copy_sel load fine coarse vdd_retimer vss coarse_retimer

@@ -103,7 +103,7 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - serious
      - Counter clocked from tap 6 (skew near T/4 in both modes), direct copy for codes 0 to 7, retimer
        clocked ahead of the output driver.
-     - built: the divider is clocked from tap 6 and the retimer from the fine clock ahead of the driver. The retimer bench (real divider, bench fine clock with an assumed 250 ps insertion) places every code at tt, ss and ff; the whole-core coarse bench is pending.
+     - built: the divider is clocked from tap 6 in lock and the retimer from the fine clock ahead of the driver. The retimer bench (real divider, bench fine clock with an assumed 250 ps insertion) places every code at tt, ss and ff; the whole-core coarse bench is pending.
    * - R14
      - At 320 MHz the taps are 391 ps apart and a 250 ps single-input edge puts odd codes 70 ps early.
      - minor
@@ -394,5 +394,5 @@ yet says so and names the bench; every such bench is on the pending list that CI
      - At 640 MHz the first trial (band 4 at vcal) loses its pulses after tap 6, which stops clk_logic and
        calibration.
      - serious
-     - Search upward from band 0, skipped when tap 6 is high at the window top.
-     - directed checks, logic and trial benches.
+     - Step up from band 0; divider on clk_in out of lock.
+     - directed checks, logic, trial and trial_fast benches.

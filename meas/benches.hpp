@@ -16,7 +16,8 @@ int fine_bench(const BenchEnv& env, bool half);        // line and interpolator 
 int fine_core_bench(const BenchEnv& env);              // whole transistor core walked through the fine codes
 int logic_bench(const BenchEnv& env);                  // maadll_ctrl closed around the model
 int line_bench(const BenchEnv& env);                   // line delay over bands and vctrl, lock points, tap spacing
-int trial_bench(const BenchEnv& env);                  // band search on the whole transistor core, one run a stretch
+int trial_bench(const BenchEnv& env, bool fast);       // band search on the whole transistor core, one run a stretch;
+                                                       // fast: an input above every band, through to acquisition
 
 // The model's figures from a block file that an earlier model bench wrote, with no simulation: for design
 // studies only, since a bench's figures must come from its own characterisation.

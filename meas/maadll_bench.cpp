@@ -1,4 +1,4 @@
-// Command benches: maadll_bench model | loop | loop_half | loop_gap | noise | fine | fine_half | fine_core | logic | line | trial
+// Command benches: maadll_bench model | loop | loop_half | loop_gap | noise | fine | fine_half | fine_core | logic | line | trial | trial_fast
 // Design study: maadll_bench model|logic --params BLOCK_FILE reruns the bench on a block file already written
 #include <cstdio>
 #include <exception>
@@ -12,7 +12,7 @@ int main(int argc, char** argv)
     const bool study = argc == 4 && (std::string(argv[1]) == "model" || std::string(argv[1]) == "logic") &&
                        std::string(argv[2]) == "--params";
     if (argc != 2 && !study) {
-        std::fprintf(stderr, "usage: maadll_bench model|loop|loop_half|loop_gap|noise|fine|fine_half|fine_core|logic|line|trial\n"
+        std::fprintf(stderr, "usage: maadll_bench model|loop|loop_half|loop_gap|noise|fine|fine_half|fine_core|logic|line|trial|trial_fast\n"
                              "       maadll_bench model|logic --params BLOCK_FILE\n");
         return 2;
     }
@@ -30,7 +30,8 @@ int main(int argc, char** argv)
         if (mode == "fine_core") return maadll::fine_core_bench(env);
         if (mode == "logic") return maadll::logic_bench(env);
         if (mode == "line") return maadll::line_bench(env);
-        if (mode == "trial") return maadll::trial_bench(env);
+        if (mode == "trial") return maadll::trial_bench(env, false);
+        if (mode == "trial_fast") return maadll::trial_bench(env, true);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "maadll_bench %s: %s\n", mode.c_str(), error.what());
         return 1;

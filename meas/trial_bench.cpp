@@ -20,9 +20,19 @@ namespace {
 constexpr double ps = 1e-12;
 constexpr double ns = 1e-9;
 
-constexpr double period = 1562.5 * ps;
+constexpr double period_640 = 1562.5 * ps;
+
+// The fast input: 1.45 times the top of the corner's range at 640 MHz (996, 879 and 1069 MHz at tt, ss and ff,
+// the line bench's range_640). There band 0 at the window top no longer brings clk_logic through a divider
+// clocked from tap 6 (note "Divider: clk_logic from clk_in out of lock").
+double fast_period(const std::string& corner)
+{
+    if (corner == "tt") return 1 / (1.45 * 996e6);
+    if (corner == "ss") return 1 / (1.45 * 879e6);
+    if (corner == "ff") return 1 / (1.45 * 1069e6);
+    throw MeasError("trial bench: no fast input for corner " + corner);
+}
 constexpr int logic_divide = 16;
-constexpr double logic_period = logic_divide * period;
 constexpr double reset_release = 2.1 * ns;
 constexpr double edge_margin = 6 * ns;
 constexpr double read_ahead = 300 * ps;
@@ -45,23 +55,28 @@ constexpr int trial_cycles_settling = 12;
 constexpr int init_cycles_full = 22;
 constexpr int trial_cycles_full = 24;
 constexpr double settled_vctrl = 20e-3;
+// The fast input's acquisition stretch, out of lock, so the divider counts clk_in and clk_logic must give every
+// edge whatever the line does
+constexpr int acquire_cycles = 6;
 
 struct Presets {
     int band = 0;
     bool init = false;
     bool cal_hold = false;
     bool enable = false;
+    bool locked = false;
 
     bool operator==(const Presets& other) const
     {
-        return band == other.band && init == other.init && cal_hold == other.cal_hold && enable == other.enable;
+        return band == other.band && init == other.init && cal_hold == other.cal_hold && enable == other.enable &&
+               locked == other.locked;
     }
     bool operator!=(const Presets& other) const { return !(*this == other); }
 };
 
 Presets presets_of(const ControlOutputs& out)
 {
-    return {out.band, out.init, out.cal_hold, out.enable};
+    return {out.band, out.init, out.cal_hold, out.enable, out.locked};
 }
 
 std::string number(double value)
@@ -93,9 +108,10 @@ struct RunResult {
 
 // One transistor run of a stretch: the core from its own operating point with the controller's presets,
 // long enough for `cycles` rising edges of clk_logic after the divider's reset.
-RunResult run_stretch(const BenchEnv& env, const std::string& name, const Presets& presets, double vctrl, int cycles)
+RunResult run_stretch(const BenchEnv& env, const std::string& name, double period, const Presets& presets, double vctrl,
+                      int cycles)
 {
-    const double stop = reset_release + cycles * logic_period + edge_margin;
+    const double stop = reset_release + cycles * logic_divide * period + edge_margin;
     const std::map<std::string, std::string> params = {
         {"period", number(period)},
         {"vpre", number(vctrl)},
@@ -105,6 +121,7 @@ RunResult run_stretch(const BenchEnv& env, const std::string& name, const Preset
         {"init_level", presets.init ? "1" : "0"},
         {"cal_level", presets.cal_hold ? "1" : "0"},
         {"enable_level", presets.enable ? "1" : "0"},
+        {"locked_level", presets.locked ? "1" : "0"},
         {"t_step", "10p"},
         {"t_stop", number(stop)},
         {"t_max", number(std::floor(period / 50 / ps) * ps)},
@@ -168,8 +185,9 @@ RunResult run_stretch(const BenchEnv& env, const std::string& name, const Preset
 
 }  // namespace
 
-int trial_bench(const BenchEnv& env)
+int trial_bench(const BenchEnv& env, bool fast)
 {
+    const double period = fast ? fast_period(env.corner) : period_640;
     // The full form is a recorded run (make trial-full), chosen through the environment because the bench
     // takes no arguments.
     const char* form = std::getenv("MAADLL_TRIAL_FORM");
@@ -200,8 +218,23 @@ int trial_bench(const BenchEnv& env)
     long missing = 0;
     int fed = 0;
     bool finished = false;
+    int acquired = 0;
     for (int stretch = 0; stretch < max_stretches; ++stretch) {
         const Presets presets = presets_of(outputs);
+        if (fast && presets.enable) {
+            // The pump is on, from where the search left vctrl. One stretch, and the search is over.
+            const std::string name = "run" + std::to_string(stretch) + "_acquire";
+            const RunResult run = run_stretch(env, name, period, presets, vctrl, acquire_cycles);
+            std::fprintf(stderr, "%s: acquisition band %d locked %d vctrl start %.4f end %.4f, clk_logic %zu rising "
+                                 "edges of %d, tap6 %zu, tap8 %zu\n",
+                         name.c_str(), presets.band, presets.locked, run.vctrl_first, run.vctrl_last,
+                         run.logic_edges.size(), acquire_cycles, run.tap6_edges, run.tap8_edges);
+            if (static_cast<int>(run.logic_edges.size()) < acquire_cycles)
+                missing += acquire_cycles - static_cast<long>(run.logic_edges.size());
+            acquired = 1;
+            finished = true;
+            break;
+        }
         if (presets.enable || (!presets.init && !presets.cal_hold))
             throw MeasError("trial bench: the controller left INIT and SEARCH without setting calibrated");
         const bool trial = presets.cal_hold;
@@ -210,7 +243,7 @@ int trial_bench(const BenchEnv& env)
         if (trial) ++trials;
         const std::string name = "run" + std::to_string(stretch);
 
-        RunResult run = run_stretch(env, name, presets, vctrl, cycles);
+        RunResult run = run_stretch(env, name, period, presets, vctrl, cycles);
         const bool all_edges = static_cast<int>(run.logic_edges.size()) == cycles;
         const bool near_vcal = all_edges && std::fabs(run.vctrl_at_edge.back() - vcal) <= settled_vctrl;
         if (trial && cycles < trial_cycles_full && all_edges && !(run.steady && near_vcal)) {
@@ -218,7 +251,7 @@ int trial_bench(const BenchEnv& env)
                                  "trial is run again for all %d cycles\n",
                          name.c_str(), trial_cycles_full);
             cycles = trial_cycles_full;
-            run = run_stretch(env, name + "_full", presets, vctrl, cycles);
+            run = run_stretch(env, name + "_full", period, presets, vctrl, cycles);
         }
         std::fprintf(stderr, "%s: %s band %d init %d cal_hold %d enable %d vctrl start %.4f end %.4f, clk_logic %zu "
                              "rising edges of %d, tap6 %zu, tap8 %zu\n",
@@ -257,13 +290,24 @@ int trial_bench(const BenchEnv& env)
             std::fprintf(stderr, "%s: %d more cycles fed the pattern of cycle %d\n", name.c_str(), extra, used);
         fed += extra;
 
-        finished = (outputs.reg_rdata & (status::calibrated | status::cal_failed)) != 0;
+        // The fast form goes on past calibrated into the acquisition stretch above.
+        const unsigned ending = fast ? status::cal_failed : status::calibrated | status::cal_failed;
+        finished = (outputs.reg_rdata & ending) != 0;
         if (finished) break;
     }
     if (missing == 0 && !finished)
         throw MeasError("trial bench: the search did not end within " + std::to_string(max_stretches) + " runs");
     const bool calibrated = missing == 0 && (outputs.reg_rdata & status::calibrated) != 0;
 
+    if (fast) {
+        std::printf("input_mhz = %.1f\n", 1e-6 / period);
+        std::printf("clk_logic_missing = %ld\n", missing);
+        std::printf("acquired = %d\n", acquired);
+        std::printf("band = %d\n", outputs.band);
+        std::printf("trials = %d\n", trials);
+        std::printf("cpu_s = %.0f\n", child_cpu_seconds());
+        return 0;
+    }
     std::printf("stalled = %d\n", stalled);
     std::printf("clk_logic_missing = %ld\n", missing);
     std::printf("calibrated = %d\n", calibrated ? 1 : 0);

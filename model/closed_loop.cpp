@@ -21,7 +21,10 @@ const ControlOutputs& ClosedLoop::cycle()
         gap_ = 0;
     }
 
-    // tap 6 pulses among this cycle's flights that are past the middle of the line
+    // The divider counts tap 6 in lock and clk_in otherwise, so out of lock the logic is clocked whatever the
+    // line does. In lock, clk_logic needs the tap 6 pulses of at least half of this cycle's flights that are
+    // past the middle of the line.
+    const bool from_clk_in = !outputs_.locked;
     int known = 0;
     int passed = 0;
     for (long index = last - divide_ + 1; index <= last; ++index) {
@@ -33,7 +36,7 @@ const ControlOutputs& ClosedLoop::cycle()
 
     ControlInputs inputs = host;
     inputs.half_rate = half_rate_;
-    if (known > 0 && 2 * passed >= known) {
+    if (from_clk_in || (known > 0 && 2 * passed >= known)) {
         const long strobe = last - divide_ / 2;
         if (strobe >= 0) inputs.sampler = model_.sample(strobe);
         outputs_ = controller_.cycle(inputs);

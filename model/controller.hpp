@@ -23,6 +23,7 @@ struct ControlOutputs {
     bool enable = false;
     bool init = false;
     bool cal_hold = false;
+    bool locked = false;  // the divider counts tap 6 while it is high, clk_in otherwise
     unsigned sel_a = 0;
     unsigned sel_b = 0;
     bool copy_sel = false;

@@ -69,6 +69,7 @@ private:
         out.enable = top_->enable;
         out.init = top_->init;
         out.cal_hold = top_->cal_hold;
+        out.locked = top_->locked;
         out.sel_a = top_->sel_a;
         out.sel_b = top_->sel_b;
         out.copy_sel = top_->copy_sel;

@@ -7,6 +7,7 @@
 #include <set>
 #include <string>
 #include <utility>
+#include <vector>
 
 #include "benches.hpp"
 #include "characterise.hpp"
@@ -161,12 +162,17 @@ void cold_start(Cases& cases)
     }
 }
 
-// 2 and 5a. Out-of-band inputs end in cal_failed, and init then holds vctrl at the window top.
+// 2 and 5a. Out-of-band inputs end in cal_failed, and init then holds vctrl at the window top. Beside the
+// specification's two inputs, a third is so fast that band 0 at the window top loses its pulses before tap 6,
+// so it starts with the line dead beyond tap 5.
 void out_of_band(Cases& cases, bool hold_check)
 {
-    const double high = 1.1 * highest_frequency(cases.params());
-    const double low = 0.9 * lowest_frequency(cases.params());
-    for (auto [frequency, half_rate] : {std::pair{high, false}, std::pair{low, true}}) {
+    const BlockParams& params = cases.params();
+    const double high = 1.1 * highest_frequency(params);
+    const double low = 0.9 * lowest_frequency(params);
+    std::vector<std::pair<double, bool>> inputs = {{high, false}, {low, true}};
+    if (params.pulse_loss) inputs.push_back({1.1 * params.loss_tap6[0] / line_delay(params, 0, params.vtop), false});
+    for (auto [frequency, half_rate] : inputs) {
         const std::string input = std::to_string(frequency / 1e6) + " MHz";
         Rig rig(cases.params(), half_rate, 1 / frequency);
         const StartResult start = run_to_lock(rig.loop, fail_cycles);

@@ -2,7 +2,8 @@
 
 // Control logic of the maadll core on clk_logic: reset synchroniser, host registers, start-up sequencer and
 // code walker. Only this logic's own reset is released on clk_logic. The divider that makes clk_logic takes
-// rst_n directly, because it holds clk_logic still while it is in reset.
+// rst_n directly, because it holds clk_logic still while it is in reset. locked, the status bit, also picks the
+// divider's clock: tap 6 in lock, clk_in otherwise.
 module maadll_ctrl (
   input  logic       clk_logic,
   input  logic       rst_n,
@@ -20,6 +21,7 @@ module maadll_ctrl (
   output logic       enable,
   output logic       init,
   output logic       cal_hold,
+  output logic       locked,
   output logic [2:0] sel_a,
   output logic [2:0] sel_b,
   output logic       copy_sel,
@@ -38,7 +40,7 @@ module maadll_ctrl (
   logic [2:0] override_band;
   logic [7:0] phase_target;
   logic       lock_lost, false_lock_seen;
-  logic       locked, calibrated, cal_failed;
+  logic       calibrated, cal_failed;
   logic       lock_lost_event, false_lock_event;
   logic       status_write;
 

@@ -3,7 +3,7 @@
 // Start-up and supervision of the DLL core. After reset we preset vctrl to the window top, then step the band
 // up from band 0 with vctrl held at vcal until the line reads long, preset again and turn the pump on, so every
 // start is from the shortest delay. The search never tries a band more than one step past the one it keeps,
-// because a line much longer than a period loses its pulses before tap 6 and stops our own clock. A line
+// because a line much longer than a period loses its pulses, and its dead taps stay high and read short. A line
 // already near a period at the window top in band 0 skips the search. In lock we watch the sampler for loss of lock
 // and for a line spanning two periods, and restart from the shortest delay on either. If no lock comes
 // within the time-out the pump stays off.

@@ -473,23 +473,29 @@ test::Case stopped("model_clk_logic_stops", [](const std::string&) {
     params.loss_tap6.fill(1.3);
     Counting logic;
     logic.drive.init = true;
+    logic.drive.locked = true;
     ClosedLoop loop(params, logic, false, period);
 
-    // At 0.4 V band 0 is 8.4 ns, over five periods: no tap 6 pulses, so no clk_logic edges.
+    // At 0.4 V band 0 is 8.4 ns, over five periods: no tap 6 pulses. Out of reset the divider counts clk_in, so
+    // the first cycle clocks the logic all the same; once the logic drives locked it counts tap 6, and there
+    // are no clk_logic edges.
     loop.model().preset_vctrl(0.4);
     loop.cycle();
-    check(logic.clocked == 0 && logic.held == 1 && loop.stopped_cycles() == 1, "a dead line does not clock the logic");
-    check(loop.model().edges() == 16, "the reference runs on");
-    near(loop.time(), 15 * period, 1e-15, "time runs on");
+    check(logic.clocked == 1 && loop.stopped_cycles() == 0, "out of lock a dead line clocks the logic from clk_in");
+    check(line_delay(params, 0, loop.model().vctrl()) > 1.3 * period, "the line is still dead after one cycle");
+    loop.cycle();
+    check(logic.clocked == 1 && logic.held == 1 && loop.stopped_cycles() == 1, "in lock a dead line does not clock the logic");
+    check(loop.model().edges() == 32, "the reference runs on");
+    near(loop.time(), 31 * period, 1e-15, "time runs on");
     check(loop.outputs().init, "init held from the stopped logic");
 
     // init pulls vctrl up until band 0 is shorter than 1.3 periods, then the logic runs.
     long cycles = 0;
-    while (logic.clocked == 0 && cycles < 100) {
+    while (logic.clocked == 1 && cycles < 100) {
         loop.cycle();
         ++cycles;
     }
-    check(logic.clocked > 0, "the logic starts once the line is short enough");
+    check(logic.clocked > 1, "the logic starts once the line is short enough");
     check(line_delay(params, 0, loop.model().vctrl()) < 1.3 * period, "started with tap 6 in reach");
     check(loop.model().vctrl() > 0.6, "vctrl rose while the logic was stopped");
     const long held = logic.held;

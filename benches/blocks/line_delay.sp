@@ -60,9 +60,16 @@ Xload6 tap6a tap6b tap6c vdd 0 line_delay_load
 Xload7 tap7a tap7b tap7c vdd 0 line_delay_load
 Xload8 tap8a tap8b tap8c vdd 0 line_delay_load
 
-* second user on taps 0 and 8 (PFD) and 6 (divider)
+.subckt line_delay_select tapc vdd vss
+XMn sel tapc vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMp sel tapc vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+Csel sel vss 2f
+.ends line_delay_select
+
+* more users: the PFD on taps 0 and 8, and the divider's clock select on tap 6 and clk_in
 Xpfd_ref tap0c vdd 0 line_delay_user
-Xdivider tap6c vdd 0 line_delay_user
+Xdivider tap6c vdd 0 line_delay_select
+Xdivider_clk clk_in vdd 0 line_delay_select
 Xpfd_fb tap8c vdd 0 line_delay_user
 
 * estimated wire loads of the core

@@ -1,5 +1,5 @@
 * johnson_divider, behavioural stand-in for bring-up
-.subckt johnson_divider tap6 half_rate reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
+.subckt johnson_divider tap6 clk_in locked half_rate reset_n load_pick phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7
 + phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 strobe load clk_logic vdd vss
 R0 phase0 vss 1meg
 R1 phase1 vss 1meg

@@ -17,6 +17,9 @@ rband1 band1_source band1 1k
 rband2 band2_source band2 1k
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
 renable enable_source enable 1k
+* locked high throughout: the divider counts tap 6, as it does in lock
+vlocked locked_source 0 {vdd}
+rlocked locked_source locked 1k
 vreset reset_source 0 pwl(0 0 {t_reset} 0 {t_reset+100p} {vdd})
 rreset reset_source reset_n 1k
 vlow_levels low_levels 0 0
@@ -56,7 +59,7 @@ clate late 0 2f
 cvlow vlow 0 2f
 cvhigh vhigh 0 2f
 
-xcore clk_in clk_fine clk_coarse clk_logic band0 band1 band2 enable init cal_hold sela0 sela1 sela2 selb0 selb1
+xcore clk_in clk_fine clk_coarse clk_logic band0 band1 band2 enable init cal_hold locked sela0 sela1 sela2 selb0 selb1
 + selb2 copy_sel csel0 csel1 csel2 csel3 load_pick half_rate reset_n pattern0 pattern1 pattern2 pattern3
 + pattern4 pattern5 pattern6 pattern7 early late vlow vhigh supply supply supply supply supply supply
 + supply supply supply supply supply supply 0 maadll_core

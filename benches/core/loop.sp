@@ -32,6 +32,9 @@ vhalf half_source 0 {vdd*half}
 rhalf half_source half_rate 1k
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+100p} {vdd})
 renable enable_source enable 1k
+* locked high throughout: the divider counts tap 6, as it does in lock
+vlocked locked_source 0 {vdd}
+rlocked locked_source locked 1k
 vreset reset_source 0 pwl(0 0 2n 0 2.1n {vdd})
 rreset reset_source reset_n 1k
 vlow_levels low_levels 0 0
@@ -67,7 +70,7 @@ clate late 0 2f
 cvlow vlow 0 2f
 cvhigh vhigh 0 2f
 
-xcore clk_in clk_fine clk_coarse clk_logic band0 band1 band2 enable init cal_hold sela0 sela1 sela2 selb0 selb1
+xcore clk_in clk_fine clk_coarse clk_logic band0 band1 band2 enable init cal_hold locked sela0 sela1 sela2 selb0 selb1
 + selb2 copy_sel csel0 csel1 csel2 csel3 load_pick half_rate reset_n pattern0 pattern1 pattern2 pattern3
 + pattern4 pattern5 pattern6 pattern7 early late vlow vhigh p_ref p_line p_bias p_pfd p_pump p_init
 + p_sampler p_mux p_interp p_divider p_retimer p_driver 0 maadll_core

@@ -67,7 +67,8 @@ xsample7 tap7c sample7 p_path 0 phase_sampler_input
 xsample8 tap8c sample8 p_path 0 phase_sampler_input
 xpfd_ref tap0c pfd_ref p_path 0 pfd_inv_small
 xpfd_fb tap8c pfd_fb p_path 0 pfd_inv_small
-xdivider_in tap6c divider_in p_path 0 jd_inv wn=0.42 wp=0.84
+xdivider_in tap6c divider_in p_path 0 jd_inv wn=1.26 wp=1.68
+xdivider_clk clk_in divider_clk p_path 0 jd_inv wn=1.26 wp=1.68
 xretimer_in fine retimer_in p_path 0 cr_inv wn=0.42 wp=0.84
 
 * estimated wire loads between blocks, as in maadll_core

@@ -16,7 +16,7 @@ module reset_smoke_tb;
   logic       vlow = 1'b0;
   logic       vhigh = 1'b0;
   logic [2:0] band;
-  logic       enable, init, cal_hold;
+  logic       enable, init, cal_hold, locked;
   logic [2:0] sel_a, sel_b;
   logic       copy_sel;
   logic [3:0] coarse_sel;
@@ -24,11 +24,11 @@ module reset_smoke_tb;
 
   maadll_ctrl dut (.*);
 
-  // The divider runs from tap 6, so clk_logic stops while the line is too long to pass its pulses (about
-  // 1.3 periods at 640 MHz on transistors). A search that tries such a line hangs here until the watchdog.
+  // In lock the divider runs from tap 6, so clk_logic stops while the line is too long to pass its pulses
+  // (about 1.3 periods at 640 MHz on transistors); out of lock it runs from clk_in and never stops.
   localparam real PULSE_LOSS = 1.3;
   real length = 0.5;
-  always #12.5 if (!(length > PULSE_LOSS)) clk_logic = ~clk_logic;
+  always #12.5 if (!locked || !(length > PULSE_LOSS)) clk_logic = ~clk_logic;
 
   int failures = 0;
 

@@ -46,7 +46,7 @@ module reset_tb_run #(
   logic       vlow = 1'b0;
   logic       vhigh = 1'b0;
   logic [2:0] band;
-  logic       enable, init, cal_hold;
+  logic       enable, init, cal_hold, locked;
   logic [2:0] sel_a, sel_b;
   logic       copy_sel;
   logic [3:0] coarse_sel;
@@ -91,6 +91,7 @@ module reset_tb_run #(
     .enable     (enable),
     .init       (init),
     .cal_hold   (cal_hold),
+    .locked     (locked),
     .sel_a      (sel_a),
     .sel_b      (sel_b),
     .copy_sel   (copy_sel),
@@ -109,10 +110,10 @@ module reset_tb_run #(
 
   // Unknown output bits, reg_rdata read at every address
   task automatic count_unknown();
-    logic [17:0] outputs;
+    logic [18:0] outputs;
     logic [1:0]  address_kept;
-    outputs = {band, enable, init, cal_hold, sel_a, sel_b, copy_sel, coarse_sel, load_pick};
-    for (int i = 0; i < 18; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
+    outputs = {band, enable, init, cal_hold, locked, sel_a, sel_b, copy_sel, coarse_sel, load_pick};
+    for (int i = 0; i < 19; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown++;
     address_kept = reg_addr;
     for (int address = 0; address < 4; address++) begin
       reg_addr = address[1:0];

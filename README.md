@@ -11,11 +11,14 @@ cycle is x·T/(R·C) whatever the band or the lock point. Two 8:1 tap multiplexe
 interpolator place the edge on a tap or halfway between two, and a second pair with its own interpolator
 gives the code half a period later. An edge combiner raises the fine clock on the first and drops it on the
 second, so both edges come from taps that the loop holds. A Johnson counter of TSPC flip-flops, clocked
-from tap 6, divides by 16 and a retimer clocked by the fine clock adds the fine step to its phase.
+from tap 6 in lock and from clk_in otherwise, divides by 16 and a retimer clocked by the fine clock adds the
+fine step to its phase.
 maadll_ctrl, in SystemVerilog, runs on the divider's 40 MHz clock: it searches the band, enables the pump,
 watches lock, loss of lock and false lock, walks the phase codes and holds the host registers. The band
-search steps up from band 0, because a line much longer than a period loses its pulses before tap 6 and
-would stop the logic's own clock (note "Band search: the first trial stopped clk_logic at 640 MHz").
+search steps up from band 0, because a line much longer than a period loses its pulses, and its dead taps,
+which stay high, make it read short (note "Band search: the first trial stopped clk_logic at 640 MHz").
+Out of lock the divider counts clk_in, so such a line can't stop the logic's clock either (note "Divider:
+clk_logic from clk_in out of lock").
 
 ```
  clk_in ─► ref_buffer ─► dll_line (replica + 8 cells, band loads, 3 tap buffers a tap) ─► tap0..tap8
@@ -26,7 +29,7 @@ would stop the logic's own clock (note "Band search: the first trial stopped clk
                                               tap_mux A, B and A8, B8 ◄──────┘
                                                            ▼
                                           interpolator (c, c+8) ─► edge_combiner ─► output_driver ─► clk_fine
-                  tap6 ─► johnson_divider ─► coarse_retimer (clocked by the fine clock) ─► output_driver ─► clk_coarse
+     tap6 (clk_in out of lock) ─► johnson_divider ─► coarse_retimer (clocked by the fine clock) ─► output_driver ─► clk_coarse
                                └─► clk_logic (40 MHz) ─► maadll_ctrl (band, presets, pump enable, selects, registers)
 ```
 
@@ -114,7 +117,7 @@ prints.
 | `make reset-bench` | the Icarus reset run of maadll_ctrl |
 | `make fine-bench` | the line and interpolator bench at 640 MHz at tt alone, while working (CI runs it at every corner and on the ten samples) |
 | `make fine-half` | the line and interpolator bench at 320 MHz at every corner, a recorded run outside CI, whose rows signoff judges there (benches/core/fine_half.toml) |
-| `make sweeps` | the cold slow crossing of the line and fine benches, and the band search and clock gap at ss and ff, a recorded run outside CI judged by signoff (benches/core/sweeps.toml) |
+| `make sweeps` | the cold slow crossing of the line and fine benches, and the band search, the fast input and the clock gap at ss and ff, a recorded run outside CI judged by signoff (benches/core/sweeps.toml) |
 | `make fine` | the whole-core fine walk at tt and ss, a recorded run outside CI that cross-checks the line and interpolator bench (about 35 minutes for both corners side by side) |
 | `make noise` | the random jitter estimate at ss, a recorded run outside CI |
 | `make pump-transient` | the PFD's net charge a cycle at zero phase error behind three pumps and bias_init's presets, at every corner and both ends of the temperature range, a recorded run outside CI (no row reads them) |

@@ -25,7 +25,7 @@ and C) and ff (1.89 V, -40 °C, low R and C). Nothing here is extracted. The del
 | vdd, vss | supply | 1.8 V ± 5% |
 
 The analog core (circuits/maadll_core.spice) and the control logic (rtl/maadll_ctrl.sv) are joined by
-band[2:0], enable, init, cal_hold, the Gray-coded selects sel_a[2:0] and sel_b[2:0], copy_sel,
+band[2:0], enable, init, cal_hold, locked (the divider's clock select), the Gray-coded selects sel_a[2:0] and sel_b[2:0], copy_sel,
 coarse_sel[3:0] and load_pick from the logic, and pattern[7:0], early, late, vlow and vhigh from the phase
 sampler. The transistor benches drive the core's controls from static levels through 1 kΩ, and the model
 benches close maadll_ctrl, built by Verilator, around the loop model.
@@ -66,15 +66,25 @@ band 0 at vcal is about one period long at every corner, so the search ends in b
 is skipped (below).
 
 The search never tries a band far past the one it keeps, because the line loses its pulses once it is much
-longer than a period, and clk_logic comes from tap 6. At 640 MHz and vcal the schematic line's pulses die
+longer than a period, and its dead taps stay high, so it reads short. At 640 MHz and vcal the schematic line's pulses die
 after tap 6 in band 4 at tt (about 1.3 periods) and at tap 8 in band 2 at ff (about 1.2 periods), while
 bands 0 and 1 (0.97 to 1.14 periods) pass every tap at tt, ss and ff (private line decks, schematic,
 build/pulse_loss, with clk_in high for 52.6% of the period; with a 50% clock the limits lie about 0.2
-periods further out). A trial in a band that long would stop the logic for good. The same holds for band 0 itself
+periods further out). A trial in a band that long would misread the line. The same holds for band 0 itself
 when the input is near the top of the range, so the last 16 cycles of init read the pattern at the window
 top in band 0. A line that is long there, or has tap 6 high (past about 0.6 of a period), on at least 9 of
 the 16 samples skips the search and goes on in band 0. It locks there, or the time-out ends it in
 cal_failed for an input above every band.
+
+The divider that makes clk_logic counts tap 6 in lock, where the retimer needs its edge about T/4 ahead of
+the code-0 fine edge, and clk_in otherwise, selected by the locked status bit. Out of lock, then, neither a
+line that loses its pulses nor a starved reference buffer stops the logic: an input above the range, up to
+the divider's own limit (below), runs through init, the search and the time-out to cal_failed (the logic
+bench in the model; on transistors, the band search bench's fast form up to acquisition). In lock a line that loses its pulses before tap 6
+still stops clk_logic; the lock keeps the line at one period, and in a clock gap line_bias's floor current
+keeps the pulses (below). The limit is the divider itself: at ss an input above about 1.4 GHz (1.6 times the
+top of the range) gave no clk_logic edge in private whole-core runs, from tap 0 or from tap 6, so there the
+part neither calibrates nor reports (note "Divider: clk_logic from clk_in out of lock").
 
 The PFD ignores reference edges until the first feedback edge after enable has passed, so every start is
 short and the line lengthens toward one period. A sample counts toward lock when tap 8 is inside the lock

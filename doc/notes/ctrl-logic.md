@@ -27,7 +27,7 @@ init is registered as the complement of (pump on or cal_hold), so vctrl is drive
 
 INIT's last 16 cycles vote on the tap pattern at the window top in band 0. A sample votes long when the line is long or tap 6 is high, which puts the line past about 0.6 of a period. On at least 9 of the 16 samples the input is near or above the top of the range, where only band 0 can serve and a band-0 trial at vcal would lose its pulses, so the search is skipped and band 0 goes straight to PRESET. The loop then locks, or the time-out ends it in cal_failed for an input above every band. Otherwise the search steps up from band 0 with vctrl at vcal, one trial a band, and keeps the band below the first one that reads long (band 0 when band 0 is long, band 7 when no band is). A sample is long when the pattern holds a 1 followed by a 0 on adjacent taps 1 to 8, and a trial waits 8 cycles and is long on at least 9 long samples of the next 16. A line that is long from band 3 up gives the trials 0, 1, 2 and 3 and ends at band 2, in 96 cycles (2.4 µs), and eight trials take 192 cycles (4.8 µs).
 
-We step up rather than bisect because the line loses its pulses once it is much longer than a period, and the divider that makes clk_logic runs from tap 6. At 640 MHz and vcal, band 4 is about 1.3 periods at tt and its pulses die after tap 6, and a trial there stops our own clock for good (note "Band search: the first trial stopped clk_logic at 640 MHz"). Stepping up, a trial is never more than one band past the one kept. The INIT vote keeps an input near or above the top of the range out of a band-0 trial at vcal, where its line would be 1.4 to 1.75 times longer than at the window top.
+We step up rather than bisect because the line loses its pulses once it is much longer than a period, and its dead taps stay high, so it reads short. The divider that makes clk_logic ran from tap 6 in every state when this was written, and now runs from clk_in out of lock (note "Divider: clk_logic from clk_in out of lock"). At 640 MHz and vcal, band 4 is about 1.3 periods at tt and its pulses die after tap 6; a trial there stopped our own clock for good, and would now read a wrong pattern (note "Band search: the first trial stopped clk_logic at 640 MHz"). Stepping up, a trial is never more than one band past the one kept. The INIT vote keeps an input near or above the top of the range out of a band-0 trial at vcal, where its line would be 1.4 to 1.75 times longer than at the window top.
 
 A good sample has early, late and both synchronised vctrl flags low. A bad sample clears the lock count. In LOCKED we keep the last 8 samples, and 4 bad ones among them set lock_lost. False lock uses taps 1, 2, 3, 5, 6 and 7 only, since taps 4 and 8 read at random in lock, and 4 hits among the last 8 samples with the pump on set false_lock_seen. Both restart from PRESET with the same band. A false lock out of LOCKED sets lock_lost as well: after a 100 ns gap in clk_in the line is about three periods long, the pattern reads as two periods at once and the false-lock count fills before vlow has passed its two synchroniser flops, so without this the host would never see the loss of lock (the logic bench's gap case showed it).
 

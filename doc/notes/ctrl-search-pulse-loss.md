@@ -57,9 +57,10 @@ clk_logic runs on. The whole core has not been run through the search there.
 
 A search of eight trials takes 4.8 µs, against 1.8 µs for the bisection.
 
-The directed checks in Icarus now stop their clock while the model line is over 1.3 periods, and the old
-search hangs there. The loop model loses its pulses past the limits measured at its corner and clocks the
-controller from tap 6 (note "Loop model: a long line loses its pulses and stops clk_logic"). The trial
+The directed checks in Icarus stopped their clock while the model line was over 1.3 periods, and the old
+search hung there. The loop model loses its pulses past the limits measured at its corner (note "Loop
+model: a long line loses its pulses and stops clk_logic"). Since the divider counts clk_in out of lock, both
+stop the clock only in lock (note "Divider: clk_logic from clk_in out of lock"). The trial
 bench steps the search on the whole transistor core at 640 MHz with the Verilated maadll_ctrl, trial by
 trial (note "Band search on the whole core"). There the old search's band 4 trial stalls at ss (clk_logic
 gave 10 of its 24 edges, build/trial_old_ss), while at tt and ff band 4 settled at about 1.41 periods with
@@ -68,8 +69,9 @@ high for 52.6% of the period, the benches' for 50%, and with a 50% clock tap 8 o
 at 81% duty. The new search calibrates to band 0 with no stall at tt, ss and ff (build/trial_new_tt, ss,
 ff). The line and interpolator bench runs the same upward search.
 
-An input so fast that band 0 at the window top loses its pulses, from about 1.2 times the top of the
-range, still stops clk_logic in INIT and never reports cal_failed (pending fast_input_hang). The
-specification's out-of-band input is 1.1 times the top. There (1096, 967 and 1176 MHz at tt, ss and ff,
+An input so fast that band 0 at the window top loses its pulses, from about 1.4 times the top of the range
+in the whole core, still stopped clk_logic in INIT and never reported cal_failed. The divider now counts
+clk_in out of lock, which ends that (note "Divider: clk_logic from clk_in out of lock"). The specification's
+out-of-band input is 1.1 times the top. There (1096, 967 and 1176 MHz at tt, ss and ff,
 against the line bench's range_640) band 0 at the window top is 1.06 to 1.13 periods and passes every tap
 (build/pulse_loss/fast), so it skips the search and runs into the time-out in band 0.

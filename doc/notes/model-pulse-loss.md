@@ -12,7 +12,7 @@ Each band has two length limits, in periods of clk_in, and two floors in volts. 
 
 where D is the line delay, T the period of clk_in and v_line the vctrl seen by the cells through the bias pole. A floor of 0 V means that the pulses stay lost down to 0 V.
 
-A flight inside tap 8's window schedules no feedback edge, so the PFD sees none, and the sampler reads taps 7 and 8 high. A flight inside tap 6's window is taken to reach tap 5, and taps 6 to 8 read high. The closed loop clocks the controller only when at least half of the cycle's flights that are past the middle of the line reach tap 6. On a stopped cycle the reference edges, vctrl, the presets and time go on, and the RTL sees only its asynchronous paths, which are rst_n and the register read. Host writes on a stopped cycle are lost.
+A flight inside tap 8's window schedules no feedback edge, so the PFD sees none, and the sampler reads taps 7 and 8 high. A flight inside tap 6's window is taken to reach tap 5, and taps 6 to 8 read high. In lock the closed loop clocks the controller only when at least half of the cycle's flights that are past the middle of the line reach tap 6; out of lock the divider counts clk_in and every cycle is clocked (note "Divider: clk_logic from clk_in out of lock"). On a stopped cycle the reference edges, vctrl, the presets and time go on, and the RTL sees only its asynchronous paths, which are rst_n and the register read. Host writes on a stopped cycle are lost.
 
 The limits are applied in periods at every input frequency. This holds if the loss is set by the cell delay against the half period, and only 640 MHz was measured. The floors are applied at every frequency as measured at 640 MHz.
 
