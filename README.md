@@ -47,53 +47,59 @@ top.
 | row | limit | tt | ss | ff | source, bench |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
-| settling: cycles to stay within 40 ps | at most 60 | 11 | 16 | 17 | schematic, loop |
-| static_error (ps) | at most 40 | 5.3 | 7.8 | 3.4 | schematic, loop |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.88 | 3.47 | 4.34 | schematic, loop |
-| model_phase_step (%) | at most 20 | 20.0 | 12.0 | 34.7 | model and schematic, loop (missed at ff) |
-| model_frequency_step (%) | at most 20 | 32.7 | 38.2 | 81.1 | model and schematic, loop (missed) |
-| lock_half_rate | 1 | 1 | 1 | 0 | schematic, loop_half (missed at ff) |
-| static_error_half_rate (ps) | at most 40 | 3.7 | 22.9 | 17.6 | schematic, loop_half (ff not locked) |
+| settling: cycles to stay within 40 ps | at most 60 | 11 | 16 | 16 | schematic, loop |
+| static_error (ps) | at most 40 | 2.3 | 5.4 | 1.5 | schematic, loop |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.90 | 3.49 | 4.37 | schematic, loop |
+| model_phase_step (%) | at most 20 | 4.4 | 9.6 | 26.9 | model and schematic, loop (missed at ff) |
+| model_frequency_step (%) | at most 20 | 3.6 | 8.4 | no value | model and schematic, loop (missed at ff: no decaying step to fit) |
+| lock_half_rate | 1 | 1 | 1 | 1 | schematic, loop_half (pending at ff: the error still wanders) |
+| static_error_half_rate (ps) | at most 40 | 13.5 | 15.6 | 1.4 | schematic, loop_half |
 | range_640 (MHz) | at least 640 | 996 | 879 | 1069 | schematic, line |
 | range_320 (MHz) | at most 320 | 72.8 | 97.8 | 33.6 | schematic, line |
 | band_overlap (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
-| bandwidth_640, every covering band (MHz) | 8 to 40 | 19.0 to 23.4 | 8.61 to 13.8 | 33.9 to 38.4 | model, model |
-| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.9 to 14.8 | 7.22 to 8.74 | 23.1 to 26.4 | model, model |
+| bandwidth_640, every covering band (MHz) | 8 to 40 | 19.2 to 23.4 | 8.56 to 13.8 | 33.8 to 38.5 | model, model |
+| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.9 to 14.8 | 7.22 to 8.78 | 23.2 to 26.3 | model, model |
 | cold_start at 640 and 320 MHz (µs) | at most 10 | 1.8 / 6.6 | 1.78 / 5.4 | 2.4 / 6.6 | model, model |
 | logic_bench, logic_cases | 0 failed, at least 6 cases | 0, 8 | | | model, logic |
 | reset_known | 0 unknown outputs | 0 | | | RTL in Icarus, reset |
 | tap_spacing, project row (ps) | at most 8 | 3.8 | 3.3 | 4.2 | schematic, line |
-| dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.110 | 0.111 | 0.087 | schematic, fine |
-| inl, endpoint (LSB) | at most 0.8 | 0.073 | 0.118 | 0.081 | schematic, fine |
-| duty at every fine code, 640 MHz (%) | 45 to 55 | 49.50 to 50.48 | 49.55 to 50.38 | 49.79 to 50.64 | schematic, fine |
+| dnl, fine code at 640 MHz (LSB) | at most 0.5 | 0.094 | 0.109 | 0.094 | schematic, fine |
+| inl, endpoint (LSB) | at most 0.8 | 0.063 | 0.119 | 0.083 | schematic, fine |
+| duty at every fine code, 640 MHz (%) | 45 to 55 | 49.59 to 50.62 | 49.43 to 50.51 | 49.99 to 50.87 | schematic, fine |
 | glitch_free: runt clk_fine pulses over the walk, 640 MHz | 0 | 0 | 0 | 0 | schematic, fine |
-| dnl_mismatch / inl_mismatch, samples at tt that found their lock point (LSB) | 0.5 / 0.8 | 0.219 to 0.523 / 0.148 to 0.523 (9 of 10: sample 4 found no lock point; pending) | | | schematic, fine |
-| duty_mismatch, samples at tt that found their lock point (%) | 45 to 55 | 47.44 to 56.54 (the same 9 of 10, pending) | | | schematic, fine |
-| land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 172.2 / 184.1 | 295.0 / 57.1 | 75.6 / 276.4 | schematic, fine |
-| land_early_half / land_late_half, project rows, 320 MHz (ps) | at least 50 | 375.9 / 343.4 | 585.9 / 146.9 | 209.7 / 518.9 | schematic, fine (now make fine-half) |
+| dnl_mismatch / inl_mismatch, samples at tt that found their lock point (LSB) | 0.5 / 0.8 | 0.147 to 0.465 / 0.184 to 0.465 (9 of 10: sample 4 found no lock point; pending) | | | schematic, fine |
+| duty_mismatch, samples at tt that found their lock point (%) | 45 to 55 | 47.24 to 56.25 (the same 9 of 10, pending) | | | schematic, fine |
+| land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 158.1 / 187.3 | 277.8 / 56.8 | 78.3 / 279.9 | schematic, fine |
+| fast_input_clk_logic / fast_input_acquired, project rows, 1.45 times the top of the range | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | schematic, trial_fast (ss and ff: signoff sim, not a sign-off) |
 | pfd_power, project row (mW) | at most 0.3, at tt | 0.285 | | | schematic, loop |
-The table's figures come from the benches of one clean-clone CI run, on f6b69d2, read from its bench
-folders. It ended in SIGNOFF OPEN after 5685 s on 8 cores, every item that failed being on the pending list.
-That run still held the 320 MHz walk, the cold slow crossing and the band search and clock gap at ss and ff,
-which now run outside CI in `make fine-half` and `make sweeps` (note "CI: what runs outside it").
+The table's figures come from the benches of one clean-clone CI run, on 9166891, read from its bench
+folders, except the fast input at ss and ff. It ended in SIGNOFF OPEN after 5071 s on 8 cores, every item
+that failed being on the pending list. The 320 MHz walk, the cold slow crossing, and the band search, the
+fast input and the clock gap at ss and ff run outside CI in `make fine-half` and `make sweeps` (note "CI:
+what runs outside it"); the 320 MHz landing rows were last read in the clean-clone CI run on f6b69d2 (375.9 /
+343.4, 585.9 / 146.9 and 209.7 / 518.9 ps at tt, ss and ff).
 
 This revision takes clk_fine's fall from code c + 8 through a second mux pair, interpolator and edge
 combiner, puts a restoring stage behind each mux and slope stages ahead of each interpolator's mixing
 node, and gives ref_buffer a starved output stage that follows the cells. The fine codes are read at the
-loop's own lock point. The duty sits within 49.5 to 50.8% at every corner, no walk has a runt pulse, and
-every landing margin holds its 50 ps floor. The PFD now takes 0.285 mW, which brings the core to 3.88 mW at
-tt. With mismatch, one sample of ten holds the line more than T/4 off T and the others up to 119 ps, so DNL
-reaches 0.52 LSB and duty 56.5% there (pending dnl_mismatch, duty_mismatch and static_error_mismatch).
-The 320 MHz loop at ff does not lock, because the PFD's flops fire a second time while their clock is
-still high (pending lock_half_rate and pfd_half_rate_slip). At ss, 1.71 V and -40 °C, where band 0 at vcal
-loses its pulses, the line and interpolator bench takes band 0 from INIT's vote at the window top as
-maadll_ctrl does, and gave dnl 0.122 LSB, duty 49.04 to 50.59% and no runt pulse, with tap_spacing 5.13 ps
-(make sweeps on ddbedbd).
-With the new PFD the transistor loop overshoots the phase step more than the model does (model_phase_step
-34.7% at ff), model_frequency_step misses at every corner, and the loops' 20-cycle means still move by up to
-5.1 ps when their static error is read where they lock (pending loop_drift). Jitter, coarse codes and
-the logic's flow have no CI figure. signoff/pending lists these and the project rows still missed, each with
-its reason.
+loop's own lock point. The duty sits within 49.4 to 50.9% at every corner, no walk has a runt pulse, and
+every landing margin holds its 50 ps floor. The PFD takes 0.285 mW, and the core 3.90 mW at tt. The
+divider counts clk_in out of lock, so an input far above the range no longer stops the logic before it
+reports (note "Divider: clk_logic from clk_in out of lock"). With mismatch, one sample of ten holds the line
+more than T/4 off T and the others up to 103 ps, so DNL reaches 0.46 LSB and duty 56.3% there (pending
+dnl_mismatch, duty_mismatch and static_error_mismatch). The 320 MHz loop at ff locked in this run, but its
+error still wanders by up to 9 ps, with a dip at cycles 65 to 67 where the run on 1425355 swung to +56 ps
+(pending lock_half_rate and pfd_half_rate_slip); the PFD, pump and line did not change. At ss, 1.71 V
+and -40 °C, where band 0 at vcal loses its pulses, the line and interpolator bench takes band 0 from INIT's
+vote at the window top as maadll_ctrl does, and gave dnl 0.122 LSB, duty 49.04 to 50.59% and no runt
+pulse, with tap_spacing 5.13 ps (make sweeps on ddbedbd, before the divider's clock select).
+The transistor loop overshoots the phase step more than the model does (model_phase_step 26.9% at ff), the
+1% frequency step at ff gives no decaying step to fit, and the loops' 20-cycle means still move by up to
+8.3 ps when their static error is read where they lock (pending loop_drift). The loop figures moved between
+this run and the one on 1425355 (static error 5.3 / 7.8 / 3.4 ps there, model_frequency_step 32.7 / 38.2 /
+81.1%), although on the loop's path only tap 6's buffer and clk_in gained a gate input; on loops whose
+means still move that much they are not settled figures. Jitter, coarse codes and the logic's flow have no CI figure. signoff/pending lists these
+and the project rows still missed, each with its reason.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 

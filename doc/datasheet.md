@@ -7,7 +7,7 @@ maadll shifts the phase of the chip PLL's 640 MHz clock in 16 fine steps of T/16
 Every figure in this datasheet comes either from the transistor schematic in ngspice with the kit's models
 or from the C++ loop model, whose parameters are measured on the same schematic at the same corner in the
 same run. Each table says which. The Results table is from the benches of the clean-clone CI run on
-f6b69d2, and the other tables name their runs (90453c9 or 24556aa, on the same circuits, for the fine-code
+9166891, and the other tables name their runs (90453c9 or 24556aa, on the same circuits, for the fine-code
 and landing rows, 81a70e4 elsewhere), with the bench named beside each. The pump, sampler, divider and bias_step figures of the project rows are from earlier runs and were not reread here. The commits 90453c9 and 24556aa come from an earlier working tree whose history was not kept, and this revision's circuits and benches were recovered from it. The corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R
 and C) and ff (1.89 V, -40 °C, low R and C). Nothing here is extracted. The delay line has a first drawing, and with the extracted line in the loop 640 MHz fails at every corner (section What was not run).
 
@@ -124,31 +124,34 @@ a false lock out of lock sets lock_lost as well.
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
 | lock_typical, lock: loop locks from a 0.1 ns short start | 1 | 1 | 1 | 1 | schematic, loop |
-| settling: cycles to stay within 40 ps | at most 60 | 11 | 16 | 17 | schematic, loop |
-| static_error: mean error over 20 locked cycles (ps) | at most 40 | 5.3 | 7.8 | 3.4 | schematic, loop |
-| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.88 | 3.47 | 4.34 | schematic, loop |
-| model_phase_step: time constants apart (%) | at most 20 | 20.0 | 12.0 | 34.7 | model against schematic, loop (missed at ff) |
-| model_frequency_step: time constants apart (%) | at most 20 | 32.7 | 38.2 | 81.1 | model against schematic, loop (missed) |
-| lock_half_rate: loop locks at 320 MHz | 1 | 1 | 1 | 0 | schematic, loop_half (missed at ff) |
-| static_error_half_rate (ps) | at most 40 | 3.7 | 22.9 | 17.6 | schematic, loop_half (ff not locked) |
+| settling: cycles to stay within 40 ps | at most 60 | 11 | 16 | 16 | schematic, loop |
+| static_error: mean error over 20 locked cycles (ps) | at most 40 | 2.3 | 5.4 | 1.5 | schematic, loop (means still moving, pending loop_drift) |
+| power at 640 MHz, both outputs on 50 fF (mW) | at most 4, at tt | 3.90 | 3.49 | 4.37 | schematic, loop |
+| model_phase_step: time constants apart (%) | at most 20 | 4.4 | 9.6 | 26.9 | model against schematic, loop (missed at ff) |
+| model_frequency_step: time constants apart (%) | at most 20 | 3.6 | 8.4 | no value | model against schematic, loop (missed at ff: no decaying step to fit) |
+| lock_half_rate: loop locks at 320 MHz | 1 | 1 | 1 | 1 | schematic, loop_half (pending at ff: the error still wanders) |
+| static_error_half_rate (ps) | at most 40 | 13.5 | 15.6 | 1.4 | schematic, loop_half |
 | range_640: highest input frequency (MHz) | at least 640 | 996 | 879 | 1069 | schematic, line |
 | range_320: lowest input frequency (MHz) | at most 320 | 72.8 | 97.8 | 33.6 | schematic, line |
 | band_overlap: smallest overlap of adjacent bands (%) | at least 10 | 98.2 | 95.6 | 99.5 | schematic, line |
-| bandwidth_640, every covering band (MHz) | 8 to 40 | 19.0 to 23.4 | 8.61 to 13.8 | 33.9 to 38.4 | model, model |
-| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.9 to 14.8 | 7.22 to 8.74 | 23.1 to 26.4 | model, model |
+| bandwidth_640, every covering band (MHz) | 8 to 40 | 19.2 to 23.4 | 8.56 to 13.8 | 33.8 to 38.5 | model, model |
+| bandwidth_320, every covering band (MHz) | 4 to 30 | 12.9 to 14.8 | 7.22 to 8.78 | 23.2 to 26.3 | model, model |
 | cold_start at 640 and 320 MHz (µs) | at most 10 | 1.8 / 6.6 | 1.78 / 5.4 | 2.4 / 6.6 | model, model |
 | logic_bench: failed checks | 0 | 0 | | | model, logic |
 | logic_cases: cases run to the end | at least 6 | 8 | | | model, logic |
 | reset_known: unknown outputs after reset | 0 | 0 | | | RTL in Icarus, reset |
 
-The figures come from the benches of the clean-clone CI run on f6b69d2, on the schematic, read from its
-bench folders, as are the README's. That run ended in SIGNOFF OPEN after 5685 s on 8 cores. The 320 MHz loop at ff does not lock,
-because the PFD's flops fire a second time while their clock is still high (pending lock_half_rate and
-pfd_half_rate_slip). Power is met at tt (3.88 mW), but the
-transistor loop overshoots the 0.1 ns step by 26.8 ps at tt against the model's 9.8 ps, so
-model_phase_step reaches 20.0% at tt and misses at ff, and model_frequency_step misses at every corner.
-The loops' 20-cycle means still move by up to 5.1 ps when the static error is read where they lock (pending loop_drift,
-design review R34).
+The figures come from the benches of the clean-clone CI run on 9166891, on the schematic, read from its
+bench folders, as are the README's. That run ended in SIGNOFF OPEN after 5071 s on 8 cores. The 320 MHz
+loop at ff locked there, but its error still wanders by up to 9 ps, with a dip at cycles 65 to 67 where the
+run on 1425355 swung to +56 ps as the PFD's flops fired a second time while their clock was still high
+(pending lock_half_rate and pfd_half_rate_slip). Power is met at tt (3.90 mW). The transistor loop
+overshoots the 0.1 ns step by 28.9 ps at tt and 54.4 ps at ff, so model_phase_step misses at ff, and the 1%
+frequency step at ff gives no decaying step to fit. The loops' 20-cycle means still move by up to 8.3 ps
+when the static error is read where they lock (pending loop_drift, design review R34). Against the run on
+1425355 the static errors fell from 5.3 / 7.8 / 3.4 ps and model_frequency_step from 32.7 / 38.2 / 81.1%,
+although on the loop's path only tap 6's buffer and clk_in gained a gate input, so on loops that still
+move these are not settled figures.
 The bandwidth rows take the pump's charge per cycle as I·e/C, which the pump does not quite deliver (see
 Loop dynamics). The fine-code rows come from the line and interpolator bench (section Fine codes). Jitter
 has figures only from runs outside CI, and coarse codes and the logic's flow have none yet.
@@ -163,18 +166,20 @@ signoff/pending lists each of them with its reason.
 | pump_mismatch: worst up-down mismatch, 0.5 to 1.3 V, 20 and 40 µA, -40 and 85 °C (%) | at most 4 | 0.25 | 2.08 | 0.66 | schematic, pump (signoff sim) |
 | vlow_threshold, worst of -40 and 85 °C (V) | at least 0.5 | 0.549 | 0.548 | 0.551 | schematic, sampler |
 | vhigh_threshold, worst of -40 and 85 °C (V) | at most 1.3 | 1.214 | 1.211 | 1.216 | schematic, sampler |
-| divider_reset_release: rst_n rising to the first clk_logic edge (ns) | at most 1000 | 24.1 | 24.4 | 24.2 | schematic, divider |
+| divider_reset_release: rst_n rising to the first clk_logic edge (ns) | at most 1000 | 24.2 | 24.4 | 24.1 | schematic, divider |
 | reset_release: rst_n rising to the logic leaving reset (ns) | at most 1000 | 75 | | | RTL in Icarus, reset |
 | out_of_band: inputs at 1.1 f_max and 0.9 f_min not ending in cal_failed | 0 | 0 | 0 | 0 | model, model |
 | glitch_free_half: runt clk_fine pulses over the 320 MHz walk | 0 | 0 | 0 | 0 | schematic, fine |
 | walk_unloaded, walk_unloaded_half: steps not loaded cleanly, 640 / 320 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, fine |
-| land_early, land_early_half: first gate edge after its window opens (ps) | at least 50 | 172.3 / 375.9 | 295.4 / 585.9 | 79.0 / 209.6 | schematic, fine (24556aa) |
-| land_late, land_late_half: last gate edge before its window closes (ps) | at least 50 | 184.1 / 343.4 | 56.3 / 146.8 | 278.9 / 517.4 | schematic, fine (24556aa) |
-| mix_settle, mix_settle_half: mixing node short of its rail (% of vdd) | at most 10 | 0.14 / 0.01 | 0.80 / 0.02 | 0.06 / 0.01 | schematic, fine |
-| duty_centre: duty of every code at 640 MHz (%) | 47.5 to 52.5 | 49.52 to 50.48 | 49.55 to 50.39 | 49.83 to 50.72 | schematic, fine (24556aa) |
-| fine_lock_hold, fine_lock_hold_half: the bench's lock point in later runs (ps) | at most 1 | 1.31 / 0.37 | 2.31 / 0.49 | 0.05 / 1.12 | schematic, fine (640 MHz missed) |
+| land_early, land_early_half: first gate edge after its window opens (ps) | at least 50 | 158.1 / 375.9 | 277.8 / 585.9 | 78.3 / 209.6 | schematic, fine (640 MHz: 9166891; 320 MHz: 24556aa) |
+| land_late, land_late_half: last gate edge before its window closes (ps) | at least 50 | 187.3 / 343.4 | 56.8 / 146.8 | 279.9 / 517.4 | schematic, fine (640 MHz: 9166891; 320 MHz: 24556aa) |
+| mix_settle, mix_settle_half: mixing node short of its rail (% of vdd) | at most 10 | 0.15 / 0.01 | 0.72 / 0.02 | 0.06 / 0.01 | schematic, fine (640 MHz: 9166891; 320 MHz: 24556aa) |
+| duty_centre: duty of every code at 640 MHz (%) | 47.5 to 52.5 | 49.59 to 50.62 | 49.43 to 50.51 | 49.99 to 50.87 | schematic, fine |
+| fine_lock_hold, fine_lock_hold_half: the bench's lock point in later runs (ps) | at most 1 | 1.55 / 0.37 | 2.15 / 0.49 | 0.23 / 1.12 | schematic, fine (640 MHz: 9166891, missed; 320 MHz: 24556aa) |
 | tap_spacing: adjacent tap spacings apart at the 640 MHz lock point, rising edge (ps) | at most 8 | 3.8 | 3.3 | 4.2 | schematic, line |
 | ctrl_directed: failed directed checks of maadll_ctrl | 0 | 0 | | | RTL in Icarus, ctrl |
+| fast_input_clk_logic: clk_logic edges missing from reset into acquisition, 1.45 times the top of the range | 0 | 0 | 0 | 0 | schematic, trial_fast (ss and ff: signoff sim, not a sign-off) |
+| fast_input_acquired: acquisition reached at that input | 1 | 1 | 1 | 1 | schematic, trial_fast (ss and ff: signoff sim, not a sign-off) |
 
 ## Loop dynamics
 

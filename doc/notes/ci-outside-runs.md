@@ -52,13 +52,18 @@ have run one after another for about half an hour each.
 
 ## CI time now
 
-The clean-clone CI run on 1425355 ended in SIGNOFF OPEN after 5170 s on 8 cores: 4427 s of spec stage,
-every failure on the pending list, and 622 s of fault reruns. Its longest bench runs were the line and
-interpolator bench at ff (3303 s), loop (1289 s), loop_half (1280 s) and the band search at tt (1175 s),
-which signoff starts last, after the specification's rows. A `signoff sim` of the band search at ss and ff
-shared the machine with it for its first 32 minutes.
+The clean-clone CI run on 9166891 ended in SIGNOFF OPEN after 5071 s on 8 cores: 4160 s of spec stage,
+every failure on the pending list, and 805 s of fault reruns. Its longest bench runs were the line and
+interpolator bench at ff (3409 s), its mismatch samples (314 to 1654 s each), the band search at tt (1288
+s), loop at ff (1149 s) and loop_half at ff (1085 s). The fast-input form of the band search at tt, new in
+that revision, took 750 s. The run on 1425355 before it took 5170 s (spec stage 4427 s, faults 622 s).
 
 ## Last runs outside CI
+
+Neither make target has been run since the divider's clock select went in (9166891). `signoff sim` of the
+band search bench at ss and ff (640 MHz) and of its fast form at tt, ss and ff on that revision met every
+row they read, not as a sign-off (note "Divider: clk_logic from clk_in out of lock"). The runs below are
+from before it.
 
 `make sweeps` on ddbedbd met every row it could measure: tap_spacing_cold 5.13 ps, dnl_cold 0.122 LSB,
 duty_cold 49.04 to 50.59%, no runt pulse at the cold crossing, and clock_gap 1 at ss and ff. Its band
