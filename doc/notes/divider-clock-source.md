@@ -44,8 +44,12 @@ noise bench's input stages carry it, and the gate's other input on clk_in.
 
 The switch comes a fixed delay after a clk_logic edge, but clk_in and tap 6 may be any time apart, so one
 phase of the divider's clock may be short once, at lock and at loss of lock. The counter's self-correction
-clears any state that this upsets within one 40 MHz cycle. No bench runs the switch itself: the transistor
-benches hold locked at one level for a whole run.
+clears any state that this upsets within one 40 MHz cycle. No CI bench runs the switch itself: the
+transistor benches hold locked at one level for a whole run. A private whole-core run at 640 MHz at tt and
+at ss (pump on from the window top in band 0, locked switched six times at moments not tied to clk_logic,
+build/fast_input/run_sw_*) gave no phase of the divider's clock shorter than 557 ps (tt) and 501 ps (ss),
+and every clk_logic edge, 24.6 to 25.4 ns apart as the source's phase moved by the offset between clk_in
+and tap 6. That covers a line near one period; a switch on a line far from it was not run.
 
 ## Attempts
 
