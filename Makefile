@@ -138,8 +138,8 @@ fine-bench: deps all
 fine-half: deps all
 	signoff run benches/core/fine_half.toml --only spec -D bin=$(BIN)
 
-# The cold slow crossing for the line and the fine path, and the band search and the clock gap at ss and ff, a
-# recorded run outside CI judged by signoff (note "CI: what runs outside it" holds the last figures)
+# The cold slow crossing for the line and the fine path, and the band search, the fast input and the clock gap at ss
+# and ff, a recorded run outside CI judged by signoff (note "CI: what runs outside it" holds the last figures)
 .PHONY: sweeps
 sweeps: deps all
 	signoff run benches/core/sweeps.toml --only spec -D bin=$(BIN)

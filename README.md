@@ -91,8 +91,8 @@ dnl_mismatch, duty_mismatch and static_error_mismatch). The 320 MHz loop at ff l
 error still wanders by up to 9 ps, with a dip at cycles 65 to 67 where the run on 1425355 swung to +56 ps
 (pending lock_half_rate and pfd_half_rate_slip); the PFD, pump and line did not change. At ss, 1.71 V
 and -40 °C, where band 0 at vcal loses its pulses, the line and interpolator bench takes band 0 from INIT's
-vote at the window top as maadll_ctrl does, and gave dnl 0.122 LSB, duty 49.04 to 50.59% and no runt
-pulse, with tap_spacing 5.13 ps (make sweeps on ddbedbd, before the divider's clock select).
+vote at the window top as maadll_ctrl does, and gave dnl 0.092 LSB, duty 49.13 to 50.34% and no runt
+pulse, with tap_spacing 5.13 ps (make sweeps on bf951f0, which met all ten of its rows).
 The transistor loop overshoots the phase step more than the model does (model_phase_step 26.9% at ff), the
 1% frequency step at ff gives no decaying step to fit, and the loops' 20-cycle means still move by up to
 8.3 ps when their static error is read where they lock (pending loop_drift). The loop figures moved between

@@ -60,10 +60,12 @@ that revision, took 750 s. The run on 1425355 before it took 5170 s (spec stage 
 
 ## Last runs outside CI
 
-Neither make target has been run since the divider's clock select went in (9166891). `signoff sim` of the
-band search bench at ss and ff (640 MHz) and of its fast form at tt, ss and ff on that revision met every
-row they read, not as a sign-off (note "Divider: clk_logic from clk_in out of lock"). The runs below are
-from before it.
+`make sweeps` on bf951f0, alone on the machine, met all ten of its rows in 1808 s (spec stage PASS, verdict
+PARTIAL because it judges the spec group only): tap_spacing_cold 5.13 ps, dnl_cold 0.092 LSB, duty_cold
+49.13 to 50.34%, no runt pulse at the cold crossing; the band search at 640 MHz calibrated with no stall
+and no missing clk_logic edge at ss and ff; the fast input reached acquisition with no missing edge at ss
+and ff; clock_gap 1 at ss and ff. `make fine-half` has not been run since the divider's clock select went
+in (9166891). The runs below are from before it.
 
 `make sweeps` on ddbedbd met every row it could measure: tap_spacing_cold 5.13 ps, dnl_cold 0.122 LSB,
 duty_cold 49.04 to 50.59%, no runt pulse at the cold crossing, and clock_gap 1 at ss and ff. Its band
