@@ -171,7 +171,10 @@ void out_of_band(Cases& cases, bool hold_check)
     const double high = 1.1 * highest_frequency(params);
     const double low = 0.9 * lowest_frequency(params);
     std::vector<std::pair<double, bool>> inputs = {{high, false}, {low, true}};
-    if (params.pulse_loss) inputs.push_back({1.1 * params.loss_tap6[0] / line_delay(params, 0, params.vtop), false});
+    if (params.pulse_loss)
+        inputs.push_back({1.1 * params.loss_tap6[0] / line_delay(params, 0, params.vtop), false});
+    else
+        cases.fail("no pulse loss was measured, so the input beyond band 0's loss can't be placed");
     for (auto [frequency, half_rate] : inputs) {
         const std::string input = std::to_string(frequency / 1e6) + " MHz";
         Rig rig(cases.params(), half_rate, 1 / frequency);

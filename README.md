@@ -70,10 +70,10 @@ top.
 | dnl_mismatch / inl_mismatch, samples at tt that found their lock point (LSB) | 0.5 / 0.8 | 0.147 to 0.465 / 0.184 to 0.465 (9 of 10: sample 4 found no lock point; pending) | | | schematic, fine |
 | duty_mismatch, samples at tt that found their lock point (%) | 45 to 55 | 47.24 to 56.25 (the same 9 of 10, pending) | | | schematic, fine |
 | land_early / land_late, project rows, 640 MHz (ps) | at least 50 | 158.1 / 187.3 | 277.8 / 56.8 | 78.3 / 279.9 | schematic, fine |
-| fast_input_clk_logic / fast_input_acquired, project rows, 1.45 times the top of the range | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | schematic, trial_fast (ss and ff: signoff sim, not a sign-off) |
+| fast_input_clk_logic / fast_input_acquired, project rows, 1.45 times the top of the range | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | schematic, trial_fast (ss and ff: make sweeps on bf951f0) |
 | pfd_power, project row (mW) | at most 0.3, at tt | 0.285 | | | schematic, loop |
 The table's figures come from the benches of one clean-clone CI run, on 9166891, read from its bench
-folders, except the fast input at ss and ff. It ended in SIGNOFF OPEN after 5071 s on 8 cores, every item
+folders, except the fast input at ss and ff (make sweeps on bf951f0). It ended in SIGNOFF OPEN after 5071 s on 8 cores, every item
 that failed being on the pending list. The 320 MHz walk, the cold slow crossing, and the band search, the
 fast input and the clock gap at ss and ff run outside CI in `make fine-half` and `make sweeps` (note "CI:
 what runs outside it"); the 320 MHz landing rows were last read in the clean-clone CI run on f6b69d2 (375.9 /

@@ -8,7 +8,7 @@ Every figure in this datasheet comes either from the transistor schematic in ngs
 or from the C++ loop model, whose parameters are measured on the same schematic at the same corner in the
 same run. Each table says which. The Results table is from the benches of the clean-clone CI run on
 9166891, and the other tables name their runs (90453c9 or 24556aa, on the same circuits, for the fine-code
-and landing rows, 81a70e4 elsewhere), with the bench named beside each. The pump, sampler, divider and bias_step figures of the project rows are from earlier runs and were not reread here. The commits 90453c9 and 24556aa come from an earlier working tree whose history was not kept, and this revision's circuits and benches were recovered from it. The corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R
+and landing rows, 81a70e4 elsewhere), with the bench named beside each. In the project rows the pump figures are from an earlier signoff sim, and rows that name no run are from the clean-clone CI run on 9166891. The commits 90453c9 and 24556aa come from an earlier working tree whose history was not kept, and this revision's circuits and benches were recovered from it. The corners are the specification's: tt (1.8 V, 27 °C), ss (1.71 V, 85 °C, high R
 and C) and ff (1.89 V, -40 °C, low R and C). Nothing here is extracted. The delay line has a first drawing, and with the extracted line in the loop 640 MHz fails at every corner (section What was not run).
 
 ## Ports
@@ -161,16 +161,16 @@ signoff/pending lists each of them with its reason.
 
 | row | limit | tt | ss | ff | source and run |
 |---|---|---|---|---|---|
-| clock_gap: tap 8 and clk_logic run after a 100 ns pause | 1 | 1 | 1 | 1 | schematic, loop_gap |
-| bias_pole: line delay's time constant after a vctrl step (ns) | at most 0.8 | 5.00 | 6.43 | 3.88 | schematic, bias_step (missed) |
+| clock_gap: tap 8 and clk_logic run after a 100 ns pause | 1 | 1 | 1 | 1 | schematic, loop_gap (tt: 9166891; ss and ff: make sweeps on bf951f0) |
+| bias_pole: line delay's time constant after a vctrl step (ns) | at most 0.8 | 5.82 | 7.31 | 4.48 | schematic, bias_step (9166891, missed) |
 | pump_mismatch: worst up-down mismatch, 0.5 to 1.3 V, 20 and 40 µA, -40 and 85 °C (%) | at most 4 | 0.25 | 2.08 | 0.66 | schematic, pump (signoff sim) |
-| vlow_threshold, worst of -40 and 85 °C (V) | at least 0.5 | 0.549 | 0.548 | 0.551 | schematic, sampler |
-| vhigh_threshold, worst of -40 and 85 °C (V) | at most 1.3 | 1.214 | 1.211 | 1.216 | schematic, sampler |
-| divider_reset_release: rst_n rising to the first clk_logic edge (ns) | at most 1000 | 24.2 | 24.4 | 24.1 | schematic, divider |
+| vlow_threshold, worst of -40 and 85 °C (V) | at least 0.5 | 0.549 | 0.548 | 0.551 | schematic, sampler (9166891) |
+| vhigh_threshold, worst of -40 and 85 °C (V) | at most 1.3 | 1.214 | 1.211 | 1.216 | schematic, sampler (9166891) |
+| divider_reset_release: rst_n rising to the first clk_logic edge (ns) | at most 1000 | 24.2 | 24.4 | 24.1 | schematic, divider (9166891) |
 | reset_release: rst_n rising to the logic leaving reset (ns) | at most 1000 | 75 | | | RTL in Icarus, reset |
 | out_of_band: inputs at 1.1 f_max and 0.9 f_min not ending in cal_failed | 0 | 0 | 0 | 0 | model, model |
-| glitch_free_half: runt clk_fine pulses over the 320 MHz walk | 0 | 0 | 0 | 0 | schematic, fine |
-| walk_unloaded, walk_unloaded_half: steps not loaded cleanly, 640 / 320 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, fine |
+| glitch_free_half: runt clk_fine pulses over the 320 MHz walk | 0 | 0 | 0 | 0 | schematic, fine (a CI run before 9166891, not reread here) |
+| walk_unloaded, walk_unloaded_half: steps not loaded cleanly, 640 / 320 MHz | 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic, fine (640 MHz: 9166891; 320 MHz: a CI run before it, not reread here) |
 | land_early, land_early_half: first gate edge after its window opens (ps) | at least 50 | 158.1 / 375.9 | 277.8 / 585.9 | 78.3 / 209.6 | schematic, fine (640 MHz: 9166891; 320 MHz: 24556aa) |
 | land_late, land_late_half: last gate edge before its window closes (ps) | at least 50 | 187.3 / 343.4 | 56.8 / 146.8 | 279.9 / 517.4 | schematic, fine (640 MHz: 9166891; 320 MHz: 24556aa) |
 | mix_settle, mix_settle_half: mixing node short of its rail (% of vdd) | at most 10 | 0.15 / 0.01 | 0.72 / 0.02 | 0.06 / 0.01 | schematic, fine (640 MHz: 9166891; 320 MHz: 24556aa) |
@@ -178,8 +178,8 @@ signoff/pending lists each of them with its reason.
 | fine_lock_hold, fine_lock_hold_half: the bench's lock point in later runs (ps) | at most 1 | 1.55 / 0.37 | 2.15 / 0.49 | 0.23 / 1.12 | schematic, fine (640 MHz: 9166891, missed; 320 MHz: 24556aa) |
 | tap_spacing: adjacent tap spacings apart at the 640 MHz lock point, rising edge (ps) | at most 8 | 3.8 | 3.3 | 4.2 | schematic, line |
 | ctrl_directed: failed directed checks of maadll_ctrl | 0 | 0 | | | RTL in Icarus, ctrl |
-| fast_input_clk_logic: clk_logic edges missing from reset into acquisition, 1.45 times the top of the range | 0 | 0 | 0 | 0 | schematic, trial_fast (ss and ff: signoff sim, not a sign-off) |
-| fast_input_acquired: acquisition reached at that input | 1 | 1 | 1 | 1 | schematic, trial_fast (ss and ff: signoff sim, not a sign-off) |
+| fast_input_clk_logic: clk_logic edges missing from reset into acquisition, 1.45 times the top of the range | 0 | 0 | 0 | 0 | schematic, trial_fast (ss and ff: make sweeps on bf951f0) |
+| fast_input_acquired: acquisition reached at that input | 1 | 1 | 1 | 1 | schematic, trial_fast (ss and ff: make sweeps on bf951f0) |
 
 ## Loop dynamics
 
